@@ -1,0 +1,172 @@
+# =============================================================================
+# measure.py : bench measurements read from ngspice data files
+# =============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Data files
+# -----------------------------------------------------------------------------
+
+def read_columns(path, columns):
+    """Read a wrdata file of (scale, value) pairs into an array of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: data file missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line: {line.strip()!r}")
+        if len(values) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: expected {2 * columns} numbers, found {len(values)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than 3 points")
+    data = np.array(rows)
+    return np.column_stack([data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)])
+
+
+# -----------------------------------------------------------------------------
+# Butterfly
+# -----------------------------------------------------------------------------
+
+def crossings(difference):
+    """Indices i where the difference changes sign between i and i + 1, or is zero at i."""
+    sign = np.sign(difference)
+    found = []
+    for i in range(len(sign) - 1):
+        if sign[i] == 0:
+            if not found or found[-1] != i:
+                found.append(i)
+        elif sign[i] * sign[i + 1] < 0:
+            found.append(i)
+    if sign[-1] == 0:
+        found.append(len(sign) - 1)
+    return found
+
+
+def butterfly_snm(q_forced, qb_forced, points=4001):
+    """Static noise margin of a butterfly, in volts.
+
+    q_forced:  rows (Q, QB) with Q forced and QB the response.
+    qb_forced: rows (QB, Q) with QB forced and Q the response.
+    Returns (snm, lobe_q_low, lobe_q_high, crossing count).
+    """
+    q_forced = np.asarray(q_forced, dtype=float)
+    qb_forced = np.asarray(qb_forced, dtype=float)
+    for name, curve in (("Q-forced", q_forced), ("QB-forced", qb_forced)):
+        if curve.ndim != 2 or curve.shape[1] != 2 or len(curve) < 3:
+            raise MeasureError(f"{name} curve: expected rows of two values")
+        if not np.all(np.isfinite(curve)):
+            raise MeasureError(f"{name} curve: value not finite")
+
+    # Rotate by 45 degrees: u runs along Q - QB, v along Q + QB
+    xa, ya = q_forced[:, 0], q_forced[:, 1]
+    yb, xb = qb_forced[:, 0], qb_forced[:, 1]
+    ua, va = (xa - ya) / math.sqrt(2), (xa + ya) / math.sqrt(2)
+    ub, vb = (xb - yb) / math.sqrt(2), (xb + yb) / math.sqrt(2)
+    order = np.argsort(ub)
+    ub, vb = ub[order], vb[order]
+    order = np.argsort(ua)
+    ua, va = ua[order], va[order]
+    if np.any(np.diff(ua) <= 0) or np.any(np.diff(ub) <= 0):
+        raise MeasureError("butterfly curve folds back along the diagonal")
+
+    low, high = max(ua[0], ub[0]), min(ua[-1], ub[-1])
+    if high <= low:
+        raise MeasureError("butterfly curves do not overlap")
+    u = np.linspace(low, high, points)
+    difference = np.interp(u, ua, va) - np.interp(u, ub, vb)
+
+    found = crossings(difference)
+    if not found:
+        raise MeasureError("butterfly curves do not cross")
+    if len(found) == 1:
+        return 0.0, 0.0, 0.0, 1
+    if len(found) % 2 == 0:
+        raise MeasureError(f"butterfly has an even number of crossings ({len(found)})")
+
+    # Each lobe is the eye between an outer crossing and the next one
+    first, second = found[0], found[1]
+    last, before = found[-1], found[-2]
+    lobe_q_low = np.max(np.abs(difference[first:second + 1])) / math.sqrt(2)
+    lobe_q_high = np.max(np.abs(difference[before:last + 1])) / math.sqrt(2)
+    return min(lobe_q_low, lobe_q_high), lobe_q_low, lobe_q_high, len(found)
+
+
+# -----------------------------------------------------------------------------
+# Write trip
+# -----------------------------------------------------------------------------
+
+def write_trip(time, bitline, node, supply):
+    """Bit-line voltage at the first fall of the stored high node through supply / 2."""
+    time = np.asarray(time, dtype=float)
+    bitline = np.asarray(bitline, dtype=float)
+    node = np.asarray(node, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if not (len(time) == len(bitline) == len(node) == len(supply)) or len(time) < 3:
+        raise MeasureError("write trip: traces of unequal or short length")
+    half = supply / 2
+    if node[0] <= half[0]:
+        raise MeasureError("write trip: the cell does not start with its node high")
+    above = node > half
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError("write trip: the node never falls through vdd/2")
+    i = falls[0]
+    fraction = (node[i] - half[i]) / (node[i] - node[i + 1] - half[i] + half[i + 1])
+    return float(bitline[i] + fraction * (bitline[i + 1] - bitline[i]))
+
+
+# -----------------------------------------------------------------------------
+# Bit-cell bench
+# -----------------------------------------------------------------------------
+
+def bitcell(folder):
+    """Figures of the bit-cell bench from the data files in folder."""
+    folder = Path(folder)
+    figures = {}
+    for mode in ("hold", "read"):
+        q_forced = read_columns(folder / f"{mode}_q.txt", 1)
+        qb_forced = read_columns(folder / f"{mode}_qb.txt", 1)
+        snm = butterfly_snm(q_forced, qb_forced)[0]
+        figures[f"{mode}_snm_mv"] = 1000 * snm
+    write = read_columns(folder / "write.txt", 3)
+    figures["write_margin_mv"] = 1000 * write_trip(write[:, 0], write[:, 1], write[:, 2], write[:, 3])
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("bitcell",):
+        print("usage: python3 -m padra.measure bitcell", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = bitcell(folder)
+    except MeasureError as error:
+        print(f"padra.measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+# =============================================================================
+# xschemrc : xschem set-up for the Padra cells and benches
+# =============================================================================
+
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
