@@ -2,12 +2,16 @@
 # Makefile : netlists, layouts, benches, tests and sign-off of Padra
 # =============================================================================
 
-PYTHON  ?= python3
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python3
 XSCHEM  ?= xschem
 MAGIC   ?= magic
 PDK_ROOT ?= /opt/pdk
 PDK     ?= sky130A
 export PDK_ROOT PDK
+
+# The bench post scripts call python3, which must be the project's environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS   := sram_cell
 BENCHES := bitcell
@@ -18,9 +22,23 @@ DECKS    := $(BENCHES:%=build/benches/%.spice)
 
 XSCHEM_RUN := cd xschem && $(XSCHEM) -n -s -q -x --rcfile xschemrc
 
-.PHONY: all netlists layouts benches test signoff clean
+.PHONY: all netlists layouts benches test signoff clean xschem-home
 
 all: netlists layouts benches
+
+# -----------------------------------------------------------------------------
+# Python environment
+# -----------------------------------------------------------------------------
+
+$(VENV)/done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e ".[test]"
+	@touch $@
+
+# xschem will not start without this folder
+xschem-home:
+	@mkdir -p $(HOME)/.xschem
 
 netlists: $(NETLISTS)
 layouts:  $(LAYOUTS)
@@ -30,7 +48,7 @@ benches:  $(DECKS)
 # Cell netlists
 # -----------------------------------------------------------------------------
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | xschem-home
 	@mkdir -p build/netlist
 	$(XSCHEM_RUN) --tcl "set lvs_netlist 1; set top_subckt 1" -o ../build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
@@ -50,7 +68,7 @@ build/gds/%.gds: layout/%.tcl build/netlist/%.spice
 # Bench decks
 # -----------------------------------------------------------------------------
 
-build/benches/bitcell.spice: xschem/tb_bitcell.sch xschem/sram_cell.sym xschem/xschemrc
+build/benches/bitcell.spice: xschem/tb_bitcell.sch xschem/sram_cell.sym xschem/xschemrc | xschem-home
 	@mkdir -p build/benches
 	$(XSCHEM_RUN) -o ../build/benches -N bitcell.spice tb_bitcell.sch
 	@test -s $@
@@ -59,11 +77,11 @@ build/benches/bitcell.spice: xschem/tb_bitcell.sch xschem/sram_cell.sym xschem/x
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: netlists benches
+test: $(VENV)/done netlists benches
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: $(VENV)/done all
 	signoff run signoff/sram.toml
 
 clean:
-	rm -rf build spec
+	rm -rf build spec $(VENV)

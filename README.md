@@ -1,0 +1,49 @@
+# Padra
+
+Padra (Parametric Aging-Derated Read Analysis) sizes 6T SRAM bit cells and the latch-type sense amplifier beside them on the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8), over 1.62 to 1.98 V and -40 to 125 C, with Monte Carlo mismatch and a pull-up NBTI term. Every proposal is proved on a drawn cell that passes DRC, LVS and the specification after extraction.
+
+This release holds the bit cell `sram_cell`: its schematic, its Magic layout generator, its bench and the measurement code. The sense amplifier, the array, the sizing engine and the aging model are open items in signoff/pending.
+
+## 1. Required tools
+
+The following must be on PATH. Every one of them is installed on the project's build machine.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, benches over corners and mismatch, planted faults) |
+| xschem | netlists of the cells and bench decks |
+| Magic | the layout generators |
+| ngspice 45 | the benches and the tests |
+| Netgen, KLayout | called by `signoff` |
+| python3 (3.11 or later), make, patch | the tool, the build and the planted faults |
+
+The SKY130 kit must be installed as $PDK_ROOT/sky130A (default /opt/pdk).
+
+Only a `signoff run signoff/sram.toml` whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which the run prints.
+
+## 2. Set-up and use
+
+Two commands do all set-up on a fresh machine. Each makes the Python environment in .venv when it is missing.
+
+| command | does |
+|---|---|
+| `make signoff` | builds every netlist, layout and bench deck from source and runs `signoff run signoff/sram.toml` |
+| `make test` | builds the netlists and bench decks and runs the pytest suite |
+
+`bash .ci/run` is the CI job. It does both from a clean build, prints signoff/pending and fails when the sign-off fails.
+
+Other targets are `make netlists`, `make layouts`, `make benches` and `make clean`. While designing, `signoff sim signoff/sram.toml bitcell --schematic` runs the bit-cell bench alone, and `signoff extract signoff/sram.toml sram_cell` extracts the layout in seconds.
+
+## 3. Repository
+
+| path | holds |
+|---|---|
+| padra/ | the Python package (padra.measure, the bench measurements) |
+| xschem/ | cell schematics and symbols, bench schematics, xschemrc |
+| layout/ | Magic Tcl generators, one per cell |
+| signoff/ | sram.toml, the locked sram.limits.toml, pending |
+| tests/ | the pytest suite, its own cases (tests/cases) and planted faults (tests/faults) |
+| doc/ | the bit-cell datasheet and the design review table |
+| runs/ | short committed reports of runs, each naming its command |
+
+Generated files go to build/ and are never committed.
