@@ -1,0 +1,113 @@
+====================
+Design review table
+====================
+
+1. Findings on the plan
+=======================
+
+The findings below are those of the document "Design review of the plan", each with the project's response. A row names the test or run that covers the finding, or says that none does yet and which open item in signoff/pending holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 1
+     - The mismatch law put the nfet's geometry factor on the pfet's draw too, which overstates the pull-up's sigma about fourfold.
+     - high
+     - One law per device type, with A and G read from the kit, is part of the engine.
+     - None yet. The engine and its calibration test are open (padra:sizing:engine).
+   * - 2
+     - The budget screen named write margin as binding, while read SNM binds with minimum devices.
+     - high
+     - The first cut starts the pull-down at 0.64 um and sizes read SNM first (datasheet of sram_cell, section 2).
+     - The bit cell's sign-off run (runs/ci_2core.rst), where read_snm and write_margin are met after extraction. The test of the ratio first cut against Monte Carlo is open (padra:sizing:ratios).
+   * - 3
+     - A read butterfly with a third stable state crosses five times, and a three-crossing lobe finder errors out or reports the inner eye.
+     - medium
+     - padra.measure takes each lobe as the eye next to its stored state, and one crossing gives 0.
+     - tests/test_measure.py (butterflies of one, three and five crossings), and the Seevinck method in tests/test_second_methods.py, which counts a middle state as lost.
+   * - 4
+     - The aged read bench addressed the pull-ups by schematic name, which the extracted netlist renumbers.
+     - medium
+     - The aged read bench finds both pfets by their drain and gate nets.
+     - None yet. The bench is open (padra:bench:aged_read).
+   * - 5
+     - CI did not fit 60 minutes on 2 cores.
+     - high
+     - One deck per cell, the array trimmed in CI, and the budget recounted.
+     - The whole CI run on 2 cores in runs/ci_2core.rst, for the bit cell alone so far.
+   * - 6
+     - A 1 sigma guard band does not survive the spread of the 20-sample estimate of mean minus 3 sigma.
+     - medium
+     - The sizing loop clears each row by 1.5 sigma. The drawn bit cell clears read SNM and write margin by more than 2 sigma (datasheet of sram_cell, section 3).
+     - None yet for the sizing report. The loop is open (padra:sizing:optimiser).
+   * - 7
+     - The optimiser took Magic's box as the area, while signoff measures the written GDS with its implants.
+     - high
+     - The area is taken from the written GDS.
+     - signoff's bitcell_area row on the written GDS. A test of Padra's own area figure is open with the sizing loop (padra:sizing:optimiser).
+   * - 8
+     - No nfet model exists below 0.42 um, so the pull-down patch cannot shrink further and may not be caught.
+     - medium
+     - The patch shrinks XPD1 to 0.42 um and is tried on the drawn sizes. A miss would be listed, and the cell is never resized for it.
+     - The shrink_pulldown fault in signoff/sram.toml, caught by spec:read_snm in the sign-off run.
+   * - 9
+     - After extraction each finger draws its own mismatch with a larger nfet G, so the sense offset can double after layout.
+     - high
+     - Draws per finger, fingers of at least 0.42 um, offset sized on the drawn fingers.
+     - None yet. The sense amplifier and the engine are open (padra:cell:sense_amp, sram:spec:sa_offset, padra:sizing:engine).
+   * - 10
+     - ngspice's reset wipes delvto set by alter, so a bisection by alterparam and reset would run without mismatch.
+     - high
+     - Inputs are stepped by alter on sources, and engine decks never reset.
+     - None yet. The sense bench and the engine are open (sram:spec:sa_offset, padra:sizing:engine).
+   * - 11
+     - A delay timed to the first output crossing also times a wrong decision.
+     - low
+     - The delay is timed on the expected output.
+     - None yet. The sense bench is open (sram:spec:sa_resolution).
+   * - 12
+     - Small consecutive ngspice seeds give serially correlated first draws, which understated sigma in the plan's screen.
+     - medium
+     - Every kit Monte Carlo run of the project uses seeds of 10,001 and up, or draws with numpy.
+     - None yet. The project runs no kit Monte Carlo of its own so far. The engine's comparison with the kit is open (padra:sizing:engine).
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan gave four further cases. None of them was simulated here, because each concerns a part that is not built yet. Each rule is written into the description of its open item in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - A
+     - Both sense outputs can rise together before the latch regenerates, so a delay timed to the first crossing of the expected output can read short, and a wrong decision can still cross briefly.
+     - medium
+     - The delay runs from SAE at 50 % to the last vdd/2 crossing of either output, and the expected output must be high and the other low at the end of the run.
+     - None yet (sram:spec:sa_resolution).
+   * - B
+     - The bit-line and pattern benches each choose their own sense-enable time, so the swing row and the pattern row can both pass at timings that disagree.
+     - medium
+     - One WL-to-SAE delay, long enough to meet the swing row at ss, is used by both benches.
+     - None yet (padra:bench:bitline, sram:spec:array_pattern).
+   * - C
+     - A 16x2 array holds only one of the two column seams of a mirrored array, and the full array gets no DRC or LVS.
+     - medium
+     - The full 16x16 array is a cell of its own for DRC and LVS, and the trimmed array serves the pattern bench.
+     - None yet (padra:cell:sram_array).
+   * - D
+     - Ageing both pull-ups at once hides the worst case, a cell that holds one value and stresses one pull-up only.
+     - medium
+     - Each sample ages XPU1 alone, XPU2 alone and both, and the lowest read SNM is printed.
+     - None yet (padra:bench:aged_read).
