@@ -81,12 +81,16 @@ def butterfly_snm(q_forced, qb_forced, points=4001):
     yb, xb = qb_forced[:, 0], qb_forced[:, 1]
     ua, va = (xa - ya) / math.sqrt(2), (xa + ya) / math.sqrt(2)
     ub, vb = (xb - yb) / math.sqrt(2), (xb + yb) / math.sqrt(2)
+
+    # Each curve must run one way along the diagonal in its own sweep order
+    for name, u_curve in (("Q-forced", ua), ("QB-forced", ub)):
+        step = np.diff(u_curve)
+        if not (np.all(step > 0) or np.all(step < 0)):
+            raise MeasureError(f"{name} curve folds back along the diagonal")
     order = np.argsort(ub)
     ub, vb = ub[order], vb[order]
     order = np.argsort(ua)
     ua, va = ua[order], va[order]
-    if np.any(np.diff(ua) <= 0) or np.any(np.diff(ub) <= 0):
-        raise MeasureError("butterfly curve folds back along the diagonal")
 
     low, high = max(ua[0], ub[0]), min(ua[-1], ub[-1])
     if high <= low:

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
+K {type=primitive
+format="@name @pinlist sram_cell"
 template="name=x1"
 }
 V {}
