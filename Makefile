@@ -59,8 +59,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | xschem-home
 
 build/gds/%.gds: layout/%.tcl build/netlist/%.spice
 	@mkdir -p build/gds build/layout
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
-	    ../../layout/$*.tcl ../netlist/$*.spice ../gds/$*.gds < /dev/null > $*.magic.log 2>&1 \
+	@rm -f $@
+	cd build/layout && LAYOUT_NETLIST=../netlist/$*.spice LAYOUT_GDS=../gds/$*.gds \
+	    $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	    ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1 \
 	    || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.magic.log; exit 1; }
 
