@@ -64,3 +64,65 @@ A write of Q from high to low needs the pass gate to pull Q below V_m against th
 -----------------------------------------
 
 The first cut (pull-down 0.64/0.15 um, pull-up and pass gate 0.42/0.15 um) missed the write margin row in `signoff sim signoff/sram.toml bitcell --schematic --samples 20`: 194 mV at fs, 1.62 V, 125 C against at least 200 mV, with a sigma of 60 to 65 mV. The pull-ups were lengthened to 0.30 um, which raised the write margin to 312 mV and lowered the read SNM to 120 mV, because a weaker pull-up lowers the trip point of the inverter. A pull-down of 0.70 um brought the read SNM back to 145 mV. Both rows then clear their limits by more than 1.5 sigma of the figure (read SNM sigma about 30 mV, write margin sigma about 60 mV).
+
+3. Layout
+=========
+
+layout/sram_cell.tcl draws the cell in Magic from the sizes in build/netlist/sram_cell.spice and writes build/gds/sram_cell.gds. The n row runs BL, XPG1, Q, XPD1, VSS, XPD2, QB, XPG2, BLB with vertical gates. The p row above it runs Q, XPU1, VDD, XPU2, QB inside the n-well, and each pull-up gate continues the pull-down gate below it. Two li1 straps in the gap between the rows make the cross-coupling. The access gates are contacted below the n row and joined by the word line.
+
+The conductors are placed as follows.
+
+========== ======== =================================================
+net        layer    placement
+========== ======== =================================================
+BL, BLB    met2     vertical, full cell height, over the end contacts
+WL         met1     horizontal, full cell width, at the bottom edge
+VDD        met1     horizontal rail over the p row
+VSS        met1     horizontal rail between the two rows
+Q, QB      li1      cross-coupling straps, labelled
+========== ======== =================================================
+
+The substrate tap sits left of the p row outside the n-well, and the n-well tap right of it inside the well. The generator stops with an error on a size that it cannot read, that is off the 5 nm grid, or that is narrower than 0.42 um, and it writes no GDS while Magic's full DRC reports an error.
+
+The written GDS measures 2.655 x 2.415 um, 6.41 um2, over every layer with the implants (figure sram_cell.area_um2 of `signoff run signoff/sram.toml`). Rails and bit lines end on the cell edges, so mirrored neighbours join up. A neighbour placed unmirrored would bring its n-well 5 nm closer to the substrate tap than the rules allow, so the array must mirror its columns.
+
+4. Bench
+========
+
+The bitcell bench (xschem/tb_bitcell.sch, netlisted to build/benches/bitcell.spice) runs four DC sweeps and one transient in one ngspice run. Q and then QB is forced through a resistor that `alter` switches between 1 mOhm and 1 TOhm while the other node responds, once with WL low (hold) and once with WL, BL and BLB at vdd (read). For the write trip the cell holds Q high with WL and BLB at vdd while BL ramps from vdd to 0 over 200 ns. The post script `python3 -m padra.measure bitcell` reads the data files and prints hold_snm_mv, read_snm_mv and write_margin_mv.
+
+Each lobe of a butterfly is the eye next to its stored state, from the outermost crossing of the two curves to the next one. Its SNM is the largest separation of the curves along the diagonal in that eye, divided by sqrt(2), and the cell's SNM is the lesser lobe. A butterfly with one crossing has an SNM of 0, and one that cannot be read (no crossing, an even count, a curve that folds back) is an error. The write margin is the BL voltage where Q first falls through vdd/2.
+
+5. Results
+==========
+
+5.1 Sign-off
+------------
+
+The table below gives the binding rows after extraction with "c" parasitics, from `signoff run signoff/sram.toml`. Each figure is mean minus 3 sigma over 20 fixed-seed mismatch samples at the worst of the row's corners.
+
+============== ======== =========== ================== ======
+row            limit    figure      worst corner       status
+============== ======== =========== ================== ======
+hold_snm       200 mV   483.7 mV    sf, 1.62 V, -40 C  met
+read_snm       60 mV    148.7 mV    sf, 1.62 V, 125 C  met
+write_margin   200 mV   295.5 mV    fs, 1.62 V, -40 C  met
+bitcell_area   8 um2    6.41 um2    none               met
+============== ======== =========== ================== ======
+
+The planted fault that shrinks XPD1 to 0.42 um is caught by read_snm, with 11.5 mV at sf, 1.98 V, 125 C after extraction in the same run. On the schematic, `signoff sim signoff/sram.toml bitcell --schematic --samples 20` on the patched copy gave 27.2 mV.
+
+5.2 Second methods
+------------------
+
+Each figure was compared once at tt, 1.8 V, 27 C on the schematic cell by tests/test_second_methods.py (`make test`). The SNM by Seevinck's series noise-source method is the largest DC source, in 1 mV steps, in series with both inverter inputs after which Q minus QB keeps its sign by more than vdd/4. The write margin by DC sweep is the BL voltage where Q crosses vdd/2 with BL swept down from vdd.
+
+============== ================= ================= ===========
+figure         bench             second method     tolerance
+============== ================= ================= ===========
+hold SNM       691.4 mV          691.0 mV          3 mV
+read SNM       370.3 mV          370.0 mV          3 mV
+write margin   733.6 mV (ramp)   740.6 mV (DC)     10 mV
+============== ================= ================= ===========
+
+The bench's 200 ns ramp reads the write margin about 7 mV low, the safe direction, because the flip lags the DC loss point by about 0.8 ns. A 2 us ramp in the same test gives 739.7 mV, which shows that the gap comes from the ramp rate.

@@ -43,7 +43,7 @@ Other targets are `make netlists`, `make layouts`, `make benches` and `make clea
 | layout/ | Magic Tcl generators, one per cell |
 | signoff/ | sram.toml, the locked sram.limits.toml, pending |
 | tests/ | the pytest suite, its own cases (tests/cases) and planted faults (tests/faults) |
-| doc/ | the bit-cell datasheet and the design review table |
-| runs/ | short committed reports of runs, each naming its command |
+| doc/ | the bit-cell datasheet (sram_cell.rst) and the design review table (design_review.rst) |
+| runs/ | short committed reports of runs, each naming its command (ci_2core.rst, the CI run on 2 cores) |
 
 Generated files go to build/ and are never committed.
