@@ -34,7 +34,7 @@ XPU2     pfet_01v8  pull-up, QB     0.42     0.30
 2. First cut
 ============
 
-The first cut uses square-law devices and the drain currents of single devices at tt, 1.8 V, 27 C with gate and drain at the rail, taken from one ngspice operating point with the kit's models. The currents are 196.5 uA for an nfet of 0.42/0.15 um, 348.9 uA for 0.70/0.15 um and 39.6 uA for a pfet of 0.42/0.30 um. Threshold magnitudes of 0.5 V (nfet) and 0.7 V (pfet at L = 0.30 um) are assumed.
+The first cut uses square-law devices and the drain currents of single devices at tt, 1.8 V, 27 C with gate and drain at the rail, from one operating point with the kit's models (`ngspice -b doc/first_cut.spice`). The currents are 196.5 uA for an nfet of 0.42/0.15 um, 348.9 uA for 0.70/0.15 um and 39.6 uA for a pfet of 0.42/0.30 um. Threshold magnitudes of 0.5 V (nfet) and 0.7 V (pfet at L = 0.30 um) are assumed.
 
 2.1 Read disturbance and cell ratio
 -----------------------------------
