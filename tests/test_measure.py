@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases.make_cases import falling, ramp
 from padra import measure
 from padra.measure import MeasureError
 
@@ -42,16 +43,6 @@ def write_lines(path, lines):
     path.write_text("".join(line + "\n" for line in lines))
     return path
 
-
-def ramp():
-    """The bench's BL ramp, 0.1 ns steps."""
-    time = np.linspace(0.0, 220e-9, 2201)
-    bitline = np.interp(time, [0.0, 10e-9, 210e-9], [VDD, VDD, 0.0])
-    return time, bitline
-
-
-def falling(bitline, trip):
-    return np.clip(VDD / 2 + 100.0 * (bitline - trip), 0.0, VDD)
 
 # -----------------------------------------------------------------------------
 # Case files

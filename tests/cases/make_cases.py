@@ -81,12 +81,21 @@ def wrdata(path, scale, *vectors):
             out.write("".join(f"{x: .8e} {vector[i]: .8e} " for vector in vectors) + "\n")
 
 
-def write_ramp(path, trip):
-    """Bench ramp of BL with the node falling through vdd/2 at BL = trip."""
+def ramp():
+    """The bench's BL ramp, 0.1 ns steps."""
     time = np.linspace(0.0, 220e-9, 2201)
     bitline = np.interp(time, [0.0, 10e-9, 210e-9], [VDD, VDD, 0.0])
-    node = np.clip(VDD / 2 + 100.0 * (bitline - trip), 0.0, VDD)
-    wrdata(path, time, bitline, node, np.full_like(time, VDD))
+    return time, bitline
+
+
+def falling(bitline, trip):
+    """Node falling steeply through vdd/2 at BL = trip."""
+    return np.clip(VDD / 2 + 100.0 * (bitline - trip), 0.0, VDD)
+
+
+def write_ramp(path, trip):
+    time, bitline = ramp()
+    wrdata(path, time, bitline, falling(bitline, trip), np.full_like(time, VDD))
 
 
 def write_cases(folder):
