@@ -13,8 +13,8 @@ export PDK_ROOT PDK
 # The bench post scripts call python3, which must be the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CELLS   := sram_cell
-BENCHES := bitcell
+CELLS   := sram_cell sense_amp
+BENCHES := bitcell sense
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
@@ -73,6 +73,11 @@ build/gds/%.gds: layout/%.tcl build/netlist/%.spice
 build/benches/bitcell.spice: xschem/tb_bitcell.sch xschem/sram_cell.sym xschem/xschemrc | xschem-home
 	@mkdir -p build/benches
 	$(XSCHEM_RUN) -o ../build/benches -N bitcell.spice tb_bitcell.sch
+	@test -s $@
+
+build/benches/sense.spice: xschem/tb_sense.sch xschem/sense_amp.sym xschem/xschemrc | xschem-home
+	@mkdir -p build/benches
+	$(XSCHEM_RUN) -o ../build/benches -N sense.spice tb_sense.sch
 	@test -s $@
 
 # -----------------------------------------------------------------------------

@@ -156,14 +156,151 @@ def bitcell(folder):
     return figures
 
 
+# -----------------------------------------------------------------------------
+# Sense amplifier offset
+# -----------------------------------------------------------------------------
+
+RESOLVED_FRACTION = 0.9
+OFFSET_RESOLUTION = 0.0005
+
+
+def read_offset_log(path):
+    """Read the bisection log: a range line, then one line per step."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: offset log missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: offset log empty")
+    header = lines[0]
+    if len(header) != 7 or [header[0], header[3], header[5]] != ["range", "steps", "vdd"]:
+        raise MeasureError(f"{path}:1: unparsed range line: {' '.join(header)!r}")
+    try:
+        low, high = float(header[1]), float(header[2])
+        count = int(header[4])
+        supply = float(header[6])
+    except ValueError:
+        raise MeasureError(f"{path}:1: unparsed range line: {' '.join(header)!r}")
+    steps = []
+    for number, words in enumerate(lines[1:], 2):
+        try:
+            if len(words) != 4:
+                raise ValueError
+            index = int(words[0])
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed step line: {' '.join(words)!r}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        if index != len(steps):
+            raise MeasureError(f"{path}:{number}: step {index} out of order")
+        steps.append(values)
+    if len(steps) != count:
+        raise MeasureError(f"{path}: {len(steps)} steps logged, {count} expected")
+    return low, high, supply, steps
+
+
+def bisect_offset(low, high, supply, steps, resolution=OFFSET_RESOLUTION):
+    """Decision boundary of BL minus BLB, in volts, replayed from the logged steps.
+
+    Each step is (input, OUT, OUTB) at the end of its transient. OUT high means
+    that the input lay above the boundary.
+    """
+    if not high > low:
+        raise MeasureError(f"offset search range {low} to {high} is empty")
+    if not supply > 0:
+        raise MeasureError(f"offset search supply {supply} is not positive")
+    lower, upper = low, high
+    tolerance = 1e-6 + 1e-5 * (high - low)
+    for index, (value, out, outb) in enumerate(steps):
+        middle = (lower + upper) / 2
+        if abs(value - middle) > tolerance:
+            raise MeasureError(f"offset step {index}: input {value} is not the midpoint {middle}")
+        if max(out, outb) < RESOLVED_FRACTION * supply or min(out, outb) > (1 - RESOLVED_FRACTION) * supply:
+            raise MeasureError(f"offset step {index}: outputs {out} and {outb} are not resolved")
+        if out > outb:
+            upper = middle
+        else:
+            lower = middle
+    if upper - lower > resolution * (1 + 1e-9):
+        raise MeasureError(f"offset search ends {1000 * (upper - lower):.3f} mV wide, "
+                           f"more than {1000 * resolution:.3f} mV")
+    if lower == low or upper == high:
+        raise MeasureError("offset lies outside the search range")
+    return (lower + upper) / 2
+
+
+# -----------------------------------------------------------------------------
+# Sense amplifier delay
+# -----------------------------------------------------------------------------
+
+def level_crossings(time, trace, level):
+    """Interpolated times at which trace passes through level, either way."""
+    above = trace > level
+    found = []
+    for i in np.nonzero(above[:-1] != above[1:])[0]:
+        fraction = (level - trace[i]) / (trace[i + 1] - trace[i])
+        found.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return found
+
+
+def resolution_time(time, enable, out, outb, supply, expected):
+    """Time from SAE at 50 % to the last vdd/2 crossing of either output, in seconds.
+
+    expected names the output that the input should raise ("out" or "outb").
+    A decision that ends otherwise, or an output that never crosses after SAE,
+    leaves no time and raises.
+    """
+    time, enable, out, outb, supply = (np.asarray(trace, dtype=float)
+                                       for trace in (time, enable, out, outb, supply))
+    if not (len(time) == len(enable) == len(out) == len(outb) == len(supply)) or len(time) < 3:
+        raise MeasureError("delay: traces of unequal or short length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("delay: time runs backwards")
+    if expected not in ("out", "outb"):
+        raise MeasureError(f"delay: unknown expected output {expected!r}")
+    vdd = float(supply[-1])
+    half = vdd / 2
+    rising = [moment for moment in level_crossings(time, enable, half)
+              if np.interp(moment + 1e-15, time, enable) > half]
+    if not rising:
+        raise MeasureError("delay: SAE never rises through vdd/2")
+    start = rising[0]
+    high, low = (out, outb) if expected == "out" else (outb, out)
+    if high[-1] < RESOLVED_FRACTION * vdd or low[-1] > (1 - RESOLVED_FRACTION) * vdd:
+        raise MeasureError(f"delay: {expected} is not high with the other output low at the end")
+    if not any(moment > start for moment in level_crossings(time, high, half)):
+        raise MeasureError(f"delay: {expected} does not cross vdd/2 after SAE")
+    last = max(moment for trace in (out, outb) for moment in level_crossings(time, trace, half))
+    return last - start
+
+
+# -----------------------------------------------------------------------------
+# Sense bench
+# -----------------------------------------------------------------------------
+
+def sense(folder):
+    """Figures of the sense bench from the files in folder."""
+    folder = Path(folder)
+    low, high, supply, steps = read_offset_log(folder / "sense_offset.txt")
+    figures = {"offset_mv": 1000 * bisect_offset(low, high, supply, steps)}
+    delays = []
+    for name, expected in (("bl", "out"), ("blb", "outb")):
+        data = read_columns(folder / f"sense_delay_{name}.txt", 4)
+        delays.append(resolution_time(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], expected))
+    figures["resolution_ns"] = 1e9 * max(delays)
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("bitcell",):
-        print("usage: python3 -m padra.measure bitcell", file=sys.stderr)
+    benches = {"bitcell": bitcell, "sense": sense}
+    if len(argv) != 1 or argv[0] not in benches:
+        print("usage: python3 -m padra.measure bitcell|sense", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = bitcell(folder)
+        figures = benches[argv[0]](folder)
     except MeasureError as error:
         print(f"padra.measure: {error}", file=sys.stderr)
         return 1
