@@ -701,7 +701,7 @@ C {devices/lab_pin.sym} 480 -1600 0 0 {name=l230 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 520 -1570 2 0 {name=l231 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 520 -1600 2 0 {name=l232 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -1600 0 0 {name=ON
-W=0.42
+W=1.00
 L=0.15
 nf=1
 mult=1
@@ -713,7 +713,7 @@ C {devices/lab_pin.sym} 780 -1600 0 0 {name=l234 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 820 -1570 2 0 {name=l235 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -1600 2 0 {name=l236 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -1600 0 0 {name=OP
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -725,7 +725,7 @@ C {devices/lab_pin.sym} 1080 -1600 0 0 {name=l238 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 1120 -1570 2 0 {name=l239 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1120 -1600 2 0 {name=l240 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -1600 0 0 {name=OBN
-W=0.42
+W=1.00
 L=0.15
 nf=1
 mult=1
@@ -737,7 +737,7 @@ C {devices/lab_pin.sym} 1380 -1600 0 0 {name=l242 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 1420 -1570 2 0 {name=l243 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -1600 2 0 {name=l244 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -1600 0 0 {name=OBP
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
