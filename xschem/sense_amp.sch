@@ -628,7 +628,7 @@ C {devices/lab_pin.sym} 1120 -1430 2 0 {name=l205 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -1400 0 0 {name=l206 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 1120 -1370 2 0 {name=l207 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 1120 -1400 2 0 {name=l208 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -1400 0 0 {name=PR1
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -1400 0 0 {name=PL5
 W=1.00
 L=0.15
 nf=1
@@ -637,10 +637,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -1430 2 0 {name=l209 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 -1400 0 0 {name=l210 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 1420 -1370 2 0 {name=l211 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1380 -1400 0 0 {name=l210 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1420 -1370 2 0 {name=l211 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 1420 -1400 2 0 {name=l212 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -1400 0 0 {name=PR2
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -1400 0 0 {name=PL6
 W=1.00
 L=0.15
 nf=1
@@ -649,10 +649,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 -1430 2 0 {name=l213 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 -1400 0 0 {name=l214 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 1720 -1370 2 0 {name=l215 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1680 -1400 0 0 {name=l214 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1720 -1370 2 0 {name=l215 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 1720 -1400 2 0 {name=l216 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -1400 0 0 {name=PR3
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -1400 0 0 {name=PL7
 W=1.00
 L=0.15
 nf=1
@@ -661,10 +661,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 -1430 2 0 {name=l217 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1980 -1400 0 0 {name=l218 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 2020 -1370 2 0 {name=l219 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1980 -1400 0 0 {name=l218 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 2020 -1370 2 0 {name=l219 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 2020 -1400 2 0 {name=l220 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -1400 0 0 {name=PR4
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -1400 0 0 {name=PL8
 W=1.00
 L=0.15
 nf=1
@@ -673,10 +673,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 -1430 2 0 {name=l221 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 -1400 0 0 {name=l222 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 2320 -1370 2 0 {name=l223 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 2280 -1400 0 0 {name=l222 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 2320 -1370 2 0 {name=l223 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 2320 -1400 2 0 {name=l224 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1600 0 0 {name=PCL
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1600 0 0 {name=PR1
 W=1.00
 L=0.15
 nf=1
@@ -685,10 +685,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -1630 2 0 {name=l225 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 -1600 0 0 {name=l226 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 220 -1570 2 0 {name=l227 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 180 -1600 0 0 {name=l226 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 220 -1570 2 0 {name=l227 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 220 -1600 2 0 {name=l228 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -1600 0 0 {name=PCR
+C {sky130_fd_pr/pfet_01v8.sym} 500 -1600 0 0 {name=PR2
 W=1.00
 L=0.15
 nf=1
@@ -697,23 +697,23 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -1630 2 0 {name=l229 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -1600 0 0 {name=l230 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 480 -1600 0 0 {name=l230 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 520 -1570 2 0 {name=l231 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 520 -1600 2 0 {name=l232 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -1600 0 0 {name=ON
+C {sky130_fd_pr/pfet_01v8.sym} 800 -1600 0 0 {name=PR3
 W=1.00
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -1630 2 0 {name=l233 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 820 -1630 2 0 {name=l233 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 -1600 0 0 {name=l234 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 820 -1570 2 0 {name=l235 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 -1600 2 0 {name=l236 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -1600 0 0 {name=OP
-W=0.42
+C {devices/lab_pin.sym} 820 -1570 2 0 {name=l235 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 820 -1600 2 0 {name=l236 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1600 0 0 {name=PR4
+W=1.00
 L=0.15
 nf=1
 mult=1
@@ -722,22 +722,22 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -1630 2 0 {name=l237 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -1600 0 0 {name=l238 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 1120 -1570 2 0 {name=l239 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1120 -1570 2 0 {name=l239 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 1120 -1600 2 0 {name=l240 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -1600 0 0 {name=OBN
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -1600 0 0 {name=PR5
 W=1.00
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -1630 2 0 {name=l241 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 1380 -1600 0 0 {name=l242 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 1420 -1570 2 0 {name=l243 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 -1600 2 0 {name=l244 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -1600 0 0 {name=OBP
-W=0.42
+C {devices/lab_pin.sym} 1420 -1630 2 0 {name=l241 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 -1600 0 0 {name=l242 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 1420 -1570 2 0 {name=l243 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1420 -1600 2 0 {name=l244 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -1600 0 0 {name=PR6
+W=1.00
 L=0.15
 nf=1
 mult=1
@@ -745,20 +745,116 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 -1630 2 0 {name=l245 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 -1600 0 0 {name=l246 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 1720 -1570 2 0 {name=l247 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 1680 -1600 0 0 {name=l246 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 1720 -1570 2 0 {name=l247 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 1720 -1600 2 0 {name=l248 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -1600 0 0 {name=PR7
+W=1.00
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -1630 2 0 {name=l249 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1980 -1600 0 0 {name=l250 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 2020 -1570 2 0 {name=l251 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 2020 -1600 2 0 {name=l252 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -1600 0 0 {name=PR8
+W=1.00
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -1630 2 0 {name=l253 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2280 -1600 0 0 {name=l254 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 2320 -1570 2 0 {name=l255 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 2320 -1600 2 0 {name=l256 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1800 0 0 {name=PCL
+W=1.00
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -1830 2 0 {name=l257 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 -1800 0 0 {name=l258 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 220 -1770 2 0 {name=l259 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 220 -1800 2 0 {name=l260 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -1800 0 0 {name=PCR
+W=1.00
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -1830 2 0 {name=l261 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -1800 0 0 {name=l262 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 520 -1770 2 0 {name=l263 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 520 -1800 2 0 {name=l264 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -1800 0 0 {name=ON
+W=2.00
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -1830 2 0 {name=l265 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 780 -1800 0 0 {name=l266 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 820 -1770 2 0 {name=l267 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -1800 2 0 {name=l268 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1800 0 0 {name=OP
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -1830 2 0 {name=l269 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 -1800 0 0 {name=l270 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 1120 -1770 2 0 {name=l271 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1120 -1800 2 0 {name=l272 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -1800 0 0 {name=OBN
+W=2.00
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -1830 2 0 {name=l273 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 1380 -1800 0 0 {name=l274 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1420 -1770 2 0 {name=l275 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 -1800 2 0 {name=l276 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -1800 0 0 {name=OBP
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -1830 2 0 {name=l277 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1680 -1800 0 0 {name=l278 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1720 -1770 2 0 {name=l279 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 1720 -1800 2 0 {name=l280 sig_type=std_logic lab=VDD}
 C {devices/ipin.sym} -200 -2400 0 0 {name=p1 lab=BL}
-C {devices/lab_pin.sym} -200 -2400 2 0 {name=l249 sig_type=std_logic lab=BL}
+C {devices/lab_pin.sym} -200 -2400 2 0 {name=l281 sig_type=std_logic lab=BL}
 C {devices/ipin.sym} -200 -2380 0 0 {name=p2 lab=BLB}
-C {devices/lab_pin.sym} -200 -2380 2 0 {name=l250 sig_type=std_logic lab=BLB}
+C {devices/lab_pin.sym} -200 -2380 2 0 {name=l282 sig_type=std_logic lab=BLB}
 C {devices/ipin.sym} -200 -2360 0 0 {name=p3 lab=SAE}
-C {devices/lab_pin.sym} -200 -2360 2 0 {name=l251 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} -200 -2360 2 0 {name=l283 sig_type=std_logic lab=SAE}
 C {devices/opin.sym} -200 -2340 0 0 {name=p4 lab=OUT}
-C {devices/lab_pin.sym} -200 -2340 0 0 {name=l252 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -200 -2340 0 0 {name=l284 sig_type=std_logic lab=OUT}
 C {devices/opin.sym} -200 -2320 0 0 {name=p5 lab=OUTB}
-C {devices/lab_pin.sym} -200 -2320 0 0 {name=l253 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} -200 -2320 0 0 {name=l285 sig_type=std_logic lab=OUTB}
 C {devices/iopin.sym} -200 -2300 0 0 {name=p6 lab=VDD}
-C {devices/lab_pin.sym} -200 -2300 2 0 {name=l254 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -200 -2300 2 0 {name=l286 sig_type=std_logic lab=VDD}
 C {devices/iopin.sym} -200 -2280 0 0 {name=p7 lab=VSS}
-C {devices/lab_pin.sym} -200 -2280 2 0 {name=l255 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -200 -2280 2 0 {name=l287 sig_type=std_logic lab=VSS}
