@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by sense_amp_sch.py from its device table} -200 -2500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=TAIL1
 W=1.00
 L=0.15

@@ -1,0 +1,75 @@
+# =============================================================================
+# sense_amp_sch.py : writes sense_amp.sch from its device table
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+# -----------------------------------------------------------------------------
+# Device table
+# -----------------------------------------------------------------------------
+# One instance per drawn finger. Columns: name, type, drain, gate, source,
+# body, W and L in um.
+
+def group(prefix, count, kind, drain, gate, source, body, width, length):
+    return [(f"{prefix}{k}", kind, drain, gate, source, body, width, length) for k in range(1, count + 1)]
+
+
+DEVICES = (group("TAIL", 6,  "n", "TAIL", "SAE", "VSS",  "VSS", 1.00, 0.15)
+         + group("INL",  8,  "n", "DL",   "BL",  "TAIL", "VSS", 2.00, 0.50)
+         + group("INR",  8,  "n", "DR",   "BLB", "TAIL", "VSS", 2.00, 0.50)
+         + group("DUM",  2,  "n", "TAIL", "VSS", "TAIL", "VSS", 2.00, 0.50)
+         + group("NL",   12, "n", "XA",   "XB",  "DL",   "VSS", 4.00, 0.15)
+         + group("NR",   12, "n", "XB",   "XA",  "DR",   "VSS", 4.00, 0.15)
+         + group("PL",   8,  "p", "XA",   "XB",  "VDD",  "VDD", 1.00, 0.15)
+         + group("PR",   8,  "p", "XB",   "XA",  "VDD",  "VDD", 1.00, 0.15)
+         + [("PCL", "p", "XA",   "SAE", "VDD", "VDD", 1.00, 0.15),
+            ("PCR", "p", "XB",   "SAE", "VDD", "VDD", 1.00, 0.15),
+            ("ON",  "n", "OUT",  "XA",  "VSS", "VSS", 2.00, 0.15),
+            ("OP",  "p", "OUT",  "XA",  "VDD", "VDD", 0.42, 0.15),
+            ("OBN", "n", "OUTB", "XB",  "VSS", "VSS", 2.00, 0.15),
+            ("OBP", "p", "OUTB", "XB",  "VDD", "VDD", 0.42, 0.15)])
+
+PINS = [("BL", "ipin"), ("BLB", "ipin"), ("SAE", "ipin"), ("OUT", "opin"), ("OUTB", "opin"),
+        ("VDD", "iopin"), ("VSS", "iopin")]
+
+# -----------------------------------------------------------------------------
+# Schematic
+# -----------------------------------------------------------------------------
+# Devices sit on a grid with a net label on every terminal, eight to a row.
+
+def schematic():
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             "T {Written by sense_amp_sch.py from its device table} -200 -2500 0 0 0.4 0.4 {}"]
+    labels = 0
+
+    def label(x, y, rotation, net):
+        nonlocal labels
+        labels += 1
+        lines.append(f"C {{devices/lab_pin.sym}} {x} {y} {rotation} 0 "
+                     f"{{name=l{labels} sig_type=std_logic lab={net}}}")
+
+    for i, (name, kind, drain, gate, source, body, width, length) in enumerate(DEVICES):
+        x = 200 + 300 * (i % 8)
+        y = -200 - 200 * (i // 8)
+        symbol = "nfet_01v8" if kind == "n" else "pfet_01v8"
+        lines.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name}\nW={width:.2f}\nL={length:.2f}\n"
+                     f"nf=1\nmult=1\nmodel={symbol}\nspiceprefix=X\n}}")
+
+        # The pfet symbol has its source at the top
+        top, bottom = (drain, source) if kind == "n" else (source, drain)
+        label(x + 20, y - 30, 2, top)
+        label(x - 20, y, 0, gate)
+        label(x + 20, y + 30, 2, bottom)
+        label(x + 20, y, 2, body)
+
+    for k, (net, kind) in enumerate(PINS):
+        y = -2400 + 20 * k
+        lines.append(f"C {{devices/{kind}.sym}} -200 {y} 0 0 {{name=p{k + 1} lab={net}}}")
+        label(-200, y, 0 if kind == "opin" else 2, net)
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("sense_amp.sch")
+    target.write_text(schematic())
