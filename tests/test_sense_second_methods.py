@@ -142,7 +142,7 @@ def test_gate_shift_reappears_as_offset(tmp_path, nominal, side, sense):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the kit's model turns a delvto of 20 mV on one input "
-                   "device into an offset of 22.5 mV (12.5 % over), see the sense_amp datasheet")
+                   "device into an offset change of 22.5 to 23.0 mV (13 to 15 % over), see the sense_amp datasheet")
 @pytest.mark.parametrize("side, sense", [("BL", 1), ("BLB", -1)], ids=["BL device", "BLB device"])
 def test_delvto_imbalance_reappears_as_offset(tmp_path, nominal, side, sense):
     shifted = offset(run_bench(tmp_path, "tt", control=delvto_lines(input_fingers(side), IMBALANCE)))
