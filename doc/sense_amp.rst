@@ -1,0 +1,132 @@
+======================================
+sense_amp: sense amplifier datasheet
+======================================
+
+1. Design
+=========
+
+sense_amp is a latch-type voltage sense amplifier on the SKY130 1.8 V devices. The bit lines drive the gates of an nfet input pair, whose drains (DL, DR) are the sources of a cross-coupled inverter pair with latch nodes XA and XB. An nfet tail switch driven by SAE connects the input pair's common source (TAIL) to ground. While SAE is low, two pfets precharge XA and XB to VDD and both outputs are low. When SAE rises, the side whose bit line is higher discharges its latch node first and the latch regenerates. Two inverters buffer the latch nodes, so OUT goes high when BL is above BLB and OUTB when BLB is above BL. The cell holds its own substrate and n-well taps.
+
+The ports are listed below.
+
+======== ========= =================================================
+port     direction function
+======== ========= =================================================
+BL, BLB  input     bit lines, near VDD while sensing
+SAE      input     sense enable, active high
+OUT      output    high when BL is above BLB, buffered from XA
+OUTB     output    high when BLB is above BL, buffered from XB
+VDD      supply    1.8 V rail, also the n-well tie
+VSS      supply    ground, also the substrate tie
+======== ========= =================================================
+
+Every finger is an instance of its own in the schematic, so the schematic and the extracted netlist draw mismatch for the same devices. The device table is written once, in xschem/sense_amp_sch.py, which writes xschem/sense_amp.sch. The layout generator reads the sizes back from the netlisted schematic. Each row of the table below stands for the BL-side group and its mirror on the BLB side (XINR, XNR, XPR, XPCR, XOBN, XOBP), except for the tail and the dummies.
+
+=============== ========== ============================ ======= ======== ========
+group           type       role                         fingers W (um)   L (um)
+=============== ========== ============================ ======= ======== ========
+XTAIL1-6        nfet_01v8  tail switch, gate SAE        6       1.00     0.15
+XINL1-8         nfet_01v8  input, gate BL, drain DL     8       2.00     0.50
+XDUM1-2         nfet_01v8  dummies at the input row     2       2.00     0.50
+XNL1-12         nfet_01v8  latch nfet, drain XA         12      4.00     0.15
+XPL1-8          pfet_01v8  latch pfet, drain XA         8       1.00     0.15
+XPCL            pfet_01v8  precharge of XA, gate SAE    1       1.00     0.15
+XON             nfet_01v8  output inverter, OUT         1       2.00     0.15
+XOP             pfet_01v8  output inverter, OUT         1       0.42     0.15
+=============== ========== ============================ ======= ======== ========
+
+The output inverters are skewed towards their nfet, so that they switch at 0.68 V while the latch's metastable level is 0.76 V (ss, 1.62 V, 125 C). An output therefore rises only after its latch node has left the metastable level.
+
+2. First cut
+============
+
+2.1 Mismatch law
+----------------
+
+The kit draws a threshold shift for every device instance, and after extraction for every finger. For nfet_01v8 the draw is sigma = A * G(w, l) / sqrt(w * l) with A = 3.356 mV um and the geometry factor G = (1 + 0.064 / l)(1 + 0.245 / w)(1 + 0.056 / (w l)), each term with the kit's small offsets, where w and l are the finger's size in um. For pfet_01v8 the draw is added after the geometry factor, so sigma = A / sqrt(w * l) with A = 5.856 mV um. Both laws are read from the kit's continuous model files by padra.kit. A narrow, short nfet finger pays twice, through its area and through G: a finger of 1.00/0.15 um has G = 2.36 and a sigma of 20.4 mV, while 4.00/0.15 um has G = 1.59 and 6.9 mV.
+
+2.2 Offset budget
+-----------------
+
+The input-referred offset is the sum of each device group's threshold spread, times the group's referral factor k (the offset change per volt of threshold change), over both sides of the cell. The referral factors were taken from the sense bench itself, with every finger of one group shifted by 20 mV of delvto from its nominal value. The table below gives the budget of the drawn sizes, from `.venv/bin/python3 doc/sense_amp_first_cut.py`. The "pair" column is k * sigma * sqrt(2) for the two mirrored groups.
+
+=========== ======= ========= ===== ======= ======= ===== ===== ========
+group       fingers W/L (um)  G     finger  device  k, tt k, ss pair, ss
+=========== ======= ========= ===== ======= ======= ===== ===== ========
+input pair  8       2.00/0.50 1.285 4.31 mV 1.52 mV 1.150 1.125 2.43 mV
+latch nfet  12      4.00/0.15 1.590 6.89 mV 1.99 mV 1.425 1.475 4.15 mV
+latch pfet  8       1.00/0.15 1.000 15.1 mV 5.35 mV 0.100 0.225 1.70 mV
+precharge   1       1.00/0.15 1.000 15.1 mV 15.1 mV 0.025 0.025 0.53 mV
+output nfet 1       2.00/0.15 1.829 11.2 mV 11.2 mV 0.000 0.000 0.00 mV
+output pfet 1       0.42/0.15 1.000 23.3 mV 23.3 mV 0.025 0.025 0.82 mV
+=========== ======= ========= ===== ======= ======= ===== ===== ========
+
+The predicted offset sigma is 4.9 mV at tt and 5.2 mV at ss. The offset is read to 0.5 mV, so a referral factor of 0.025 is the resolution of the step and may be zero. The 3-sigma limit of 30 mV leaves room for a sigma of 10 mV. The drawn sizes keep the prediction near half of that, because the row is judged on 20 samples, whose sigma estimate itself spreads by about 16 %.
+
+2.3 From the first cut to the drawn sizes
+-----------------------------------------
+
+The first sizes assumed that the input pair dominates the offset, as in a latch whose input pair works in saturation: four input fingers of 1.50/0.30 um a side (1.90 mV from the law), two latch nfet fingers of 1.00/0.15 um, one latch pfet of 1.00/0.15 um and two tail fingers of 1.00/0.15 um. That schematic was not kept. `signoff sim signoff/sram.toml sense --schematic --samples 20` on it gave an offset sigma of 27.3 mV at tt, which fails the row.
+
+The referral factors explain the miss. With both bit lines near VDD the input devices have about 1.2 V of overdrive and work as switches in their linear region, while the latch nfets turn on near their threshold. A threshold shift of a latch nfet then moves the offset by 1.4 to 3 times its size, and at 1.00/0.15 um each latch finger has a sigma of 20.4 mV. Longer latch fingers raised k (2.95 at 2.00/0.50 um) faster than they lowered sigma, and a weaker tail lowered k to 1.4 but made the resolution time 1.5 ns at tt. The drawn cell therefore uses many wide, short latch fingers (twelve of 4.00/0.15 um a side), a tail of six 1.00/0.15 um fingers for speed, and eight input fingers of 2.00/0.50 um a side.
+
+2.4 Regeneration time
+---------------------
+
+The resolution time at ss, 1.62 V, 125 C is estimated in three parts. The latch nodes first fall together from VDD to the metastable level V_m, at the mean discharge current of one side, t_fall = C_cm (VDD - V_m) / I. The input difference builds a latch difference dV_1 = g_d * dV_in * t_fall / C_d in that time, where g_d is the difference of the two sides' currents per volt of input. The latch then regenerates with tau = C_d / g, where g is the negative differential conductance of the latch nodes at V_m, until the losing node reaches the output inverter's threshold V_inv, a difference of 2 (V_m - V_inv). Last, the output pfet charges the output node to VDD / 2.
+
+The table below gives the pieces, each from an operating point, a DC sweep of both latch nodes held on one source, or a small-signal admittance of the latch nodes at 200 MHz, in tests/test_sense_second_methods.py (`.venv/bin/python3 -m pytest -s tests/test_sense_second_methods.py`).
+
+=========================== ============= =========================================
+piece                       value         source
+=========================== ============= =========================================
+V_m                         0.763 V       zero of the latch-node current
+V_inv                       0.682 V       OUTB at VDD / 2 in the same sweep
+C_d (differential)          110 fF        admittance of XA with XB driven opposite
+g (differential)            -1.62 mS      same admittance, real part
+tau = C_d / g               67.8 ps
+C_cm (common mode)          61.8 fF       admittance of XA with XB driven alike
+I (mean, VDD to V_m)        380 uA        DC sweep
+g_d                         0.497 mS      DC sweep with a 1 mV input split
+output node                 5.9 fF        admittance of OUT, with the 5 fF load
+output pull-up current      41.8 uA       operating point, OUT at VDD / 2
+=========================== ============= =========================================
+
+With a 50 mV input the estimate is 0.366 ns, against the 1 ns of the resolution row.
+
+3. Layout
+=========
+
+4. Bench
+========
+
+The sense bench (xschem/tb_sense.sch, netlisted to build/benches/sense.spice) instantiates the cell with 5 fF on each output. SAE rises at 2 ns with 20 ps edges and stays high to the end of each 6 ns transient. The post script `python3 -m padra.measure sense` reads the bench's files and prints offset_mv and resolution_ns.
+
+The offset is found by bisection on the differential input BL minus BLB about a common level of VDD minus 25 mV. The search spans -128 to +128 mV in 9 steps, so it ends on an interval of 0.5 mV, whose midpoint is printed. Each step sets both bit-line sources by `alter` and runs a transient, and the decision is OUT against OUTB at the end. The deck never resets, because a reset would restore the parsed values and so drop any threshold shift set by `alter`. The deck writes each step's input and both outputs to sense_offset.txt, and the post script replays the search from that log. It fails on a step whose input is not the midpoint of the interval before it, on a step whose outputs have not both resolved (one above 90 % and the other below 10 % of VDD), on an interval wider than 0.5 mV, and on a boundary at either end of the range.
+
+The resolution time is measured twice, with BL at VDD and BLB 50 mV below, and with the inputs exchanged. It runs from SAE at VDD / 2 to the last VDD / 2 crossing of either output. The output that the input should raise must end above 90 % of VDD and the other below 10 %, and must cross VDD / 2 after SAE, or the post script fails and the run prints no figure. The larger of the two times is printed as resolution_ns.
+
+5. Results
+==========
+
+5.2 Second methods
+------------------
+
+Each comparison below is run by tests/test_sense_second_methods.py (`make test`) on the schematic cell with the kit's continuous models, the ones the sign-off uses, without mismatch. The figures come from `.venv/bin/python3 -m pytest -s tests/test_sense_second_methods.py`.
+
+================================== ====================== ================ ===========
+comparison                         bench                  second method    tolerance
+================================== ====================== ================ ===========
+BL input gates 20 mV low, tt       +20.50 mV              +20 mV           0.6 mV
+BLB input gates 20 mV low, tt      -19.50 mV              -20 mV           0.6 mV
+delvto +20 mV on XINL1-8, tt       +23.00 mV              +20 mV           10 %
+delvto +20 mV on XINR1-8, tt       -22.50 mV              -20 mV           10 %
+resolution, 50 mV, ss              0.501 ns               0.366 ns (hand)  35 %
+regeneration slope, ss             62.8 ps                67.8 ps (C/g)    25 %
+================================== ====================== ================ ===========
+
+A gate shift is made by a source in series with the gates of one input device in a copy of the cell, and it reappears within the 0.5 mV resolution of the search.
+
+The delvto imbalance misses its 10 % tolerance, and is listed as a miss (an expected failure in the test). Its sign is right, and it holds within a factor of 2, which the test gates. The kit's model turns a threshold shift into a larger current change than the same gate shift. A single input finger at 1.775 V of gate voltage gives 1.28 to 1.82 times the current change for delvto as for the gate, depending on its drain voltage (`ngspice -b doc/sense_amp_delvto.spice`), because its mobility falls with the vertical field, which the model takes from the gate overdrive plus twice the threshold. The offset figure of the bench is input-referred, so a threshold draw of the sign-off reads about 13 % larger as offset than its own size.
+
+The hand estimate of the resolution time reads 27 % short. It leaves out the SAE edge, the kickback of the latch nodes above VDD when SAE rises, and the time that the common mode spends near V_m. The slope of the resolution time against the logarithm of the input (50 and 5 mV) gives the regeneration time constant of the transient, 62.8 ps, against 67.8 ps from C_d / g at V_m.
