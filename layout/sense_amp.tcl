@@ -1,0 +1,1143 @@
+# =============================================================================
+# sense_amp.tcl : latch sense amplifier layout from schematic sizes
+# =============================================================================
+
+proc fail {message} {
+    puts stderr "sense_amp.tcl: $message"
+    exit 1
+}
+
+foreach variable {LAYOUT_NETLIST LAYOUT_GDS} {
+    if {![info exists ::env($variable)]} {
+        fail "$variable is not set"
+    }
+}
+set netlist_path $::env(LAYOUT_NETLIST)
+set gds_path     $::env(LAYOUT_GDS)
+set cell         sense_amp
+
+# -----------------------------------------------------------------------------
+# Device sizes
+# -----------------------------------------------------------------------------
+# Sizes are held in integer nanometres; Magic's internal grid is 5 nm. A group
+# is every instance named by its prefix and a number (XINL1 .. XINLn), or by
+# the prefix alone (XPCL).
+
+set groups {
+    XTAIL nfet    XINL  nfet    XINR  nfet    XDUM  nfet
+    XNL   nfet    XNR   nfet    XON   nfet    XOBN  nfet
+    XPL   pfet    XPR   pfet    XPCL  pfet    XPCR  pfet
+    XOP   pfet    XOBP  pfet
+}
+
+proc nanometres {device key text} {
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(u|n)?$} $text -> number unit]} {
+        fail "$device: cannot read $key=$text"
+    }
+    set value [expr {[string tolower $unit] eq "n" ? $number : $number * 1000.0}]
+    set rounded [expr {round($value)}]
+    if {abs($value - $rounded) > 0.01 || $rounded % 5 != 0} {
+        fail "$device: $key=$text is off the 5 nm grid"
+    }
+    return $rounded
+}
+
+proc read_fingers {path cell groups} {
+    if {![file readable $path]} {
+        fail "netlist $path not found"
+    }
+    set handle [open $path]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+
+    set pattern "^([join [dict keys $groups] |])\[0-9\]*\$"
+    set inside 0
+    set found 0
+    set fingers [dict create]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string toupper [lindex $words 0]]
+        if {$first eq ".SUBCKT"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            set found [expr {$found || $inside}]
+        } elseif {$first eq ".ENDS"} {
+            set inside 0
+        } elseif {$inside && [regexp {^[XM]} $first]} {
+            if {![regexp $pattern $first -> group]} {
+                fail "$first in .subckt $cell is no device of this layout"
+            }
+            set model    [lindex $words 5]
+            set expected sky130_fd_pr__[dict get $groups $group]_01v8
+            if {$model ne $expected} {
+                fail "$first: model $model where $expected is drawn"
+            }
+            set parameters [dict create nf 1 m 1]
+            foreach word [lrange $words 6 end] {
+                if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                    dict set parameters [string tolower $key] $value
+                }
+            }
+            foreach key {w l} {
+                if {![dict exists $parameters $key]} {
+                    fail "$first: no [string toupper $key] on its line"
+                }
+            }
+            if {[dict get $parameters nf] != 1 || [dict get $parameters m] != 1} {
+                fail "$first: one finger (nf=1 m=1) is drawn per instance"
+            }
+            dict lappend fingers $group [list $first \
+                [nanometres $first W [dict get $parameters w]] \
+                [nanometres $first L [dict get $parameters l]]]
+        }
+    }
+    if {!$found} {
+        fail "no .subckt $cell in $path"
+    }
+    foreach group [dict keys $groups] {
+        if {![dict exists $fingers $group]} {
+            fail "group $group not found in .subckt $cell of $path"
+        }
+    }
+    return $fingers
+}
+
+set fingers [read_fingers $netlist_path $cell $groups]
+foreach group [dict keys $groups] {
+    lassign [lindex [dict get $fingers $group] 0] first W($group) L($group)
+    foreach finger [dict get $fingers $group] {
+        lassign $finger device width length
+        if {$width != $W($group) || $length != $L($group)} {
+            fail "$group: $device is W=[expr {$width / 1000.0}] L=[expr {$length / 1000.0}],\
+                $first W=[expr {$W($group) / 1000.0}] L=[expr {$L($group) / 1000.0}]; a group has one size"
+        }
+    }
+    if {$W($group) < 420} {
+        fail "$group: W=[expr {$W($group) / 1000.0}] is under the 0.42 um finger width"
+    }
+    if {$L($group) < 150} {
+        fail "$group: L=[expr {$L($group) / 1000.0}] is under 0.15 um"
+    }
+    set count($group) [llength [dict get $fingers $group]]
+}
+
+# The two halves are drawn as mirror images, finger for finger.
+foreach {left right} {XINL XINR XNL XNR XON XOBN XPL XPR XPCL XPCR XOP XOBP} {
+    if {$count($left) != $count($right)} {
+        fail "$count($left) $left and $count($right) $right fingers; both halves need the same count"
+    }
+}
+if {$count(XINL) % 2} {
+    fail "$count(XINL) fingers per input device; a one-row common centroid needs an even count"
+}
+if {$count(XDUM) % 2} {
+    fail "$count(XDUM) dummies; the same number goes at each end of the input row"
+}
+
+# -----------------------------------------------------------------------------
+# Design rules (nm)
+# -----------------------------------------------------------------------------
+
+set contact             170
+set contact_to_gate        55
+set contact_end            60
+set diff_enclosure         40
+set tall_part             265
+set poly_to_diff           75
+set poly_endcap           130
+set poly_space            210
+set pad_width             270
+set pc_to_diff            235
+set pc_enclosure_far       80
+set gate_reach            270
+set li_space              170
+set li_enclosure           80
+set diff_space            270
+set nwell_enclosure       180
+set ptap_to_nwell         130
+set ring_width            290
+set tap_enclosure         120
+set m1_space              140
+set mcon_enclosure         45
+set mcon_enclosure_far     60
+set mcon_pitch            360
+set via_size              260
+set via_enclosure_far      30
+set track                 260
+set track_pitch           400
+set column_pitch          400
+set implant               125
+
+set half_contact [expr {$contact / 2}]
+set half_via     [expr {$via_size / 2}]
+
+proc snap {value} {
+    return [expr {5 * int(floor($value / 5.0))}]
+}
+
+proc max_of {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc min_of {values} {
+    return [tcl::mathfunc::min {*}$values]
+}
+
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
+# A row is a list of regions, gates and breaks between diffusion islands,
+# built as mirror images about its middle element. place_row sets x with
+# that element's centre at x = 0. Bars join neighbouring gates of one net
+# whose contacts sit on the same side of the row.
+
+# Contacts of a region of the given height: first one's offset and the span
+proc contact_layout {height} {
+    set contacts [expr {max(1, ($height - 2 * $::contact_end + $::contact) / (2 * $::contact))}]
+    set span [expr {(2 * $contacts - 1) * $::contact}]
+    return [list [snap [expr {($height - $span) / 2.0}]] $span]
+}
+
+proc contact_centres {height} {
+    lassign [contact_layout $height] first span
+    set result {}
+    for {set y [expr {$first + $::half_contact}]} {$y < $first + $span} {incr y [expr {2 * $::contact}]} {
+        lappend result $y
+    }
+    return $result
+}
+
+proc highest_contact {height} {
+    return [lindex [contact_centres $height] end]
+}
+
+proc region {net} {
+    return [dict create kind region net $net]
+}
+
+proc gate {group net side} {
+    return [dict create kind gate group $group net $net side $side \
+        w $::W($group) l $::L($group)]
+}
+
+proc island_break {} {
+    return [dict create kind break]
+}
+
+set mirror_names {
+    XA XB  XB XA  DL DR  DR DL  BL BLB  BLB BL  OUT OUTB  OUTB OUT
+    XINL XINR  XINR XINL  XNL XNR  XNR XNL  XON XOBN  XOBN XON
+    XPL XPR  XPR XPL  XPCL XPCR  XPCR XPCL  XOP XOBP  XOBP XOP
+}
+
+proc mapped {elements} {
+    set result {}
+    foreach element $elements {
+        foreach key {net group} {
+            if {[dict exists $element $key] && [dict exists $::mirror_names [dict get $element $key]]} {
+                dict set element $key [dict get $::mirror_names [dict get $element $key]]
+            }
+        }
+        if {[dict get $element kind] eq "gate"} {
+            dict set element w $::W([dict get $element group])
+            dict set element l $::L([dict get $element group])
+        }
+        lappend result $element
+    }
+    return $result
+}
+
+proc mirrored {elements} {
+    return [mapped [lreverse $elements]]
+}
+
+proc kind_at {elements index} {
+    if {$index < 0 || $index >= [llength $elements]} {
+        return ""
+    }
+    return [dict get [lindex $elements $index] kind]
+}
+
+proc joined {elements first second} {
+    if {[kind_at $elements $first] ne "gate" || [kind_at $elements $second] ne "gate"} {
+        return 0
+    }
+    set a [lindex $elements $first]
+    set b [lindex $elements $second]
+    return [expr {[dict get $a net] eq [dict get $b net] && [dict get $a side] eq [dict get $b side]}]
+}
+
+# Overhang of a lone gate's contact pad past the gate
+proc pad_overhang {elements index} {
+    if {[joined $elements [expr {$index - 2}] $index] || [joined $elements $index [expr {$index + 2}]]} {
+        return 0
+    }
+    set length [dict get [lindex $elements $index] l]
+    return [expr {5 * int(ceil(max(0, $::pad_width - $length) / 10.0))}]
+}
+
+proc region_length {elements index} {
+    set left  [expr {[kind_at $elements [expr {$index - 1}]] eq "gate"}]
+    set right [expr {[kind_at $elements [expr {$index + 1}]] eq "gate"}]
+    if {!($left && $right)} {
+        return [expr {$::contact_to_gate + $::contact + $::diff_enclosure}]
+    }
+    set a [lindex $elements [expr {$index - 1}]]
+    set b [lindex $elements [expr {$index + 1}]]
+    set length [expr {$::contact + 2 * $::contact_to_gate}]
+    if {[dict get $a w] != [dict get $b w]} {
+        set length [expr {max($length, $::tall_part + $::poly_to_diff)}]
+    }
+    if {[dict get $a side] eq [dict get $b side] && ![joined $elements [expr {$index - 1}] [expr {$index + 1}]]} {
+        set length [expr {max($length, $::poly_space \
+            + [pad_overhang $elements [expr {$index - 1}]] + [pad_overhang $elements [expr {$index + 1}]])}]
+    }
+    return $length
+}
+
+proc place_row {elements island_gap {contact_net ""}} {
+    set count [llength $elements]
+
+    # Positions along x
+    set x 0
+    set placed {}
+    for {set i 0} {$i < $count} {incr i} {
+        set element [lindex $elements $i]
+        switch [dict get $element kind] {
+            break {
+                dict set element left $x
+                set x [expr {$x + $island_gap}]
+                dict set element right $x
+            }
+            gate {
+                dict set element left $x
+                set x [expr {$x + [dict get $element l]}]
+                dict set element right $x
+            }
+            region {
+                dict set element left $x
+                set x [expr {$x + [region_length $elements $i]}]
+                dict set element right $x
+            }
+        }
+        lappend placed $element
+    }
+    set middle [lindex $placed [expr {$count / 2}]]
+    set shift [expr {-[snap [expr {([dict get $middle left] + [dict get $middle right]) / 2.0}]]}]
+
+    # Contact columns and diffusion pieces
+    set pieces  {}
+    set columns {}
+    for {set i 0} {$i < $count} {incr i} {
+        set element [lindex $placed $i]
+        set kind [dict get $element kind]
+        if {$kind eq "break"} {
+            continue
+        }
+        set left  [expr {[dict get $element left] + $shift}]
+        set right [expr {[dict get $element right] + $shift}]
+        dict set element left  $left
+        dict set element right $right
+        if {$kind eq "gate"} {
+            lappend pieces [list $left $right [dict get $element w]]
+            lset placed $i $element
+            continue
+        }
+        set before [expr {[kind_at $elements [expr {$i - 1}]] eq "gate" ? [dict get [lindex $elements [expr {$i - 1}]] w] : 0}]
+        set after  [expr {[kind_at $elements [expr {$i + 1}]] eq "gate" ? [dict get [lindex $elements [expr {$i + 1}]] w] : 0}]
+        if {$before == 0 || $after == 0} {
+            set height [expr {max($before, $after)}]
+            set column [expr {$before > 0 ? $left + $::contact_to_gate : $right - $::contact_to_gate - $::contact}]
+            lappend pieces [list $left $right $height]
+        } elseif {$before == $after} {
+            set height $before
+            set column [snap [expr {$left + ($right - $left - $::contact) / 2.0}]]
+            lappend pieces [list $left $right $height]
+        } else {
+            set height [expr {max($before, $after)}]
+            lappend pieces [list $left $right [expr {min($before, $after)}]]
+            if {$before > $after} {
+                set column [expr {$left + $::contact_to_gate}]
+                lappend pieces [list $left [expr {$left + $::tall_part}] $height]
+            } else {
+                set column [expr {$right - $::contact_to_gate - $::contact}]
+                lappend pieces [list [expr {$right - $::tall_part}] $right $height]
+            }
+        }
+        dict set element column $column
+        dict set element height $height
+        lappend columns [list $column $height]
+        lset placed $i $element
+    }
+
+    # Bars and their contact columns
+    set bars {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {[kind_at $placed $i] ne "gate" || [joined $placed [expr {$i - 2}] $i]} {
+            continue
+        }
+        set last $i
+        while {[joined $placed $last [expr {$last + 2}]]} {
+            incr last 2
+        }
+        set first_gate [lindex $placed $i]
+        set left  [dict get $first_gate left]
+        set right [dict get [lindex $placed $last] right]
+        set centre [snap [expr {($left + $right) / 2.0}]]
+        if {$contact_net ne ""} {
+            set best ""
+            for {set j [expr {$i - 1}]} {$j <= $last + 1} {incr j 2} {
+                set candidate [lindex $placed $j]
+                if {[dict get $candidate net] ne $contact_net} {
+                    continue
+                }
+                set middle [expr {[dict get $candidate column] + $::half_contact}]
+                if {$best eq "" || abs($middle) < abs($best)} {
+                    set best $middle
+                }
+            }
+            set centre $best
+        }
+        lappend bars [dict create net [dict get $first_gate net] side [dict get $first_gate side] \
+            first $i last $last left $left right $right centre $centre]
+    }
+
+    set row [dict create elements $placed pieces $pieces columns $columns \
+        left [dict get [lindex $placed 0] left] right [dict get [lindex $placed end] right]]
+
+    # Contact heights of bars above the row
+    set placed_bars {}
+    foreach bar $bars {
+        if {[dict get $bar side] eq "up"} {
+            dict set bar clear [clear_height $row $bar]
+        }
+        lappend placed_bars $bar
+    }
+    dict set row bars $placed_bars
+    return $row
+}
+
+# Diffusion height a bar contact above the row must clear: the diffusion near
+# the contact or under the bar, and the contact strips beside it.
+proc clear_height {row bar} {
+    set centre [dict get $bar centre]
+    set reach  [expr {$::half_contact + $::pc_to_diff}]
+    set height 0
+    foreach piece [dict get $row pieces] {
+        lassign $piece left right top
+        if {($right > $centre - $reach && $left < $centre + $reach) || \
+                ($right > [dict get $bar left] - $::poly_to_diff && $left < [dict get $bar right] + $::poly_to_diff)} {
+            set height [expr {max($height, $top)}]
+        }
+    }
+    set reach [expr {$::half_contact + $::li_space}]
+    foreach column [dict get $row columns] {
+        lassign $column left top
+        if {$left + $::contact > $centre - $reach && $left < $centre + $reach} {
+            set height [expr {max($height, $top)}]
+        }
+    }
+    return $height
+}
+
+proc row_regions {row {net ""}} {
+    set result {}
+    foreach element [dict get $row elements] {
+        if {[dict get $element kind] eq "region" && ($net eq "" || [dict get $element net] eq $net)} {
+            lappend result $element
+        }
+    }
+    return $result
+}
+
+proc row_bars {row net} {
+    set result {}
+    foreach bar [dict get $row bars] {
+        if {[dict get $bar net] eq $net} {
+            lappend result $bar
+        }
+    }
+    return $result
+}
+
+proc row_height {row} {
+    return [max_of [lmap piece [dict get $row pieces] {lindex $piece 2}]]
+}
+
+proc column_centre {element} {
+    return [expr {[dict get $element column] + $::half_contact}]
+}
+
+proc strip_bottom {height} {
+    return [expr {[lindex [contact_layout $height] 0] - $::li_enclosure}]
+}
+
+# Gate contact centre of a bar above its row, from the row's bottom
+proc bar_level {bar} {
+    return [expr {[dict get $bar clear] + $::gate_reach + $::half_contact}]
+}
+
+# Tail row: the middle region is TAIL so that SAE reaches its contact there
+set start [expr {$count(XTAIL) % 2 == 0 && ($count(XTAIL) / 2) % 2 == 0 ? "TAIL" : "VSS"}]
+set elements [list [region $start]]
+set net $start
+for {set i 0} {$i < $count(XTAIL)} {incr i} {
+    set net [expr {$net eq "VSS" ? "TAIL" : "VSS"}]
+    lappend elements [gate XTAIL SAE down] [region $net]
+}
+set tail_row [place_row $elements $diff_space TAIL]
+
+# Input row
+# Two-finger units (S g D g S, TAIL as source) in ABBA order, A = XINL, with
+# the dummies at both ends in the same diffusion. With an odd number of units
+# per side, whole units cannot be mirrored: the row is then a single A finger
+# at each end, drain DL outermost, and A and B units mirrored about a B unit
+# in the middle (for three units A' A B B B A A'), so both centroids still lie
+# on the centre line; the end drains are DL, so the dummies stand on their own
+# TAIL islands beyond a diffusion break.
+set units [expr {$count(XINL) / 2}]
+set dummy_end [list [region TAIL]]
+for {set i 0} {$i < $count(XDUM) / 2} {incr i} {
+    lappend dummy_end [gate XDUM VSS up] [region TAIL]
+}
+set pattern {}
+for {set i 0} {$i < $units / 2} {incr i} {
+    lappend pattern XINL XINR XINR XINL
+}
+set drain_of {XINL DL XINR DR}
+set net_of   {XINL BL XINR BLB}
+set elements $dummy_end
+if {$units % 2 == 1} {
+    set pattern [concat [lrange $pattern 0 [expr {$units - 2}]] XINR [lrange $pattern [expr {$units - 1}] end]]
+    lappend elements [island_break] [region DL] [gate XINL BL up] [region TAIL]
+}
+foreach group $pattern {
+    lappend elements [gate $group [dict get $net_of $group] up] [region [dict get $drain_of $group]] \
+        [gate $group [dict get $net_of $group] up] [region TAIL]
+}
+if {$units % 2 == 1} {
+    lappend elements [gate XINL BL up] [region DL] [island_break] {*}$dummy_end
+} else {
+    set elements [concat [lrange $elements 0 end-1] $dummy_end]
+}
+set input_row [place_row $elements $diff_space]
+
+# Latch row: output nfet islands outside, latch nfet islands inside
+set half [list [region VSS]]
+set net VSS
+for {set i 0} {$i < $count(XON)} {incr i} {
+    set net [expr {$net eq "VSS" ? "OUT" : "VSS"}]
+    lappend half [gate XON XA up] [region $net]
+}
+lappend half [island_break] [region DL]
+set net DL
+for {set i 0} {$i < $count(XNL)} {incr i} {
+    set net [expr {$net eq "DL" ? "XA" : "DL"}]
+    lappend half [gate XNL XB up] [region $net]
+}
+set n_row [place_row [concat $half [list [island_break]] [mirrored $half]] $diff_space]
+
+# P row, walked outward from the shared VDD in the middle
+# The precharge gates take their contact above the row and the others below,
+# so that SAE and the two cross-coupled tracks below do not meet.
+set outward [list [region VDD]]
+set net VDD
+foreach {group gate_net side other} {XPCL SAE up XA  XPL XB down XA  XOP XA down OUT} {
+    if {$net ne "VDD" && $net ne $other} {
+        lappend outward [island_break] [region VDD]
+        set net VDD
+    }
+    for {set i 0} {$i < $count($group)} {incr i} {
+        set net [expr {$net eq "VDD" ? $other : "VDD"}]
+        lappend outward [gate $group $gate_net $side] [region $net]
+    }
+}
+set p_row [place_row [concat [lreverse $outward] [mapped [lrange $outward 1 end]]] $diff_space]
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+proc place_box {left bottom right top} {
+    set corners {}
+    foreach value [list $left $bottom $right $top] {
+        lappend corners [format %.3fum [expr {$value / 1000.0}]]
+    }
+    box values {*}$corners
+}
+
+proc rect {layer left bottom right top} {
+    foreach value [list $left $bottom $right $top] {
+        if {$value % 5 != 0} {
+            fail "coordinate $value nm of $layer is off the 5 nm grid"
+        }
+    }
+    if {$left > $right} {
+        lassign [list $right $left] left right
+    }
+    if {$bottom > $top} {
+        lassign [list $top $bottom] bottom top
+    }
+    place_box $left $bottom $right $top
+    paint $layer
+}
+
+proc square {layer left bottom} {
+    rect $layer $left $bottom [expr {$left + $::contact}] [expr {$bottom + $::contact}]
+}
+
+proc li_column {left from to} {
+    rect li $left $from [expr {$left + $::contact}] $to
+}
+
+# Stacked mcon and via1 on a pad of met1, centred at x, y
+proc via_stack {x y} {
+    set left [expr {$x - $::half_contact}]
+    set bottom [expr {$y - $::half_contact}]
+    square mcon $left $bottom
+    rect m1 [expr {$x - $::half_via}] [expr {$y - $::half_via - $::via_enclosure_far}] \
+        [expr {$x + $::half_via}] [expr {$y + $::half_via + $::via_enclosure_far}]
+    rect via1 [expr {$x - $::half_via}] [expr {$y - $::half_via}] [expr {$x + $::half_via}] [expr {$y + $::half_via}]
+}
+
+proc via_at {x y} {
+    rect via1 [expr {$x - $::half_via}] [expr {$y - $::half_via}] [expr {$x + $::half_via}] [expr {$y + $::half_via}]
+}
+
+proc mcon_at {x y} {
+    square mcon [expr {$x - $::half_contact}] [expr {$y - $::half_contact}]
+}
+
+# Horizontal met1 track centred at y over the given x centres of contacts
+proc track {y centres {vias {}}} {
+    set reach_contact [expr {$::half_contact + $::mcon_enclosure_far}]
+    set reach_via     [expr {$::half_via + $::via_enclosure_far}]
+    set left  [min_of [concat [lmap x $centres {expr {$x - $reach_contact}}] [lmap x $vias {expr {$x - $reach_via}}]]]
+    set right [max_of [concat [lmap x $centres {expr {$x + $reach_contact}}] [lmap x $vias {expr {$x + $reach_via}}]]]
+    rect m1 $left [expr {$y - $::track / 2}] $right [expr {$y + $::track / 2}]
+    foreach x $centres {
+        mcon_at $x $y
+    }
+    foreach x $vias {
+        via_at $x $y
+    }
+}
+
+# Vertical met2 column between two via centres
+proc column {x from to} {
+    set reach [expr {$::half_via + $::via_enclosure_far}]
+    rect m2 [expr {$x - $::half_via}] [expr {min($from, $to) - $reach}] \
+        [expr {$x + $::half_via}] [expr {max($from, $to) + $reach}]
+}
+
+proc draw_row {row y0 diffusion diffusion_contact} {
+    set elements [dict get $row elements]
+    foreach piece [dict get $row pieces] {
+        lassign $piece left right height
+        rect $diffusion $left $y0 $right [expr {$y0 + $height}]
+    }
+
+    # Contact levels of the bars
+    set bars {}
+    foreach bar [dict get $row bars] {
+        if {[dict get $bar side] eq "up"} {
+            set bottom [expr {$y0 + [dict get $bar clear] + $::gate_reach}]
+        } else {
+            set bottom [expr {$y0 - $::gate_reach - $::contact}]
+        }
+        dict set bar bottom $bottom
+        dict set bar y [expr {$bottom + $::half_contact}]
+        lappend bars $bar
+    }
+    dict set row bars $bars
+
+    # Gates, bars and gate contacts
+    foreach bar $bars {
+        set bottom [dict get $bar bottom]
+        set pad_bottom [expr {$bottom - $::pc_enclosure_far}]
+        set pad_top    [expr {$bottom + $::contact + $::pc_enclosure_far}]
+        for {set i [dict get $bar first]} {$i <= [dict get $bar last]} {incr i 2} {
+            set element [lindex $elements $i]
+            if {[dict get $bar side] eq "up"} {
+                rect poly [dict get $element left] [expr {$y0 - $::poly_endcap}] [dict get $element right] $pad_top
+            } else {
+                rect poly [dict get $element left] $pad_bottom [dict get $element right] \
+                    [expr {$y0 + [dict get $element w] + $::poly_endcap}]
+            }
+        }
+        set centre [dict get $bar centre]
+        set half_pad [expr {$::pad_width / 2}]
+        rect poly [expr {min([dict get $bar left], $centre - $half_pad)}] $pad_bottom \
+            [expr {max([dict get $bar right], $centre + $half_pad)}] $pad_top
+        set left [expr {$centre - $::half_contact}]
+        square pc $left $bottom
+        rect li $left $pad_bottom [expr {$left + $::contact}] $pad_top
+    }
+
+    # Diffusion contacts and their strips
+    set placed {}
+    foreach element $elements {
+        if {[dict get $element kind] eq "region"} {
+            lassign [contact_layout [dict get $element height]] first span
+            set first [expr {$y0 + $first}]
+            for {set k 0} {$k < ($span + $::contact) / (2 * $::contact)} {incr k} {
+                square $diffusion_contact [dict get $element column] [expr {$first + 2 * $k * $::contact}]
+            }
+            dict set element bottom [expr {$first - $::li_enclosure}]
+            dict set element top    [expr {$first + $span + $::li_enclosure}]
+            dict set element lowest  [expr {$first + $::half_contact}]
+            dict set element highest [expr {$first + $span - $::half_contact}]
+            li_column [dict get $element column] [dict get $element bottom] [dict get $element top]
+        }
+        lappend placed $element
+    }
+    dict set row elements $placed
+    return $row
+}
+
+# Tap ring around the box, contacted all round and covered in li
+proc ring {tap tap_contact left bottom right top} {
+    set width $::ring_width
+    set outer_left   [expr {$left - $width}]
+    set outer_bottom [expr {$bottom - $width}]
+    set outer_right  [expr {$right + $width}]
+    set outer_top    [expr {$top + $width}]
+    foreach {l b r t} [list \
+            $outer_left $outer_bottom $outer_right $bottom \
+            $outer_left $top $outer_right $outer_top \
+            $outer_left $bottom $left $top \
+            $right $bottom $outer_right $top] {
+        rect $tap $l $b $r $t
+        rect li $l $b $r $t
+    }
+    set margin [expr {($width - $::contact) / 2}]
+    set pitch  [expr {2 * $::contact}]
+    foreach {from to fixed horizontal} [list \
+            $outer_left $outer_right $outer_bottom 1 \
+            $outer_left $outer_right $top 1 \
+            $bottom $top $outer_left 0 \
+            $bottom $top $right 0] {
+        set length [expr {$to - $from - 2 * $::tap_enclosure}]
+        set contacts [expr {($length + $::contact) / $pitch}]
+        set start [expr {$from + [snap [expr {($to - $from - ($contacts * $pitch - $::contact)) / 2.0}]]}]
+        for {set k 0} {$k < $contacts} {incr k} {
+            set along [expr {$start + $k * $pitch}]
+            if {$horizontal} {
+                square $tap_contact $along [expr {$fixed + $margin}]
+            } else {
+                square $tap_contact [expr {$fixed + $margin}] $along
+            }
+        }
+    }
+}
+
+# Rail of met1 over a ring side, with mcons along the ring
+proc rail {left right bottom ring_left ring_right} {
+    rect m1 $left $bottom $right [expr {$bottom + $::ring_width}]
+    set y [expr {$bottom + $::ring_width / 2}]
+    set length [expr {$ring_right - $ring_left}]
+    set contacts [expr {($length - 2 * $::mcon_enclosure_far - $::contact) / $::mcon_pitch + 1}]
+    set start [expr {$ring_left + [snap [expr {($length - ($contacts - 1) * $::mcon_pitch) / 2.0}]]}]
+    for {set k 0} {$k < $contacts} {incr k} {
+        mcon_at [expr {$start + $k * $::mcon_pitch}] $y
+    }
+}
+
+proc port_label {text layer x y index} {
+    place_box $x $y $x $y
+    label $text c $layer
+    port make $index
+}
+
+proc net_label {text layer x y} {
+    place_box $x $y $x $y
+    label $text c $layer
+}
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+# From the bottom: VSS rail on the p-tap ring, tail row, TAIL strap, input
+# row, BL and BLB, latch row, the XA and XB gate tracks, the ring sides
+# between the wells, the p row's gate tracks, the p row, VDD rail. The input
+# row's diffusion bottom is y = 0; met2 columns carry SAE (x = 0), DL and DR,
+# XA and XB, OUT and OUTB between the levels.
+
+# Input row and the DL and DR straps inside it, on the top contacts
+set drain_heights [lmap element [concat [row_regions $input_row DL] [row_regions $input_row DR]] {dict get $element height}]
+set dr_strap [min_of [lmap height $drain_heights {highest_contact $height}]]
+set dl_strap [expr {$dr_strap - $track_pitch}]
+set drain_bottom [min_of [concat [expr {$dl_strap - $half_contact}] [lmap height $drain_heights {strip_bottom $height}]]]
+
+# TAIL strap under the input row: li joining every TAIL strip, met1 above
+set tail_strap_top    [expr {min($drain_bottom - $li_space, $dl_strap - $track / 2 - $m1_space - $mcon_enclosure)}]
+set tail_strap_y      [expr {$tail_strap_top - $half_contact}]
+set tail_strap_bottom [expr {$tail_strap_top - $contact}]
+
+# Tail row, its VSS strips clear of the strap
+lassign [contact_layout $W(XTAIL)] first span
+set tail_top [min_of [list [expr {-2 * $poly_endcap - $poly_space}] [expr {-$diff_space}] \
+    [expr {$tail_strap_bottom - $li_space - ($first + $span + $li_enclosure - $W(XTAIL))}]]]
+set tail_y [expr {$tail_top - $W(XTAIL)}]
+
+# VSS ring side under the tail row
+set tail_pc_bottom  [expr {$tail_y - $gate_reach - $contact}]
+set sae_tail_y      [expr {$tail_pc_bottom + $half_contact}]
+set ring_bottom_top [min_of [list [expr {$tail_pc_bottom - $li_enclosure - $li_space}] \
+    [expr {$sae_tail_y - $half_via - $via_enclosure_far - $m1_space}]]]
+
+# BL and BLB above the input row
+set bl_y  [max_of [lmap bar [row_bars $input_row BL] {bar_level $bar}]]
+set blb_y [max_of [concat [expr {$bl_y + $track_pitch}] [lmap bar [row_bars $input_row BLB] {bar_level $bar}]]]
+set input_poly_top [max_of [lmap bar [dict get $input_row bars] \
+    {expr {[bar_level $bar] + $half_contact + $pc_enclosure_far}}]]
+set input_li_top [expr {max($blb_y + $half_contact, $input_poly_top)}]
+
+# Ring boxes (inner edges)
+set n_half [max_of [lmap row [list $tail_row $input_row $n_row] {expr {max(-[dict get $row left], [dict get $row right])}}]]
+set n_ring_half [expr {$n_half + $diff_space}]
+set p_ring_half [expr {max(-[dict get $p_row left], [dict get $p_row right]) + $diff_space}]
+set nwell_half  [expr {$p_ring_half + $ring_width + $nwell_enclosure}]
+
+# Latch row levels: XA, XB, OUT and OUTB below it, DL and DR straps inside
+set level_a [expr {max($blb_y + $track_pitch, $input_li_top + $li_space + $half_contact)}]
+set latch_heights [lmap element [concat [row_regions $n_row DL] [row_regions $n_row DR]] {dict get $element height}]
+set n_strap_offset [min_of [lmap height $latch_heights {highest_contact $height}]]
+
+# Met2 columns and output nfet straps, per side
+proc distances {row net sign} {
+    set result {}
+    foreach element [row_regions $row $net] {
+        if {$sign * [column_centre $element] > 0} {
+            lappend result [expr {abs([column_centre $element])}]
+        }
+    }
+    return $result
+}
+set n_y_floor -1000000
+foreach {sign drain latch output supply} {-1 DL XA OUT XON 1 DR XB OUTB XOBN} {
+    # Output column outside every OUT drain
+    set output_distance [max_of [concat [distances $n_row $output $sign] [distances $p_row $output $sign]]]
+    set out_x($sign) [expr {$sign * $output_distance}]
+
+    # Latch column at the p row's innermost XA drain, inside the OUT strap
+    set output_inner [expr {[min_of [distances $n_row $output $sign]] - $half_contact - $mcon_enclosure_far}]
+    set reach [expr {$half_via + $via_enclosure_far}]
+    set latch_distance [expr {min([min_of [distances $p_row $latch $sign]], $output_inner - $m1_space - $reach)}]
+    if {$latch_distance < $half_via + $m1_space + $reach} {
+        fail "no met2 column for $latch between SAE and $output"
+    }
+    set latch_x($sign) [expr {$sign * $latch_distance}]
+
+    # The outer VSS region of the output nfets reaches the ring side in li.
+    # Inner ones, cut off by OUT strips, get a met1 strap to the ring side
+    # over the OUT strap below the row, so the row rises to clear it; the
+    # strap takes a contact row clear of the DL strap where there is one.
+    set vss [lsort -integer -decreasing [distances $n_row VSS $sign]]
+    set vss_outer($sign)  [lindex $vss 0]
+    set vss_inner($sign)  [lrange $vss 1 end]
+    set vss_offset($sign) [highest_contact $W($supply)]
+    foreach y [contact_centres $W($supply)] {
+        if {abs($n_strap_offset - $y) >= $track_pitch} {
+            set vss_offset($sign) $y
+        }
+    }
+    set limit [expr {$output_distance - $column_pitch}]
+    if {[llength $vss_inner($sign)] > 0} {
+        set n_y_floor [expr {max($n_y_floor, $level_a + $track_pitch - $vss_offset($sign))}]
+        if {abs($n_strap_offset - $vss_offset($sign)) < $track_pitch} {
+            set limit [expr {min($limit, [min_of $vss_inner($sign)] - $half_contact - $mcon_enclosure_far \
+                - $m1_space - $half_via - $via_enclosure_far)}]
+        }
+    }
+
+    # Drain column near the middle of its strap
+    set drains [distances $n_row $drain $sign]
+    set start [snap [expr {([min_of $drains] + [max_of $drains]) / 2.0}]]
+    set found ""
+    for {set offset 0} {$offset < 10000 && $found eq ""} {incr offset 5} {
+        foreach d [list [expr {$start + $offset}] [expr {$start - $offset}]] {
+            if {$found eq "" && $d >= $column_pitch && $d <= $limit \
+                    && abs($d - abs($latch_x($sign))) >= $column_pitch} {
+                set found $d
+            }
+        }
+    }
+    if {$found eq ""} {
+        fail "no met2 column for $drain clear of $latch and $output"
+    }
+    set drain_x($sign) [expr {$sign * $found}]
+}
+
+set n_y [max_of [list \
+    [expr {$input_li_top + $li_space - [min_of [lmap element [row_regions $n_row] {strip_bottom [dict get $element height]}]]}] \
+    [expr {$level_a + $track + $m1_space - $n_strap_offset}] \
+    [expr {$input_poly_top + $poly_space + $poly_endcap}] $n_y_floor]]
+set n_strap [expr {$n_y + $n_strap_offset}]
+
+# Gate tracks over the latch row
+set n_xa_y [max_of [lmap bar [row_bars $n_row XA] {expr {$n_y + [bar_level $bar]}}]]
+set n_xb_y [max_of [concat [expr {$n_xa_y + $track_pitch}] [lmap bar [row_bars $n_row XB] {expr {$n_y + [bar_level $bar]}}]]]
+set n_pc_top [max_of [lmap bar [dict get $n_row bars] {expr {$n_y + [bar_level $bar] + $half_contact}}]]
+
+# Ring sides between the wells
+set ring_n_bottom [max_of [list [expr {$n_xb_y + $half_contact + $li_space}] \
+    [expr {$n_pc_top + $li_enclosure + $li_space}] \
+    [expr {$n_y + [row_height $n_row] + $diff_space}] \
+    [expr {$n_pc_top + $pc_to_diff}]]]
+set nwell_bottom  [expr {$ring_n_bottom + $ring_width + $ptap_to_nwell}]
+set ring_p_bottom [expr {$nwell_bottom + $nwell_enclosure}]
+set ring_p_top    [expr {$ring_p_bottom + $ring_width}]
+
+# Gate tracks under the p row
+set p_xa_y [expr {$ring_p_top + $li_space + $half_contact}]
+set p_xb_y [expr {$p_xa_y + $track_pitch}]
+set p_y    [expr {$p_xb_y + $half_contact + $gate_reach}]
+
+# VDD ring side over the p row
+set p_top     [expr {$p_y + [row_height $p_row]}]
+set sae_bar   [lindex [row_bars $p_row SAE] 0]
+set sae_top_y [expr {$p_y + [bar_level $sae_bar]}]
+set ring_top_bottom [max_of [list [expr {$p_top + $diff_space}] \
+    [expr {$sae_top_y + $half_contact + $li_enclosure + $li_space}] \
+    [expr {$sae_top_y + $half_via + $via_enclosure_far + $m1_space}]]]
+
+# Cell extent
+set cell_half   [expr {max($n_ring_half + $ring_width + $implant, $nwell_half)}]
+set cell_left   [expr {-$cell_half}]
+set cell_right  $cell_half
+set cell_bottom [expr {$ring_bottom_top - $ring_width - $implant}]
+set cell_top    [expr {$ring_top_bottom + $ring_width + $nwell_enclosure}]
+
+# -----------------------------------------------------------------------------
+# Cell
+# -----------------------------------------------------------------------------
+
+# The kit's SRAM macros hold a cell of this name on Magic's search path, so
+# the path is emptied first and the cell is always drawn afresh.
+path search ""
+load $cell
+place_box -100000 -100000 100000 100000
+erase *
+erase labels
+
+# Rows
+set tail_row  [draw_row $tail_row  $tail_y ndiff ndc]
+set input_row [draw_row $input_row 0       ndiff ndc]
+set n_row     [draw_row $n_row     $n_y    ndiff ndc]
+set p_row     [draw_row $p_row     $p_y    pdiff pdc]
+
+# Wells and rings
+rect nwell [expr {-$nwell_half}] [expr {$ring_p_bottom - $nwell_enclosure}] $nwell_half $cell_top
+ring psd psc [expr {-$n_ring_half}] $ring_bottom_top $n_ring_half $ring_n_bottom
+ring nsd nsc [expr {-$p_ring_half}] $ring_p_top $p_ring_half $ring_top_bottom
+rail $cell_left $cell_right [expr {$ring_bottom_top - $ring_width}] \
+    [expr {-$n_ring_half - $ring_width}] [expr {$n_ring_half + $ring_width}]
+rail $cell_left $cell_right $ring_top_bottom \
+    [expr {-$p_ring_half - $ring_width}] [expr {$p_ring_half + $ring_width}]
+
+# Tail row: VSS down to the ring, TAIL up to the strap
+foreach element [row_regions $tail_row] {
+    if {[dict get $element net] eq "VSS"} {
+        li_column [dict get $element column] $ring_bottom_top [dict get $element top]
+    } else {
+        li_column [dict get $element column] [dict get $element bottom] $tail_strap_top
+    }
+}
+foreach bar [dict get $tail_row bars] {
+    set x [dict get $bar centre]
+    mcon_at $x $sae_tail_y
+    rect m1 [expr {min($x, 0) - $half_via}] [expr {$sae_tail_y - $half_via - $via_enclosure_far}] \
+        [expr {max($x, 0) + $half_via}] [expr {$sae_tail_y + $half_via + $via_enclosure_far}]
+    via_at 0 $sae_tail_y
+}
+
+# TAIL strap
+set tail_centres {}
+foreach element [concat [row_regions $input_row TAIL] [row_regions $tail_row TAIL]] {
+    lappend tail_centres [column_centre $element]
+}
+foreach element [row_regions $input_row TAIL] {
+    li_column [dict get $element column] $tail_strap_bottom [dict get $element top]
+}
+rect li [expr {[min_of $tail_centres] - $half_contact}] $tail_strap_bottom \
+    [expr {[max_of $tail_centres] + $half_contact}] $tail_strap_top
+set strap_contacts {}
+foreach x [lsort -integer $tail_centres] {
+    if {[llength $strap_contacts] == 0 || $x - [lindex $strap_contacts end] >= $mcon_pitch} {
+        lappend strap_contacts $x
+    }
+}
+track $tail_strap_y $strap_contacts
+net_label TAIL m1 [expr {[lindex $strap_contacts 0] - $half_contact - 30}] $tail_strap_y
+
+# DL and DR straps inside the input row
+set drain_centres {}
+foreach net {DL DR} {
+    foreach element [row_regions $input_row $net] {
+        li_column [dict get $element column] [expr {min($dl_strap - $half_contact, [dict get $element bottom])}] [dict get $element top]
+        lappend drain_centres [column_centre $element]
+    }
+}
+set strap_right [max_of [list [expr {-[min_of $drain_centres]}] [max_of $drain_centres] [expr {-$drain_x(-1)}] $drain_x(1)]]
+set strap_right [expr {$strap_right + $half_via + $via_enclosure_far}]
+set strap_left  [expr {-$strap_right}]
+foreach {net y x} [list DL $dl_strap $drain_x(-1) DR $dr_strap $drain_x(1)] {
+    rect m1 $strap_left [expr {$y - $track / 2}] $strap_right [expr {$y + $track / 2}]
+    foreach element [row_regions $input_row $net] {
+        mcon_at [column_centre $element] $y
+    }
+    via_at $x $y
+    column $x $y $n_strap
+    net_label $net m1 [expr {$strap_left + 30}] $y
+}
+
+# BL, BLB and the dummies' gates
+foreach {net y} [list BL $bl_y BLB $blb_y] {
+    rect m1 $cell_left [expr {$y - $track / 2}] $cell_right [expr {$y + $track / 2}]
+    foreach bar [row_bars $input_row $net] {
+        set x [dict get $bar centre]
+        li_column [expr {$x - $half_contact}] [dict get $bar bottom] [expr {$y + $half_contact}]
+        mcon_at $x $y
+    }
+}
+foreach bar [row_bars $input_row VSS] {
+    set x [dict get $bar centre]
+    set bottom [expr {[dict get $bar bottom] - $pc_enclosure_far}]
+    set top    [expr {[dict get $bar bottom] + $contact + $pc_enclosure_far}]
+    if {$x < 0} {
+        rect li [expr {-$n_ring_half}] $bottom [expr {$x + $half_contact}] $top
+    } else {
+        rect li [expr {$x - $half_contact}] $bottom $n_ring_half $top
+    }
+}
+
+# Latch row straps: DL and DR inside, XA, XB, OUT and OUTB below
+foreach sign {-1 1} {
+    set drain  [expr {$sign < 0 ? "DL" : "DR"}]
+    set latch  [expr {$sign < 0 ? "XA" : "XB"}]
+    set output [expr {$sign < 0 ? "OUT" : "OUTB"}]
+
+    set centres [lmap element [row_regions $n_row $drain] {column_centre $element}]
+    track $n_strap $centres [list $drain_x($sign)]
+
+    set centres {}
+    foreach element [row_regions $n_row $latch] {
+        li_column [dict get $element column] [expr {$level_a - $half_contact}] [dict get $element top]
+        lappend centres [column_centre $element]
+    }
+    track $level_a $centres [list $latch_x($sign)]
+
+    set centres {}
+    foreach element [row_regions $n_row $output] {
+        li_column [dict get $element column] [expr {$level_a - $half_contact}] [dict get $element top]
+        lappend centres [column_centre $element]
+    }
+    track $level_a $centres [list $out_x($sign)]
+
+    foreach element [row_regions $n_row VSS] {
+        if {[column_centre $element] == $sign * $vss_outer($sign)} {
+            set y [dict get $element lowest]
+            rect li [expr {$sign * $n_ring_half}] [expr {$y - $half_contact}] \
+                [expr {$sign * ($vss_outer($sign) - $half_contact)}] [expr {$y + $half_contact}]
+        }
+    }
+    if {[llength $vss_inner($sign)] > 0} {
+        track [expr {$n_y + $vss_offset($sign)}] [concat [expr {$sign * ($n_ring_half + $ring_width / 2)}] \
+            [lmap d $vss_inner($sign) {expr {$sign * $d}}]]
+    }
+}
+
+# Cross-coupled gate tracks over the latch row
+foreach {net y x} [list XA $n_xa_y $latch_x(-1) XB $n_xb_y $latch_x(1)] {
+    set centres {}
+    foreach bar [row_bars $n_row $net] {
+        set centre [dict get $bar centre]
+        li_column [expr {$centre - $half_contact}] [dict get $bar bottom] [expr {$y + $half_contact}]
+        lappend centres $centre
+    }
+    track $y $centres [list $x]
+}
+
+# Cross-coupled gate tracks under the p row
+foreach {net y x} [list XA $p_xa_y $latch_x(-1) XB $p_xb_y $latch_x(1)] {
+    set centres {}
+    foreach bar [row_bars $p_row $net] {
+        set centre [dict get $bar centre]
+        li_column [expr {$centre - $half_contact}] [expr {$y - $half_contact}] \
+            [expr {[dict get $bar bottom] + $contact + $pc_enclosure_far}]
+        lappend centres $centre
+    }
+    track $y $centres [list $x]
+}
+
+# P row strips: VDD to the ring, drains to tracks on their top contacts
+set sae_x [dict get $sae_bar centre]
+foreach element [row_regions $p_row VDD] {
+    set x [dict get $element column]
+    if {abs([column_centre $element] - $sae_x) < $contact + $li_space} {
+        li_column $x $ring_p_top [dict get $element top]
+    } else {
+        li_column $x [dict get $element bottom] $ring_top_bottom
+    }
+}
+foreach {net x} [list XA $latch_x(-1) XB $latch_x(1) OUT $out_x(-1) OUTB $out_x(1)] {
+    set regions [row_regions $p_row $net]
+    set top_of($net) [min_of [lmap element $regions {dict get $element highest}]]
+    foreach element $regions {
+        li_column [dict get $element column] [expr {$top_of($net) - $half_contact}] [dict get $element top]
+    }
+    track $top_of($net) [lmap element $regions {column_centre $element}] [list $x]
+}
+
+# Precharge gate contact
+via_stack $sae_x $sae_top_y
+
+# Met2 columns
+column 0 $sae_tail_y $sae_top_y
+rect m2 [expr {-$half_via}] $cell_bottom $half_via $sae_tail_y
+foreach {net x} [list XA $latch_x(-1) XB $latch_x(1)] {
+    column $x $level_a $top_of($net)
+}
+foreach x [list $out_x(-1) $out_x(1)] {
+    rect m2 [expr {$x - $half_via}] [expr {$level_a - $half_via - $via_enclosure_far}] \
+        [expr {$x + $half_via}] $cell_top
+}
+
+# Labels at the cell's edges, clear of other metal
+set edge 60
+port_label BL   m1 [expr {$cell_left + $edge}]  $bl_y  1
+port_label BLB  m1 [expr {$cell_right - $edge}] $blb_y 2
+port_label SAE  m2 0 [expr {$cell_bottom + $edge}] 3
+port_label OUT  m2 $out_x(-1) [expr {$cell_top - $edge}] 4
+port_label OUTB m2 $out_x(1) [expr {$cell_top - $edge}] 5
+port_label VDD  m1 [expr {$cell_left + $edge}] [expr {$ring_top_bottom + $ring_width / 2}] 6
+port_label VSS  m1 [expr {$cell_left + $edge}] [expr {$ring_bottom_top - $ring_width / 2}] 7
+set middle [snap [expr {($level_a + $n_xa_y) / 2.0}]]
+net_label XA m2 $latch_x(-1) $middle
+net_label XB m2 $latch_x(1) $middle
+
+# -----------------------------------------------------------------------------
+# Checks and output
+# -----------------------------------------------------------------------------
+
+# A cell with DRC errors is not written, so that make stops on it.
+select top cell
+box grow c 10um
+drc style drc(full)
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    puts stderr "DRC: $why ([llength $boxes])"
+    foreach area [lrange $boxes 0 4] {
+        puts stderr "    at [lmap value $area {format %.3f [expr {$value / 1000.0 * 5}]}]"
+    }
+    incr errors [llength $boxes]
+}
+if {$errors > 0} {
+    fail "$errors DRC errors in $cell"
+}
+
+gds write $gds_path
+puts "sense_amp.tcl: wrote $gds_path, [expr {($cell_right - $cell_left) / 1000.0}] x [expr {($cell_top - $cell_bottom) / 1000.0}] um"
+quit -noprompt
