@@ -20,7 +20,7 @@ The findings below are those of the document "Design review of the plan", each w
      - The mismatch law put the nfet's geometry factor on the pfet's draw too, which overstates the pull-up's sigma about fourfold.
      - high
      - One law per device type, with A and G read from the kit, is part of the engine.
-     - None yet. The engine and its calibration test are open (padra:sizing:engine).
+     - padra.kit reads the law per device type from the kit's model files, with G on the nfet's draw only (tests/test_kit.py). Its comparison with a kit Monte Carlo run is open with the engine (padra:sizing:engine).
    * - 2
      - The budget screen named write margin as binding, while read SNM binds with minimum devices.
      - high
@@ -60,17 +60,17 @@ The findings below are those of the document "Design review of the plan", each w
      - After extraction each finger draws its own mismatch with a larger nfet G, so the sense offset can double after layout.
      - high
      - Draws per finger, fingers of at least 0.42 um, offset sized on the drawn fingers.
-     - None yet. The sense amplifier and the engine are open (padra:cell:sense_amp, sram:spec:sa_offset, padra:sizing:engine).
+     - The sense amplifier's schematic has one instance per drawn finger, and its first cut uses the kit's law per finger (datasheet of sense_amp, section 2). sa_offset is met after extraction in the sign-off run, and the datasheet gives the offset sigma of the extracted cell beside the schematic's over 300 samples. The mismatch-draw comparison on the extracted netlist is open with the engine (padra:sizing:engine).
    * - 10
      - ngspice's reset wipes delvto set by alter, so a bisection by alterparam and reset would run without mismatch.
      - high
      - Inputs are stepped by alter on sources, and engine decks never reset.
-     - None yet. The sense bench and the engine are open (sram:spec:sa_offset, padra:sizing:engine).
+     - The sense bench steps both bit-line sources by alter and never resets. tests/test_sense_second_methods.py adds delvto to one input device from its own value through the bench: the sign holds and the size is within a factor of 2, while the 10 % tolerance is a listed miss (13 to 15 % over, datasheet of sense_amp, section 5.2). The engine's part is open (padra:sizing:engine).
    * - 11
      - A delay timed to the first output crossing also times a wrong decision.
      - low
      - The delay is timed on the expected output.
-     - None yet. The sense bench is open (sram:spec:sa_resolution).
+     - tests/test_sense_measure.py, where a reversed input and a decision on the wrong output each fail the delay measure.
    * - 12
      - Small consecutive ngspice seeds give serially correlated first draws, which understated sigma in the plan's screen.
      - medium
@@ -80,7 +80,7 @@ The findings below are those of the document "Design review of the plan", each w
 2. Cases from the second review
 ===============================
 
-A second reading of the plan gave four further cases. None of them was simulated here, because each concerns a part that is not built yet. Each rule is written into the description of its open item in signoff/pending.
+A second reading of the plan gave four further cases. None of them was simulated when it was found, because each concerned a part that was not built yet. Each rule is written into the description of its open item in signoff/pending, and case A is now covered by the sense bench's tests.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ A second reading of the plan gave four further cases. None of them was simulated
      - Both sense outputs can rise together before the latch regenerates, so a delay timed to the first crossing of the expected output can read short, and a wrong decision can still cross briefly.
      - medium
      - The delay runs from SAE at 50 % to the last vdd/2 crossing of either output, and the expected output must be high and the other low at the end of the run.
-     - None yet (sram:spec:sa_resolution).
+     - tests/test_sense_measure.py, with a losing output that crosses vdd/2 and falls back after the winner has risen, and with both outputs' end states checked.
    * - B
      - The bit-line and pattern benches each choose their own sense-enable time, so the swing row and the pattern row can both pass at timings that disagree.
      - medium

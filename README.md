@@ -2,7 +2,7 @@
 
 Padra (Parametric Aging-Derated Read Analysis) sizes 6T SRAM bit cells and the latch-type sense amplifier beside them on the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8), over 1.62 to 1.98 V and -40 to 125 C, with Monte Carlo mismatch and a pull-up NBTI term. Every proposal is proved on a drawn cell that passes DRC, LVS and the specification after extraction.
 
-This release holds the bit cell `sram_cell`: its schematic, its Magic layout generator, its bench and the measurement code. The sense amplifier, the array, the sizing engine and the aging model are open items in signoff/pending.
+This release holds the bit cell `sram_cell` and the sense amplifier `sense_amp`: their schematics, their Magic layout generators, their benches and the measurement code. The array, the sizing engine and the aging model are open items in signoff/pending.
 
 ## 1. Required tools
 
@@ -32,18 +32,18 @@ Two commands do all set-up on a fresh machine. Each makes the Python environment
 
 `bash .ci/run` is the CI job. It does both from a clean build, prints signoff/pending and fails when the sign-off fails.
 
-Other targets are `make netlists`, `make layouts`, `make benches` and `make clean`. While designing, `signoff sim signoff/sram.toml bitcell --schematic` runs the bit-cell bench alone, and `signoff extract signoff/sram.toml sram_cell` extracts the layout in seconds.
+Other targets are `make netlists`, `make layouts`, `make benches` and `make clean`. While designing, `signoff sim signoff/sram.toml bitcell --schematic` (or `sense`) runs one bench alone, and `signoff extract signoff/sram.toml sram_cell` (or `sense_amp`) extracts one layout in seconds.
 
 ## 3. Repository
 
 | path | holds |
 |---|---|
-| padra/ | the Python package (padra.measure, the bench measurements) |
-| xschem/ | cell schematics and symbols, bench schematics, xschemrc |
+| padra/ | the Python package (padra.measure, the bench measurements, and padra.kit, the kit's mismatch law) |
+| xschem/ | cell schematics and symbols, bench schematics, xschemrc, and sense_amp_sch.py, which writes sense_amp.sch |
 | layout/ | Magic Tcl generators, one per cell |
 | signoff/ | sram.toml, the locked sram.limits.toml, pending |
 | tests/ | the pytest suite, its own cases (tests/cases) and planted faults (tests/faults) |
-| doc/ | the bit-cell datasheet (sram_cell.rst) and the design review table (design_review.rst) |
+| doc/ | the datasheets (sram_cell.rst, sense_amp.rst), their first-cut decks and scripts, and the design review table (design_review.rst) |
 | runs/ | short committed reports of runs, each naming its command (ci_2core.rst, the CI run on 2 cores) |
 
 Generated files go to build/ and are never committed.
