@@ -127,10 +127,10 @@ foreach {left right} {XINL XINR XNL XNR XON XOBN XPL XPR XPCL XPCR XOP XOBP} {
     }
 }
 if {$count(XINL) % 2} {
-    fail "$count(XINL) fingers per input device; a one-row common centroid needs an even count"
+    fail "$count(XINL) fingers per input device; a two-row common centroid needs an even count"
 }
 if {$count(XDUM) % 2} {
-    fail "$count(XDUM) dummies; the same number goes at each end of the input row"
+    fail "$count(XDUM) dummies; the same number goes at each end of an input row"
 }
 
 # -----------------------------------------------------------------------------
@@ -188,7 +188,8 @@ proc min_of {values} {
 # A row is a list of regions, gates and breaks between diffusion islands,
 # built as mirror images about its middle element. place_row sets x with
 # that element's centre at x = 0. Bars join neighbouring gates of one net
-# whose contacts sit on the same side of the row.
+# whose contacts sit on the same side of the row; a bar's contact goes over
+# its region of the row's contact nets nearest x = 0, if it has one.
 
 # Contacts of a region of the given height: first one's offset and the span
 proc contact_layout {height} {
@@ -204,6 +205,10 @@ proc contact_centres {height} {
         lappend result $y
     }
     return $result
+}
+
+proc lowest_contact {height} {
+    return [lindex [contact_centres $height] 0]
 }
 
 proc highest_contact {height} {
@@ -294,7 +299,7 @@ proc region_length {elements index} {
     return $length
 }
 
-proc place_row {elements island_gap {contact_net ""}} {
+proc place_row {elements island_gap {contact_nets {}}} {
     set count [llength $elements]
 
     # Positions along x
@@ -382,23 +387,23 @@ proc place_row {elements island_gap {contact_net ""}} {
         set first_gate [lindex $placed $i]
         set left  [dict get $first_gate left]
         set right [dict get [lindex $placed $last] right]
-        set centre [snap [expr {($left + $right) / 2.0}]]
-        if {$contact_net ne ""} {
-            set best ""
-            for {set j [expr {$i - 1}]} {$j <= $last + 1} {incr j 2} {
-                set candidate [lindex $placed $j]
-                if {[dict get $candidate net] ne $contact_net} {
-                    continue
-                }
-                set middle [expr {[dict get $candidate column] + $::half_contact}]
-                if {$best eq "" || abs($middle) < abs($best)} {
-                    set best $middle
-                }
+        set centre [expr {5 * round(($left + $right) / 10.0)}]
+        set best ""
+        for {set j [expr {$i - 1}]} {$j <= $last + 1} {incr j 2} {
+            set candidate [lindex $placed $j]
+            if {[dict get $candidate kind] ne "region" || [dict get $candidate net] ni $contact_nets} {
+                continue
             }
+            set middle [expr {[dict get $candidate column] + $::half_contact}]
+            if {$best eq "" || abs($middle) < abs($best)} {
+                set best $middle
+            }
+        }
+        if {$best ne ""} {
             set centre $best
         }
         lappend bars [dict create net [dict get $first_gate net] side [dict get $first_gate side] \
-            first $i last $last left $left right $right centre $centre]
+            group [dict get $first_gate group] first $i last $last left $left right $right centre $centre]
     }
 
     set row [dict create elements $placed pieces $pieces columns $columns \
@@ -459,6 +464,16 @@ proc row_bars {row net} {
     return $result
 }
 
+proc group_bars {row groups} {
+    set result {}
+    foreach bar [dict get $row bars] {
+        if {[dict get $bar group] in $groups} {
+            lappend result $bar
+        }
+    }
+    return $result
+}
+
 proc row_height {row} {
     return [max_of [lmap piece [dict get $row pieces] {lindex $piece 2}]]
 }
@@ -469,6 +484,11 @@ proc column_centre {element} {
 
 proc strip_bottom {height} {
     return [expr {[lindex [contact_layout $height] 0] - $::li_enclosure}]
+}
+
+proc strip_top {height} {
+    lassign [contact_layout $height] first span
+    return [expr {$first + $span + $::li_enclosure}]
 }
 
 # Gate contact centre of a bar above its row, from the row's bottom
@@ -486,40 +506,33 @@ for {set i 0} {$i < $count(XTAIL)} {incr i} {
 }
 set tail_row [place_row $elements $diff_space TAIL]
 
-# Input row
-# Two-finger units (S g D g S, TAIL as source) in ABBA order, A = XINL, with
-# the dummies at both ends in the same diffusion. With an odd number of units
-# per side, whole units cannot be mirrored: the row is then a single A finger
-# at each end, drain DL outermost, and A and B units mirrored about a B unit
-# in the middle (for three units A' A B B B A A'), so both centroids still lie
-# on the centre line; the end drains are DL, so the dummies stand on their own
-# TAIL islands beyond a diffusion break.
-set units [expr {$count(XINL) / 2}]
-set dummy_end [list [region TAIL]]
-for {set i 0} {$i < $count(XDUM) / 2} {incr i} {
-    lappend dummy_end [gate XDUM VSS up] [region TAIL]
+# Input rows
+# Two-finger units (S g D g S, TAIL as source) in two rows: XINL on the left
+# of the lower row and on the right of the upper one, XINR the other way, so
+# that the left-right mirror maps one device onto the other and both
+# centroids fall on the centre line midway between the rows. Dummies stand
+# at both ends of a row, the lower row taking the odd pair, on their own TAIL
+# island where a quarter ends on a drain. Gates take their contacts between
+# the rows.
+proc input_row {left_group side dummies} {
+    set drain_of {XINL DL XINR DR}
+    set net_of   {XINL BL XINR BLB}
+    set outward [list [region TAIL]]
+    set net TAIL
+    for {set i 0} {$i < $::count($left_group) / 2} {incr i} {
+        set net [expr {$net eq "TAIL" ? [dict get $drain_of $left_group] : "TAIL"}]
+        lappend outward [gate $left_group [dict get $net_of $left_group] $side] [region $net]
+    }
+    if {$dummies > 0 && $net ne "TAIL"} {
+        lappend outward [island_break] [region TAIL]
+    }
+    for {set i 0} {$i < $dummies} {incr i} {
+        lappend outward [gate XDUM VSS $side] [region TAIL]
+    }
+    return [place_row [concat [lreverse $outward] [mapped [lrange $outward 1 end]]] $::diff_space {DL DR}]
 }
-set pattern {}
-for {set i 0} {$i < $units / 2} {incr i} {
-    lappend pattern XINL XINR XINR XINL
-}
-set drain_of {XINL DL XINR DR}
-set net_of   {XINL BL XINR BLB}
-set elements $dummy_end
-if {$units % 2 == 1} {
-    set pattern [concat [lrange $pattern 0 [expr {$units - 2}]] XINR [lrange $pattern [expr {$units - 1}] end]]
-    lappend elements [island_break] [region DL] [gate XINL BL up] [region TAIL]
-}
-foreach group $pattern {
-    lappend elements [gate $group [dict get $net_of $group] up] [region [dict get $drain_of $group]] \
-        [gate $group [dict get $net_of $group] up] [region TAIL]
-}
-if {$units % 2 == 1} {
-    lappend elements [gate XINL BL up] [region DL] [island_break] {*}$dummy_end
-} else {
-    set elements [concat [lrange $elements 0 end-1] $dummy_end]
-}
-set input_row [place_row $elements $diff_space]
+set lower_row [input_row XINL up   [expr {($count(XDUM) / 2 + 1) / 2}]]
+set upper_row [input_row XINR down [expr {$count(XDUM) / 4}]]
 
 # Latch row: output nfet islands outside, latch nfet islands inside
 set half [list [region VSS]]
@@ -535,6 +548,8 @@ for {set i 0} {$i < $count(XNL)} {incr i} {
     lappend half [gate XNL XB up] [region $net]
 }
 set n_row [place_row [concat $half [list [island_break]] [mirrored $half]] $diff_space]
+set latch_groups  {XNL XNR XPL XPR}
+set output_groups {XON XOBN XOP XOBP}
 
 # P row, walked outward from the shared VDD in the middle
 # The precharge gates take their contact above the row and the others below,
@@ -756,20 +771,30 @@ proc net_label {text layer x y} {
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
-# From the bottom: VSS rail on the p-tap ring, tail row, TAIL strap, input
-# row, BL and BLB, latch row, the XA and XB gate tracks, the ring sides
-# between the wells, the p row's gate tracks, the p row, VDD rail. The input
-# row's diffusion bottom is y = 0; met2 columns carry SAE (x = 0), DL and DR,
-# XA and XB, OUT and OUTB between the levels.
+# From the bottom: VSS rail on the p-tap ring, tail row, TAIL strap, lower
+# input row, BL and BLB, upper input row, latch row, the XA and XB gate
+# tracks, the ring sides between the wells, the p row's gate tracks, the p
+# row, VDD rail. The lower row's diffusion bottom is y = 0; met2 columns
+# carry SAE (x = 0), DL and DR, XA and XB, the latch gates, OUT and OUTB
+# between the levels.
+#
+# Every shape of a left net is the mirror image of its right partner's but
+# for three crossovers, BL with BLB, DL with DR and XA with XB. In each, the
+# two nets leave their own side on met2 columns that are mirror images and
+# cross the centre line on met1 jumpers of one length, one track apart.
 
-# Input row and the DL and DR straps inside it, on the top contacts
-set drain_heights [lmap element [concat [row_regions $input_row DL] [row_regions $input_row DR]] {dict get $element height}]
-set dr_strap [min_of [lmap height $drain_heights {highest_contact $height}]]
-set dl_strap [expr {$dr_strap - $track_pitch}]
-set drain_bottom [min_of [concat [expr {$dl_strap - $half_contact}] [lmap height $drain_heights {strip_bottom $height}]]]
+# Met2 columns at the centre line: SAE on it, the crossover columns beside
+set cross_near $column_pitch
+set cross_far  [expr {2 * $column_pitch}]
+set drain_min  [expr {3 * $column_pitch}]
 
-# TAIL strap under the input row: li joining every TAIL strip, met1 above
-set tail_strap_top    [expr {min($drain_bottom - $li_space, $dl_strap - $track / 2 - $m1_space - $mcon_enclosure)}]
+# Lower row straps: DL and DR on the top contacts
+set lower_drains [concat [row_regions $lower_row DL] [row_regions $lower_row DR]]
+set lower_strap  [min_of [lmap element $lower_drains {highest_contact [dict get $element height]}]]
+set drain_bottom [min_of [lmap element $lower_drains {strip_bottom [dict get $element height]}]]
+
+# TAIL strap under the lower row: li joining every TAIL strip, met1 above
+set tail_strap_top    [expr {min($drain_bottom - $li_space, $lower_strap - $track / 2 - $m1_space - $mcon_enclosure)}]
 set tail_strap_y      [expr {$tail_strap_top - $half_contact}]
 set tail_strap_bottom [expr {$tail_strap_top - $contact}]
 
@@ -785,21 +810,34 @@ set sae_tail_y      [expr {$tail_pc_bottom + $half_contact}]
 set ring_bottom_top [min_of [list [expr {$tail_pc_bottom - $li_enclosure - $li_space}] \
     [expr {$sae_tail_y - $half_via - $via_enclosure_far - $m1_space}]]]
 
-# BL and BLB above the input row
-set bl_y  [max_of [lmap bar [row_bars $input_row BL] {bar_level $bar}]]
-set blb_y [max_of [concat [expr {$bl_y + $track_pitch}] [lmap bar [row_bars $input_row BLB] {bar_level $bar}]]]
-set input_poly_top [max_of [lmap bar [dict get $input_row bars] \
-    {expr {[bar_level $bar] + $half_contact + $pc_enclosure_far}}]]
-set input_li_top [expr {max($blb_y + $half_contact, $input_poly_top)}]
+# Gate tracks between the input rows, the BL and BLB jumpers between them
+set lower_gate_y [max_of [lmap bar [dict get $lower_row bars] {bar_level $bar}]]
+set bl_jog_y     [expr {$lower_gate_y + $track_pitch}]
+set blb_jog_y    [expr {$lower_gate_y + 2 * $track_pitch}]
+set upper_gate_y [expr {$lower_gate_y + 3 * $track_pitch}]
+set upper_y      [expr {$upper_gate_y + $gate_reach + $half_contact}]
+
+# Upper row straps on the bottom contacts, the DL and DR jumpers above them
+set upper_drains [concat [row_regions $upper_row DL] [row_regions $upper_row DR]]
+set upper_tails  [row_regions $upper_row TAIL]
+set upper_strap  [expr {$upper_y + [max_of [lmap element $upper_drains {lowest_contact [dict get $element height]}]]}]
+set upper_tail_y [expr {$upper_y + [min_of [lmap element $upper_tails {highest_contact [dict get $element height]}]]}]
+set dl_jog_y     [expr {$upper_strap + $track_pitch}]
+set dr_jog_y     [expr {$upper_strap + 2 * $track_pitch}]
+set input_li_top [expr {$upper_y \
+    + [max_of [lmap element [row_regions $upper_row] {strip_top [dict get $element height]}]]}]
+set input_poly_top [expr {$upper_y + [row_height $upper_row] + $poly_endcap}]
 
 # Ring boxes (inner edges)
-set n_half [max_of [lmap row [list $tail_row $input_row $n_row] {expr {max(-[dict get $row left], [dict get $row right])}}]]
+set n_half [max_of [lmap row [list $tail_row $lower_row $upper_row $n_row] \
+    {expr {max(-[dict get $row left], [dict get $row right])}}]]
 set n_ring_half [expr {$n_half + $diff_space}]
 set p_ring_half [expr {max(-[dict get $p_row left], [dict get $p_row right]) + $diff_space}]
 set nwell_half  [expr {$p_ring_half + $ring_width + $nwell_enclosure}]
 
 # Latch row levels: XA, XB, OUT and OUTB below it, DL and DR straps inside
-set level_a [expr {max($blb_y + $track_pitch, $input_li_top + $li_space + $half_contact)}]
+set level_a [max_of [list [expr {$dr_jog_y + $track_pitch}] [expr {$upper_tail_y + $track_pitch}] \
+    [expr {$input_li_top + $li_space + $half_contact}]]]
 set latch_heights [lmap element [concat [row_regions $n_row DL] [row_regions $n_row DR]] {dict get $element height}]
 set n_strap_offset [min_of [lmap height $latch_heights {highest_contact $height}]]
 
@@ -856,7 +894,7 @@ foreach {sign drain latch output supply} {-1 DL XA OUT XON 1 DR XB OUTB XOBN} {
     set found ""
     for {set offset 0} {$offset < 10000 && $found eq ""} {incr offset 5} {
         foreach d [list [expr {$start + $offset}] [expr {$start - $offset}]] {
-            if {$found eq "" && $d >= $column_pitch && $d <= $limit \
+            if {$found eq "" && $d >= $drain_min && $d <= $limit \
                     && abs($d - abs($latch_x($sign))) >= $column_pitch} {
                 set found $d
             }
@@ -874,13 +912,14 @@ set n_y [max_of [list \
     [expr {$input_poly_top + $poly_space + $poly_endcap}] $n_y_floor]]
 set n_strap [expr {$n_y + $n_strap_offset}]
 
-# Gate tracks over the latch row
-set n_xa_y [max_of [lmap bar [row_bars $n_row XA] {expr {$n_y + [bar_level $bar]}}]]
-set n_xb_y [max_of [concat [expr {$n_xa_y + $track_pitch}] [lmap bar [row_bars $n_row XB] {expr {$n_y + [bar_level $bar]}}]]]
-set n_pc_top [max_of [lmap bar [dict get $n_row bars] {expr {$n_y + [bar_level $bar] + $half_contact}}]]
+# Gate tracks over the latch row: latch gates, then output gates
+set n_latch_y  [max_of [lmap bar [group_bars $n_row $latch_groups] {expr {$n_y + [bar_level $bar]}}]]
+set n_output_y [max_of [concat [expr {$n_latch_y + $track_pitch}] \
+    [lmap bar [group_bars $n_row $output_groups] {expr {$n_y + [bar_level $bar]}}]]]
+set n_pc_top   [max_of [lmap bar [dict get $n_row bars] {expr {$n_y + [bar_level $bar] + $half_contact}}]]
 
 # Ring sides between the wells
-set ring_n_bottom [max_of [list [expr {$n_xb_y + $half_contact + $li_space}] \
+set ring_n_bottom [max_of [list [expr {$n_output_y + $half_contact + $li_space}] \
     [expr {$n_pc_top + $li_enclosure + $li_space}] \
     [expr {$n_y + [row_height $n_row] + $diff_space}] \
     [expr {$n_pc_top + $pc_to_diff}]]]
@@ -888,10 +927,22 @@ set nwell_bottom  [expr {$ring_n_bottom + $ring_width + $ptap_to_nwell}]
 set ring_p_bottom [expr {$nwell_bottom + $nwell_enclosure}]
 set ring_p_top    [expr {$ring_p_bottom + $ring_width}]
 
-# Gate tracks under the p row
-set p_xa_y [expr {$ring_p_top + $li_space + $half_contact}]
-set p_xb_y [expr {$p_xa_y + $track_pitch}]
-set p_y    [expr {$p_xb_y + $half_contact + $gate_reach}]
+# Gate tracks under the p row: output gates, then latch gates
+set p_output_y [max_of [list [expr {$ring_p_top + $li_space + $half_contact}] \
+    [expr {$n_output_y + 3 * $track_pitch}]]]
+set p_latch_y  [expr {$p_output_y + $track_pitch}]
+set p_y        [expr {$p_latch_y + $half_contact + $gate_reach}]
+
+# XA and XB crossover: jumpers between the gate tracks, gate columns beside
+# the latch columns
+set xa_jog_y [expr {$n_output_y + $track_pitch}]
+set xb_jog_y [expr {$p_output_y - $track_pitch}]
+foreach sign {-1 1} {
+    set gate_x($sign) [expr {$latch_x($sign) + $sign * $column_pitch}]
+    if {abs($out_x($sign)) - abs($gate_x($sign)) < $column_pitch} {
+        fail "no met2 column for the latch gates inside the output columns"
+    }
+}
 
 # VDD ring side over the p row
 set p_top     [expr {$p_y + [row_height $p_row]}]
@@ -921,10 +972,11 @@ erase *
 erase labels
 
 # Rows
-set tail_row  [draw_row $tail_row  $tail_y ndiff ndc]
-set input_row [draw_row $input_row 0       ndiff ndc]
-set n_row     [draw_row $n_row     $n_y    ndiff ndc]
-set p_row     [draw_row $p_row     $p_y    pdiff pdc]
+set tail_row  [draw_row $tail_row  $tail_y  ndiff ndc]
+set lower_row [draw_row $lower_row 0        ndiff ndc]
+set upper_row [draw_row $upper_row $upper_y ndiff ndc]
+set n_row     [draw_row $n_row     $n_y     ndiff ndc]
+set p_row     [draw_row $p_row     $p_y     pdiff pdc]
 
 # Wells and rings
 rect nwell [expr {-$nwell_half}] [expr {$ring_p_bottom - $nwell_enclosure}] $nwell_half $cell_top
@@ -951,56 +1003,26 @@ foreach bar [dict get $tail_row bars] {
     via_at 0 $sae_tail_y
 }
 
-# TAIL strap
-set tail_centres {}
-foreach element [concat [row_regions $input_row TAIL] [row_regions $tail_row TAIL]] {
-    lappend tail_centres [column_centre $element]
-}
-foreach element [row_regions $input_row TAIL] {
+# TAIL strap, its contacts placed outward from the centre line
+set tail_regions [concat [row_regions $lower_row TAIL] [row_regions $tail_row TAIL]]
+set tail_reach   [max_of [lmap element $tail_regions {expr {abs([column_centre $element])}}]]
+foreach element [row_regions $lower_row TAIL] {
     li_column [dict get $element column] $tail_strap_bottom [dict get $element top]
 }
-rect li [expr {[min_of $tail_centres] - $half_contact}] $tail_strap_bottom \
-    [expr {[max_of $tail_centres] + $half_contact}] $tail_strap_top
+rect li [expr {-$tail_reach - $half_contact}] $tail_strap_bottom \
+    [expr {$tail_reach + $half_contact}] $tail_strap_top
 set strap_contacts {}
-foreach x [lsort -integer $tail_centres] {
-    if {[llength $strap_contacts] == 0 || $x - [lindex $strap_contacts end] >= $mcon_pitch} {
+foreach x [lsort -integer -unique [lmap element $tail_regions {expr {abs([column_centre $element])}}]] {
+    set last [expr {[llength $strap_contacts] > 0 ? [lindex $strap_contacts end] : -$x}]
+    if {$x == 0 || $x - $last >= $mcon_pitch} {
         lappend strap_contacts $x
     }
 }
-track $tail_strap_y $strap_contacts
-net_label TAIL m1 [expr {[lindex $strap_contacts 0] - $half_contact - 30}] $tail_strap_y
+track $tail_strap_y [lsort -integer -unique [concat $strap_contacts [lmap x $strap_contacts {expr {-$x}}]]]
 
-# DL and DR straps inside the input row
-set drain_centres {}
-foreach net {DL DR} {
-    foreach element [row_regions $input_row $net] {
-        li_column [dict get $element column] [expr {min($dl_strap - $half_contact, [dict get $element bottom])}] [dict get $element top]
-        lappend drain_centres [column_centre $element]
-    }
-}
-set strap_right [max_of [list [expr {-[min_of $drain_centres]}] [max_of $drain_centres] [expr {-$drain_x(-1)}] $drain_x(1)]]
-set strap_right [expr {$strap_right + $half_via + $via_enclosure_far}]
-set strap_left  [expr {-$strap_right}]
-foreach {net y x} [list DL $dl_strap $drain_x(-1) DR $dr_strap $drain_x(1)] {
-    rect m1 $strap_left [expr {$y - $track / 2}] $strap_right [expr {$y + $track / 2}]
-    foreach element [row_regions $input_row $net] {
-        mcon_at [column_centre $element] $y
-    }
-    via_at $x $y
-    column $x $y $n_strap
-    net_label $net m1 [expr {$strap_left + 30}] $y
-}
-
-# BL, BLB and the dummies' gates
-foreach {net y} [list BL $bl_y BLB $blb_y] {
-    rect m1 $cell_left [expr {$y - $track / 2}] $cell_right [expr {$y + $track / 2}]
-    foreach bar [row_bars $input_row $net] {
-        set x [dict get $bar centre]
-        li_column [expr {$x - $half_contact}] [dict get $bar bottom] [expr {$y + $half_contact}]
-        mcon_at $x $y
-    }
-}
-foreach bar [row_bars $input_row VSS] {
+# Dummy gates to the ring sides
+set dummy_bars [concat [row_bars $lower_row VSS] [row_bars $upper_row VSS]]
+foreach bar $dummy_bars {
     set x [dict get $bar centre]
     set bottom [expr {[dict get $bar bottom] - $pc_enclosure_far}]
     set top    [expr {[dict get $bar bottom] + $contact + $pc_enclosure_far}]
@@ -1010,6 +1032,74 @@ foreach bar [row_bars $input_row VSS] {
         rect li [expr {$x - $half_contact}] $bottom $n_ring_half $top
     }
 }
+
+# Upper row TAIL: a strap on the top contacts, and strips down to the lower
+# row's TAIL strips that stay clear of the dummy gates' li
+foreach element [row_regions $upper_row TAIL] {
+    foreach below [row_regions $lower_row TAIL] {
+        if {[dict get $below left] >= [dict get $element right] \
+                || [dict get $below right] <= [dict get $element left]} {
+            continue
+        }
+        set left  [expr {min([dict get $element column], [dict get $below column])}]
+        set right [expr {max([dict get $element column], [dict get $below column]) + $contact}]
+        set clear 1
+        foreach bar $dummy_bars {
+            set centre [dict get $bar centre]
+            if {($centre < 0 && $left < $centre + $half_contact + $li_space) || \
+                    ($centre > 0 && $right > $centre - $half_contact - $li_space)} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            rect li $left [dict get $below top] $right [dict get $element bottom]
+        }
+    }
+}
+set centres [lmap element [row_regions $upper_row TAIL] {column_centre $element}]
+if {[llength $centres] > 1} {
+    track $upper_tail_y $centres
+}
+
+# DL and DR: lower row straps to the drain columns, upper row straps across
+foreach sign {-1 1} {
+    set lower_net [expr {$sign < 0 ? "DL" : "DR"}]
+    set upper_net [expr {$sign < 0 ? "DR" : "DL"}]
+    set near      [expr {$sign * $cross_near}]
+
+    track $lower_strap [lmap element [row_regions $lower_row $lower_net] {column_centre $element}] \
+        [list $drain_x($sign)]
+    column $drain_x($sign) $lower_strap $n_strap
+
+    track $upper_strap [lmap element [row_regions $upper_row $upper_net] {column_centre $element}] [list $near]
+    column $near $upper_strap $dr_jog_y
+}
+track $dl_jog_y {} [list $cross_near $drain_x(-1)]
+track $dr_jog_y {} [list [expr {-$cross_near}] $drain_x(1)]
+
+# BL and BLB: lower row gates to the ports, upper row gates across
+foreach sign {-1 1} {
+    set lower_net [expr {$sign < 0 ? "BL" : "BLB"}]
+    set upper_net [expr {$sign < 0 ? "BLB" : "BL"}]
+    set near      [expr {$sign * $cross_near}]
+    set far       [expr {$sign * $cross_far}]
+
+    set centres {}
+    foreach bar [row_bars $lower_row $lower_net] {
+        set x [dict get $bar centre]
+        li_column [expr {$x - $half_contact}] [dict get $bar bottom] [expr {$lower_gate_y + $half_contact}]
+        lappend centres $x
+    }
+    track $lower_gate_y $centres [list $near]
+    rect m1 [expr {$sign * $cell_half}] [expr {$lower_gate_y - $track / 2}] \
+        $near [expr {$lower_gate_y + $track / 2}]
+    column $near $lower_gate_y $blb_jog_y
+
+    track $upper_gate_y [lmap bar [row_bars $upper_row $upper_net] {dict get $bar centre}] [list $far]
+    column $far $bl_jog_y $upper_gate_y
+}
+track $bl_jog_y  {} [list [expr {-$cross_near}] $cross_far]
+track $blb_jog_y {} [list $cross_near [expr {-$cross_far}]]
 
 # Latch row straps: DL and DR inside, XA, XB, OUT and OUTB below
 foreach sign {-1 1} {
@@ -1047,28 +1137,31 @@ foreach sign {-1 1} {
     }
 }
 
-# Cross-coupled gate tracks over the latch row
-foreach {net y x} [list XA $n_xa_y $latch_x(-1) XB $n_xb_y $latch_x(1)] {
-    set centres {}
-    foreach bar [row_bars $n_row $net] {
-        set centre [dict get $bar centre]
-        li_column [expr {$centre - $half_contact}] [dict get $bar bottom] [expr {$y + $half_contact}]
-        lappend centres $centre
+# Gate tracks: latch gates to the gate columns, output gates to the latch
+# columns, one level each per row
+foreach {row latch_y output_y} [list $n_row $n_latch_y $n_output_y $p_row $p_latch_y $p_output_y] {
+    foreach sign {-1 1} {
+        foreach {groups y x} [list $latch_groups  $latch_y  $gate_x($sign) \
+                                   $output_groups $output_y $latch_x($sign)] {
+            set centres {}
+            foreach bar [group_bars $row $groups] {
+                set centre [dict get $bar centre]
+                if {$sign * $centre < 0} {
+                    continue
+                }
+                set pc [dict get $bar y]
+                li_column [expr {$centre - $half_contact}] [expr {min($pc, $y) - $half_contact}] \
+                    [expr {max($pc, $y) + $half_contact}]
+                lappend centres $centre
+            }
+            track $y $centres [list $x]
+        }
     }
-    track $y $centres [list $x]
 }
 
-# Cross-coupled gate tracks under the p row
-foreach {net y x} [list XA $p_xa_y $latch_x(-1) XB $p_xb_y $latch_x(1)] {
-    set centres {}
-    foreach bar [row_bars $p_row $net] {
-        set centre [dict get $bar centre]
-        li_column [expr {$centre - $half_contact}] [expr {$y - $half_contact}] \
-            [expr {[dict get $bar bottom] + $contact + $pc_enclosure_far}]
-        lappend centres $centre
-    }
-    track $y $centres [list $x]
-}
+# XA and XB crossover
+track $xa_jog_y {} [list $latch_x(-1) $gate_x(1)]
+track $xb_jog_y {} [list $latch_x(1) $gate_x(-1)]
 
 # P row strips: VDD to the ring, drains to tracks on their top contacts
 set sae_x [dict get $sae_bar centre]
@@ -1098,23 +1191,31 @@ rect m2 [expr {-$half_via}] $cell_bottom $half_via $sae_tail_y
 foreach {net x} [list XA $latch_x(-1) XB $latch_x(1)] {
     column $x $level_a $top_of($net)
 }
+foreach sign {-1 1} {
+    column $gate_x($sign) $n_latch_y $p_latch_y
+}
 foreach x [list $out_x(-1) $out_x(1)] {
     rect m2 [expr {$x - $half_via}] [expr {$level_a - $half_via - $via_enclosure_far}] \
         [expr {$x + $half_via}] $cell_top
 }
 
-# Labels at the cell's edges, clear of other metal
-set edge 60
-port_label BL   m1 [expr {$cell_left + $edge}]  $bl_y  1
-port_label BLB  m1 [expr {$cell_right - $edge}] $blb_y 2
+# Labels at mirrored points or on the centre line. Those on the rails and
+# the TAIL strap stand off the middle, where a contact may sit.
+set edge   60
+set beside [expr {$half_contact + 25}]
+port_label BL   m1 [expr {$cell_left + $edge}]  $lower_gate_y 1
+port_label BLB  m1 [expr {$cell_right - $edge}] $lower_gate_y 2
 port_label SAE  m2 0 [expr {$cell_bottom + $edge}] 3
 port_label OUT  m2 $out_x(-1) [expr {$cell_top - $edge}] 4
-port_label OUTB m2 $out_x(1) [expr {$cell_top - $edge}] 5
-port_label VDD  m1 [expr {$cell_left + $edge}] [expr {$ring_top_bottom + $ring_width / 2}] 6
-port_label VSS  m1 [expr {$cell_left + $edge}] [expr {$ring_bottom_top - $ring_width / 2}] 7
-set middle [snap [expr {($level_a + $n_xa_y) / 2.0}]]
-net_label XA m2 $latch_x(-1) $middle
-net_label XB m2 $latch_x(1) $middle
+port_label OUTB m2 $out_x(1)  [expr {$cell_top - $edge}] 5
+port_label VDD  m1 0 [expr {$ring_top_bottom + $ring_width / 2 + $beside}] 6
+port_label VSS  m1 0 [expr {$ring_bottom_top - $ring_width / 2 - $beside}] 7
+set middle [snap [expr {($level_a + $n_latch_y) / 2.0}]]
+net_label XA   m2 $latch_x(-1) $middle
+net_label XB   m2 $latch_x(1)  $middle
+net_label DL   m2 $drain_x(-1) $upper_gate_y
+net_label DR   m2 $drain_x(1)  $upper_gate_y
+net_label TAIL m1 0 [expr {$tail_strap_y + $beside}]
 
 # -----------------------------------------------------------------------------
 # Checks and output
