@@ -97,6 +97,46 @@ With a 50 mV input the estimate is 0.366 ns, against the 1 ns of the resolution 
 3. Layout
 =========
 
+layout/sense_amp.tcl draws the cell in Magic from the sizes in build/netlist/sense_amp.spice and writes build/gds/sense_amp.gds. Every finger is a gate of its own, so the extracted netlist holds the same 70 devices as the schematic. The cell is a mirror image about its vertical centre line: every shape of a BL-side net lies on the mirror image of its BLB-side partner (BL and BLB, DL and DR, XA and XB, OUT and OUTB), and TAIL, SAE, VDD and VSS are symmetric in themselves. From bottom to top it holds the rows below.
+
+============== ==============================================================
+row            contents
+============== ==============================================================
+VSS rail       met1 over the bottom side of the p+ guard ring
+tail           XTAIL fingers, SAE gates joined below the row, SAE up on met2 at the centre line
+input, lower   dummy, XINL units on the left half, XINR units on the right half, dummy
+input, upper   XINR units on the left half, XINL units on the right half
+latch n row    output nfets outside, latch nfets inside, XA on the left and XB on the right
+wells          top side of the p+ ring, the n-well and an n+ ring around the p row
+latch p row    precharge pfets sharing the middle VDD region, latch and output pfets outside them
+VDD rail       met1 over the top side of the n+ ring
+============== ==============================================================
+
+The input pair is a cross-coupled common centroid over two rows of two-finger units (S g D g S, with TAIL as the source), so both devices' centroids lie on the centre line midway between the rows, and the mirror maps XINL onto XINR. The dummies have their gates on VSS and their diffusions on TAIL, and LVS drops them as shorted devices. BL and BLB, DL and DR, and XA and XB each cross the centre line once. At each crossing both nets use jumpers of the same length and layers with two vias each, one track apart in height. This crossing is the only departure from the mirror, and it leaves the two latch nodes' capacitances to the supplies within 15 aF of each other.
+
+The ports are labelled in the top cell as listed below, and TAIL, DL, DR, XA and XB are labelled as well.
+
+======== ======== ==========================
+port     layer    label position (um)
+======== ======== ==========================
+BL       met1     -7.120, 2.355
+BLB      met1     7.120, 2.355
+SAE      met2     0.000, -2.575
+OUT      met2     -5.940, 15.390
+OUTB     met2     5.940, 15.390
+VDD      met1     0.000, 15.235
+VSS      met1     0.000, -2.475
+======== ======== ==========================
+
+The generator reads each group's finger count and size from the netlist. It stops with an error, and writes no GDS, on a missing netlist or group, a size it cannot read, a size off the 5 nm grid or under 0.42 um wide, unequal sizes within a group, unequal finger counts between the two sides, or any Magic DRC error. The two input devices may differ in width, as under the planted fault, and their shared diffusion then steps clear of the narrower gates. The kit's SRAM macro library holds a cell of the same name, so the generator empties Magic's search path before it creates the cell, and the cell is always drawn afresh.
+
+A first layout placed the input pair in one row in the order A B B A A B B A. That order is a common centroid, but the cell's mirror maps it onto itself rather than onto the other device, so BL and BLB, and DL and DR, were wired differently. With no mismatch it had an offset of -8.25 mV after extraction with "c" parasitics and -36.75 mV with "rc" (tt, 1.8 V, 27 C), against -0.25 mV on the schematic. Shorting each net's extracted resistors in turn located the offset in the BL and BLB gate wiring, the XA and XB wiring and TAIL. The two-row layout gives -0.25 mV with "c" and +0.25 mV with "rc" at tt and at ss, 1.62 V, 125 C, which is within the 0.5 mV step of the offset search.
+
+3.1 Parasitics in the sign-off
+------------------------------
+
+The sign-off extracts sense_amp with "c" parasitics, set by the variable sense_parasitics in signoff/sram.toml. With "rc" the extracted cell has about 2,100 resistors and one run of the sense bench takes about four times as long (33 s against 7.6 s on one core), so the 320 runs of the bench and of its planted fault would not fit the CI job's limit of 60 minutes on two cores. The "rc" figures are run outside CI with `signoff sim signoff/sram.toml sense --samples 20 -D sense_parasitics=rc` and recorded in runs/sense_amp_rc.rst.
+
 4. Bench
 ========
 
