@@ -65,7 +65,7 @@ The findings below are those of the document "Design review of the plan", each w
      - ngspice's reset wipes delvto set by alter, so a bisection by alterparam and reset would run without mismatch.
      - high
      - Inputs are stepped by alter on sources, and engine decks never reset.
-     - The sense bench steps both bit-line sources by alter and never resets. tests/test_sense_second_methods.py adds delvto to one input device from its own value through the bench: the sign holds and the size is within a factor of 2, while the 10 % tolerance is a listed miss (13 to 15 % over, datasheet of sense_amp, section 5.2). The engine's part is open (padra:sizing:engine).
+     - The sense bench steps both bit-line sources by alter and never resets. tests/test_sense_second_methods.py adds delvto to one input device from its own value through the bench: the sign holds and the size is within a factor of 2, while the 10 % tolerance is a listed miss (13 to 15 % over, datasheet of sense_amp, section 5.3). The engine's part is open (padra:sizing:engine).
    * - 11
      - A delay timed to the first output crossing also times a wrong decision.
      - low

@@ -149,7 +149,50 @@ The resolution time is measured twice, with BL at VDD and BLB 50 mV below, and w
 5. Results
 ==========
 
-5.2 Second methods
+5.1 Sign-off
+------------
+
+The table below gives the binding rows after extraction with "c" parasitics, from `signoff run signoff/sram.toml`. The offset row holds mean plus and minus 3 sigma over 20 fixed-seed mismatch samples at each of the eight corners, and the resolution row mean plus 3 sigma at ss, 1.62 V, 125 C.
+
+============== =============== =================== ================== ======
+row            limit           figure              worst corner       status
+============== =============== =================== ================== ======
+sa_offset      -30 to 30 mV    -13.03 to 10.68 mV  sf, 1.98 V, 125 C  met
+sa_resolution  1 ns            0.665 ns            ss, 1.62 V, 125 C  met
+============== =============== =================== ================== ======
+
+The offset's mean and sigma at each corner follow, from the same run.
+
+=================== ========= =========
+corner              mean (mV) sigma (mV)
+=================== ========= =========
+tt, 1.80 V, 27 C    -1.00     3.67
+ss, 1.62 V, 125 C   -1.18     3.80
+ff, 1.98 V, -40 C   -0.87     3.44
+sf, 1.62 V, 125 C   -1.23     3.90
+sf, 1.98 V, 125 C   -1.18     3.95
+sf, 1.62 V, -40 C   -0.80     3.62
+fs, 1.62 V, 125 C   -1.18     3.70
+fs, 1.62 V, -40 C   -0.75     3.40
+=================== ========= =========
+
+The planted fault that shrinks the eight fingers of XINL from 2.00 to 1.80 um is caught by sa_offset in the same run, with mean plus 3 sigma at 47.1 mV at sf, 1.98 V, 125 C. The layout measures 14.36 x 18.085 um, 259.7 um2 (figure sense_amp.area_um2). No row of the specification limits it.
+
+5.2 Schematic and extracted offset
+----------------------------------
+
+Each finger is an instance of its own in the schematic as well as in the extracted netlist, so both draw mismatch for the same 70 devices. The table below compares the offset at ss, 1.62 V, 125 C over 300 fixed-seed samples, from `signoff sim signoff/sram.toml sense --samples 300 --corner ss_1v62_125`, with and without `--schematic`.
+
+============================ ========= ========== ================
+netlist                      mean (mV) sigma (mV) mean +- 3 sigma
+============================ ========= ========== ================
+schematic                    -0.14     4.93       -14.92 to 14.63
+extracted, "c" parasitics    -0.40     4.06       -12.58 to 11.79
+============================ ========= ========== ================
+
+The extracted cell's sigma is 18 % lower, about three times the standard error of the difference of two 300-sample estimates (6 %). The schematic gives its devices no source and drain areas, while the extracted fingers carry their junction areas and the wiring capacitance. That these slow the latch nodes' common-mode fall and so give the input pair longer to act is a likely cause, which was not tested here. The first-cut budget (5.2 mV at ss) lies above both. Extraction with "rc" parasitics is reported in runs/sense_amp_rc.rst.
+
+5.3 Second methods
 ------------------
 
 Each comparison below is run by tests/test_sense_second_methods.py (`make test`) on the schematic cell with the kit's continuous models, the ones the sign-off uses, without mismatch. The figures come from `.venv/bin/python3 -m pytest -s tests/test_sense_second_methods.py`.
