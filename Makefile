@@ -57,7 +57,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | xschem-home
 # Layouts
 # -----------------------------------------------------------------------------
 
-build/gds/%.gds: layout/%.tcl build/netlist/%.spice
+build/gds/%.gds: layout/%.tcl layout/common.tcl build/netlist/%.spice
 	@mkdir -p build/gds build/layout
 	@rm -f $@
 	cd build/layout && LAYOUT_NETLIST=../netlist/$*.spice LAYOUT_GDS=../gds/$*.gds \

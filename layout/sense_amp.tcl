@@ -2,10 +2,8 @@
 # sense_amp.tcl : latch sense amplifier layout from schematic sizes
 # =============================================================================
 
-proc fail {message} {
-    puts stderr "sense_amp.tcl: $message"
-    exit 1
-}
+set cell sense_amp
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 foreach variable {LAYOUT_NETLIST LAYOUT_GDS} {
     if {![info exists ::env($variable)]} {
@@ -14,32 +12,18 @@ foreach variable {LAYOUT_NETLIST LAYOUT_GDS} {
 }
 set netlist_path $::env(LAYOUT_NETLIST)
 set gds_path     $::env(LAYOUT_GDS)
-set cell         sense_amp
 
 # -----------------------------------------------------------------------------
 # Device sizes
 # -----------------------------------------------------------------------------
-# Sizes are held in integer nanometres; Magic's internal grid is 5 nm. A group
-# is every instance named by its prefix and a number (XINL1 .. XINLn), or by
-# the prefix alone (XPCL).
+# A group is every instance named by its prefix and a number (XINL1 .. XINLn),
+# or by the prefix alone (XPCL).
 
 set groups {
     XTAIL nfet    XINL  nfet    XINR  nfet    XDUM  nfet
     XNL   nfet    XNR   nfet    XON   nfet    XOBN  nfet
     XPL   pfet    XPR   pfet    XPCL  pfet    XPCR  pfet
     XOP   pfet    XOBP  pfet
-}
-
-proc nanometres {device key text} {
-    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(u|n)?$} $text -> number unit]} {
-        fail "$device: cannot read $key=$text"
-    }
-    set value [expr {[string tolower $unit] eq "n" ? $number : $number * 1000.0}]
-    set rounded [expr {round($value)}]
-    if {abs($value - $rounded) > 0.01 || $rounded % 5 != 0} {
-        fail "$device: $key=$text is off the 5 nm grid"
-    }
-    return $rounded
 }
 
 proc read_fingers {path cell groups} {
@@ -169,10 +153,6 @@ set implant               125
 
 set half_contact [expr {$contact / 2}]
 set half_via     [expr {$via_size / 2}]
-
-proc snap {value} {
-    return [expr {5 * int(floor($value / 5.0))}]
-}
 
 proc max_of {values} {
     return [tcl::mathfunc::max {*}$values]
@@ -571,34 +551,6 @@ set p_row [place_row [concat [lreverse $outward] [mapped [lrange $outward 1 end]
 # -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
-
-proc place_box {left bottom right top} {
-    set corners {}
-    foreach value [list $left $bottom $right $top] {
-        lappend corners [format %.3fum [expr {$value / 1000.0}]]
-    }
-    box values {*}$corners
-}
-
-proc rect {layer left bottom right top} {
-    foreach value [list $left $bottom $right $top] {
-        if {$value % 5 != 0} {
-            fail "coordinate $value nm of $layer is off the 5 nm grid"
-        }
-    }
-    if {$left > $right} {
-        lassign [list $right $left] left right
-    }
-    if {$bottom > $top} {
-        lassign [list $top $bottom] bottom top
-    }
-    place_box $left $bottom $right $top
-    paint $layer
-}
-
-proc square {layer left bottom} {
-    rect $layer $left $bottom [expr {$left + $::contact}] [expr {$bottom + $::contact}]
-}
 
 proc li_column {left from to} {
     rect li $left $from [expr {$left + $::contact}] $to

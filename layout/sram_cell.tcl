@@ -2,10 +2,8 @@
 # sram_cell.tcl : 6T bit cell layout from schematic sizes
 # =============================================================================
 
-proc fail {message} {
-    puts stderr "sram_cell.tcl: $message"
-    exit 1
-}
+set cell sram_cell
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 foreach variable {LAYOUT_NETLIST LAYOUT_GDS} {
     if {![info exists ::env($variable)]} {
@@ -14,24 +12,10 @@ foreach variable {LAYOUT_NETLIST LAYOUT_GDS} {
 }
 set netlist_path $::env(LAYOUT_NETLIST)
 set gds_path     $::env(LAYOUT_GDS)
-set cell         sram_cell
 
 # -----------------------------------------------------------------------------
 # Device sizes
 # -----------------------------------------------------------------------------
-# Sizes are held in integer nanometres; Magic's internal grid is 5 nm.
-
-proc nanometres {device key text} {
-    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(u|n)?$} $text -> number unit]} {
-        fail "$device: cannot read $key=$text"
-    }
-    set value [expr {[string tolower $unit] eq "n" ? $number : $number * 1000.0}]
-    set rounded [expr {round($value)}]
-    if {abs($value - $rounded) > 0.01 || $rounded % 5 != 0} {
-        fail "$device: $key=$text is off the 5 nm grid"
-    }
-    return $rounded
-}
 
 proc read_sizes {path cell devices} {
     if {![file readable $path]} {
@@ -134,10 +118,6 @@ proc region_length {height_left height_right} {
         return [expr {$::contact + 2 * $::contact_to_gate}]
     }
     return [expr {$::diff_overhang + $::poly_to_diff}]
-}
-
-proc snap {value} {
-    return [expr {5 * int(floor($value / 5.0))}]
 }
 
 # -----------------------------------------------------------------------------
@@ -280,28 +260,6 @@ set cell_top    $nwell_top
 # -----------------------------------------------------------------------------
 # Drawing helpers
 # -----------------------------------------------------------------------------
-
-proc place_box {left bottom right top} {
-    set corners {}
-    foreach value [list $left $bottom $right $top] {
-        lappend corners [format %.3fum [expr {$value / 1000.0}]]
-    }
-    box values {*}$corners
-}
-
-proc rect {layer left bottom right top} {
-    foreach value [list $left $bottom $right $top] {
-        if {$value % 5 != 0} {
-            fail "coordinate $value nm of $layer is off the 5 nm grid"
-        }
-    }
-    place_box $left $bottom $right $top
-    paint $layer
-}
-
-proc square {layer left bottom} {
-    rect $layer $left $bottom [expr {$left + $::contact}] [expr {$bottom + $::contact}]
-}
 
 # n-row diffusion between two gates, jogging toward the deeper gate
 proc n_region {left right height_left height_right} {
