@@ -2,11 +2,8 @@
 # test_measure.py : bit-cell measurement code on constructed data
 # =============================================================================
 
-import filecmp
 import math
 import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -43,18 +40,6 @@ def write_lines(path, lines):
     path.write_text("".join(line + "\n" for line in lines))
     return path
 
-
-# -----------------------------------------------------------------------------
-# Case files
-# -----------------------------------------------------------------------------
-
-def test_cases_are_current(tmp_path):
-    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True)
-    made = sorted(path.name for path in tmp_path.iterdir())
-    kept = sorted(path.name for path in CASES.glob("*.txt"))
-    assert made == kept
-    _, differ, errors = filecmp.cmpfiles(tmp_path, CASES, made, shallow=False)
-    assert not differ and not errors
 
 # -----------------------------------------------------------------------------
 # Butterfly geometry

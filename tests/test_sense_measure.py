@@ -2,10 +2,7 @@
 # test_sense_measure.py : sense-bench offset and delay code on constructed data
 # =============================================================================
 
-import filecmp
 import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -44,14 +41,6 @@ def write_lines(path, lines):
     path.write_text("".join(line + "\n" for line in lines))
     return path
 
-
-def test_cases_are_current(tmp_path):
-    subprocess.run([sys.executable, str(CASES / "make_sense_cases.py"), str(tmp_path)], check=True)
-    made = sorted(path.name for path in tmp_path.iterdir())
-    kept = sorted(path.name for path in SENSE.glob("*.txt"))
-    assert made == kept
-    _, differ, errors = filecmp.cmpfiles(tmp_path, SENSE, made, shallow=False)
-    assert not differ and not errors
 
 # -----------------------------------------------------------------------------
 # Offset bisection

@@ -1,0 +1,31 @@
+# =============================================================================
+# test_generated.py : committed generated files match their generators
+# =============================================================================
+
+import filecmp
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("generator, kept", [
+    (CASES / "make_cases.py",         CASES),
+    (CASES / "make_sense_cases.py",   CASES / "sense"),
+], ids=["bit-cell cases", "sense cases"])
+def test_case_files_are_current(tmp_path, generator, kept):
+    subprocess.run([sys.executable, str(generator), str(tmp_path)], check=True)
+    made = sorted(path.name for path in tmp_path.iterdir())
+    assert made == sorted(path.name for path in kept.glob("*.txt"))
+    _, differ, errors = filecmp.cmpfiles(tmp_path, kept, made, shallow=False)
+    assert not differ and not errors
+
+
+def test_sense_amp_schematic_is_current(tmp_path):
+    written = tmp_path / "sense_amp.sch"
+    subprocess.run([sys.executable, str(ROOT / "xschem" / "sense_amp_sch.py"), str(written)], check=True)
+    assert written.read_text() == (ROOT / "xschem" / "sense_amp.sch").read_text()
