@@ -235,12 +235,12 @@ def bisect_offset(low, high, supply, steps, resolution=OFFSET_RESOLUTION):
 # -----------------------------------------------------------------------------
 
 def level_crossings(time, trace, level):
-    """Interpolated times at which trace passes through level, either way."""
+    """(time, rising) of each pass of trace through level, time interpolated."""
     above = trace > level
     found = []
     for i in np.nonzero(above[:-1] != above[1:])[0]:
         fraction = (level - trace[i]) / (trace[i + 1] - trace[i])
-        found.append(time[i] + fraction * (time[i + 1] - time[i]))
+        found.append((time[i] + fraction * (time[i + 1] - time[i]), bool(above[i + 1])))
     return found
 
 
@@ -261,17 +261,16 @@ def resolution_time(time, enable, out, outb, supply, expected):
         raise MeasureError(f"delay: unknown expected output {expected!r}")
     vdd = float(supply[-1])
     half = vdd / 2
-    rising = [moment for moment in level_crossings(time, enable, half)
-              if np.interp(moment + 1e-15, time, enable) > half]
+    rising = [moment for moment, up in level_crossings(time, enable, half) if up]
     if not rising:
         raise MeasureError("delay: SAE never rises through vdd/2")
     start = rising[0]
     high, low = (out, outb) if expected == "out" else (outb, out)
     if high[-1] < RESOLVED_FRACTION * vdd or low[-1] > (1 - RESOLVED_FRACTION) * vdd:
         raise MeasureError(f"delay: {expected} is not high with the other output low at the end")
-    if not any(moment > start for moment in level_crossings(time, high, half)):
+    if not any(moment > start for moment, _ in level_crossings(time, high, half)):
         raise MeasureError(f"delay: {expected} does not cross vdd/2 after SAE")
-    last = max(moment for trace in (out, outb) for moment in level_crossings(time, trace, half))
+    last = max(moment for trace in (out, outb) for moment, _ in level_crossings(time, trace, half))
     return last - start
 
 
