@@ -25,6 +25,53 @@ proc nanometres {device key text} {
     return $rounded
 }
 
+# Every device line of one subckt as {name model width length}, one finger
+# each, with sizes in nanometres.
+proc subckt_devices {path cell} {
+    if {![file readable $path]} {
+        fail "netlist $path not found"
+    }
+    set handle [open $path]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+
+    set inside  0
+    set found   0
+    set devices {}
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string toupper [lindex $words 0]]
+        if {$first eq ".SUBCKT"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            set found [expr {$found || $inside}]
+        } elseif {$first eq ".ENDS"} {
+            set inside 0
+        } elseif {$inside && [regexp {^[XM]} $first]} {
+            set parameters [dict create nf 1 m 1]
+            foreach word [lrange $words 6 end] {
+                if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                    dict set parameters [string tolower $key] $value
+                }
+            }
+            foreach key {w l} {
+                if {![dict exists $parameters $key]} {
+                    fail "$first: no [string toupper $key] on its line"
+                }
+            }
+            if {[dict get $parameters nf] != 1 || [dict get $parameters m] != 1} {
+                fail "$first: one finger (nf=1 m=1) is drawn per instance"
+            }
+            lappend devices [list $first [lindex $words 5] \
+                [nanometres $first W [dict get $parameters w]] \
+                [nanometres $first L [dict get $parameters l]]]
+        }
+    }
+    if {!$found} {
+        fail "no .subckt $cell in $path"
+    }
+    return $devices
+}
+
 proc snap {value} {
     return [expr {5 * int(floor($value / 5.0))}]
 }

@@ -27,55 +27,18 @@ set groups {
 }
 
 proc read_fingers {path cell groups} {
-    if {![file readable $path]} {
-        fail "netlist $path not found"
-    }
-    set handle [open $path]
-    set text [string map {"\n+" " "} [read $handle]]
-    close $handle
-
     set pattern "^([join [dict keys $groups] |])\[0-9\]*\$"
-    set inside 0
-    set found 0
     set fingers [dict create]
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string toupper [lindex $words 0]]
-        if {$first eq ".SUBCKT"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            set found [expr {$found || $inside}]
-        } elseif {$first eq ".ENDS"} {
-            set inside 0
-        } elseif {$inside && [regexp {^[XM]} $first]} {
-            if {![regexp $pattern $first -> group]} {
-                fail "$first in .subckt $cell is no device of this layout"
-            }
-            set model    [lindex $words 5]
-            set expected sky130_fd_pr__[dict get $groups $group]_01v8
-            if {$model ne $expected} {
-                fail "$first: model $model where $expected is drawn"
-            }
-            set parameters [dict create nf 1 m 1]
-            foreach word [lrange $words 6 end] {
-                if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                    dict set parameters [string tolower $key] $value
-                }
-            }
-            foreach key {w l} {
-                if {![dict exists $parameters $key]} {
-                    fail "$first: no [string toupper $key] on its line"
-                }
-            }
-            if {[dict get $parameters nf] != 1 || [dict get $parameters m] != 1} {
-                fail "$first: one finger (nf=1 m=1) is drawn per instance"
-            }
-            dict lappend fingers $group [list $first \
-                [nanometres $first W [dict get $parameters w]] \
-                [nanometres $first L [dict get $parameters l]]]
+    foreach line [subckt_devices $path $cell] {
+        lassign $line device model width length
+        if {![regexp $pattern $device -> group]} {
+            fail "$device in .subckt $cell is no device of this layout"
         }
-    }
-    if {!$found} {
-        fail "no .subckt $cell in $path"
+        set expected sky130_fd_pr__[dict get $groups $group]_01v8
+        if {$model ne $expected} {
+            fail "$device: model $model where $expected is drawn"
+        }
+        dict lappend fingers $group [list $device $width $length]
     }
     foreach group [dict keys $groups] {
         if {![dict exists $fingers $group]} {

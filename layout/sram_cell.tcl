@@ -18,41 +18,11 @@ set gds_path     $::env(LAYOUT_GDS)
 # -----------------------------------------------------------------------------
 
 proc read_sizes {path cell devices} {
-    if {![file readable $path]} {
-        fail "netlist $path not found"
-    }
-    set handle [open $path]
-    set text [string map {"\n+" " "} [read $handle]]
-    close $handle
-
-    set inside 0
     set sizes [dict create]
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        } elseif {$first eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [lsearch -exact $devices [string toupper $first]] >= 0} {
-            set device [string toupper $first]
-            set parameters [dict create nf 1 m 1]
-            foreach word [lrange $words 6 end] {
-                if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                    dict set parameters [string tolower $key] $value
-                }
-            }
-            foreach key {w l} {
-                if {![dict exists $parameters $key]} {
-                    fail "$device: no [string toupper $key] on its line"
-                }
-            }
-            if {[dict get $parameters nf] != 1 || [dict get $parameters m] != 1} {
-                fail "$device: one finger (nf=1 m=1) is drawn"
-            }
-            dict set sizes $device [dict create \
-                w [nanometres $device W [dict get $parameters w]] \
-                l [nanometres $device L [dict get $parameters l]]]
+    foreach line [subckt_devices $path $cell] {
+        lassign $line device model width length
+        if {[lsearch -exact $devices $device] >= 0} {
+            dict set sizes $device [dict create w $width l $length]
         }
     }
     foreach device $devices {
