@@ -8,6 +8,14 @@ proc fail {message} {
     exit 1
 }
 
+foreach variable {LAYOUT_NETLIST LAYOUT_GDS} {
+    if {![info exists ::env($variable)]} {
+        fail "$variable is not set"
+    }
+}
+set netlist_path $::env(LAYOUT_NETLIST)
+set gds_path     $::env(LAYOUT_GDS)
+
 # -----------------------------------------------------------------------------
 # Sizes
 # -----------------------------------------------------------------------------
@@ -106,4 +114,32 @@ proc rect {layer left bottom right top} {
 
 proc square {layer left bottom} {
     rect $layer $left $bottom [expr {$left + $::contact}] [expr {$bottom + $::contact}]
+}
+
+# -----------------------------------------------------------------------------
+# Checks and output
+# -----------------------------------------------------------------------------
+
+# A cell with DRC errors is not written, so that make stops on it.
+proc write_checked {width height} {
+    select top cell
+    box grow c 10um
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors 0
+    foreach {why boxes} [drc listall why] {
+        puts stderr "DRC: $why ([llength $boxes])"
+        foreach area [lrange $boxes 0 4] {
+            puts stderr "    at [lmap value $area {format %.3f [expr {$value / 1000.0 * 5}]}]"
+        }
+        incr errors [llength $boxes]
+    }
+    if {$errors > 0} {
+        fail "$errors DRC errors in $::cell"
+    }
+
+    gds write $::gds_path
+    puts "$::cell.tcl: wrote $::gds_path, [expr {$width / 1000.0}] x [expr {$height / 1000.0}] um"
+    quit -noprompt
 }

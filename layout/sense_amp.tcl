@@ -5,14 +5,6 @@
 set cell sense_amp
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-foreach variable {LAYOUT_NETLIST LAYOUT_GDS} {
-    if {![info exists ::env($variable)]} {
-        fail "$variable is not set"
-    }
-}
-set netlist_path $::env(LAYOUT_NETLIST)
-set gds_path     $::env(LAYOUT_GDS)
-
 # -----------------------------------------------------------------------------
 # Device sizes
 # -----------------------------------------------------------------------------
@@ -1136,24 +1128,4 @@ net_label TAIL m1 0 [expr {$tail_strap_y + $beside}]
 # Checks and output
 # -----------------------------------------------------------------------------
 
-# A cell with DRC errors is not written, so that make stops on it.
-select top cell
-box grow c 10um
-drc style drc(full)
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    puts stderr "DRC: $why ([llength $boxes])"
-    foreach area [lrange $boxes 0 4] {
-        puts stderr "    at [lmap value $area {format %.3f [expr {$value / 1000.0 * 5}]}]"
-    }
-    incr errors [llength $boxes]
-}
-if {$errors > 0} {
-    fail "$errors DRC errors in $cell"
-}
-
-gds write $gds_path
-puts "sense_amp.tcl: wrote $gds_path, [expr {($cell_right - $cell_left) / 1000.0}] x [expr {($cell_top - $cell_bottom) / 1000.0}] um"
-quit -noprompt
+write_checked [expr {$cell_right - $cell_left}] [expr {$cell_top - $cell_bottom}]

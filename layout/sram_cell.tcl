@@ -5,14 +5,6 @@
 set cell sram_cell
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-foreach variable {LAYOUT_NETLIST LAYOUT_GDS} {
-    if {![info exists ::env($variable)]} {
-        fail "$variable is not set"
-    }
-}
-set netlist_path $::env(LAYOUT_NETLIST)
-set gds_path     $::env(LAYOUT_GDS)
-
 # -----------------------------------------------------------------------------
 # Device sizes
 # -----------------------------------------------------------------------------
@@ -396,21 +388,4 @@ label QB c li
 # Checks and output
 # -----------------------------------------------------------------------------
 
-# A cell with DRC errors is not written, so that make stops on it.
-select top cell
-box grow c 10um
-drc style drc(full)
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    puts stderr "DRC: $why ([llength $boxes])"
-    incr errors [llength $boxes]
-}
-if {$errors > 0} {
-    fail "$errors DRC errors in $cell"
-}
-
-gds write $gds_path
-puts "sram_cell.tcl: wrote $gds_path, [expr {($cell_right - $cell_left) / 1000.0}] x [expr {($cell_top - $cell_bottom) / 1000.0}] um"
-quit -noprompt
+write_checked [expr {$cell_right - $cell_left}] [expr {$cell_top - $cell_bottom}]
