@@ -2,7 +2,7 @@
 CI run on two cores
 =======================
 
-The CI job was run once on a clean clone of commit fef6fdf, pinned to two cores with an empty HOME, by the command below from the clone's root.
+The CI job was run once on a clean clone of commit 6061f6c, pinned to two cores with an empty HOME, by the command below from the clone's root.
 
 ::
 
@@ -13,12 +13,12 @@ The clone sat beside the project's own checkout, so that signoff's lock check co
 =================================== =============================================
 item                                result
 =================================== =============================================
-wall time                           926 s
-CPU time                            1273 s user, 55 s system
-tests (`make test`)                 98 passed, 2 listed misses, in 102 s
+wall time                           940 s
+CPU time                            1287 s user, 56 s system
+tests (`make test`)                 98 passed, 2 listed misses, in 96 s
 lock, drc, lvs, pex                 pass
-spec                                7 of 8 items pass, the open item pending, 310 s
-faults                              shrink_pulldown caught by spec:read_snm, shrink_sense_input caught by spec:sa_offset, 503 s
+spec                                7 of 8 items pass, the open item pending, 311 s
+faults                              shrink_pulldown caught by spec:read_snm, shrink_sense_input caught by spec:sa_offset, 520 s
 verdict                             SIGNOFF OPEN
 =================================== =============================================
 

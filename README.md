@@ -40,7 +40,7 @@ Other targets are `make netlists`, `make layouts`, `make benches` and `make clea
 |---|---|
 | padra/ | the Python package (padra.measure, the bench measurements, and padra.kit, the kit's mismatch law) |
 | xschem/ | cell schematics and symbols, bench schematics, xschemrc, and sense_amp_sch.py, which writes sense_amp.sch |
-| layout/ | Magic Tcl generators, one per cell |
+| layout/ | Magic Tcl generators, one per cell, and common.tcl, the helpers they share |
 | signoff/ | sram.toml, the locked sram.limits.toml, pending |
 | tests/ | the pytest suite, its own cases (tests/cases) and planted faults (tests/faults) |
 | doc/ | the datasheets (sram_cell.rst, sense_amp.rst), their first-cut decks and scripts, and the design review table (design_review.rst) |
