@@ -389,20 +389,11 @@ proc row_regions {row {net ""}} {
     return $result
 }
 
-proc row_bars {row net} {
+# The gate bars of a row whose key (net or group) is one of values
+proc row_bars {row key values} {
     set result {}
     foreach bar [dict get $row bars] {
-        if {[dict get $bar net] eq $net} {
-            lappend result $bar
-        }
-    }
-    return $result
-}
-
-proc group_bars {row groups} {
-    set result {}
-    foreach bar [dict get $row bars] {
-        if {[dict get $bar group] in $groups} {
+        if {[dict get $bar $key] in $values} {
             lappend result $bar
         }
     }
@@ -820,9 +811,9 @@ set n_y [max_of [list \
 set n_strap [expr {$n_y + $n_strap_offset}]
 
 # Gate tracks over the latch row: latch gates, then output gates
-set n_latch_y  [max_of [lmap bar [group_bars $n_row $latch_groups] {expr {$n_y + [bar_level $bar]}}]]
+set n_latch_y  [max_of [lmap bar [row_bars $n_row group $latch_groups] {expr {$n_y + [bar_level $bar]}}]]
 set n_output_y [max_of [concat [expr {$n_latch_y + $track_pitch}] \
-    [lmap bar [group_bars $n_row $output_groups] {expr {$n_y + [bar_level $bar]}}]]]
+    [lmap bar [row_bars $n_row group $output_groups] {expr {$n_y + [bar_level $bar]}}]]]
 set n_pc_top   [max_of [lmap bar [dict get $n_row bars] {expr {$n_y + [bar_level $bar] + $half_contact}}]]
 
 # Ring sides between the wells
@@ -853,7 +844,7 @@ foreach sign {-1 1} {
 
 # VDD ring side over the p row
 set p_top     [expr {$p_y + [row_height $p_row]}]
-set sae_bar   [lindex [row_bars $p_row SAE] 0]
+set sae_bar   [lindex [row_bars $p_row net SAE] 0]
 set sae_top_y [expr {$p_y + [bar_level $sae_bar]}]
 set ring_top_bottom [max_of [list [expr {$p_top + $diff_space}] \
     [expr {$sae_top_y + $half_contact + $li_enclosure + $li_space}] \
@@ -928,7 +919,7 @@ foreach x [lsort -integer -unique [lmap element $tail_regions {expr {abs([column
 track $tail_strap_y [lsort -integer -unique [concat $strap_contacts [lmap x $strap_contacts {expr {-$x}}]]]
 
 # Dummy gates to the ring sides
-set dummy_bars [concat [row_bars $lower_row VSS] [row_bars $upper_row VSS]]
+set dummy_bars [concat [row_bars $lower_row net VSS] [row_bars $upper_row net VSS]]
 foreach bar $dummy_bars {
     set x [dict get $bar centre]
     set bottom [expr {[dict get $bar bottom] - $pc_enclosure_far}]
@@ -992,7 +983,7 @@ foreach sign {-1 1} {
     set far       [expr {$sign * $cross_far}]
 
     set centres {}
-    foreach bar [row_bars $lower_row $lower_net] {
+    foreach bar [row_bars $lower_row net $lower_net] {
         set x [dict get $bar centre]
         li_column [expr {$x - $half_contact}] [dict get $bar bottom] [expr {$lower_gate_y + $half_contact}]
         lappend centres $x
@@ -1002,7 +993,7 @@ foreach sign {-1 1} {
         $near [expr {$lower_gate_y + $track / 2}]
     column $near $lower_gate_y $blb_jog_y
 
-    track $upper_gate_y [lmap bar [row_bars $upper_row $upper_net] {dict get $bar centre}] [list $far]
+    track $upper_gate_y [lmap bar [row_bars $upper_row net $upper_net] {dict get $bar centre}] [list $far]
     column $far $bl_jog_y $upper_gate_y
 }
 track $bl_jog_y  {} [list [expr {-$cross_near}] $cross_far]
@@ -1051,7 +1042,7 @@ foreach {row latch_y output_y} [list $n_row $n_latch_y $n_output_y $p_row $p_lat
         foreach {groups y x} [list $latch_groups  $latch_y  $gate_x($sign) \
                                    $output_groups $output_y $latch_x($sign)] {
             set centres {}
-            foreach bar [group_bars $row $groups] {
+            foreach bar [row_bars $row group $groups] {
                 set centre [dict get $bar centre]
                 if {$sign * $centre < 0} {
                     continue
