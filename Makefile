@@ -22,7 +22,7 @@ DECKS    := $(BENCHES:%=build/benches/%.spice)
 
 XSCHEM_RUN := cd xschem && $(XSCHEM) -n -s -q -x --rcfile xschemrc
 
-.PHONY: all netlists layouts benches test signoff clean xschem-home
+.PHONY: all netlists layouts benches test signoff datasheet clean xschem-home
 
 all: netlists layouts benches
 
@@ -34,6 +34,12 @@ $(VENV)/done: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -e ".[test]"
+	@touch $@
+
+# CACE may be missing from the registry; make datasheet then runs plain ngspice
+$(VENV)/datasheet.done: $(VENV)/done
+	$(PYTHON) -m pip install -q -e ".[test,datasheet]"
+	$(PYTHON) -m pip install -q -e ".[cace]" || echo "make datasheet: CACE could not be installed"
 	@touch $@
 
 # xschem will not start without this folder
@@ -72,12 +78,12 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/netlist/%.spice
 
 build/benches/bitcell.spice: xschem/tb_bitcell.sch xschem/sram_cell.sym xschem/xschemrc | xschem-home
 	@mkdir -p build/benches
-	$(XSCHEM_RUN) -o ../build/benches -N bitcell.spice tb_bitcell.sch
+	$(XSCHEM_RUN) --tcl "set lvs_netlist 0" -o ../build/benches -N bitcell.spice tb_bitcell.sch
 	@test -s $@
 
 build/benches/sense.spice: xschem/tb_sense.sch xschem/sense_amp.sym xschem/xschemrc | xschem-home
 	@mkdir -p build/benches
-	$(XSCHEM_RUN) -o ../build/benches -N sense.spice tb_sense.sch
+	$(XSCHEM_RUN) --tcl "set lvs_netlist 0" -o ../build/benches -N sense.spice tb_sense.sch
 	@test -s $@
 
 # -----------------------------------------------------------------------------
@@ -89,6 +95,16 @@ test: $(VENV)/done netlists benches
 
 signoff: $(VENV)/done all
 	signoff run signoff/sram.toml
+
+# -----------------------------------------------------------------------------
+# Datasheets
+# -----------------------------------------------------------------------------
+
+JOBS ?= 2
+
+datasheet: $(VENV)/datasheet.done all
+	signoff extract signoff/sram.toml $(CELLS) --to build/extracted
+	$(PYTHON) -m padra.datasheet --jobs $(JOBS) $(CELLS:%=cace/%.yaml)
 
 clean:
 	rm -rf build spec $(VENV)

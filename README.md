@@ -2,7 +2,7 @@
 
 Padra (Parametric Aging-Derated Read Analysis) sizes 6T SRAM bit cells and the latch-type sense amplifier beside them on the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8), over 1.62 to 1.98 V and -40 to 125 C, with Monte Carlo mismatch and a pull-up NBTI term. Every proposal is proved on a drawn cell that passes DRC, LVS and the specification after extraction.
 
-This release holds the bit cell `sram_cell` and the sense amplifier `sense_amp` (their schematics, Magic layout generators, benches and measurement code) and the tool's Monte Carlo engine with the commands `padra characterise`, `padra size --first-cut` and `padra apply`. It also holds the stated NBTI model of the pull-ups with its generator and the aged read bench of the stretch row read_snm_aged (doc/aging.rst). The array and the sizing loop are open items in signoff/pending.
+This release holds the bit cell `sram_cell` and the sense amplifier `sense_amp` (their schematics, Magic layout generators, benches and measurement code) and the tool's Monte Carlo engine with the commands `padra characterise`, `padra size --first-cut` and `padra apply`. It also holds the stated NBTI model of the pull-ups with its generator and the aged read bench of the stretch row read_snm_aged (doc/aging.rst), and the CACE datasheets of both cells (cace/) with the datasheets that `make datasheet` writes from them (doc/datasheet_sram_cell.md, doc/datasheet_sense_amp.md). The array and the sizing loop are open items in signoff/pending.
 
 ## 1. Required tools
 
@@ -16,6 +16,7 @@ The following must be on PATH. Every one of them is installed on the project's b
 | ngspice 45 | the benches and the tests |
 | Netgen, KLayout | called by `signoff` |
 | python3 (3.11 or later), make, patch | the tool, the build and the planted faults |
+| CACE 2.13.0 (PyPI `cace`) | the datasheets; `make datasheet` installs it into .venv and runs plain ngspice when it is missing or fails |
 
 The SKY130 kit must be installed as $PDK_ROOT/sky130A (default /opt/pdk).
 
@@ -32,7 +33,9 @@ Two commands do all set-up on a fresh machine. Each makes the Python environment
 
 `bash .ci/run` is the CI job. It does both from a clean build, prints signoff/pending and fails when the sign-off fails.
 
-Other targets are `make netlists`, `make layouts`, `make benches` and `make clean`.
+Other targets are `make netlists`, `make layouts`, `make benches`, `make datasheet` and `make clean`.
+
+`make datasheet` (after either set-up command) extracts both cells with `signoff extract`, runs CACE on cace/sram_cell.yaml and cace/sense_amp.yaml on the schematic and on the extracted layout, and writes doc/datasheet_sram_cell.md and doc/datasheet_sense_amp.md with their plots. It runs its simulations 2 at a time (`make datasheet JOBS=N` for more) and takes about 35 CPU minutes. When CACE is missing or fails, it says so in one line and runs the same bench templates through plain ngspice, and the datasheet names the engine that made it. Each datasheet also holds the nominal figures at tt, 1.8 V, 27 C against the sign-off's own run of the bench, which must agree within 2 mV.
 
 `.venv/bin/padra characterise` runs the bit-cell and sense benches at the eight corners of the specification with 500 mismatch samples each (`--samples N`), on the schematic netlists or, with `--extracted`, on the netlists that `signoff extract` makes from the built layouts. It prints mean, sigma and mean minus and plus 3 sigma per corner, judges each row at its worst corner, and writes a report to runs/. For the bit cell it also measures the read SNM with the pull-ups aged by the NBTI model, beside the fresh one, and `--aged` holds it as a row. doc/engine.rst describes the engine and the command.
 
@@ -42,12 +45,13 @@ Other targets are `make netlists`, `make layouts`, `make benches` and `make clea
 
 | path | holds |
 |---|---|
-| padra/ | the Python package: padra.measure (bench measurements), padra.kit (the kit's corners, device rules and mismatch law), padra.spec (corners and rows of the specification), padra.engine (batch Monte Carlo), padra.devices (device figures per corner), padra.ratios and padra.first_cut (the first-cut equations), padra.proposal and padra.schematic (proposal files and `padra apply`), padra.aging and padra.aged_read (the NBTI model, its generator and the aged read bench), padra/models (stated model files), padra.characterise and padra.cli (the `padra` command) |
+| padra/ | the Python package: padra.measure (bench measurements), padra.kit (the kit's corners, device rules and mismatch law), padra.spec (corners and rows of the specification, from the limits file or a CACE datasheet), padra.cace and padra.datasheet (CACE templates, corner files, results and `make datasheet`), padra.engine (batch Monte Carlo), padra.devices (device figures per corner), padra.ratios and padra.first_cut (the first-cut equations), padra.proposal and padra.schematic (proposal files and `padra apply`), padra.aging and padra.aged_read (the NBTI model, its generator and the aged read bench), padra/models (stated model files), padra.characterise and padra.cli (the `padra` command) |
+| cace/ | the CACE datasheets of both cells (sram_cell.yaml, sense_amp.yaml) and scripts/statistic.py, which gives CACE mean minus and plus 3 sigma |
 | xschem/ | cell schematics and symbols, bench schematics, xschemrc, and sense_amp_sch.py, which writes sense_amp.sch |
 | layout/ | Magic Tcl generators, one per cell, and common.tcl, the helpers they share |
 | signoff/ | sram.toml, the locked sram.limits.toml, pending |
 | tests/ | the pytest suite, its own cases (tests/cases) and planted faults (tests/faults) |
-| doc/ | the datasheets (sram_cell.rst, sense_amp.rst), their first-cut decks and scripts, the engine description (engine.rst) with its benchmark script, the first-cut equations (ratios.rst) with their check script, the proposal format (proposal.rst), the aging model (aging.rst), and the design review table (design_review.rst) |
+| doc/ | the generated datasheets (datasheet_sram_cell.md, datasheet_sense_amp.md, with their plots), the cell descriptions (sram_cell.rst, sense_amp.rst), their first-cut decks and scripts, the engine description (engine.rst) with its benchmark script, the first-cut equations (ratios.rst) with their check script, the proposal format (proposal.rst), the aging model (aging.rst), and the design review table (design_review.rst) |
 | proposals/ | proposals of device sizes written by `padra size` (first_cut.toml) |
 | runs/ | short committed reports of runs, each naming its command (ci_2core.rst, the CI run on 2 cores; characterise_*.rst, the characterisation runs; engine_benchmark.rst, the engine's CPU cost; first_cut.rst, the first cut against Monte Carlo) |
 
