@@ -41,12 +41,12 @@ The read-back check catches anything in a bench that restores parsed values, suc
 4. padra characterise
 =====================
 
-`padra characterise` runs the bit-cell bench on sram_cell and the sense bench on sense_amp at every corner of the specification (signoff/sram.limits.toml), with 500 samples a corner unless told otherwise. It prints mean, sigma, mean minus 3 sigma and mean plus 3 sigma of every figure at every corner, judges each row of the specification at its worst corner, and writes a report to runs/ that names its command. A progress display runs on the terminal. Its options are listed below.
+`padra characterise` runs the bit-cell bench on sram_cell and the sense bench on sense_amp at every corner of the specification (signoff/sram.limits.toml), with 500 samples a corner unless told otherwise. It prints mean, sigma, mean minus 3 sigma and mean plus 3 sigma of every figure at every corner, judges each row of the specification at its worst corner (the rows of a CACE datasheet are those of its cell), and writes a report to runs/ that names its command. A progress display runs on the terminal. Its options are listed below.
 
 ======================= =======================================================================
 option                  effect
 ======================= =======================================================================
-DATASHEET               specification with the corners and rows (default signoff/sram.limits.toml)
+DATASHEET               the limits file or a CACE datasheet in cace/ (default signoff/sram.limits.toml)
 --samples N             samples at each corner (default 500)
 --extracted             runs `signoff extract` and uses the extracted netlists
 --cells ...             sram_cell, sense_amp or both (default both)

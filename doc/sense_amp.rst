@@ -227,3 +227,17 @@ A gate shift is made by a source in series with the gates of one input device in
 The delvto imbalance misses its 10 % tolerance, and is listed as a miss (an expected failure in the test). Its sign is right, and it holds within a factor of 2, which the test gates. The kit's model turns a threshold shift into a larger current change than the same gate shift. A single input finger at 1.775 V of gate voltage gives 1.28 to 1.82 times the current change for delvto as for the gate, depending on its drain voltage (`ngspice -b doc/sense_amp_delvto.spice`), because its mobility falls with the vertical field, which the model takes from the gate overdrive plus twice the threshold. The offset figure of the bench is input-referred, so a threshold draw of the sign-off reads about 13 % larger as offset than its own size.
 
 The hand estimate of the resolution time reads 27 % short. It leaves out the SAE edge, the kickback of the latch nodes above VDD when SAE rises, and the time that the common mode spends near V_m. The slope of the resolution time against the logarithm of the input (50 and 5 mV) gives the regeneration time constant of the transient, 62.8 ps, against 67.8 ps from C_d / g at V_m.
+
+5.5 CACE datasheet
+------------------
+
+The rows of the sense amplifier are also written as a CACE datasheet, cace/sense_amp.yaml, which tests/test_cace_spec.py holds equal to signoff/sram.limits.toml. `make datasheet` runs it with CACE 2.13.0 on the schematic and on the extracted cell, from a template that padra.datasheet derives from xschem/tb_sense.sch, and writes doc/datasheet_sense_amp.md with the outputs' transient for a 50 mV input. Its 20 samples draw the kit's mismatch models with `.option seed` 10001 to 10020. The table below gives its extracted figures beside the sign-off's.
+
+============== =============== =================== =================== ==================
+row            limit           datasheet           sign-off            worst corner
+============== =============== =================== =================== ==================
+sa_offset      -30 to 30 mV    -8.72 to 7.17 mV    -13.03 to 10.68 mV  sf, 1.98 V, 125 C
+sa_resolution  1 ns            0.66 ns             0.665 ns            ss, 1.62 V, 125 C
+============== =============== =================== =================== ==================
+
+The datasheet's extracted offset sigma is 2.4 to 2.7 mV at the eight corners, against 3.4 to 4.0 mV in the sign-off and 3.9 mV at tt over the engine's 500 samples, and its schematic sigma is 3.4 to 4.3 mV. A probe (not committed) ran the same templates through plain ngspice at tt with 80 samples (seeds 10001 to 10080) and gave 3.27 mV extracted and 4.42 mV on the schematic, against the engine's 3.91 and 4.52 mV. Both methods give the extracted cell the lower sigma, by 26 % with the kit's draws and by 13 % with the engine's; the cause was not tested. At tt, 1.8 V, 27 C without mismatch, the offset equals that of `signoff sim signoff/sram.toml sense --corner tt_1v80_27 --samples 0` on both netlists, inside the 2 mV that make datasheet requires.

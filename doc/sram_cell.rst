@@ -143,3 +143,18 @@ write margin   733.6 mV (ramp)   740.6 mV (DC)     10 mV
 SINM was compared once by tests/test_ncurve.py (`.venv/bin/python3 -m pytest -s tests/test_ncurve.py`) with the least DC current forced into Q that flips the cell from its Q-low state, stepped by 0.1 uA in a deck of its own, at tt, 1.8 V, 27 C on the schematic cell. The N-curve gave 217.68 uA and the current source 217.70 uA, within the test's 5 %.
 
 The bench's 200 ns ramp reads the write margin about 7 mV low, the safe direction, because the flip lags the DC loss point by about 0.8 ns. A 2 us ramp in the same test gives 739.7 mV, which shows that the gap comes from the ramp rate.
+
+5.4 CACE datasheet
+------------------
+
+The rows of the bit cell are also written as a CACE datasheet, cace/sram_cell.yaml, in the CACE 2.13 format. padra.spec reads it as it reads the limits file, and tests/test_cace_spec.py holds its limits and corners equal to signoff/sram.limits.toml. `make datasheet` runs it with CACE 2.13.0 on the schematic and on the extracted cell and writes doc/datasheet_sram_cell.md, with the figures at every corner, the butterflies and the N-curve. The bench is a template that padra.datasheet derives from xschem/tb_bitcell.sch by adding one code block (the corner's model file, the seed, the cell's netlist and the measurement), so the bench circuit is written once. Its 20 samples draw the kit's mismatch models with `.option seed` 10001 to 10020, where the sign-off uses 1 to 20. The table below gives its extracted figures beside the sign-off's.
+
+============== ======== ============ ============ ==================
+row            limit    datasheet    sign-off     worst corner
+============== ======== ============ ============ ==================
+hold_snm       200 mV   481.1 mV     483.7 mV     sf, 1.62 V, -40 C
+read_snm       60 mV    159.3 mV     148.7 mV     sf, 1.62 V, 125 C
+write_margin   200 mV   370.1 mV     295.5 mV     fs, 1.62 V, -40 C
+============== ======== ============ ============ ==================
+
+The two 20-sample write margins lie 1.0 spread above and 1.8 spreads below the engine's 500-sample figure of 344.2 mV (section 5.2). At tt, 1.8 V, 27 C without mismatch, the datasheet's hold, read and write figures equal those of `signoff sim signoff/sram.toml bitcell --corner tt_1v80_27 --samples 0` to 0.01 mV on both netlists, inside the 2 mV that make datasheet requires. That agreement needs the cell netlisted as LVS sees it, which xschem/xschemrc sets for CACE too: with the symbols' estimated junction and contact parasitics, a first CACE run read 355.6 mV of read SNM against the sign-off's 359.5 mV. The same templates run through plain ngspice, the fallback of make datasheet (`.venv/bin/python3 -m padra.datasheet --plain --jobs 6 --output DIR cace/sram_cell.yaml cace/sense_amp.yaml`), gave every figure of both datasheets unchanged.
