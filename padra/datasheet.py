@@ -492,7 +492,6 @@ class Sheet:
     description: str
     rows: tuple
     parameters: list
-    runs: dict
     engines: dict
     commands: dict
     results: dict
@@ -672,7 +671,7 @@ def make_sheet(path, root, jobs, plain, output):
         folders = {source: simulation_folder(runs[source], parameter.name, TYPICAL) for source in SOURCES}
         plots += PLOTS[parameter.bench](folders, target)
 
-    sheet = Sheet(Path(path), name, sheet_spec_description(path), sheet_spec.rows, parameters, runs, engines,
+    sheet = Sheet(Path(path), name, sheet_spec_description(path), sheet_spec.rows, parameters, engines,
                   commands, results, comparisons, plots, left_out_rows(name, sheet_spec.rows))
     document = output / f"datasheet_{name}.md"
     verdicts = write_markdown(sheet, document)

@@ -259,7 +259,7 @@ def test_write_markdown(tmp_path, maximum, status):
     results = datasheet.collect(tmp_path / "run", [OFFSET, NOMINAL])
     row = spec.Row("sa_offset", "sense", "offset_mv", -30.0, maximum, (TYPICAL, SLOW), "3sigma", False, 3)
     sheet = datasheet.Sheet(Path("cace/sense_amp.yaml"), "sense_amp", "latch-type sense amplifier", (row,),
-                            [OFFSET, NOMINAL], {}, {"schematic": "CACE 2.13.0", "pex": "CACE 2.13.0"},
+                            [OFFSET, NOMINAL], {"schematic": "CACE 2.13.0", "pex": "CACE 2.13.0"},
                             {"runs": ["cace cace/sense_amp.yaml"], "signoff": ["signoff sim"]},
                             {"schematic": results, "pex": results},
                             [("schematic", [("offset_mv", 1.5, 1.25, 0.25)])], [], [])
