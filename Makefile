@@ -14,7 +14,7 @@ export PDK_ROOT PDK
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS   := sram_cell sense_amp
-BENCHES := bitcell sense
+BENCHES := bitcell sense bitline
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
@@ -84,6 +84,12 @@ build/benches/bitcell.spice: xschem/tb_bitcell.sch xschem/sram_cell.sym xschem/x
 build/benches/sense.spice: xschem/tb_sense.sch xschem/sense_amp.sym xschem/xschemrc | xschem-home
 	@mkdir -p build/benches
 	$(XSCHEM_RUN) --tcl "set lvs_netlist 0" -o ../build/benches -N sense.spice tb_sense.sch
+	@test -s $@
+
+build/benches/bitline.spice: xschem/tb_bitline.sch xschem/sram_cell.sym xschem/sense_amp.sym \
+                             xschem/sense_timing.sym xschem/xschemrc | xschem-home
+	@mkdir -p build/benches
+	$(XSCHEM_RUN) --tcl "set lvs_netlist 0" -o ../build/benches -N bitline.spice tb_bitline.sch
 	@test -s $@
 
 # -----------------------------------------------------------------------------

@@ -80,7 +80,7 @@ The findings below are those of the document "Design review of the plan", each w
 2. Cases from the second review
 ===============================
 
-A second reading of the plan gave four further cases. None of them was simulated when it was found, because each concerned a part that was not built yet. Each rule is written into the description of its open item in signoff/pending, and case A is now covered by the sense bench's tests.
+A second reading of the plan gave four further cases. None of them was simulated when it was found, because each concerned a part that was not built yet. Each rule is written into the description of its open item in signoff/pending. Case A is now checked by the sense bench's tests and case B by the bit-line bench's.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +99,8 @@ A second reading of the plan gave four further cases. None of them was simulated
    * - B
      - The bit-line and pattern benches each choose their own sense-enable time, so the swing row and the pattern row can both pass at timings that disagree.
      - medium
-     - One WL-to-SAE delay, long enough to meet the swing row at ss, is used by both benches.
-     - None yet (padra:bench:bitline, sram:spec:array_pattern).
+     - One WL-to-SAE delay, 50 ps, long enough to meet the swing row at ss with a stated guard, is written once in xschem/sense_timing.sym and quoted in the sense amplifier's datasheet (section 6).
+     - The bit-line bench places the symbol, and tests/test_bitline.py holds the datasheet's quoted delay to it and checks that the bench deck carries the one parameter. The pattern bench is not built yet (sram:spec:array_pattern) and must place the same symbol.
    * - C
      - A 16x2 array holds only one of the two column seams of a mirrored array, and the full array gets no DRC or LVS.
      - medium

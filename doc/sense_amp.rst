@@ -241,3 +241,21 @@ sa_resolution  1 ns            0.66 ns             0.665 ns            ss, 1.62 
 ============== =============== =================== =================== ==================
 
 The datasheet's extracted offset sigma is 2.4 to 2.7 mV at the eight corners, against 3.4 to 4.0 mV in the sign-off and 3.9 mV at tt over the engine's 500 samples, and its schematic sigma is 3.4 to 4.3 mV. A probe (not committed) ran the same templates through plain ngspice at tt with 80 samples (seeds 10001 to 10080) and gave 3.27 mV extracted and 4.42 mV on the schematic, against the engine's 3.91 and 4.52 mV. Both methods give the extracted cell the lower sigma, by 26 % with the kit's draws and by 13 % with the engine's; the cause was not tested. At tt, 1.8 V, 27 C without mismatch, the offset equals that of `signoff sim signoff/sram.toml sense --corner tt_1v80_27 --samples 0` on both netlists, inside the 2 mV that make datasheet requires.
+
+6. Sense-enable timing
+======================
+
+The array fires SAE a fixed time after its word line. The WL-to-SAE delay is 50 ps, from WL at half swing to SAE at half swing. It is written once, in xschem/sense_timing.sym, which the bit-line bench places and the array's pattern bench will place, and tests/test_bitline.py holds this section to it.
+
+The delay is the shortest multiple of 10 ps at which the swing of a 16-cell column at ss, 1.62 V, 125 C clears the 30 mV row of bitline_swing by two spreads of its own 20-sample estimate (0.54 sigma each), which is the guard. The runs below used `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20` on the extracted cells, with the delay in the symbol set for each run.
+
+========= ============== ========= =========== ======
+delay     mean - 3 sigma sigma     needed      status
+========= ============== ========= =========== ======
+40 ps     38.6 mV        8.8 mV    39.5 mV     short
+50 ps     50.4 mV        10.9 mV   41.8 mV     met
+60 ps     62.2 mV        13.1 mV   44.1 mV     met
+80 ps     85.8 mV        17.4 mV   48.8 mV     met
+========= ============== ========= =========== ======
+
+The WL and SAE edges of the bench are 20 ps. A slower word line in the array would need a longer delay.

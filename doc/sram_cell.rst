@@ -158,3 +158,19 @@ write_margin   200 mV   370.1 mV     295.5 mV     fs, 1.62 V, -40 C
 ============== ======== ============ ============ ==================
 
 The two 20-sample write margins lie 1.0 spread above and 1.8 spreads below the engine's 500-sample figure of 344.2 mV (section 5.2). At tt, 1.8 V, 27 C without mismatch, the datasheet's hold, read and write figures equal those of `signoff sim signoff/sram.toml bitcell --corner tt_1v80_27 --samples 0` to 0.01 mV on both netlists, inside the 2 mV that make datasheet requires. That agreement needs the cell netlisted as LVS sees it, which xschem/xschemrc sets for CACE too: with the symbols' estimated junction and contact parasitics, a first CACE run read 355.6 mV of read SNM against the sign-off's 359.5 mV. The same templates run through plain ngspice, the fallback of make datasheet (`.venv/bin/python3 -m padra.datasheet --plain --jobs 6 --output DIR cace/sram_cell.yaml cace/sense_amp.yaml`), gave every figure of both datasheets unchanged.
+
+5.5 Bit-line swing
+------------------
+
+The bit-line bench (xschem/tb_bitline.sch, written by xschem/tb_bitline_sch.py) holds a column of 16 bit cells on BL and BLB with the sense amplifier as their input load, precharged to vdd by three bench pfets of 1.00/0.15 um. Cell 0 holds Q low and reads onto BL. The other 15 hold the opposite value, so their pass-gate leakage pulls BLB down against the read. The word line rises at 1.1 ns with a 20 ps edge, and SAE follows after the WL-to-SAE delay of doc/sense_amp.rst, section 6 (50 ps). padra.measure prints swing_mv, BLB minus BL at SAE's 50 % point, for the stretch row bitline_swing. With the extracted cells, the column's load is the cells' extracted wiring, their junctions and the sense amplifier's inputs.
+
+The table below gives the row from `signoff sim signoff/sram.toml bitline --corner CORNER --samples 20`.
+
+=============== ======== =============== =========== ======
+corner          limit    mean - 3 sigma  sigma       status
+=============== ======== =============== =========== ======
+tt_1v80_27      30 mV    116.8 mV        17.2 mV     met
+ss_1v62_125     30 mV    50.4 mV         10.9 mV     met
+=============== ======== =============== =========== ======
+
+tests/test_bitline.py compares the bench's swing once at tt, 1.8 V, 27 C on the schematic cells with I t / C, from the read current of one cell with both bit lines held at vdd (135.7 uA) and the column's capacitance, measured by drawing a constant 100 uA from BL over the same fall (18.84 fF). The estimate gives 360.0 mV against the bench's 301.0 mV, 20 % high (`.venv/bin/python3 -m pytest -s tests/test_bitline.py`). The gap comes from the two edges. The pass gate is still turning on during the WL edge, and the SAE edge kicks both bit lines before the sample, while the bench's BL current between the edges stays within 3 % of the read current. The test gates at 25 %, which still catches a factor of 2. A tolerance of 15 % is not met and stays in the test as a listed miss (an expected failure).

@@ -125,7 +125,8 @@ class Target:
 def targets(config_path, cells, extracted, root):
     """Bench deck and netlist of each cell, from the sign-off configuration."""
     config = spec.read_toml(config_path, "sign-off configuration")
-    benches = {entry.get("cell"): entry for entry in config.get("bench", []) if "deck" in entry}
+    benches = {entry.get("cell"): entry for entry in config.get("bench", [])
+               if "deck" in entry and entry.get("name") in engine.BENCH_MEASURES}
     schematic = config.get("library", {}).get("schematic")
     name = config.get("name", Path(config_path).stem)
     if schematic is None:
@@ -134,10 +135,8 @@ def targets(config_path, cells, extracted, root):
     found = []
     for cell in cells:
         entry = benches.get(cell)
-        if entry is None or "deck" not in entry:
-            raise CharacteriseError(f"{config_path}: no bench deck for cell {cell}")
-        if entry["name"] not in engine.BENCH_MEASURES:
-            raise CharacteriseError(f"{config_path}: bench {entry['name']} has no measurement in padra")
+        if entry is None:
+            raise CharacteriseError(f"{config_path}: no bench deck that padra measures for cell {cell}")
         if extracted:
             netlist = extract(config_path, name, cell, root)
         else:

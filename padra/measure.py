@@ -323,11 +323,46 @@ def sense(folder):
     return figures
 
 
+# -----------------------------------------------------------------------------
+# Bit-line swing
+# -----------------------------------------------------------------------------
+
+PRECHARGED_FRACTION = 0.95
+
+
+def bitline_swing(time, bl, blb, enable, supply, reads):
+    """Bit-line swing in volts at SAE's first rise through vdd/2.
+
+    reads names the line that the read pulls down ("bl" or "blb"); the swing is
+    the other line minus it, so a read that goes the wrong way is negative.
+    """
+    time, bl, blb, enable, supply = (np.asarray(trace, dtype=float) for trace in (time, bl, blb, enable, supply))
+    if not (len(time) == len(bl) == len(blb) == len(enable) == len(supply)) or len(time) < 3:
+        raise MeasureError("swing: traces of unequal or short length")
+    if reads not in ("bl", "blb"):
+        raise MeasureError(f"swing: reading line {reads!r} is neither bl nor blb")
+    vdd = supply[-1]
+    if min(bl[0], blb[0]) < PRECHARGED_FRACTION * vdd:
+        raise MeasureError(f"swing: bit lines start at {bl[0]:.3f} and {blb[0]:.3f} V, not precharged to {vdd:.3f} V")
+    rising = [moment for moment, up in level_crossings(time, enable, vdd / 2) if up]
+    if not rising:
+        raise MeasureError("swing: SAE never rises through vdd/2")
+    moment = rising[0]
+    at_bl, at_blb = np.interp(moment, time, bl), np.interp(moment, time, blb)
+    return at_blb - at_bl if reads == "bl" else at_bl - at_blb
+
+
+def bitline(folder):
+    """Figures of the bit-line bench from the files in folder; cell 0 reads onto BL."""
+    data = read_columns(Path(folder) / "bitline.txt", 4)
+    return {"swing_mv": 1000 * bitline_swing(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], "bl")}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"bitcell": bitcell, "sense": sense}
+    benches = {"bitcell": bitcell, "sense": sense, "bitline": bitline}
     if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m padra.measure bitcell|sense", file=sys.stderr)
+        print("usage: python3 -m padra.measure bitcell|sense|bitline", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:

@@ -234,3 +234,30 @@ def test_aged_read_snm_held_as_a_row(tmp_path, monkeypatch):
     assert re.search(r"read_snm_aged +read_snm_mv +60 +tt_1v80_27 .* met", text)
     fresh, aged = re.search(r"tt_1v80_27 +([\d.]+) +([\d.]+) +([-+][\d.]+)", text).groups()[:2]
     assert float(aged) < float(fresh)
+
+# -----------------------------------------------------------------------------
+# Bench of each cell
+# -----------------------------------------------------------------------------
+
+BENCH_ENTRIES = {
+    "bitcell": '[[bench]]\nname = "bitcell"\ndeck = "bitcell.spice"\ncell = "sram_cell"\n',
+    "bitline": '[[bench]]\nname = "bitline"\ndeck = "bitline.spice"\ncell = "sram_cell"\n',
+    "aged":    '[[bench]]\nname = "aged_read"\ncommand = "python3 -m padra.aged_read"\ncell = "sram_cell"\n',
+}
+
+
+@pytest.mark.parametrize("order", [("bitcell", "bitline", "aged"), ("aged", "bitline", "bitcell")])
+def test_targets_take_the_bench_that_padra_measures(tmp_path, order):
+    config = tmp_path / "sram.toml"
+    config.write_text('name = "sram"\n[library]\nschematic = "{cell}.spice"\n'
+                      + "".join(BENCH_ENTRIES[name] for name in order))
+    (tmp_path / "sram_cell.spice").write_text("* netlist\n")
+    found = chz.targets(config, ["sram_cell"], False, tmp_path)
+    assert [(target.cell, target.bench) for target in found] == [("sram_cell", "bitcell")]
+
+
+def test_targets_refuse_a_cell_without_a_measured_bench(tmp_path):
+    config = tmp_path / "sram.toml"
+    config.write_text('name = "sram"\n[library]\nschematic = "{cell}.spice"\n' + BENCH_ENTRIES["bitline"])
+    with pytest.raises(CharacteriseError, match="no bench deck"):
+        chz.targets(config, ["sram_cell"], False, tmp_path)

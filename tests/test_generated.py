@@ -29,3 +29,9 @@ def test_sense_amp_schematic_is_current(tmp_path):
     written = tmp_path / "sense_amp.sch"
     subprocess.run([sys.executable, str(ROOT / "xschem" / "sense_amp_sch.py"), str(written)], check=True)
     assert written.read_text() == (ROOT / "xschem" / "sense_amp.sch").read_text()
+
+
+def test_bitline_bench_schematic_is_current(tmp_path):
+    written = tmp_path / "tb_bitline.sch"
+    subprocess.run([sys.executable, str(ROOT / "xschem" / "tb_bitline_sch.py"), str(written)], check=True)
+    assert written.read_text() == (ROOT / "xschem" / "tb_bitline.sch").read_text()
