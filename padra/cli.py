@@ -10,7 +10,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from padra import characterise as chz
-from padra import aged_read, aging, devices, engine, first_cut, kit, measure, ratios, schematic, spec
+from padra import aged_read, aging, devices, engine, first_cut, kit, measure, optimise, ratios, schematic, sizing, spec
 from padra.proposal import ProposalError, read_proposal, write_proposal
 
 BENCH_CELLS = ("sram_cell", "sense_amp")
@@ -145,11 +145,21 @@ def judge_rows(rows, bench, summaries, signoff_values, samples):
 # -----------------------------------------------------------------------------
 
 def size(arguments, command):
-    if not arguments.first_cut:
-        raise chz.CharacteriseError("only --first-cut is written so far; the sizing loop is not")
     root = Path.cwd()
+    if not arguments.first_cut:
+        settings = optimise.Settings(arguments.trials, arguments.startup, arguments.samples, arguments.worst,
+                                     arguments.seed, arguments.workers)
+        output = Path(arguments.output or "proposals/sram.toml")
+        output.parent.mkdir(parents=True, exist_ok=True)
+        chosen = sizing.size(arguments.datasheet, command, root, output, Path(arguments.report), settings,
+                             arguments.verify_samples)
+        if chosen is None:
+            print(f"padra: no trial passed verification; see {arguments.report}", file=sys.stderr)
+            return 1
+        print(f"padra: trial {chosen.number} proposed in {output}, report {arguments.report}")
+        return 0
     proposal = first_cut.propose(arguments.datasheet, command, root, root / "build" / "padra" / "devices")
-    path = Path(arguments.output)
+    path = Path(arguments.output or "proposals/first_cut.toml")
     path.parent.mkdir(parents=True, exist_ok=True)
     write_proposal(proposal, path)
     header = ["row", "worst corner", "mean", "sigma", "predicted bound"]
@@ -199,7 +209,18 @@ def parser():
     sizing = commands.add_parser("size", help="propose device sizes for the specification")
     sizing.add_argument("datasheet", help="specification with the corners and rows, such as signoff/sram.limits.toml")
     sizing.add_argument("--first-cut", action="store_true", help="the ratio equations alone")
-    sizing.add_argument("--output", default="proposals/first_cut.toml")
+    sizing.add_argument("--output", help="proposal (default proposals/sram.toml, or first_cut.toml)")
+    sizing.add_argument("--report", default="runs/size.rst")
+    sizing.add_argument("--trials", type=int, default=optimise.Settings.trials)
+    sizing.add_argument("--startup", type=int, default=optimise.Settings.startup,
+                        help="trials before TPE: the first cut and Sobol points")
+    sizing.add_argument("--samples", type=int, default=optimise.Settings.samples,
+                        help="Monte Carlo samples of a trial at each of its worst corners")
+    sizing.add_argument("--worst", type=int, default=optimise.Settings.worst,
+                        help="corners of least nominal margin measured for each row")
+    sizing.add_argument("--verify-samples", type=int, default=500)
+    sizing.add_argument("--workers", type=int, default=optimise.Settings.workers)
+    sizing.add_argument("--seed", type=int, default=optimise.Settings.seed)
 
     applying = commands.add_parser("apply", help="write a proposal's sizes into the schematics")
     applying.add_argument("proposal")
@@ -218,7 +239,7 @@ def main(argv=None):
         return run(arguments, command)
     except (chz.CharacteriseError, engine.EngineError, spec.SpecError, kit.KitError, measure.MeasureError,
             devices.DeviceError, ratios.RatioError, ProposalError, schematic.ApplyError, aging.AgingError,
-            aged_read.AgedReadError) as error:
+            aged_read.AgedReadError, optimise.OptimiseError) as error:
         print(f"padra: {error}", file=sys.stderr)
         return 1
 

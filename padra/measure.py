@@ -182,11 +182,37 @@ def bitcell(folder):
         figures[f"{mode}_snm_mv"] = 1000 * snm
     write = read_columns(folder / "write.txt", 3)
     figures["write_margin_mv"] = 1000 * write_trip(write[:, 0], write[:, 1], write[:, 2], write[:, 3])
+    current = read_columns(folder / "read.txt", 1)
+    figures["read_ua"] = 1e6 * read_current(current[:, 0], current[:, 1])
     curve = read_columns(folder / "ncurve.txt", 1)
     svnm, sinm, wtv, wti = ncurve(curve[:, 0], curve[:, 1])
     figures.update(svnm_mv=1000 * svnm, sinm_ua=1e6 * sinm, wtv_mv=1000 * wtv, wti_ua=1e6 * wti)
     return figures
 
+
+# -----------------------------------------------------------------------------
+# Read current
+# -----------------------------------------------------------------------------
+# The write transient holds WL and BLB at vdd for 10 ns before the BL ramp, so
+# the QB-low side reads; its current is taken once settled.
+
+READ_AT      = 9e-9
+SETTLED_FROM = 8e-9
+SETTLED      = 0.01
+
+
+def read_current(time, current):
+    """Read current in amperes at READ_AT, refused unless settled and positive."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if len(time) != len(current) or len(time) < 3 or time[-1] < READ_AT:
+        raise MeasureError("read current: trace too short")
+    value = float(np.interp(READ_AT, time, current))
+    earlier = float(np.interp(SETTLED_FROM, time, current))
+    if not value > 0:
+        raise MeasureError(f"read current: {value:.4g} A is not positive")
+    if abs(value - earlier) > SETTLED * value:
+        raise MeasureError(f"read current: {earlier:.4g} A at 8 ns and {value:.4g} A at 9 ns, not settled")
+    return value
 
 # -----------------------------------------------------------------------------
 # Sense amplifier offset

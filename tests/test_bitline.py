@@ -30,6 +30,9 @@ ROWS    = 16
 HAND_TOLERANCE   = 0.25
 TIGHT_TOLERANCE  = 0.15
 
+# The two read currents differ only by the cell side and the solver
+READ_TOLERANCE = 0.02
+
 # -----------------------------------------------------------------------------
 # Synthetic traces
 # -----------------------------------------------------------------------------
@@ -177,16 +180,27 @@ def hand_estimate(bench_swing, tmp_path_factory):
     estimate = read * delay() / capacitance
     print(f"read current {1e6 * read:.1f} uA, bit-line capacitance {1e15 * capacitance:.2f} fF, "
           f"estimate {1e3 * estimate:.1f} mV, bench {1e3 * swing:.1f} mV")
-    return estimate, swing
+    return estimate, swing, read
 
 
 def test_swing_against_read_current_and_capacitance(hand_estimate):
-    estimate, swing = hand_estimate
+    estimate, swing, _ = hand_estimate
     assert abs(estimate - swing) <= HAND_TOLERANCE * swing
 
 
 @pytest.mark.xfail(strict=True, reason="I t / C reads about 20 % above the bench's swing at tt, because the "
                                        "WL and SAE edges take part of the 50 ps window")
 def test_swing_against_read_current_and_capacitance_within_15_percent(hand_estimate):
-    estimate, swing = hand_estimate
+    estimate, swing, _ = hand_estimate
     assert abs(estimate - swing) <= TIGHT_TOLERANCE * swing
+
+
+def test_bit_cell_bench_read_current_against_operating_point(hand_estimate, tmp_path):
+    # The bit-cell bench reads the QB-low side in its write transient; the
+    # operating point above reads the Q-low side of another copy of the cell.
+    _, _, read = hand_estimate
+    deck = require(ROOT / "build" / "benches" / "bitcell.spice").read_text()
+    run_deck("\n".join(header("bit-cell bench") + [deck]), tmp_path)
+    bench = measure.bitcell(tmp_path)["read_ua"] * 1e-6
+    print(f"bench read current {1e6 * bench:.2f} uA, operating point {1e6 * read:.2f} uA")
+    assert bench == pytest.approx(read, rel=READ_TOLERANCE)

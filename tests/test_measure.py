@@ -34,6 +34,7 @@ def bench_folder(folder, hold="three_crossing", read="three_crossing", write="wr
         shutil.copy(CASES / f"{name}_qb.txt", folder / f"{mode}_qb.txt")
     shutil.copy(CASES / f"{write}.txt", folder / "write.txt")
     shutil.copy(CASES / "ncurve_known.txt", folder / "ncurve.txt")
+    shutil.copy(CASES / "read_current.txt", folder / "read.txt")
     return folder
 
 
@@ -231,16 +232,48 @@ def test_main_prints_rows_and_ncurve_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["bitcell"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 7
+    assert len(lines) == 8
     figures = {}
     for line in lines:
         name, equals, value = line.split()
         assert equals == "=" and name not in figures
         figures[name] = float(value)
-    assert figures.keys() == {"hold_snm_mv", "read_snm_mv", "write_margin_mv",
+    assert figures.keys() == {"hold_snm_mv", "read_snm_mv", "write_margin_mv", "read_ua",
                               "svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"}
     assert (figures["svnm_mv"], figures["sinm_ua"], figures["wtv_mv"], figures["wti_ua"]) == (
         600.0, 200.0, 1000.0, 20.0)
     assert figures["hold_snm_mv"] == pytest.approx(675.0, abs=1.0)
     assert figures["read_snm_mv"] == pytest.approx(850.0, abs=1.0)
     assert figures["write_margin_mv"] == pytest.approx(201.0, abs=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Read current
+# -----------------------------------------------------------------------------
+
+def test_read_current_from_the_bench_files(tmp_path):
+    assert measure.bitcell(bench_folder(tmp_path))["read_ua"] == pytest.approx(123.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("late, passes", [(0.0099, True), (-0.0099, True), (0.0102, False), (-0.0102, False)])
+def test_read_current_must_settle(late, passes):
+    time = np.linspace(0, 10e-9, 101)
+    current = np.interp(time, [0, 8e-9, 9e-9, 10e-9], [100e-6, 100e-6, 100e-6 * (1 + late), 100e-6 * (1 + late)])
+    if passes:
+        assert measure.read_current(time, current) == pytest.approx(100e-6 * (1 + late))
+    else:
+        with pytest.raises(measure.MeasureError, match="settled"):
+            measure.read_current(time, current)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-4])
+def test_read_current_must_be_positive(value):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError, match="positive"):
+        measure.read_current(time, np.full_like(time, value))
+
+
+def test_read_current_file_missing(tmp_path):
+    bench_folder(tmp_path).joinpath("read.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bitcell(tmp_path)

@@ -73,5 +73,8 @@ wrdata ncurve.txt into_q
 alter rq  = 1e12
 tran 0.1n 220n
 wrdata write.txt v(bl) v(xdut.q) v(vdd)
+* read current of the QB-low side, before the BL ramp starts at 10 ns
+let read_current = -i(vblb)
+wrdata read.txt read_current
 .endc
 "}

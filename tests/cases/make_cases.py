@@ -70,6 +70,9 @@ WRITE_TRIPS = {
     "write_199": 0.199,
 }
 
+# Read current of the bench's QB-low side, in A
+READ_CURRENT = 1.234e-4
+
 # N-curves as (V(Q), current into Q) knots: stable point A, metastable
 # point B and stable point C where the current crosses zero
 NCURVES = {
@@ -120,6 +123,8 @@ def write_cases(folder):
     for name, knots in NCURVES.items():
         voltage, current = zip(*knots)
         wrdata(folder / f"{name}.txt", SWEEP, np.interp(SWEEP, voltage, current))
+    time, _ = ramp()
+    wrdata(folder / "read_current.txt", time, np.full_like(time, READ_CURRENT))
 
 
 if __name__ == "__main__":
