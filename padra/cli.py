@@ -152,7 +152,7 @@ def size(arguments, command):
         output = Path(arguments.output or "proposals/sram.toml")
         output.parent.mkdir(parents=True, exist_ok=True)
         chosen = sizing.size(arguments.datasheet, command, root, output, Path(arguments.report), settings,
-                             arguments.verify_samples)
+                             arguments.verify_samples, arguments.aged, arguments.aged_samples, arguments.aging_model)
         if chosen is None:
             print(f"padra: no trial passed verification; see {arguments.report}", file=sys.stderr)
             return 1
@@ -221,6 +221,9 @@ def parser():
     sizing.add_argument("--verify-samples", type=int, default=500)
     sizing.add_argument("--workers", type=int, default=optimise.Settings.workers)
     sizing.add_argument("--seed", type=int, default=optimise.Settings.seed)
+    sizing.add_argument("--aged", action="store_true", help="refuse a proposal whose aged read SNM misses its band")
+    sizing.add_argument("--aged-samples", type=int, default=200)
+    sizing.add_argument("--aging-model", default=str(aging.DEFAULT_MODEL))
 
     applying = commands.add_parser("apply", help="write a proposal's sizes into the schematics")
     applying.add_argument("proposal")

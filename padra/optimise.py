@@ -226,7 +226,9 @@ def sobol_points(problem, count, seed):
     from scipy.stats import qmc
     if count <= 0:
         return []
-    unit = qmc.Sobol(len(problem.variables), scramble=True, seed=seed).random(count)
+    # Sobol points keep their balance in powers of 2, so the first count of one are taken
+    unit = qmc.Sobol(len(problem.variables), scramble=True, seed=seed).random_base2(math.ceil(math.log2(count)))
+    unit = unit[:count]
     return [{variable.name: variable.snapped(variable.low + point[k] * (variable.high - variable.low))
              for k, variable in enumerate(problem.variables)} for point in unit]
 

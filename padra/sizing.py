@@ -168,18 +168,30 @@ def plot_trials(trials, path):
     pyplot.close(figure)
 
 
+def judged_text(row, values):
+    """The sign-off bounds that the row's limits judge."""
+    shown = []
+    if row.minimum is not None:
+        shown.append(f"{min(values):.2f}")
+    if row.maximum is not None:
+        shown.append(f"{max(values):.2f}")
+    return " / ".join(shown)
+
+
 def report(path, command, problem, settings, trials, chosen, summaries, verify_samples, bounds, cpu, wall,
-           simulations, plot, refused):
+           simulations, plot, refused, aged):
     names = [variable.name for variable in problem.variables]
     lines = ["Sizing of sram_cell", "===================", "",
              f"Made by ``{command}``. The study ran {settings.trials} trials with Optuna's TPE sampler "
-             f"(seed {settings.seed}), the first cut as trial 0 and {settings.startup - 1} Sobol points after it. "
+             f"(seed {settings.seed}), the first cut as trial 0 and {settings.startup - 1} scrambled Sobol points "
+             "after it, all on the 5 nm grid. "
              f"Each trial was screened without mismatch at all {len(problem.corners)} corners and measured with "
              f"{settings.samples} samples of padra.engine at the {settings.worst} corners of least nominal margin of "
              f"each row. A row's guard margin is mean minus 3 sigma less its limit, less {optimise.GUARD} sigma "
              "(for a maximum, the mirror). The area is the box of the GDS that the layout generator writes.", "",
              "1. Trials", "---------", "",
-             "The trials are listed below, sizes in um, the read current at the typical corner without mismatch.", ""]
+             "The trials are listed below, sizes in um, the read current at the typical corner without mismatch. "
+             "The tightest row is the one of least guard margin, in its unit.", ""]
     header = ["trial"] + names + ["area um2", "read uA", "tightest row", "margin", "status"]
     table = []
     for trial in trials:
@@ -218,8 +230,16 @@ def report(path, command, problem, settings, trials, chosen, summaries, verify_s
                 bound = summary.low if row.minimum is not None else summary.high
                 table.append([row.name, corner, f"{summary.mean:.2f}", f"{summary.sigma:.2f}", f"{bound:.2f}",
                               f"{optimise.guard_margin(row, summary):.2f}",
-                              " / ".join(f"{value:.2f}" for value in bounds[row.name][corner])])
+                              judged_text(row, bounds[row.name][corner])])
         lines += characterise.rst_table(header, table)
+        lines.append("")
+        row, found, samples, held, model = aged
+        state = "held as a row of the proposal (--aged)" if held else "reported, not held (a stretch row)"
+        lines += [f"The read SNM with the pull-ups aged by {model} at its reference stress time, the lowest of "
+                  f"XPU1, XPU2 and both aged, over {samples} samples, is {state}.", ""]
+        table = [[row.name, corner, f"{summary.mean:.2f}", f"{summary.sigma:.2f}", f"{summary.low:.2f}",
+                  f"{optimise.guard_margin(row, summary):.2f}"] for corner, summary in found.items()]
+        lines += characterise.rst_table(["row", "corner", "mean", "sigma", "mean - 3 sigma", "guard margin"], table)
         lines.append("")
     lines += ["3. Cost", "-------", "",
               f"The study and its verification ran {simulations} bench samples in ngspice, took {cpu:.0f} s of "
@@ -228,7 +248,8 @@ def report(path, command, problem, settings, trials, chosen, summaries, verify_s
     Path(path).write_text("\n".join(lines))
 
 
-def size(datasheet, command, root, output, report_path, settings, verify_samples, progress=sys.stderr):
+def size(datasheet, command, root, output, report_path, settings, verify_samples, aged=False, aged_samples=200,
+         aging_model=None, progress=sys.stderr):
     """The whole sizing of the bit cell; the proposal written, or None."""
     from padra.area import cell_area
     started = time.monotonic()
@@ -236,6 +257,9 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
     start = {device.name: (device.width, device.length) for device in cut.devices if device.cell == "sram_cell"}
     problem = bitcell_problem(datasheet, root, start)
     folder = root / "build" / "padra" / "size"
+    from padra import aging
+    aging_model = aging_model or aging.DEFAULT_MODEL
+    aged_limits = aged_row(datasheet)
 
     def shown(trial, seconds):
         row, margin = trial.tightest
@@ -249,7 +273,7 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
     simulations = sum(len(problem.corners) + settings.samples * len(
         {corner for summaries in trial.summaries.values() for corner in summaries}) for trial in trials)
 
-    chosen, summaries, bounds, refused = None, {}, {}, []
+    chosen, summaries, bounds, refused, aged_found = None, {}, {}, [], {}
     for candidate in optimise.best_trials(trials):
         print(f"padra size: verifying trial {candidate.number}", file=progress, flush=True)
         summaries, seconds = verify(problem, candidate, verify_samples, settings.workers,
@@ -262,7 +286,18 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
             refused.append((candidate.number, f"{row} missed the guard band by {-margins[row]:.1f} over "
                                               f"{verify_samples} samples"))
             continue
+        print(f"padra size: ageing trial {candidate.number}", file=progress, flush=True)
+        aged_found, seconds = aged_summaries(problem, candidate.sizes, aged_limits, aged_samples, settings.seed + 2,
+                                             settings.workers, folder / f"aged_{candidate.number:03d}", aging_model)
+        cpu += seconds
+        simulations += aged_samples * len(aged_found)
+        aged_margin = min(optimise.guard_margin(aged_limits, summary) for summary in aged_found.values())
+        if aged and aged_margin < 0:
+            refused.append((candidate.number, f"{aged_limits.name} missed the guard band by {-aged_margin:.1f} over "
+                                              f"{aged_samples} samples (--aged)"))
+            continue
         proposal = proposal_of(problem, candidate, summaries, command)
+        print(f"padra size: signoff sim of trial {candidate.number}", file=progress, flush=True)
         bounds = signoff_check(root, proposal, problem.rows, folder / "copy")
         if not signoff_met(problem.rows, bounds):
             refused.append((candidate.number, "signoff sim on the extracted cell missed a row"))
@@ -273,9 +308,41 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
     plot = Path(report_path).with_name(Path(report_path).stem + "_trials.png")
     plot_trials(trials, plot)
     report(report_path, command, problem, settings, trials, chosen, summaries, verify_samples, bounds, cpu,
-           time.monotonic() - started, simulations, plot, refused)
+           time.monotonic() - started, simulations, plot, refused,
+           (aged_limits, aged_found, aged_samples, aged, Path(aging_model).name))
     if chosen is None:
         return None
     from padra.proposal import write_proposal
     write_proposal(proposal_of(problem, chosen, summaries, command), Path(output))
     return chosen
+
+# -----------------------------------------------------------------------------
+# Aged read SNM
+# -----------------------------------------------------------------------------
+
+def aged_row(datasheet):
+    found = [row for row in spec.read_rows(datasheet) if row.bench == "aged_read"]
+    if len(found) != 1:
+        raise optimise.OptimiseError(f"{datasheet}: {len(found)} aged read rows, 1 expected")
+    return found[0]
+
+
+def aged_summaries(problem, sizes, row, samples, seed, workers, folder, model_path, stress_time=None):
+    """{corner: Summary} of the read SNM with the pull-ups aged, the lowest of the three aged cases."""
+    from padra import aged_read, aging
+    model = aging.read_model(model_path)
+    stress = stress_time if stress_time is not None else model.reference_time_s
+    netlist = optimise.sized_netlist(problem.netlist, sizes)
+    pull_ups = aged_read.pull_ups(netlist)
+
+    def control(sample):
+        shifts = {role: aging.shift(model, stress, seed, role, sample) for role in aged_read.PULL_UPS}
+        return aged_read.case_lines(problem.bench, pull_ups, shifts)
+
+    corners = [corner for corner in problem.corners if corner.name in row.corners]
+    batch = engine.Batch(problem.bench, problem.cell, netlist, corners, samples, Path(folder), seed=seed,
+                         workers=workers, sample_control=control, measure=aged_read.figures)
+    result = engine.run_batch(batch)
+    summaries = {name: characterise.summarise([sample["read_snm_mv"] for sample in figures])
+                 for name, figures in result.figures.items()}
+    return summaries, sum(result.cpu.values())
