@@ -49,7 +49,9 @@ A fixed shift of 42.2 mV on XPU1 through delvto gives the same read SNM as a 42.
 4. Aged against fresh read SNM
 ==============================
 
-`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/sram.toml aged_read` ran the bench on the extracted cell with 20 samples at the three corners of the stretch row read_snm_aged. Its figure is 146.3 mV (mean minus 3 sigma, at sf, 1.62 V, 125 C) against the 60 mV of the row, where the fresh read SNM of `signoff run signoff/sram.toml` is 148.7 mV.
+`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/sram.toml aged_read` ran the bench on the extracted cell with 20 samples at the three corners of the stretch row read_snm_aged. For the sized cell (doc/sram_cell.rst, section 2.4) `signoff run signoff/sram.toml` gives 194.5 mV (mean minus 3 sigma, at sf, 1.62 V, 125 C) against the 60 mV of the row, where its fresh read SNM is 200.9 mV. The first drawn sizes gave 146.3 against 148.7 mV.
+
+The characterisation below is of the first drawn sizes; `padra size` reports the sized cell's aged figure over 200 samples (runs/size.rst).
 
 `padra characterise --extracted --cells sram_cell --workers 6 --report runs/characterise_aged.rst` ran 500 samples at each of the eight corners, fresh and aged, and its table is given below.
 

@@ -44,13 +44,13 @@ The findings below are those of the document "Design review of the plan", each w
    * - 6
      - A 1 sigma guard band does not survive the spread of the 20-sample estimate of mean minus 3 sigma.
      - medium
-     - The sizing loop clears each row by 1.5 sigma. The drawn bit cell clears read SNM by 4.7 sigma and write margin by 2.9 sigma at their worst corners over 500 samples (datasheet of sram_cell, section 5.2).
-     - None yet for the sizing report. The loop is open (padra:sizing:optimiser).
+     - The sizing loop (padra.optimise) requires each row to clear its limit by 1.5 sigma beyond mean minus 3 sigma, and verifies the best trial with 500 samples and `signoff sim` at 20 samples on the extracted cell. The sized bit cell clears read SNM by 7.1 sigma and write margin by 1.6 sigma at their worst corners over 500 samples.
+     - runs/size.rst sets the 20-sample sign-off figure of every row and corner beside the 500-sample one, and tests/test_optimise.py checks the band with a row just inside and just outside it. The amplifier's loop is open (padra:sizing:optimiser).
    * - 7
      - The optimiser took Magic's box as the area, while signoff measures the written GDS with its implants.
      - high
-     - The area is taken from the written GDS.
-     - signoff's bitcell_area row on the written GDS. A test of Padra's own area figure is open with the sizing loop (padra:sizing:optimiser).
+     - padra.area takes the area from the GDS that the generator writes, over every layer and cell.
+     - signoff's bitcell_area row on the written GDS. tests/test_area.py holds padra.area's box of the built cell to KLayout's, and the box of a generator run on the built sizes to the built cell's. padra.area gave 6.1362 um2 for the sized cell and 6.411825 um2 for the first drawn sizes, each equal to the sign-off's sram_cell.area_um2 (doc/sram_cell.rst, section 3); the sign-off figure is not compared inside the test suite.
    * - 8
      - No nfet model exists below 0.42 um, so the pull-down patch cannot shrink further and may not be caught.
      - medium

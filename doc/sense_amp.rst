@@ -245,17 +245,16 @@ The datasheet's extracted offset sigma is 2.4 to 2.7 mV at the eight corners, ag
 6. Sense-enable timing
 ======================
 
-The array fires SAE a fixed time after its word line. The WL-to-SAE delay is 50 ps, from WL at half swing to SAE at half swing. It is written once, in xschem/sense_timing.sym, which the bit-line bench places and the array's pattern bench will place, and tests/test_bitline.py holds this section to it.
+The array fires SAE a fixed time after its word line. The WL-to-SAE delay is 40 ps, from WL at half swing to SAE at half swing. It is written once, in xschem/sense_timing.sym, which the bit-line bench places and the array's pattern bench will place, and tests/test_bitline.py holds this section to it.
 
-The delay is the shortest multiple of 10 ps at which the swing of a 16-cell column at ss, 1.62 V, 125 C clears the 30 mV row of bitline_swing by two spreads of its own 20-sample estimate (0.54 sigma each), which is the guard. The runs below used `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20` on the extracted cells, with the delay in the symbol set for each run.
+The delay is the shortest multiple of 10 ps at which the swing of a 16-cell column at ss, 1.62 V, 125 C clears the 30 mV row of bitline_swing by two spreads of its own 20-sample estimate (0.54 sigma each), which is the guard. The runs below used `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20` on the extracted cells of the sized bit cell (runs/size.rst), with the delay in the symbol set for each run.
 
 ========= ============== ========= =========== ======
 delay     mean - 3 sigma sigma     needed      status
 ========= ============== ========= =========== ======
-40 ps     38.6 mV        8.8 mV    39.5 mV     short
-50 ps     50.4 mV        10.9 mV   41.8 mV     met
-60 ps     62.2 mV        13.1 mV   44.1 mV     met
-80 ps     85.8 mV        17.4 mV   48.8 mV     met
+30 ps     26.7 mV        3.9 mV    34.2 mV     short
+40 ps     38.6 mV        5.2 mV    35.6 mV     met
+50 ps     50.4 mV        6.5 mV    37.0 mV     met
 ========= ============== ========= =========== ======
 
-The WL and SAE edges of the bench are 20 ps. A slower word line in the array would need a longer delay.
+The bit cell drawn before the sizing loop (pass gates 0.42/0.15 um) needed 50 ps by the same rule (40 ps gave 38.6 mV against 39.5 mV needed). The WL and SAE edges of the bench are 20 ps. A slower word line in the array would need a longer delay.

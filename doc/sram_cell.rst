@@ -18,17 +18,17 @@ VDD      supply    1.8 V rail, also the n-well tie
 VSS      supply    ground, also the substrate tie
 ======== ========= =================================================
 
-The devices and their sizes are written once, in xschem/sram_cell.sch. The layout generator layout/sram_cell.tcl reads them from the netlisted schematic.
+The devices and their sizes are written once, in xschem/sram_cell.sch. The layout generator layout/sram_cell.tcl reads them from the netlisted schematic. The sizes below are those of the sizing loop (section 2.4), written into the schematic by `padra apply proposals/sram.toml`.
 
 ======== ========== =============== ======== ========
 device   type       role            W (um)   L (um)
 ======== ========== =============== ======== ========
-XPD1     nfet_01v8  pull-down, Q    0.70     0.15
-XPD2     nfet_01v8  pull-down, QB   0.70     0.15
-XPG1     nfet_01v8  pass gate, BL   0.42     0.15
-XPG2     nfet_01v8  pass gate, BLB  0.42     0.15
-XPU1     pfet_01v8  pull-up, Q      0.42     0.30
-XPU2     pfet_01v8  pull-up, QB     0.42     0.30
+XPD1     nfet_01v8  pull-down, Q    0.63     0.15
+XPD2     nfet_01v8  pull-down, QB   0.63     0.15
+XPG1     nfet_01v8  pass gate, BL   0.425    0.175
+XPG2     nfet_01v8  pass gate, BLB  0.425    0.175
+XPU1     pfet_01v8  pull-up, Q      0.435    0.175
+XPU2     pfet_01v8  pull-up, QB     0.435    0.175
 ======== ========== =============== ======== ========
 
 2. First cut
@@ -60,10 +60,17 @@ A Monte Carlo screen with the kit's mismatch sections put the pull-down between 
 
 A write of Q from high to low needs the pass gate to pull Q below V_m against the saturated pull-up XPU1. With BL at 0 the pull-up current of 39.6 uA settles Q where the linear pass gate carries the same current, at Q = 0.14 V, well below V_m. The pull-up ratio (W/L of XPU1) / (W/L of XPG1) is 0.5. The same balance with Q at V_m gives the write trip, BL = 0.43 V. This is a lower bound, because the short-channel pass gate keeps more current at low overdrive than the square law gives.
 
-2.3 From the first cut to the drawn sizes
------------------------------------------
+2.3 From the first cut to the first drawn sizes
+-----------------------------------------------
 
-The first cut (pull-down 0.64/0.15 um, pull-up and pass gate 0.42/0.15 um) missed the write margin row in `signoff sim signoff/sram.toml bitcell --schematic --samples 20`: 194 mV at fs, 1.62 V, 125 C against at least 200 mV, with a sigma of 60 to 65 mV. The pull-ups were lengthened to 0.30 um, which raised the write margin to 312 mV and lowered the read SNM to 120 mV, because a weaker pull-up lowers the trip point of the inverter. A pull-down of 0.70 um brought the read SNM back to 145 mV. Both rows then clear their limits by more than 1.5 sigma of the figure (read SNM sigma about 30 mV, write margin sigma about 60 mV).
+Before the sizing loop existed, the first cut (pull-down 0.64/0.15 um, pull-up and pass gate 0.42/0.15 um) missed the write margin row in `signoff sim signoff/sram.toml bitcell --schematic --samples 20`: 194 mV at fs, 1.62 V, 125 C against at least 200 mV, with a sigma of 60 to 65 mV. The pull-ups were lengthened to 0.30 um, which raised the write margin to 312 mV and lowered the read SNM to 120 mV, because a weaker pull-up lowers the trip point of the inverter. A pull-down of 0.70 um brought the read SNM back to 145 mV. Both rows then clear their limits by more than 1.5 sigma of the figure (read SNM sigma about 30 mV, write margin sigma about 60 mV).
+
+2.4 Sizing loop
+---------------
+
+`padra size signoff/sram.limits.toml --workers 2` (runs/size.rst) started from the ratio first cut and ran 24 trials: the first cut, 7 scrambled Sobol points and 16 trials of Optuna's TPE sampler, over the widths of all three device pairs and the lengths of the pass gates and pull-ups. Each trial was screened without mismatch at the eight corners and then measured with 60 samples of padra.engine at each row's two corners of least nominal margin, and each row had to clear its limit by 1.5 sigma beyond mean minus 3 sigma. The smallest cell that did so was trial 12, 2.52 x 2.435 um (6.1362 um2 against 6.4118 um2 for the first drawn sizes). It held the band again over 500 samples at every corner of each row, and `signoff sim signoff/sram.toml bitcell --corner CORNER --samples 20` met every row on its extracted cell before it was proposed.
+
+The longer pass gate (0.175 um) lets the pull-down shrink to 0.63 um while read SNM keeps 200.3 mV at sf, 1.62 V, 125 C (500 samples). The write margin binds, 272.2 mV at fs, 1.62 V, 125 C, 4.2 mV beyond the 1.5 sigma band. The read current at tt, 1.8 V, 27 C is 121 uA against 136 uA for the first drawn sizes, but the sigma of the bit-line swing fell further (6.5 against 10.9 mV at ss with a 50 ps delay), so the WL-to-SAE delay came out shorter than before (doc/sense_amp.rst, section 6). The study took 45 minutes of wall time on 2 cores, over its 30 minute goal, of which the 500-sample verification, the aged read and the sign-off runs took about 11.
 
 3. Layout
 =========
@@ -84,12 +91,12 @@ Q, QB      li1      cross-coupling straps, labelled
 
 The substrate tap sits left of the p row outside the n-well, and the n-well tap right of it inside the well. The generator stops with an error on a size that it cannot read, that is off the 5 nm grid, or that is narrower than 0.42 um, and it writes no GDS while Magic's full DRC reports an error.
 
-The written GDS measures 2.655 x 2.415 um, 6.41 um2, over every layer with the implants (figure sram_cell.area_um2 of `signoff run signoff/sram.toml`). Rails and bit lines end on the cell edges, so mirrored neighbours join up. A neighbour placed unmirrored would bring its n-well 5 nm closer to the substrate tap than the rules allow, so the array must mirror its columns.
+The written GDS measures 2.52 x 2.435 um, 6.1362 um2, over every layer with the implants (figure sram_cell.area_um2 of `signoff run signoff/sram.toml --only drc,lvs,pex`). padra.area, which the sizing loop uses, reads the same box from the GDS: 6.1362 um2 for this cell and 6.411825 um2 for the first drawn sizes, both equal to the sign-off's figure. Rails and bit lines end on the cell edges, so mirrored neighbours join up. A neighbour placed unmirrored would bring its n-well 5 nm closer to the substrate tap than the rules allow, so the array must mirror its columns.
 
 4. Bench
 ========
 
-The bitcell bench (xschem/tb_bitcell.sch, netlisted to build/benches/bitcell.spice) runs four DC sweeps and one transient in one ngspice run. Q and then QB is forced through a resistor that `alter` switches between 1 mOhm and 1 TOhm while the other node responds, once with WL low (hold) and once with WL, BL and BLB at vdd (read). For the write trip the cell holds Q high with WL and BLB at vdd while BL ramps from vdd to 0 over 200 ns. The read sweep that forces Q also records the current that the source drives into Q, which is the cell's N-curve. The post script `python3 -m padra.measure bitcell` reads the data files and prints hold_snm_mv, read_snm_mv and write_margin_mv for the rows, and beside them the four N-curve figures, which no row limits: svnm_mv and wtv_mv, the voltages from the stable point A to the metastable point B and from B to the other stable point C, and sinm_ua and wti_ua, the peak current between A and B and the peak magnitude between B and C.
+The bitcell bench (xschem/tb_bitcell.sch, netlisted to build/benches/bitcell.spice) runs four DC sweeps and one transient in one ngspice run. Q and then QB is forced through a resistor that `alter` switches between 1 mOhm and 1 TOhm while the other node responds, once with WL low (hold) and once with WL, BL and BLB at vdd (read). For the write trip the cell holds Q high with WL and BLB at vdd while BL ramps from vdd to 0 over 200 ns. The read sweep that forces Q also records the current that the source drives into Q, which is the cell's N-curve. The post script `python3 -m padra.measure bitcell` reads the data files and prints hold_snm_mv, read_snm_mv and write_margin_mv for the rows, and beside them the four N-curve figures, which no row limits: svnm_mv and wtv_mv, the voltages from the stable point A to the metastable point B and from B to the other stable point C, and sinm_ua and wti_ua, the peak current between A and B and the peak magnitude between B and C. It also prints read_ua, the current that BLB's source drives into the cell at 9 ns of the write transient, before the BL ramp starts, while WL and BLB are at vdd and QB is low. This is the read current that the sizing loop prefers among cells of equal area.
 
 Each lobe of a butterfly is the eye next to its stored state, from the outermost crossing of the two curves to the next one. Its SNM is the largest separation of the curves along the diagonal in that eye, divided by sqrt(2), and the cell's SNM is the lesser lobe. A butterfly with one crossing has an SNM of 0, and one that cannot be read (no crossing, an even count, a curve that folds back) is an error. The write margin is the BL voltage where Q first falls through vdd/2. An N-curve crosses zero three times, rising at A, falling at B and rising at C. A third stable state between them adds two crossings, and then, as with the butterflies, SVNM and SINM are taken from A to the next crossing and WTV and WTI from the last crossing but one to C. In the CI run of `signoff run signoff/sram.toml` on commit 82fdfd3, samples 2, 8 and 9 at sf, 1.62 V, -40 C had such a state, and the three-crossing rule then voided their rows. One crossing, an even count or crossings out of that order are an error.
 
@@ -104,18 +111,18 @@ The table below gives the binding rows after extraction with "c" parasitics, fro
 ============== ======== =========== ================== ======
 row            limit    figure      worst corner       status
 ============== ======== =========== ================== ======
-hold_snm       200 mV   483.7 mV    sf, 1.62 V, -40 C  met
-read_snm       60 mV    148.7 mV    sf, 1.62 V, 125 C  met
-write_margin   200 mV   295.5 mV    fs, 1.62 V, -40 C  met
-bitcell_area   8 um2    6.41 um2    none               met
+hold_snm       200 mV   504.7 mV    sf, 1.62 V, -40 C  met
+read_snm       60 mV    200.9 mV    sf, 1.62 V, 125 C  met
+write_margin   200 mV   248.0 mV    fs, 1.62 V, 125 C  met
+bitcell_area   8 um2    6.14 um2    none               met
 ============== ======== =========== ================== ======
 
-The planted fault that shrinks XPD1 to 0.42 um is caught by read_snm, with 11.5 mV at sf, 1.98 V, 125 C after extraction in the same run. On the schematic, `signoff sim signoff/sram.toml bitcell --schematic --samples 20` on the patched copy gave 27.2 mV.
+The figures are those of the sized cell. The planted fault that shrinks XPD1 to 0.42 um is no longer caught: with the sized cell's 0.175 um pass gates the read SNM stays at 144.1 mV at sf, 1.98 V, 125 C (`signoff sim signoff/sram.toml bitcell --corner sf_1v98_125 --samples 20` on a patched copy), above the 60 mV row, and 0.42 um is the narrowest legal width. The fault stays in signoff/sram.toml, and its miss is listed in signoff/pending. With the first drawn sizes it was caught, with 11.5 mV at the same corner.
 
 5.2 Characterisation with the engine
 ------------------------------------
 
-`padra characterise --extracted --workers 6 --signoff-values build/signoff/sram.sim.bitcell/spec/values.csv build/signoff/sram.sim.sense/spec/values.csv` ran the bit-cell bench on the extracted cell with 500 samples at each of the eight corners, with mismatch drawn by padra.engine from the kit's law (runs/characterise_extracted.rst). The table below gives each row at its worst corner beside the sign-off's 20-sample figure from `signoff sim signoff/sram.toml bitcell`.
+This run is of the first drawn sizes (section 2.3), before the sizing loop. The sized cell's 500-sample figures at every corner of each row, on its schematic netlist, are in runs/size.rst. `padra characterise --extracted --workers 6 --signoff-values build/signoff/sram.sim.bitcell/spec/values.csv build/signoff/sram.sim.sense/spec/values.csv` ran the bit-cell bench on the extracted cell with 500 samples at each of the eight corners, with mismatch drawn by padra.engine from the kit's law (runs/characterise_extracted.rst). The table below gives each row at its worst corner beside the sign-off's 20-sample figure from `signoff sim signoff/sram.toml bitcell`.
 
 ============== ======== ============= ============= ================== ======
 row            limit    500 samples   20 samples    worst corner       status
@@ -135,14 +142,14 @@ Each figure was compared once at tt, 1.8 V, 27 C on the schematic cell by tests/
 ============== ================= ================= ===========
 figure         bench             second method     tolerance
 ============== ================= ================= ===========
-hold SNM       691.4 mV          691.0 mV          3 mV
-read SNM       370.3 mV          370.0 mV          3 mV
-write margin   733.6 mV (ramp)   740.6 mV (DC)     10 mV
+hold SNM       713.3 mV          713.0 mV          3 mV
+read SNM       390.6 mV          390.0 mV          3 mV
+write margin   642.3 mV (ramp)   647.6 mV (DC)     10 mV
 ============== ================= ================= ===========
 
-SINM was compared once by tests/test_ncurve.py (`.venv/bin/python3 -m pytest -s tests/test_ncurve.py`) with the least DC current forced into Q that flips the cell from its Q-low state, stepped by 0.1 uA in a deck of its own, at tt, 1.8 V, 27 C on the schematic cell. The N-curve gave 217.68 uA and the current source 217.70 uA, within the test's 5 %.
+SINM was compared once by tests/test_ncurve.py (`.venv/bin/python3 -m pytest -s tests/test_ncurve.py`) with the least DC current forced into Q that flips the cell from its Q-low state, stepped by 0.1 uA in a deck of its own, at tt, 1.8 V, 27 C on the schematic cell. The N-curve gave 200.29 uA and the current source 200.30 uA, within the test's 5 % (217.68 and 217.70 uA for the first drawn sizes).
 
-The bench's 200 ns ramp reads the write margin about 7 mV low, the safe direction, because the flip lags the DC loss point by about 0.8 ns. A 2 us ramp in the same test gives 739.7 mV, which shows that the gap comes from the ramp rate.
+The bench's 200 ns ramp reads the write margin about 5 mV low, the safe direction, because the flip lags the DC loss point by about half a nanosecond. A 2 us ramp in the same test gives 647.2 mV, which shows that the gap comes from the ramp rate.
 
 5.4 CACE datasheet
 ------------------
@@ -152,25 +159,25 @@ The rows of the bit cell are also written as a CACE datasheet, cace/sram_cell.ya
 ============== ======== ============ ============ ==================
 row            limit    datasheet    sign-off     worst corner
 ============== ======== ============ ============ ==================
-hold_snm       200 mV   481.1 mV     483.7 mV     sf, 1.62 V, -40 C
-read_snm       60 mV    159.3 mV     148.7 mV     sf, 1.62 V, 125 C
-write_margin   200 mV   370.1 mV     295.5 mV     fs, 1.62 V, -40 C
+hold_snm       200 mV   526.3 mV     504.7 mV     sf, 1.62 V, -40 C
+read_snm       60 mV    194.8 mV     200.9 mV     sf, 1.62 V, 125 C
+write_margin   200 mV   263.5 mV     248.0 mV     fs, 1.62 V, 125 C
 ============== ======== ============ ============ ==================
 
-The two 20-sample write margins lie 1.0 spread above and 1.8 spreads below the engine's 500-sample figure of 344.2 mV (section 5.2). At tt, 1.8 V, 27 C without mismatch, the datasheet's hold, read and write figures equal those of `signoff sim signoff/sram.toml bitcell --corner tt_1v80_27 --samples 0` to 0.01 mV on both netlists, inside the 2 mV that make datasheet requires. That agreement needs the cell netlisted as LVS sees it, which xschem/xschemrc sets for CACE too: with the symbols' estimated junction and contact parasitics, a first CACE run read 355.6 mV of read SNM against the sign-off's 359.5 mV. The same templates run through plain ngspice, the fallback of make datasheet (`.venv/bin/python3 -m padra.datasheet --plain --jobs 6 --output DIR cace/sram_cell.yaml cace/sense_amp.yaml`), gave every figure of both datasheets unchanged.
+Against the 500-sample figure of the sizing loop's verification on the schematic, 272.2 mV (runs/size.rst), the two 20-sample write margins lie 0.4 and 1.0 spreads below. With the first drawn sizes the datasheet gave 481.1, 159.3 and 370.1 mV against the sign-off's 483.7, 148.7 and 295.5 mV. At tt, 1.8 V, 27 C without mismatch, the datasheet's hold, read and write figures equal those of `signoff sim signoff/sram.toml bitcell --corner tt_1v80_27 --samples 0` to 0.01 mV on both netlists, inside the 2 mV that make datasheet requires. That agreement needs the cell netlisted as LVS sees it, which xschem/xschemrc sets for CACE too: with the symbols' estimated junction and contact parasitics, a first CACE run read 355.6 mV of read SNM against the sign-off's 359.5 mV. The same templates run through plain ngspice, the fallback of make datasheet (`.venv/bin/python3 -m padra.datasheet --plain --jobs 6 --output DIR cace/sram_cell.yaml cace/sense_amp.yaml`), gave every figure of both datasheets unchanged.
 
 5.5 Bit-line swing
 ------------------
 
-The bit-line bench (xschem/tb_bitline.sch, written by xschem/tb_bitline_sch.py) holds a column of 16 bit cells on BL and BLB with the sense amplifier as their input load, precharged to vdd by three bench pfets of 1.00/0.15 um. Cell 0 holds Q low and reads onto BL. The other 15 hold the opposite value, so their pass-gate leakage pulls BLB down against the read. The word line rises at 1.1 ns with a 20 ps edge, and SAE follows after the WL-to-SAE delay of doc/sense_amp.rst, section 6 (50 ps). padra.measure prints swing_mv, BLB minus BL at SAE's 50 % point, for the stretch row bitline_swing. With the extracted cells, the column's load is the cells' extracted wiring, their junctions and the sense amplifier's inputs.
+The bit-line bench (xschem/tb_bitline.sch, written by xschem/tb_bitline_sch.py) holds a column of 16 bit cells on BL and BLB with the sense amplifier as their input load, precharged to vdd by three bench pfets of 1.00/0.15 um. Cell 0 holds Q low and reads onto BL. The other 15 hold the opposite value, so their pass-gate leakage pulls BLB down against the read. The word line rises at 1.1 ns with a 20 ps edge, and SAE follows after the WL-to-SAE delay of doc/sense_amp.rst, section 6 (40 ps). padra.measure prints swing_mv, BLB minus BL at SAE's 50 % point, for the stretch row bitline_swing. With the extracted cells, the column's load is the cells' extracted wiring, their junctions and the sense amplifier's inputs.
 
 The table below gives the row from `signoff sim signoff/sram.toml bitline --corner CORNER --samples 20`.
 
 =============== ======== =============== =========== ======
 corner          limit    mean - 3 sigma  sigma       status
 =============== ======== =============== =========== ======
-tt_1v80_27      30 mV    116.8 mV        17.2 mV     met
-ss_1v62_125     30 mV    50.4 mV         10.9 mV     met
+tt_1v80_27      30 mV    89.2 mV         8.8 mV      met
+ss_1v62_125     30 mV    38.6 mV         5.2 mV      met
 =============== ======== =============== =========== ======
 
-tests/test_bitline.py compares the bench's swing once at tt, 1.8 V, 27 C on the schematic cells with I t / C, from the read current of one cell with both bit lines held at vdd (135.7 uA) and the column's capacitance, measured by drawing a constant 100 uA from BL over the same fall (18.84 fF). The estimate gives 360.0 mV against the bench's 301.0 mV, 20 % high (`.venv/bin/python3 -m pytest -s tests/test_bitline.py`). The gap comes from the two edges. The pass gate is still turning on during the WL edge, and the SAE edge kicks both bit lines before the sample, while the bench's BL current between the edges stays within 3 % of the read current. The test gates at 25 %, which still catches a factor of 2. A tolerance of 15 % is not met and stays in the test as a listed miss (an expected failure).
+tests/test_bitline.py compares the bench's swing once at tt, 1.8 V, 27 C on the schematic cells with I t / C, from the read current of one cell with both bit lines held at vdd (121.3 uA) and the column's capacitance, measured by drawing a constant 100 uA from BL over the same fall (18.83 fF). The estimate gives 257.6 mV against the bench's 207.4 mV, 24 % high (`.venv/bin/python3 -m pytest -s tests/test_bitline.py`). The gap comes from the two edges. The pass gate is still turning on during the WL edge, and the SAE edge kicks both bit lines before the sample, while the bench's BL current between the edges stays within 3 % of the read current. With the first drawn sizes and a 50 ps delay the estimate was 20 % high (360.0 against 301.0 mV); the 40 ps window leaves the edges a larger share. The test gates at 25 %, which still catches a factor of 2. A tolerance of 15 % is not met and stays in the test as a listed miss (an expected failure). The same test holds the bench's read current (read_ua, 121.27 uA) to the operating point's (121.25 uA) within 2 %.

@@ -8,7 +8,7 @@ The eight corners of the specification pair each process corner with one supply 
 
     signoff sim runs/crossings.toml BENCH --corner CORNER --samples 20
 
-with BENCH and CORNER as named in each table. The cells were those of commit 8ae8493, which the commit that adds this report leaves unchanged. The bounds are mean minus 3 sigma against a minimum and mean plus 3 sigma against a maximum, as the sign-off judges them.
+with BENCH and CORNER as named in each table. The bit cell is the one sized by `padra size` (runs/size.rst), and the sense amplifier that of commit 8ae8493, which the sizing left unchanged. The bounds are mean minus 3 sigma against a minimum and mean plus 3 sigma against a maximum, as the sign-off judges them.
 
 1. Corners
 ==========
@@ -34,15 +34,15 @@ The bit-cell bench (bench bitcell) gave these figures. Hold SNM is specified at 
 ===================== ============== ============== ============== ========================
 corner                hold_snm (mV)  read_snm (mV)  write (mV)     sigma hold / read / write
 ===================== ============== ============== ============== ========================
-ss_1v62_m40           578.2          285.0          357.5          14.8 / 21.5 / 63.1
-ff_1v62_125           535.8          180.1          494.1          15.7 / 22.6 / 64.7
-sf_1v98_m40           593.3          250.0          789.2          17.3 / 20.5 / 63.5
-fs_1v98_m40           738.0          372.0          519.0          16.8 / 22.0 / 66.9
-ff_1v98_m40_rc_high   637.3          271.4          723.8          18.1 / 21.1 / 64.9
-ss_1v62_125_rc_low    576.5          254.9          359.1          15.0 / 22.8 / 64.9
+ss_1v62_m40           605.7          308.1          367.8          18.7 / 20.1 / 47.7
+ff_1v62_125           543.9          227.6          434.9          15.9 / 21.7 / 50.6
+sf_1v98_m40           613.2          274.2          763.8          22.3 / 20.3 / 49.8
+fs_1v98_m40           754.2          392.1          486.2          17.5 / 21.5 / 52.0
+ff_1v98_m40_rc_high   659.3          299.9          675.6          21.9 / 21.3 / 50.8
+ss_1v62_125_rc_low    592.6          301.5          303.8          15.1 / 20.9 / 50.4
 ===================== ============== ============== ============== ========================
 
-The limits are 200, 60 and 200 mV, so every row is met at every crossing. The least margins are read SNM at ff, 1.62 V, 125 C (180.1 mV) and write margin at ss, 1.62 V, -40 C (357.5 mV), both above the worst figures of the eight corners (read SNM 148.7 mV at sf, 1.62 V, 125 C and write margin 295.5 mV at fs, 1.62 V, -40 C, runs/ci_2core.rst).
+The limits are 200, 60 and 200 mV, so every row is met at every crossing. The least margins are read SNM at ff, 1.62 V, 125 C (227.6 mV) and write margin at ss, 1.62 V, 125 C with low passives (303.8 mV), both above the worst figures of the eight corners in the sign-off run of the sized cell (runs/ci_2core.rst). The same runs of the bit cell drawn before the sizing loop also met every row, with read SNM 180.1 mV at ff, 1.62 V, 125 C and write margin 357.5 mV at ss, 1.62 V, -40 C as the least.
 
 3. Sense amplifier
 ==================
@@ -65,16 +65,16 @@ The offset limit is -30 to 30 mV and the resolution limit 1 ns, so both are met 
 4. Bit-line swing
 =================
 
-The bit-line bench (bench bitline) with the 50 ps WL-to-SAE delay of doc/sense_amp.rst, section 6, gave these swings, against the 30 mV of the stretch row bitline_swing.
+The bit-line bench (bench bitline) with the 40 ps WL-to-SAE delay of doc/sense_amp.rst, section 6, gave these swings, against the 30 mV of the stretch row bitline_swing. All but ss_1v62_m40 are corners of signoff/sram.toml and were run with `signoff sim signoff/sram.toml bitline --corner CORNER --samples 20`; the first two are the row's own.
 
 ===================== ================= ===========
 corner                mean - 3 sigma    sigma (mV)
 ===================== ================= ===========
-tt_1v80_27            116.8 mV          17.2
-ss_1v62_125           50.4 mV           10.9
-ss_1v62_m40           64.8 mV           14.5
-sf_1v62_m40           119.3 mV          18.7
-fs_1v62_m40           63.8 mV           15.9
+tt_1v80_27            89.2 mV           8.8
+ss_1v62_125           38.6 mV           5.2
+ss_1v62_m40           54.6 mV           7.2
+sf_1v62_m40           91.1 mV           9.6
+fs_1v62_m40           54.4 mV           8.0
 ===================== ================= ===========
 
 The least swing stays at ss, 1.62 V, 125 C, the corner that sets the delay.
@@ -82,9 +82,9 @@ The least swing stays at ss, 1.62 V, 125 C, the corner that sets the delay.
 5. Passive corners
 ==================
 
-The passive crossings gave the same figures as their transistor corners to every printed digit: `signoff sim runs/crossings.toml bitcell --corner ss_1v62_125 --samples 20` and `... sense --corner ss_1v62_125 ...` printed read SNM 254.9382 mV, write margin 359.0805 mV and resolution 0.6647591 ns, as ss_1v62_125_rc_low did, and ff_1v98_m40 matched ff_1v98_m40_rc_high in the same way. Neither cell nor bench holds a resistor or capacitor device of the kit, and the extracted parasitics are fixed values, so the kit's passive corners cannot reach them.
+The passive crossings gave the same figures as their transistor corners to every printed digit: `signoff sim runs/crossings.toml bitcell --corner ss_1v62_125 --samples 20` and `... sense --corner ss_1v62_125 ...` printed read SNM 301.5493 mV and write margin 303.798 mV for the sized cell and resolution 0.6647591 ns, as ss_1v62_125_rc_low did, and ff_1v98_m40 matched ff_1v98_m40_rc_high in the same way on the cell drawn before the sizing loop. Neither cell nor bench holds a resistor or capacitor device of the kit, and the extracted parasitics are fixed values, so the kit's passive corners cannot reach them.
 
 6. Result
 =========
 
-No block stops working or misses a row at any crossing, so no crossing corner is added to signoff/sram.toml. The crossings stay in runs/crossings.toml for the next study, and a change of either cell's sizes should run them again.
+No block stops working or misses a row at any crossing, before or after the sizing loop, so no crossing corner is added to signoff/sram.toml. The crossings stay in runs/crossings.toml, and a change of either cell's sizes runs them again.

@@ -121,8 +121,8 @@ def test_drawn_sizes():
     assert [name for name, cell in cells.items() if cell == "sram_cell"] == [
         "XPU1", "XPU2", "XPD1", "XPD2", "XPG1", "XPG2"]
     assert len(cells) == 6 + 14
-    assert drawn(ROOT, "XPU1") == ("pfet_01v8", 0.42, 0.30, 1)
-    assert drawn(ROOT, "XPD1") == ("nfet_01v8", 0.70, 0.15, 1)
+    assert drawn(ROOT, "XPU1") == ("pfet_01v8", 0.435, 0.175, 1)
+    assert drawn(ROOT, "XPD1") == ("nfet_01v8", 0.63, 0.15, 1)
     assert drawn(ROOT, "XINL") == ("nfet_01v8", 2.00, 0.50, 8)
     assert drawn(ROOT, "XOBP") == ("pfet_01v8", 0.42, 0.15, 1)
 
@@ -142,7 +142,7 @@ def test_changed_sizes_are_written_and_read_back(root):
     assert sorted(path.name for path in written) == ["sense_amp.sch", "sense_amp_sch.py", "sram_cell.sch"]
 
     changed = changed_lines(root, "sram_cell.sch")
-    assert [(before, after) for _, before, after in changed] == [("W=0.70", "W=0.64")]
+    assert [(before, after) for _, before, after in changed] == [("W=0.63", "W=0.64")]
     assert instance_of(root, "sram_cell.sch", changed[0][0]) == "PD1"
     assert [(before.strip(), after.strip()) for _, before, after in changed_lines(root, "sense_amp_sch.py")] == [
         ('+ group("INL",  8,  "n", "DL",   "BL",  "TAIL", "VSS", 2.00, 0.50)',

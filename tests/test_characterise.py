@@ -211,7 +211,7 @@ def test_command_writes_report(tmp_path, monkeypatch, capsys):
     (["size", "none.toml", "--first-cut"], "specification file missing"),
     (["size", "garbled.toml", "--first-cut"], "unreadable TOML"),
     (["size", "limits", "--first-cut"], "corner 1 unreadable"),
-    (["size", "limits"], "only --first-cut"),
+    (["size", "limits"], "corner 1 unreadable"),
     (["apply", "none.toml"], "proposal file missing"),
     (["apply", "garbled.toml"], "unreadable TOML"),
 ])

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=PU1
-W=0.42
-L=0.30
+W=0.435
+L=0.175
 nf=1
 mult=1
 model=pfet_01v8
@@ -17,8 +17,8 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 220 -430 2 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 -400 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=PU2
-W=0.42
-L=0.30
+W=0.435
+L=0.175
 nf=1
 mult=1
 model=pfet_01v8
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 480 -400 0 0 {name=l6 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 520 -430 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 -400 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=PD1
-W=0.70
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 180 -200 0 0 {name=l10 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 220 -170 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -200 2 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=PD2
-W=0.70
+W=0.63
 L=0.15
 nf=1
 mult=1
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 480 -200 0 0 {name=l14 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 520 -170 2 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 -200 2 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=PG1
-W=0.42
-L=0.15
+W=0.425
+L=0.175
 nf=1
 mult=1
 model=nfet_01v8
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l18 sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 20 -270 2 0 {name=l19 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 20 -300 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=PG2
-W=0.42
-L=0.15
+W=0.425
+L=0.175
 nf=1
 mult=1
 model=nfet_01v8

@@ -10,7 +10,7 @@ method  = "test case"
 cell     = "sram_cell"
 name     = "XPU1"
 type     = "pfet_01v8"
-width    = 0.420           # um, of one finger
+width    = 0.435           # um, of one finger
 length   = 0.150           # um
 fingers  = 1
 equation = "at the length rule"

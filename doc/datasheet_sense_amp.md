@@ -95,5 +95,5 @@ The simulations were run by:
 
 with these commands, from the project's root:
 
-- `cace cace/sense_amp.yaml -s schematic -j 6 --max-runs 1 --run-path build/cace/runs/sense_amp/schematic --no-progress-bar --no-plot`
-- `cace cace/sense_amp.yaml -s pex -j 6 --max-runs 1 --run-path build/cace/runs/sense_amp/pex --no-progress-bar --no-plot`
+- `cace cace/sense_amp.yaml -s schematic -j 4 --max-runs 1 --run-path build/cace/runs/sense_amp/schematic --no-progress-bar --no-plot`
+- `cace cace/sense_amp.yaml -s pex -j 4 --max-runs 1 --run-path build/cace/runs/sense_amp/pex --no-progress-bar --no-plot`
