@@ -188,8 +188,8 @@ def test_swing_against_read_current_and_capacitance(hand_estimate):
     assert abs(estimate - swing) <= HAND_TOLERANCE * swing
 
 
-@pytest.mark.xfail(strict=True, reason="I t / C reads about 20 % above the bench's swing at tt, because the "
-                                       "WL and SAE edges take part of the 50 ps window")
+@pytest.mark.xfail(strict=True, reason="I t / C reads about 24 % above the bench's swing at tt, because the "
+                                       "WL and SAE edges take part of the 40 ps window")
 def test_swing_against_read_current_and_capacitance_within_15_percent(hand_estimate):
     estimate, swing, _ = hand_estimate
     assert abs(estimate - swing) <= TIGHT_TOLERANCE * swing
