@@ -261,14 +261,20 @@ def worker_deck(job, header):
 
 
 def sample_lines(job, sample, folder, device_sigmas, mark):
-    lines = ["", f"* sample {sample}", f"cd {folder}"]
+    # Both cd commands name absolute paths. ngspice goes on after a cd that
+    # fails, so a relative "cd .." after a missing sample folder would climb
+    # out of the worker's folder and write every later sample further up.
+    home = job.folder.resolve()
+    if '"' in str(home):
+        raise EngineError(f"{home}: a worker folder whose path holds a double quote cannot be named to ngspice")
+    lines = ["", f"* sample {sample}", f'cd "{home / folder}"']
     for index, (device, draw) in enumerate(zip(job.devices, draws(device_sigmas, job.seed, job.corner.name, sample))):
         lines.append(f"alter {device.parameter} = nominal_{index} + {draw:.9e}")
     lines += job.sample_control(sample) if job.sample_control else job.bench.control
     for index, device in enumerate(job.devices):
         lines += [f"let readback = {device.parameter}",
                   f'echo "{index} $&readback" >> delvto.txt']
-    lines += ["cd ..", "destroy all", f'echo "{mark}" >> progress.txt']
+    lines += [f'cd "{home}"', "destroy all", f'echo "{mark}" >> progress.txt']
     return lines
 
 # -----------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_engine.py : batch Monte Carlo engine and its deck
 # =============================================================================
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -248,6 +249,19 @@ def test_bench_that_leaves_state_is_caught(tmp_path):
     path.write_text(text.replace(restore, "dc vq", 1))
     with pytest.raises(EngineError, match="leaves state behind"):
         engine.run_batch(bitcell_batch(tmp_path, path, samples=2))
+
+
+def test_missing_sample_folder_stays_inside_the_worker(tmp_path, monkeypatch):
+    """ngspice goes on after a failed cd; no later sample may write outside the worker's folder."""
+    plain = engine.worker_deck
+    monkeypatch.setattr(engine, "worker_deck", lambda job, header: re.sub(
+        r"^(cd [^\n]*)sample_00000", r"\1sample_missing", plain(job, header), count=1, flags=re.M))
+    batch = bitcell_batch(tmp_path, samples=3)
+    with pytest.raises(EngineError, match="missing|never finished"):
+        engine.run_batch(batch)
+    home = batch.jobs()[0].folder
+    outside = [path for path in tmp_path.rglob("*") if path.is_file() and home not in path.parents]
+    assert outside == []
 
 
 def test_ngspice_error_names_deck_and_log(tmp_path, monkeypatch):
