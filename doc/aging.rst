@@ -51,23 +51,21 @@ A fixed shift of 42.2 mV on XPU1 through delvto gives the same read SNM as a 42.
 
 `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/sram.toml aged_read` ran the bench on the extracted cell with 20 samples at the three corners of the stretch row read_snm_aged. For the sized cell (doc/sram_cell.rst, section 2.4) `signoff run signoff/sram.toml` gives 194.5 mV (mean minus 3 sigma, at sf, 1.62 V, 125 C) against the 60 mV of the row, where its fresh read SNM is 200.9 mV. The first drawn sizes gave 146.3 against 148.7 mV.
 
-The characterisation below is of the first drawn sizes; `padra size` reports the sized cell's aged figure over 200 samples (runs/size.rst).
-
-`padra characterise --extracted --cells sram_cell --workers 6 --report runs/characterise_aged.rst` ran 500 samples at each of the eight corners, fresh and aged, and its table is given below.
+`padra characterise --extracted --cells sram_cell --workers 6 --report runs/characterise_aged.rst` ran 500 samples on the extracted sized cell at each of the eight corners, fresh and aged, and its table is given below. `padra size` reports the aged figure of its proposal over 200 samples on the schematic cell (runs/size.rst).
 
 ===========  =====================  ====================  ==============
 corner       fresh, mean - 3 sigma  aged, mean - 3 sigma  change of mean
 ===========  =====================  ====================  ==============
-tt_1v80_27   276.892                272.110               -4.768
-ss_1v62_125  264.989                259.991               -5.161
-ff_1v98_m40  278.931                275.619               -3.638
-sf_1v62_125  159.377                153.471               -5.901
-sf_1v98_125  170.380                166.052               -4.625
-sf_1v62_m40  211.162                200.266               -10.345
-fs_1v62_125  290.477                286.674               -3.478
-fs_1v62_m40  319.417                312.418               -6.304
+tt_1v80_27   301.707                297.808               -3.866
+ss_1v62_125  296.601                292.842               -4.223
+ff_1v98_m40  299.649                296.568               -2.896
+sf_1v62_125  201.457                195.083               -5.413
+sf_1v98_125  215.729                210.995               -4.599
+sf_1v62_m40  226.628                216.199               -9.835
+fs_1v62_125  319.233                316.824               -2.413
+fs_1v62_m40  331.733                326.421               -4.727
 ===========  =====================  ====================  ==============
 
-At the three corners of read_snm_aged the aged figure is lowest at sf, 1.62 V, 125 C, with 153.5 mV against the fresh 159.4 mV. The largest change of the mean, 10.3 mV, is at sf, 1.62 V, -40 C.
+At the three corners of read_snm_aged the aged figure is lowest at sf, 1.62 V, 125 C, with 195.1 mV against the fresh 201.5 mV. The largest change of the mean, 9.8 mV, is at sf, 1.62 V, -40 C. The first drawn sizes gave 153.5 against 159.4 mV at sf, 1.62 V, 125 C and a largest change of 10.3 mV, in the run of the same command before the sizing loop.
 
-The study's shift moves the read SNM by a few mV only. The read SNM of this cell is set by the pull-down against the pass gate, and the aged pull-up weakens the high node's hold, which matters less. The sizing loop can hold read_snm_aged as a binding row with `--aged` once it exists. Without the loop, `padra characterise --aged` holds it as a row of its report.
+The study's shift moves the read SNM by a few mV only. The read SNM of this cell is set by the pull-down against the pass gate, and the aged pull-up weakens the high node's hold, which matters less. `padra size` reports the aged read SNM of its proposal, and with `--aged` it refuses a proposal whose aged figure misses the 1.5 sigma band; the proposal in proposals/sram.toml was made without `--aged`. `padra characterise --aged` holds it as a row of its report.

@@ -76,13 +76,15 @@ tests/test_engine_kit.py     hold SNM, read SNM and write margin of the schemati
                              Means within 4 standard errors, sigmas within the band of a 0.1 % false alarm.
 tests/test_engine.py         draws read back after the whole bench equal nominal plus draw. A reset planted
                              in the deck, a bench that leaves state and an ngspice error each fail the run.
+                             A sample folder that ngspice cannot enter fails the run, and no sample writes
+                             outside its worker's folder.
 tests/test_engine_sense.py   20 mV of delvto on the BL input fingers moves the offset by +22.5 mV through the
                              engine and by +23.0 mV through the bench deck, within the search's resolution.
 runs/characterise_extracted  the engine's 500-sample figures of the extracted cells beside the sign-off's
                              20-sample figures at every corner.
 ============================ ==============================================================================
 
-In one run of `.venv/bin/python3 -m pytest -s tests/test_engine_kit.py` the engine gave means of 677.71, 339.02 and 743.05 mV with sigmas of 15.32, 22.61 and 52.08 mV for hold SNM, read SNM and write margin, and the kit gave 675.53, 339.87 and 733.89 mV with 16.80, 19.45 and 45.92 mV. The largest difference of means was 1.4 standard errors (write margin).
+In one run of `.venv/bin/python3 -m pytest -s tests/test_engine_kit.py` on the sized cell (doc/sram_cell.rst, section 2.4) the engine gave means of 697.67, 359.16 and 658.12 mV with sigmas of 15.16, 20.87 and 42.60 mV for hold SNM, read SNM and write margin, and the kit gave 695.42, 358.63 and 650.33 mV with 17.30, 18.97 and 37.77 mV. The largest difference of means was 1.4 standard errors (write margin). With the first drawn sizes the same test had given a largest difference of 1.4 standard errors, also of the write margin.
 
 The delvto test of the sense amplifier is 15 % over its 10 % tolerance of 20 mV through both paths. This is a listed miss (xfail) in tests/test_engine_sense.py and tests/test_sense_second_methods.py. A delvto step is not a gate-referred shift in the kit's model, and the input pair's referral factor at tt is 1.15 (datasheet of sense_amp, section 2.2).
 

@@ -122,17 +122,21 @@ The figures are those of the sized cell. The planted fault that shrinks XPD1 to 
 5.2 Characterisation with the engine
 ------------------------------------
 
-This run is of the first drawn sizes (section 2.3), before the sizing loop. The sized cell's 500-sample figures at every corner of each row, on its schematic netlist, are in runs/size.rst. `padra characterise --extracted --workers 6 --signoff-values build/signoff/sram.sim.bitcell/spec/values.csv build/signoff/sram.sim.sense/spec/values.csv` ran the bit-cell bench on the extracted cell with 500 samples at each of the eight corners, with mismatch drawn by padra.engine from the kit's law (runs/characterise_extracted.rst). The table below gives each row at its worst corner beside the sign-off's 20-sample figure from `signoff sim signoff/sram.toml bitcell`.
+`padra characterise --extracted --workers 6 --signoff-values build/signoff/sram.sim.bitcell/spec/values.csv build/signoff/sram.sim.sense/spec/values.csv` ran the bit-cell bench on the extracted sized cell with 500 samples at each of the eight corners, with mismatch drawn by padra.engine from the kit's law (runs/characterise_extracted.rst). The table below gives each row at its worst corner beside the sign-off's 20-sample figure from `signoff sim signoff/sram.toml bitcell`, which was run just before it. `padra characterise --workers 6` gives the same on the schematic cell (runs/characterise_schematic.rst).
 
 ============== ======== ============= ============= ================== ======
 row            limit    500 samples   20 samples    worst corner       status
 ============== ======== ============= ============= ================== ======
-hold_snm       200 mV   491.8 mV      483.7 mV      sf, 1.62 V, -40 C  met
-read_snm       60 mV    159.4 mV      148.7 mV      sf, 1.62 V, 125 C  met
-write_margin   200 mV   344.2 mV      295.5 mV      fs, 1.62 V, -40 C  met
+hold_snm       200 mV   512.9 mV      504.7 mV      sf, 1.62 V, -40 C  met
+read_snm       60 mV    201.5 mV      200.9 mV      sf, 1.62 V, 125 C  met
+write_margin   200 mV   276.4 mV      248.0 mV      fs, 1.62 V, 125 C  met
 ============== ======== ============= ============= ================== ======
 
-Both runs find the same worst corner for every row. At every corner each sign-off figure lies within 2.4 spreads of the engine's estimate of the same bound, where the spread is the standard deviation of the difference of the two estimates (0.54 sigma for 20 samples). The sign-off's figures are lower at every corner for hold and read SNM and further out for write margin. Its 20 samples use the same seeds at every corner, so these differences are not independent from corner to corner. The read SNM's sigma is 19 to 23 mV at every corner, and the 500-sample figure clears the 60 mV row by 4.7 sigma at sf, 1.62 V, 125 C.
+Both runs find the same worst corner for every row. At every corner each sign-off figure lies within 1.34 spreads of the engine's estimate of the same bound, where the spread is the standard deviation of the difference of the two estimates (0.54 sigma for 20 samples). For the write margin the sign-off's bounds lie further out than the engine's at every corner, on both sides. Its 20 samples use the same seeds at every corner, so these differences are not independent from corner to corner.
+
+The sizing loop's guard band holds on the extracted cell over these 500 samples. At fs, 1.62 V, 125 C the write margin has a mean of 406.0 mV and a sigma of 43.2 mV, and its mean minus 3 sigma (276.4 mV) lies 11.6 mV beyond the limit plus 1.5 sigma (264.8 mV). The read SNM at sf, 1.62 V, 125 C (sigma 19.1 mV) lies 112.9 mV beyond its band.
+
+The N-curve figures are printed beside the rows, and no row limits them. At sf, 1.62 V, -40 C, SVNM and WTV have sigmas of 182 and 172 mV on the extracted cell, against 23 to 96 mV at the other corners, so their mean minus 3 sigma there means little. The distribution has two groups. `signoff sim signoff/sram.toml bitcell --corner sf_1v62_m40 --samples 20 --schematic` was run, and each sample was read with padra.measure. SVNM was 348 to 440 mV in 12 samples and 705 to 872 mV in the other 8, and SVNM plus WTV lay between 1.42 and 1.47 V in 17 of the 20. The current into Q between A and C therefore runs close to zero over a wide span of V(Q), and mismatch decides where it crosses at B. WTI spreads with it (6.1 to 24.7 uA over those samples).
 
 5.3 Second methods
 ------------------

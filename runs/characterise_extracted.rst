@@ -6,123 +6,178 @@ Made by ``padra characterise --extracted --workers 6 --signoff-values build/sign
 1. sram_cell
 ------------
 
-The figures of every corner are given in the table below. Its ngspice processes took 1447 s of CPU (362 ms a sample, model loads included) and 309 s of wall time.
+The figures of every corner are given in the table below. Its ngspice processes took 1568 s of CPU (392 ms a sample, model loads included) and 292 s of wall time.
 
 Cell sram_cell, bench bitcell, netlist sram_cell.spice.
 
-===========  =======  ===============  =======  ======  ==============  ==============  =====
-corner       samples  figure           mean     sigma   mean - 3 sigma  mean + 3 sigma  CPU s
-===========  =======  ===============  =======  ======  ==============  ==============  =====
-tt_1v80_27   500      hold_snm_mv      676.304  17.641  623.382         729.226         182
-tt_1v80_27   500      read_snm_mv      338.918  20.675  276.892         400.944
-tt_1v80_27   500      write_margin_mv  738.512  50.762  586.226         890.798
-ss_1v62_125  500      hold_snm_mv      631.551  14.290  588.680         674.422         169
-ss_1v62_125  500      read_snm_mv      331.676  22.229  264.989         398.363
-ss_1v62_125  500      write_margin_mv  552.437  52.908  393.713         711.161
-ff_1v98_m40  500      hold_snm_mv      700.707  18.582  644.962         756.452         201
-ff_1v98_m40  500      read_snm_mv      343.454  21.508  278.931         407.977
-ff_1v98_m40  500      write_margin_mv  920.168  49.164  772.678         1067.659
-sf_1v62_125  500      hold_snm_mv      555.574  16.340  506.554         604.595         166
-sf_1v62_125  500      read_snm_mv      223.453  21.359  159.377         287.530
-sf_1v62_125  500      write_margin_mv  758.793  48.613  612.956         904.631
-sf_1v98_125  500      hold_snm_mv      629.374  17.924  575.602         683.146         197
-sf_1v98_125  500      read_snm_mv      239.770  23.130  170.380         309.160
-sf_1v98_125  500      write_margin_mv  985.098  47.515  842.554         1127.642
-sf_1v62_m40  500      hold_snm_mv      537.599  15.274  491.777         583.421         180
-sf_1v62_m40  500      read_snm_mv      267.060  18.633  211.162         322.959
-sf_1v62_m40  500      write_margin_mv  742.718  48.870  596.108         889.329
-fs_1v62_125  500      hold_snm_mv      649.884  11.834  614.384         685.385         171
-fs_1v62_125  500      read_snm_mv      354.967  21.497  290.477         419.457
-fs_1v62_125  500      write_margin_mv  500.107  50.774  347.786         652.429
-fs_1v62_m40  500      hold_snm_mv      697.013  14.143  654.583         739.444         181
-fs_1v62_m40  500      read_snm_mv      382.944  21.176  319.417         446.471
-fs_1v62_m40  500      write_margin_mv  491.182  48.984  344.231         638.132
-===========  =======  ===============  =======  ======  ==============  ==============  =====
+===========  =======  ===============  ========  =======  ==============  ==============  =====
+corner       samples  figure           mean      sigma    mean - 3 sigma  mean + 3 sigma  CPU s
+===========  =======  ===============  ========  =======  ==============  ==============  =====
+tt_1v80_27   500      hold_snm_mv      697.290   16.029   649.203         745.377         198
+tt_1v80_27   500      read_snm_mv      359.695   19.329   301.707         417.684
+tt_1v80_27   500      read_ua          120.881   6.856    100.313         141.449
+tt_1v80_27   500      sinm_ua          199.896   13.815   158.452         241.341
+tt_1v80_27   500      svnm_mv          634.904   63.145   445.470         824.338
+tt_1v80_27   500      write_margin_mv  654.901   43.832   523.406         786.395
+tt_1v80_27   500      wti_ua           25.258    1.978    19.323          31.193
+tt_1v80_27   500      wtv_mv           957.392   55.500   790.891         1123.894
+ss_1v62_125  500      hold_snm_mv      636.546   13.747   595.305         677.786         186
+ss_1v62_125  500      read_snm_mv      358.238   20.546   296.601         419.875
+ss_1v62_125  500      read_ua          60.087    4.318    47.132          73.041
+ss_1v62_125  500      sinm_ua          124.942   9.521    96.379          153.506
+ss_1v62_125  500      svnm_mv          598.101   37.698   485.006         711.196
+ss_1v62_125  500      write_margin_mv  457.547   42.139   331.131         583.963
+ss_1v62_125  500      wti_ua           18.621    1.393    14.443          22.799
+ss_1v62_125  500      wtv_mv           847.478   31.396   753.290         941.666
+ff_1v98_m40  500      hold_snm_mv      725.382   18.152   670.927         779.837         218
+ff_1v98_m40  500      read_snm_mv      358.762   19.705   299.649         417.876
+ff_1v98_m40  500      read_ua          210.374   9.825    180.900         239.849
+ff_1v98_m40  500      sinm_ua          275.599   20.592   213.823         337.375
+ff_1v98_m40  500      svnm_mv          689.836   95.914   402.094         977.578
+ff_1v98_m40  500      write_margin_mv  829.679   42.338   702.664         956.694
+ff_1v98_m40  500      wti_ua           36.673    2.542    29.046          44.299
+ff_1v98_m40  500      wtv_mv           1058.194  87.842   794.666         1321.721
+sf_1v62_125  500      hold_snm_mv      576.399   17.022   525.332         627.467         184
+sf_1v62_125  500      read_snm_mv      258.616   19.053   201.457         315.774
+sf_1v62_125  500      read_ua          94.415    5.762    77.128          111.701
+sf_1v62_125  500      sinm_ua          131.145   13.065   91.949          170.340
+sf_1v62_125  500      svnm_mv          540.023   91.140   266.605         813.442
+sf_1v62_125  500      write_margin_mv  666.371   42.083   540.121         792.621
+sf_1v62_125  500      wti_ua           16.322    1.528    11.737          20.907
+sf_1v62_125  500      wtv_mv           867.328   81.948   621.484         1113.173
+sf_1v98_125  500      hold_snm_mv      649.723   18.792   593.348         706.098         221
+sf_1v98_125  500      read_snm_mv      277.620   20.631   215.729         339.512
+sf_1v98_125  500      read_ua          144.124   6.681    124.081         164.168
+sf_1v98_125  500      sinm_ua          159.048   14.846   114.509         203.586
+sf_1v98_125  500      svnm_mv          641.650   91.732   366.454         916.845
+sf_1v98_125  500      write_margin_mv  858.730   42.633   730.831         986.630
+sf_1v98_125  500      wti_ua           31.199    2.717    23.047          39.352
+sf_1v98_125  500      wtv_mv           1062.850  83.467   812.448         1313.251
+sf_1v62_m40  500      hold_snm_mv      562.913   16.671   512.901         612.925         206
+sf_1v62_m40  500      read_snm_mv      281.167   18.180   226.628         335.706
+sf_1v62_m40  500      read_ua          125.355   7.413    103.116         147.594
+sf_1v62_m40  500      sinm_ua          188.416   16.513   138.876         237.955
+sf_1v62_m40  500      svnm_mv          557.791   181.575  13.067          1102.515
+sf_1v62_m40  500      write_margin_mv  695.629   42.469   568.222         823.037
+sf_1v62_m40  500      wti_ua           10.707    5.042    -4.418          25.833
+sf_1v62_m40  500      wtv_mv           847.205   171.979  331.268         1363.142
+fs_1v62_125  500      hold_snm_mv      625.040   11.080   591.800         658.280         174
+fs_1v62_125  500      read_snm_mv      375.552   18.773   319.233         431.871
+fs_1v62_125  500      read_ua          65.907    4.469    52.499          79.315
+fs_1v62_125  500      sinm_ua          136.759   9.625    107.885         165.633
+fs_1v62_125  500      svnm_mv          667.288   30.035   577.184         757.392
+fs_1v62_125  500      write_margin_mv  406.043   43.205   276.427         535.659
+fs_1v62_125  500      wti_ua           26.009    1.878    20.374          31.645
+fs_1v62_125  500      wtv_mv           774.885   24.915   700.139         849.631
+fs_1v62_m40  500      hold_snm_mv      703.538   11.204   669.925         737.151         181
+fs_1v62_m40  500      read_snm_mv      395.939   21.402   331.733         460.144
+fs_1v62_m40  500      read_ua          87.515    7.188    65.950          109.079
+fs_1v62_m40  500      sinm_ua          181.236   12.573   143.518         218.955
+fs_1v62_m40  500      svnm_mv          658.743   27.342   576.717         740.768
+fs_1v62_m40  500      write_margin_mv  443.144   43.154   313.680         572.607
+fs_1v62_m40  500      wti_ua           19.886    1.841    14.364          25.408
+fs_1v62_m40  500      wtv_mv           811.471   22.886   742.815         880.128
+===========  =======  ===============  ========  =======  ==============  ==============  =====
 
 Each row of the specification is judged at its worst corner in the table below, on mean minus (or plus) 3 sigma.
 
 ============  ===============  =====  ============  ============  =======  ======
 row           figure           limit  worst corner  figure there  margin   status
 ============  ===============  =====  ============  ============  =======  ======
-hold_snm      hold_snm_mv      200    sf_1v62_m40   491.777       291.777  met
-read_snm      read_snm_mv      60     sf_1v62_125   159.377       99.377   met
-write_margin  write_margin_mv  200    fs_1v62_m40   344.231       144.231  met
+hold_snm      hold_snm_mv      200    sf_1v62_m40   512.901       312.901  met
+read_snm      read_snm_mv      60     sf_1v62_125   201.457       141.457  met
+write_margin  write_margin_mv  200    fs_1v62_125   276.427       76.427   met
 ============  ===============  =====  ============  ============  =======  ======
 
 The sign-off's 20-sample figures are set beside Padra's 500-sample figures in the table below. The spread is the standard deviation of the difference of the two estimates of mean minus (or plus) 3 sigma, and they agree when they differ by at most 3 spreads.
 
-============  ===========  ========  ========  ======  ===================  =====
-row           corner       sign-off  padra     spread  difference / spread  agree
-============  ===========  ========  ========  ======  ===================  =====
-hold_snm      ss_1v62_125  576.506   588.680   7.799   +1.56                yes
-hold_snm      ss_1v62_125  666.655   674.422   7.799   +1.00                yes
-hold_snm      sf_1v62_125  497.531   506.554   8.918   +1.01                yes
-hold_snm      sf_1v62_125  595.623   604.595   8.918   +1.01                yes
-hold_snm      sf_1v62_m40  483.706   491.777   8.336   +0.97                yes
-hold_snm      sf_1v62_m40  573.303   583.421   8.336   +1.21                yes
-hold_snm      fs_1v62_125  598.938   614.384   6.458   +2.39                yes
-hold_snm      fs_1v62_125  682.449   685.385   6.458   +0.45                yes
-hold_snm      fs_1v62_m40  646.209   654.583   7.719   +1.08                yes
-hold_snm      fs_1v62_m40  731.360   739.444   7.719   +1.05                yes
-read_snm      tt_1v80_27   264.808   276.892   11.284  +1.07                yes
-read_snm      tt_1v80_27   397.378   400.944   11.284  +0.32                yes
-read_snm      ss_1v62_125  254.938   264.989   12.132  +0.83                yes
-read_snm      ss_1v62_125  391.722   398.363   12.132  +0.55                yes
-read_snm      ff_1v98_m40  271.445   278.931   11.738  +0.64                yes
-read_snm      ff_1v98_m40  397.976   407.977   11.738  +0.85                yes
-read_snm      sf_1v62_125  148.737   159.377   11.657  +0.91                yes
-read_snm      sf_1v62_125  283.313   287.530   11.657  +0.36                yes
-read_snm      sf_1v98_125  162.340   170.380   12.623  +0.64                yes
-read_snm      sf_1v98_125  300.182   309.160   12.623  +0.71                yes
-read_snm      sf_1v62_m40  198.300   211.162   10.169  +1.26                yes
-read_snm      sf_1v62_m40  320.601   322.959   10.169  +0.23                yes
-read_snm      fs_1v62_125  276.163   290.477   11.732  +1.22                yes
-read_snm      fs_1v62_125  417.377   419.457   11.732  +0.18                yes
-read_snm      fs_1v62_m40  309.422   319.417   11.557  +0.86                yes
-read_snm      fs_1v62_m40  445.801   446.471   11.557  +0.06                yes
-write_margin  tt_1v80_27   542.733   586.226   27.704  +1.57                yes
-write_margin  tt_1v80_27   934.779   890.798   27.704  -1.59                yes
-write_margin  ss_1v62_125  359.081   393.713   28.875  +1.20                yes
-write_margin  ss_1v62_125  748.350   711.161   28.875  -1.29                yes
-write_margin  ff_1v98_m40  723.832   772.678   26.832  +1.82                yes
-write_margin  ff_1v98_m40  1113.043  1067.659  26.832  -1.69                yes
-write_margin  sf_1v62_125  568.417   612.956   26.531  +1.68                yes
-write_margin  sf_1v62_125  949.614   904.631   26.531  -1.70                yes
-write_margin  sf_1v98_125  790.074   842.554   25.932  +2.02                yes
-write_margin  sf_1v98_125  1175.176  1127.642  25.932  -1.83                yes
-write_margin  sf_1v62_m40  555.557   596.108   26.672  +1.52                yes
-write_margin  sf_1v62_m40  931.526   889.329   26.672  -1.58                yes
-write_margin  fs_1v62_125  300.593   347.786   27.711  +1.70                yes
-write_margin  fs_1v62_125  699.326   652.429   27.711  -1.69                yes
-write_margin  fs_1v62_m40  295.521   344.231   26.734  +1.82                yes
-write_margin  fs_1v62_m40  681.949   638.132   26.734  -1.64                yes
-============  ===========  ========  ========  ======  ===================  =====
+============  ===========  ========  =======  ======  ===================  =====
+row           corner       sign-off  padra    spread  difference / spread  agree
+============  ===========  ========  =======  ======  ===================  =====
+hold_snm      ss_1v62_125  592.559   595.305  7.503   +0.37                yes
+hold_snm      ss_1v62_125  682.915   677.786  7.503   -0.68                yes
+hold_snm      sf_1v62_125  518.437   525.332  9.290   +0.74                yes
+hold_snm      sf_1v62_125  634.303   627.467  9.290   -0.74                yes
+hold_snm      sf_1v62_m40  504.715   512.901  9.098   +0.90                yes
+hold_snm      sf_1v62_m40  620.492   612.925  9.098   -0.83                yes
+hold_snm      fs_1v62_125  598.648   591.800  6.047   -1.13                yes
+hold_snm      fs_1v62_125  655.769   658.280  6.047   +0.42                yes
+hold_snm      fs_1v62_m40  675.524   669.925  6.115   -0.92                yes
+hold_snm      fs_1v62_m40  736.325   737.151  6.115   +0.14                yes
+read_snm      tt_1v80_27   300.276   301.707  10.549  +0.14                yes
+read_snm      tt_1v80_27   428.555   417.684  10.549  -1.03                yes
+read_snm      ss_1v62_125  301.549   296.601  11.213  -0.44                yes
+read_snm      ss_1v62_125  426.919   419.875  11.213  -0.63                yes
+read_snm      ff_1v98_m40  299.910   299.649  10.754  -0.02                yes
+read_snm      ff_1v98_m40  427.488   417.876  10.754  -0.89                yes
+read_snm      sf_1v62_125  200.895   201.457  10.398  +0.05                yes
+read_snm      sf_1v62_125  328.934   315.774  10.398  -1.27                yes
+read_snm      sf_1v98_125  215.899   215.729  11.259  -0.02                yes
+read_snm      sf_1v98_125  349.501   339.512  11.259  -0.89                yes
+read_snm      sf_1v62_m40  228.429   226.628  9.922   -0.18                yes
+read_snm      sf_1v62_m40  345.735   335.706  9.922   -1.01                yes
+read_snm      fs_1v62_125  317.130   319.233  10.246  +0.21                yes
+read_snm      fs_1v62_125  445.612   431.871  10.246  -1.34                yes
+read_snm      fs_1v62_m40  338.677   331.733  11.680  -0.59                yes
+read_snm      fs_1v62_m40  466.277   460.144  11.680  -0.53                yes
+write_margin  tt_1v80_27   499.241   523.406  23.922  +1.01                yes
+write_margin  tt_1v80_27   804.624   786.395  23.922  -0.76                yes
+write_margin  ss_1v62_125  303.798   331.131  22.998  +1.19                yes
+write_margin  ss_1v62_125  605.946   583.963  22.998  -0.96                yes
+write_margin  ff_1v98_m40  675.616   702.664  23.107  +1.17                yes
+write_margin  ff_1v98_m40  980.487   956.694  23.107  -1.03                yes
+write_margin  sf_1v62_125  512.168   540.121  22.968  +1.22                yes
+write_margin  sf_1v62_125  810.119   792.621  22.968  -0.76                yes
+write_margin  sf_1v98_125  703.315   730.831  23.268  +1.18                yes
+write_margin  sf_1v98_125  1009.254  986.630  23.268  -0.97                yes
+write_margin  sf_1v62_m40  549.897   568.222  23.178  +0.79                yes
+write_margin  sf_1v62_m40  840.132   823.037  23.178  -0.74                yes
+write_margin  fs_1v62_125  247.957   276.427  23.580  +1.21                yes
+write_margin  fs_1v62_125  559.394   535.659  23.580  -1.01                yes
+write_margin  fs_1v62_m40  291.470   313.680  23.552  +0.94                yes
+write_margin  fs_1v62_m40  587.776   572.607  23.552  -0.64                yes
+============  ===========  ========  =======  ======  ===================  =====
+
+The pull-ups were aged by the model of nbti_65nm_sram_study.toml at 10000 s of stress, drawn for each device and sample apart from the mismatch. On SKY130 the model is a stated scenario, not a calibration of the kit. Each sample took the lowest read SNM of XPU1 aged alone, XPU2 aged alone and both aged, and the table below sets it beside the fresh read SNM. read_snm_aged is a stretch row, printed and not held.
+
+===========  =====================  ====================  ==============
+corner       fresh, mean - 3 sigma  aged, mean - 3 sigma  change of mean
+===========  =====================  ====================  ==============
+tt_1v80_27   301.707                297.808               -3.866
+ss_1v62_125  296.601                292.842               -4.223
+ff_1v98_m40  299.649                296.568               -2.896
+sf_1v62_125  201.457                195.083               -5.413
+sf_1v98_125  215.729                210.995               -4.599
+sf_1v62_m40  226.628                216.199               -9.835
+fs_1v62_125  319.233                316.824               -2.413
+fs_1v62_m40  331.733                326.421               -4.727
+===========  =====================  ====================  ==============
 
 2. sense_amp
 ------------
 
-The figures of every corner are given in the table below. Its ngspice processes took 11212 s of CPU (2803 ms a sample, model loads included) and 2311 s of wall time.
+The figures of every corner are given in the table below. Its ngspice processes took 13286 s of CPU (3322 ms a sample, model loads included) and 2352 s of wall time.
 
 Cell sense_amp, bench sense, netlist sense_amp.spice.
 
 ===========  =======  =============  ======  =====  ==============  ==============  =====
 corner       samples  figure         mean    sigma  mean - 3 sigma  mean + 3 sigma  CPU s
 ===========  =======  =============  ======  =====  ==============  ==============  =====
-tt_1v80_27   500      offset_mv      -0.542  3.913  -12.280         11.196          1478
+tt_1v80_27   500      offset_mv      -0.542  3.913  -12.280         11.196          1631
 tt_1v80_27   500      resolution_ns  0.393   0.006  0.375           0.412
-ss_1v62_125  500      offset_mv      -0.230  3.947  -12.071         11.611          1327
+ss_1v62_125  500      offset_mv      -0.230  3.947  -12.071         11.611          1620
 ss_1v62_125  500      resolution_ns  0.631   0.010  0.602           0.660
-ff_1v98_m40  500      offset_mv      -0.068  3.384  -10.220         10.084          1558
+ff_1v98_m40  500      offset_mv      -0.068  3.384  -10.220         10.084          1829
 ff_1v98_m40  500      resolution_ns  0.250   0.004  0.239           0.261
-sf_1v62_125  500      offset_mv      -0.500  3.886  -12.159         11.159          1279
+sf_1v62_125  500      offset_mv      -0.500  3.886  -12.159         11.159          1496
 sf_1v62_125  500      resolution_ns  0.533   0.010  0.504           0.562
-sf_1v98_125  500      offset_mv      -0.256  4.019  -12.313         11.801          1326
+sf_1v98_125  500      offset_mv      -0.256  4.019  -12.313         11.801          1628
 sf_1v98_125  500      resolution_ns  0.379   0.006  0.362           0.397
-sf_1v62_m40  500      offset_mv      -0.195  3.672  -11.212         10.822          1466
+sf_1v62_m40  500      offset_mv      -0.195  3.672  -11.212         10.822          1931
 sf_1v62_m40  500      resolution_ns  0.577   0.019  0.519           0.634
-fs_1v62_125  500      offset_mv      -0.408  3.741  -11.630         10.814          1319
+fs_1v62_125  500      offset_mv      -0.408  3.741  -11.630         10.814          1533
 fs_1v62_125  500      resolution_ns  0.508   0.005  0.492           0.524
-fs_1v62_m40  500      offset_mv      -0.145  3.472  -10.561         10.271          1459
+fs_1v62_m40  500      offset_mv      -0.145  3.472  -10.561         10.271          1618
 fs_1v62_m40  500      resolution_ns  0.446   0.007  0.426           0.467
 ===========  =======  =============  ======  =====  ==============  ==============  =====
 
