@@ -257,7 +257,7 @@ def test_missing_sample_folder_stays_inside_the_worker(tmp_path, monkeypatch):
     monkeypatch.setattr(engine, "worker_deck", lambda job, header: re.sub(
         r"^(cd [^\n]*)sample_00000", r"\1sample_missing", plain(job, header), count=1, flags=re.M))
     batch = bitcell_batch(tmp_path, samples=3)
-    with pytest.raises(EngineError, match="missing|never finished"):
+    with pytest.raises(EngineError, match=r"sample_00000/delvto\.txt: missing"):
         engine.run_batch(batch)
     home = batch.jobs()[0].folder
     outside = [path for path in tmp_path.rglob("*") if path.is_file() and home not in path.parents]
