@@ -265,6 +265,8 @@ def sample_lines(job, sample, folder, device_sigmas, mark):
     # fails, so a relative "cd .." after a missing sample folder would climb
     # out of the worker's folder and write every later sample further up.
     home = job.folder.resolve()
+    if '"' in str(home):
+        raise EngineError(f"{home}: a worker folder whose path holds a double quote cannot be named to ngspice")
     lines = ["", f"* sample {sample}", f'cd "{home / folder}"']
     for index, (device, draw) in enumerate(zip(job.devices, draws(device_sigmas, job.seed, job.corner.name, sample))):
         lines.append(f"alter {device.parameter} = nominal_{index} + {draw:.9e}")

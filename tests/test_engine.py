@@ -264,6 +264,14 @@ def test_missing_sample_folder_stays_inside_the_worker(tmp_path, monkeypatch):
     assert outside == []
 
 
+def test_worker_folder_with_a_double_quote_fails(tmp_path):
+    """A quote would end ngspice's cd argument early and could send the samples elsewhere."""
+    batch = bitcell_batch(tmp_path / 'quote"d', samples=1)
+    with pytest.raises(EngineError, match="double quote"):
+        engine.run_batch(batch)
+    assert not (batch.jobs()[0].folder / "ngspice.log").exists()
+
+
 def test_ngspice_error_names_deck_and_log(tmp_path, monkeypatch):
     plain = engine.worker_deck
     monkeypatch.setattr(engine, "worker_deck",
