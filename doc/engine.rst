@@ -77,7 +77,8 @@ tests/test_engine_kit.py     hold SNM, read SNM and write margin of the schemati
 tests/test_engine.py         draws read back after the whole bench equal nominal plus draw. A reset planted
                              in the deck, a bench that leaves state and an ngspice error each fail the run.
                              A sample folder that ngspice cannot enter fails the run, and no sample writes
-                             outside its worker's folder.
+                             outside its worker's folder. A worker folder whose path holds a double quote,
+                             which would end ngspice's cd argument early, is refused before ngspice runs.
 tests/test_engine_sense.py   20 mV of delvto on the BL input fingers moves the offset by +22.5 mV through the
                              engine and by +23.0 mV through the bench deck, within the search's resolution.
 runs/characterise_extracted  the engine's 500-sample figures of the extracted cells beside the sign-off's
