@@ -5,7 +5,7 @@ Design review table
 1. Findings on the plan
 =======================
 
-The findings below are those of the document "Design review of the plan", each with the project's response. A row names the test or run that covers the finding, or says that none does yet and which open item in signoff/pending holds it.
+The findings below are those of the document "Design review of the plan", with the rows of its section on the array, the mismatch contributions and the amplifier's loop as 13 to 16, each with the project's response. A row names the test or run that covers the finding, or says that none does yet and which open item in signoff/pending holds it.
 
 .. list-table::
    :header-rows: 1
@@ -54,8 +54,8 @@ The findings below are those of the document "Design review of the plan", each w
    * - 8
      - No nfet model exists below 0.42 um, so the pull-down patch cannot shrink further and may not be caught.
      - medium
-     - The patch shrinks XPD1 to 0.42 um and is tried on the drawn sizes. A miss would be listed, and the cell is never resized for it.
-     - The shrink_pulldown fault in signoff/sram.toml, caught by spec:read_snm in the sign-off run.
+     - The patch shrinks XPD1 to 0.42 um and is tried on the drawn sizes. A miss is listed, and the cell is never resized for it.
+     - The shrink_pulldown fault in signoff/sram.toml is not caught by the sized cell, and the row sram:faults:shrink_pulldown in signoff/pending holds it as out of reach with three attempts (doc/sram_cell.rst, section 5.1). With XPD1 at 0.42 um the read SNM keeps 144.1 mV at sf, 1.98 V, 125 C against the 60 mV row. At 0.36 um the kit's corner libraries have no model. On the bit-line bench at ss, 1.62 V, 125 C the patched extracted cell lowered the swing at SAE from 54.1 to 47.1 mV (mean of 20 samples), read correctly and held Q in every sample.
    * - 9
      - After extraction each finger draws its own mismatch with a larger nfet G, so the sense offset can double after layout.
      - high
@@ -76,6 +76,26 @@ The findings below are those of the document "Design review of the plan", each w
      - medium
      - Every kit Monte Carlo run of the project uses seeds of 10,001 and up, or draws with numpy.
      - The engine draws with numpy, seeded per run, corner and sample. tests/test_engine_kit.py compares the engine with 80 processes of the kit's tt_mm section at seeds 10,001 to 10,080, and tests/test_engine_law.py uses seed 10,001. The sign-off's own samples use seeds 1 to 20 (seen in its run decks). Its figures agree with the engine's 500-sample figures within their spread at every corner (runs/characterise_extracted.rst).
+   * - 13
+     - The fault patches edit exact lines, so after `padra apply` writes an amplifier proposal with other input fingers, `patch --dry-run` fails on every hunk and the faults check fails on the first landing of any resized cell.
+     - medium
+     - A script in tests/faults writes both patches from the drawn schematics, shrinking relative to the drawn size, and a shrink below 0.42 um is a listed miss.
+     - None yet. The script and its `patch --dry-run` test come with the amplifier's sizing loop (padra:sizing:optimiser). Until then no test applies the committed patches with `patch --dry-run`, while `patch -p1 --dry-run` by hand applies both to the drawn schematics of this release.
+   * - 14
+     - The offset's nominal value lies within the 0.5 mV bisection step of zero at every corner, so ranking the corners by the nominal figure picks one by bisection noise.
+     - medium
+     - The screen's corners for sa_offset are the two of largest mean plus 3 linear sigma, from the mismatch contributions at all eight corners of the first trial.
+     - padra.contributions gives the linear mean and sigma of sa_offset at all eight corners (runs/contributions.rst, runs/contributions_schematic.rst), and tests/test_contributions.py picks the worst corner of two linear estimates given in both orders. The corner-selection test of the amplifier's loop is open with padra:sizing:optimiser.
+   * - 15
+     - The pattern bench runs without mismatch, where the amplifier's mean offset is under 0.5 mV, so it cannot be the third attempt at the pull-down fault.
+     - low
+     - The third attempt is the bit-line bench with the patched extracted cell, and the row stands as out of reach with 144.1 mV as its best figure.
+     - The bit-line run of the patched and the unpatched extracted cell at ss, 1.62 V, 125 C in doc/sram_cell.rst, section 5.1, the faults section of the sign-off, and the row sram:faults:shrink_pulldown in signoff/pending, which names the three attempts.
+   * - 16
+     - When SAE fires, the amplifier's input pair kicks both bit lines down, and with the word line still high BLB fell to 0.83 V at ss, 1.62 V, 125 C.
+     - low
+     - The pattern bench lowers the word line as SAE rises, and the amplifier's loop reports the proposal's bit-line swing and kick.
+     - None yet. The pattern bench is open with sram:spec:array_pattern and the kick figure with padra:sizing:optimiser. The bit-line runs of doc/sram_cell.rst, section 5.1, saw the kick too (BL at 0.753 V and BLB at 0.960 V 0.3 ns after SAE, with the word line high), and the cell held Q.
 
 2. Cases from the second review
 ===============================
@@ -99,7 +119,7 @@ A second reading of the plan gave four further cases. None of them was simulated
    * - B
      - The bit-line and pattern benches each choose their own sense-enable time, so the swing row and the pattern row can both pass at timings that disagree.
      - medium
-     - One WL-to-SAE delay, 50 ps, long enough to meet the swing row at ss with a stated guard, is written once in xschem/sense_timing.sym and quoted in the sense amplifier's datasheet (section 6).
+     - One WL-to-SAE delay, 40 ps, long enough to meet the swing row at ss with a stated guard, is written once in xschem/sense_timing.sym and quoted in the sense amplifier's datasheet (section 6).
      - The bit-line bench places the symbol, and tests/test_bitline.py holds the datasheet's quoted delay to it and checks that the bench deck carries the one parameter. The pattern bench is not built yet (sram:spec:array_pattern) and must place the same symbol.
    * - C
      - A 16x2 array holds only one of the two column seams of a mirrored array, and the full array gets no DRC or LVS.

@@ -93,3 +93,74 @@ The delvto test of the sense amplifier is 15 % over its 10 % tolerance of 20 mV 
 =======
 
 runs/engine_benchmark.rst, made by `.venv/bin/python3 doc/engine_benchmark.py`, sets the engine's CPU per sample beside one ngspice process per sample with the kit's own mismatch. The target of 50 times less CPU per sample was not met. For the bit cell a kit process took 11.8 times the engine's CPU per sample through the kit's .lib section and 1.5 times with the section's files included one by one, as the sign-off does. For the sense amplifier the ratios were 2.1 and 1.0. The engine saves only the model load, which costs 0.18 s with included files and 3.6 s through the .lib section, against a bench run of 0.34 s for the bit cell and 2.8 s for the sense amplifier. A ratio of 50 would need a model load 49 times the bench run. The engine's worth here lies in its own draws per finger, its seeds and its checks, more than in its speed.
+
+7. padra contributions
+======================
+
+7.1 Method
+----------
+
+padra.contributions estimates the spread of each row from the sensitivities of its figure to each device's threshold, in the manner of a DC match analysis, with the engine's own decks. A group is every finger of the cell that shares the same four nets, with drain and source in either order. Groups are found from the nets of the netlist, so the schematic and the extracted cell give the same groups whatever their instance names. The fingers of a group must be of one size, and each finger's sigma comes from the kit's law for its own W and L.
+
+For each corner one engine batch runs the bench once at nominal and twice for each group, with every finger of the group at its nominal delvto plus and then minus its finger sigma and every other device at its nominal. The runs go through the worker deck of section 1, so they alter from the stored nominal, never reset, and read every delvto back. The group's sensitivity S is (F+ - F-) / (2 sigma_finger), the figure's change per volt of threshold shift common to its fingers. Parallel fingers share S equally and draw independently, so the group contributes S sigma_finger / sqrt(fingers), and the linear sigma of a figure is the root sum of squares of the contributions. The linear mean is the nominal figure. Each group also reports its curvature, (F+ + F- - 2 F0) / |F+ - F-|, which is near 0 for a linear group and near 1 where both shifts move the figure the same way.
+
+A figure that is the lesser or greater of two parts is not smooth where the parts are equal. The bit-cell bench prints both lobes of each SNM (hold_snm_q_mv and hold_snm_qb_mv, read_snm_q_mv and read_snm_qb_mv), and the sense bench both polarities of the delay (resolution_bl_ns and resolution_blb_ns). Each part gets its own linear form, and the row's mean and sigma come from 200,000 numpy draws (seed 10,001) of the lesser lobe or the slower polarity, one normal draw a group serving both parts.
+
+The offset is read by a bisection with a 0.5 mV step. A group whose two runs land in the same or in neighbouring steps therefore shows a sensitivity of 0 or a contribution of 0.25 mV with a curvature of 1.00, which may be the step alone. In the schematic amplifier at ss, 1.62 V, 125 C six such groups add 0.38 mV2 to a variance of 25.0 mV2.
+
+7.2 Command
+-----------
+
+`padra contributions` prints, for every row of the cells' benches at each of its corners, every group with its fingers, finger sigma, S (per mV of threshold), contribution, share of the variance and curvature, sorted by share, and the linear mean minus (or plus) 3 sigma beside the specification's limit. The rows of benches that the engine does not run (bitline_swing, read_snm_aged, array_pattern) are named as not estimated. Its report keeps the summary of every row and corner and the group tables at each row's worst corner. The options are those of `padra characterise` (section 4) except --samples, --signoff-values and the aging options, together with those below.
+
+======================= =======================================================================
+option                  effect
+======================= =======================================================================
+--monte-carlo N         N engine samples at each row's worst corner, beside the linear sigma (default none)
+--seed N                run seed of those samples (default 10001)
+--report FILE           report path (default runs/contributions.rst with --extracted, else runs/contributions_schematic.rst)
+======================= =======================================================================
+
+7.3 Results
+-----------
+
+`padra contributions --extracted --monte-carlo 500 --workers 5` (runs/contributions.rst) set the linear sigma of each row at its worst corner beside 500 engine samples of the same extracted netlist and corner, with the ngspice CPU of both methods from the same run. The table below gives them. The Monte Carlo samples use the run seed of runs/characterise_extracted.rst, so they repeat its figures.
+
+============== ============= ============ ============= ========== ============ =============
+row            worst corner  linear sigma Monte Carlo   difference linear CPU   Monte Carlo
+                                          sigma                                 CPU
+============== ============= ============ ============= ========== ============ =============
+hold_snm       sf_1v62_m40   16.84 mV     16.67 mV      +1.0 %     6 s          164 s
+read_snm       sf_1v62_125   19.64 mV     19.05 mV      +3.1 %     5 s          161 s
+write_margin   fs_1v62_125   43.67 mV     43.21 mV      +1.1 %     5 s          135 s
+sa_offset      sf_1v98_125   3.926 mV     4.019 mV      -2.3 %     62 s         929 s
+sa_resolution  ss_1v62_125   0.009 ns     0.010 ns      -4.7 %     63 s         936 s
+============== ============= ============ ============= ========== ============ =============
+
+Every row lies within 10 % of its Monte Carlo sigma, and the linear method found the same worst corner as runs/characterise_extracted.rst for every row. On the schematic cells (`padra contributions --workers 2`, runs/contributions_schematic.rst) the linear sigmas lie within 7 % of the 500-sample sigmas of runs/characterise_schematic.rst at the same corners: 16.85 against 17.15 mV (hold SNM, sf, 1.62 V, -40 C), 19.70 against 21.05 mV (read SNM, sf, 1.62 V, 125 C), 43.71 against 45.26 mV (write margin, fs, 1.62 V, 125 C) and 5.00 against 5.16 mV (offset, ss, 1.62 V, 125 C). Over all eight corners the schematic offset's linear sigma lies within 7.5 % of the Monte Carlo sigma.
+
+The linear CPU of a row is that of its corner's contribution runs, which serve every row of the bench at once. A corner costs 13 runs of the bit-cell bench and 29 of the sense bench, against hundreds of samples.
+
+The write margin is set by the pass gate on the BL side, which holds 82 to 93 % of its variance at every corner. The read SNM is shared by the pull-down and the pass gate of the low node and the pull-down of the high node. The amplifier's offset is set by the latch nfets and the input pair, which together hold 93 % of its variance after extraction (sf, 1.98 V, 125 C) and 89 % on the schematic (ss, 1.62 V, 125 C). The latch nfets' sensitivity is lower in the extracted cell (1.02 to 1.05 against 1.45 on the schematic at ss, 1.62 V, 125 C, from the printed tables of both runs), which is why the extracted offset spreads less.
+
+7.4 Tests
+---------
+
+tests/test_contributions.py checks the method in the cases below.
+
+===================================================== ========================================================
+case                                                  expected
+===================================================== ========================================================
+a deck whose figure is a written sum of delvto        S of 2000, -500 and 600 mV/V recovered within 1 %
+two pfet fingers of 1.00 um against one of 2.00 um    equal contributions within 3 %, the pair's being S sigma / sqrt(2)
+the same cell under 400 engine samples                each figure's linear sigma within 10 % of the sampled one
+groups by nets, with drain and source swapped         one group of two fingers; unequal fingers refused
+two groups of unequal share, in both orders           sorted by share, shares 0.9 and 0.1
+lesser of two lobes                                   mean and sigma of direct numpy draws per finger and of Clark's formula
+slower of two delays, in both orders                  the slower polarity's mean and sigma
+a row just inside and just past each limit            met and missed
+the worst of two corners, in both orders              the corner of least margin
+a missing run, a figure missing from one run          refused
+a reset planted in the deck                           the read-back check fails the run
+a garbled figure file, an ngspice error in the log    the run fails
+===================================================== ========================================================

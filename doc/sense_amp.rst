@@ -63,6 +63,17 @@ output pfet 1       0.42/0.15 1.000 23.3 mV 23.3 mV 0.025 0.025 0.82 mV
 
 The predicted offset sigma is 4.9 mV at tt and 5.2 mV at ss. The offset is read to 0.5 mV, so a referral factor of 0.025 is the resolution of the step and may be zero. The 3-sigma limit of 30 mV leaves room for a sigma of 10 mV. The drawn sizes keep the prediction near half of that, because the row is judged on 20 samples, whose sigma estimate itself spreads by about 16 %.
 
+The mismatch contributions of padra.contributions (doc/engine.rst, section 7) shift each group by its finger sigma instead of 20 mV, on the same bench. On the schematic (`padra contributions --workers 2`, runs/contributions_schematic.rst) they give the sensitivities in the table below beside the referral factors. Each pair of runs of the contributions method is read to one bisection step over twice the finger sigma, which is 0.058 for the input pair and 0.036 for the latch nfets.
+
+=========== ===== ======= ============= ===== ======= =============
+group       k, tt S, tt   difference    k, ss S, ss   difference
+=========== ===== ======= ============= ===== ======= =============
+input pair  1.150 1.102   -0.048        1.125 1.101   -0.024
+latch nfet  1.425 1.343   -0.082        1.475 1.451   -0.024
+=========== ===== ======= ============= ===== ======= =============
+
+Three of the four differences lie within that step. The latch nfets' difference at tt, 0.082, is 2.3 of their steps. The referral factor came from a one-sided shift of 20 mV and the sensitivity from plus and minus 6.89 mV, so a curvature over the larger shift can part them, but its cause was not run down. Both methods agree far better than the factor of 2 that the comparison must catch. The linear offset sigma is 4.55 mV at tt and 5.00 mV at ss, against this budget's 4.9 and 5.2 mV and the 4.52 and 5.16 mV of 500 engine samples (runs/characterise_schematic.rst).
+
 2.3 From the first cut to the drawn sizes
 -----------------------------------------
 
@@ -144,7 +155,7 @@ The sense bench (xschem/tb_sense.sch, netlisted to build/benches/sense.spice) in
 
 The offset is found by bisection on the differential input BL minus BLB about a common level of VDD minus 25 mV. The search spans -128 to +128 mV in 9 steps, so it ends on an interval of 0.5 mV, whose midpoint is printed. Each step sets both bit-line sources by `alter` and runs a transient, and the decision is OUT against OUTB at the end. The deck never resets, because a reset would restore the parsed values and so drop any threshold shift set by `alter`. The deck writes each step's input and both outputs to sense_offset.txt, and the post script replays the search from that log. It fails on a step whose input is not the midpoint of the interval before it, on a step whose outputs have not both resolved (one above 90 % and the other below 10 % of VDD), on an interval wider than 0.5 mV, and on a boundary at either end of the range.
 
-The resolution time is measured twice, with BL at VDD and BLB 50 mV below, and with the inputs exchanged. It runs from SAE at VDD / 2 to the last VDD / 2 crossing of either output. The output that the input should raise must end above 90 % of VDD and the other below 10 %, and must cross VDD / 2 after SAE, or the post script fails and the run prints no figure. The larger of the two times is printed as resolution_ns.
+The resolution time is measured twice, with BL at VDD and BLB 50 mV below, and with the inputs exchanged. It runs from SAE at VDD / 2 to the last VDD / 2 crossing of either output. The output that the input should raise must end above 90 % of VDD and the other below 10 %, and must cross VDD / 2 after SAE, or the post script fails and the run prints no figure. The larger of the two times is printed as resolution_ns, and each time is printed beside it as resolution_bl_ns (BL above BLB) and resolution_blb_ns.
 
 5. Results
 ==========

@@ -96,7 +96,7 @@ The written GDS measures 2.52 x 2.435 um, 6.1362 um2, over every layer with the 
 4. Bench
 ========
 
-The bitcell bench (xschem/tb_bitcell.sch, netlisted to build/benches/bitcell.spice) runs four DC sweeps and one transient in one ngspice run. Q and then QB is forced through a resistor that `alter` switches between 1 mOhm and 1 TOhm while the other node responds, once with WL low (hold) and once with WL, BL and BLB at vdd (read). For the write trip the cell holds Q high with WL and BLB at vdd while BL ramps from vdd to 0 over 200 ns. The read sweep that forces Q also records the current that the source drives into Q, which is the cell's N-curve. The post script `python3 -m padra.measure bitcell` reads the data files and prints hold_snm_mv, read_snm_mv and write_margin_mv for the rows, and beside them the four N-curve figures, which no row limits: svnm_mv and wtv_mv, the voltages from the stable point A to the metastable point B and from B to the other stable point C, and sinm_ua and wti_ua, the peak current between A and B and the peak magnitude between B and C. It also prints read_ua, the current that BLB's source drives into the cell at 9 ns of the write transient, before the BL ramp starts, while WL and BLB are at vdd and QB is low. This is the read current that the sizing loop prefers among cells of equal area.
+The bitcell bench (xschem/tb_bitcell.sch, netlisted to build/benches/bitcell.spice) runs four DC sweeps and one transient in one ngspice run. Q and then QB is forced through a resistor that `alter` switches between 1 mOhm and 1 TOhm while the other node responds, once with WL low (hold) and once with WL, BL and BLB at vdd (read). For the write trip the cell holds Q high with WL and BLB at vdd while BL ramps from vdd to 0 over 200 ns. The read sweep that forces Q also records the current that the source drives into Q, which is the cell's N-curve. The post script `python3 -m padra.measure bitcell` reads the data files and prints hold_snm_mv, read_snm_mv and write_margin_mv for the rows, each lobe of both SNMs (hold_snm_q_mv and read_snm_q_mv for the lobe of the state that holds Q high, hold_snm_qb_mv and read_snm_qb_mv for QB high), and the four N-curve figures, which no row limits: svnm_mv and wtv_mv, the voltages from the stable point A to the metastable point B and from B to the other stable point C, and sinm_ua and wti_ua, the peak current between A and B and the peak magnitude between B and C. It also prints read_ua, the current that BLB's source drives into the cell at 9 ns of the write transient, before the BL ramp starts, while WL and BLB are at vdd and QB is low. This is the read current that the sizing loop prefers among cells of equal area.
 
 Each lobe of a butterfly is the eye next to its stored state, from the outermost crossing of the two curves to the next one. Its SNM is the largest separation of the curves along the diagonal in that eye, divided by sqrt(2), and the cell's SNM is the lesser lobe. A butterfly with one crossing has an SNM of 0, and one that cannot be read (no crossing, an even count, a curve that folds back) is an error. The write margin is the BL voltage where Q first falls through vdd/2. An N-curve crosses zero three times, rising at A, falling at B and rising at C. A third stable state between them adds two crossings, and then, as with the butterflies, SVNM and SINM are taken from A to the next crossing and WTV and WTI from the last crossing but one to C. In the CI run of `signoff run signoff/sram.toml` on commit 82fdfd3, samples 2, 8 and 9 at sf, 1.62 V, -40 C had such a state, and the three-crossing rule then voided their rows. One crossing, an even count or crossings out of that order are an error.
 
@@ -117,7 +117,26 @@ write_margin   200 mV   248.0 mV    fs, 1.62 V, 125 C  met
 bitcell_area   8 um2    6.14 um2    none               met
 ============== ======== =========== ================== ======
 
-The figures are those of the sized cell. The planted fault that shrinks XPD1 to 0.42 um is no longer caught: with the sized cell's 0.175 um pass gates the read SNM stays at 144.1 mV at sf, 1.98 V, 125 C (`signoff sim signoff/sram.toml bitcell --corner sf_1v98_125 --samples 20` on a patched copy), above the 60 mV row, and 0.42 um is the narrowest legal width. The fault stays in signoff/sram.toml, and its miss is listed in signoff/pending. With the first drawn sizes it was caught, with 11.5 mV at the same corner.
+The figures are those of the sized cell. The planted fault that shrinks XPD1 from 0.63 to 0.42 um is not caught by the sized cell, and three attempts show it out of reach. The fault stays in signoff/sram.toml, the row sram:faults:shrink_pulldown in signoff/pending names the attempts, and the cell is not resized for the fault. With the first drawn sizes (pass gates 0.42/0.15 um) it was caught, with 11.5 mV at sf, 1.98 V, 125 C.
+
+1. With XPD1 at 0.42 um the read SNM stays at 144.1 mV at sf, 1.98 V, 125 C (`signoff sim signoff/sram.toml bitcell --corner sf_1v98_125 --samples 20` on a patched copy), above the 60 mV row. The sized cell's 0.175 um pass gates keep the cell ratio high enough.
+2. A narrower pull-down has no model. A one-device deck with an nfet_01v8 of 0.36/0.15 um on the kit's combined library stops ngspice at tt and at sf with "could not find a valid modelname", and a run that crashes catches nothing.
+3. The bit-line bench with the patched extracted cell, at ss, 1.62 V, 125 C, beside the unpatched one, is given in the table below (`signoff sim signoff/sram.toml bitline --corner ss_1v62_125`, 20 samples, on a patched and an unpatched copy). The bench ends 0.3 ns after SAE, before the amplifier resolves at this corner, so the read's outcome and Q were taken from copies of each sample's run deck with the stop time 2.3 ns after SAE and OUT, OUTB, Q and QB of cell 0 written out. Each copy gave the sign-off's swing to 0.001 mV.
+
+==================================== ================ ================
+figure                               unpatched        patched
+==================================== ================ ================
+swing at SAE, mean                   54.1 mV          47.1 mV
+swing at SAE, sigma                  5.2 mV           4.0 mV
+swing at SAE, mean - 3 sigma         38.6 mV          35.0 mV
+swing at SAE, least sample           43.4 mV          40.8 mV
+swing at SAE, no mismatch            54.3 mV          47.8 mV
+reads right (OUTB high, OUT low)     20 of 20         20 of 20
+highest V(Q) of cell 0               191.4 mV         269.0 mV
+V(Q) of cell 0, 2.3 ns after SAE     9.3 mV at most   9.3 mV at most
+==================================== ================ ================
+
+The weaker pull-down lets Q rise further while the word line is high and costs 7 mV of swing, but every read comes out right, the stretch row bitline_swing (30 mV) is still met, and Q stays far below vdd/2. The best figure of the three attempts is therefore the read SNM of 144.1 mV against the 60 mV row.
 
 5.2 Characterisation with the engine
 ------------------------------------
@@ -135,6 +154,8 @@ write_margin   200 mV   276.4 mV      248.0 mV      fs, 1.62 V, 125 C  met
 Both runs find the same worst corner for every row. At every corner each sign-off figure lies within 1.34 spreads of the engine's estimate of the same bound, where the spread is the standard deviation of the difference of the two estimates (0.54 sigma for 20 samples). For the write margin the sign-off's bounds lie further out than the engine's at every corner, on both sides. Its 20 samples use the same seeds at every corner, so these differences are not independent from corner to corner.
 
 The sizing loop's guard band holds on the extracted cell over these 500 samples. At fs, 1.62 V, 125 C the write margin has a mean of 406.0 mV and a sigma of 43.2 mV, and its mean minus 3 sigma (276.4 mV) lies 11.6 mV beyond the limit plus 1.5 sigma (264.8 mV). The read SNM at sf, 1.62 V, 125 C (sigma 19.1 mV) lies 112.9 mV beyond its band.
+
+`padra contributions --extracted --monte-carlo 500 --workers 5` (runs/contributions.rst, doc/engine.rst, section 7) names the devices that set each spread on the extracted cell. The write margin's variance comes from the BL pass gate XPG1 by 82 to 93 % at every corner, with the BLB pass gate, the QB pull-down and the Q pull-up sharing the rest. Each read SNM lobe is set by the pull-down of its high node, the pass gate of its low node and the pull-down of its low node (46, 35 and 18 % of the variance at sf, 1.62 V, 125 C), and the pull-ups take under 1 %. The linear sigmas agree with these 500 samples within 3.1 % at each row's worst corner.
 
 The N-curve figures are printed beside the rows, and no row limits them. At sf, 1.62 V, -40 C, SVNM and WTV have sigmas of 182 and 172 mV on the extracted cell, against 23 to 96 mV at the other corners, so their mean minus 3 sigma there means little. The distribution has two groups. `signoff sim signoff/sram.toml bitcell --corner sf_1v62_m40 --samples 20 --schematic` was run, and each sample was read with padra.measure. SVNM was 348 to 440 mV in 12 samples and 705 to 872 mV in the other 8, and SVNM plus WTV lay between 1.42 and 1.47 V in 17 of the 20. The current into Q between A and C therefore runs close to zero over a wide span of V(Q), and mismatch decides where it crosses at B. WTI spreads with it (6.1 to 24.7 uA over those samples).
 

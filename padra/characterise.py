@@ -32,11 +32,8 @@ AGREEMENT = 3.0
 # Statistics
 # -----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Summary:
-    samples: int
-    mean: float
-    sigma: float
+class Bounds:
+    """Mean minus and plus 3 sigma of a figure with a mean and a sigma."""
 
     @property
     def low(self):
@@ -45,6 +42,13 @@ class Summary:
     @property
     def high(self):
         return self.mean + 3 * self.sigma
+
+
+@dataclass(frozen=True)
+class Summary(Bounds):
+    samples: int
+    mean: float
+    sigma: float
 
 
 def summarise(values):

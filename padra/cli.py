@@ -11,6 +11,7 @@ from pathlib import Path
 
 from padra import characterise as chz
 from padra import aged_read, aging, devices, engine, first_cut, kit, measure, optimise, ratios, schematic, sizing, spec
+from padra import contributions as con
 from padra.proposal import ProposalError, read_proposal, write_proposal
 
 BENCH_CELLS = ("sram_cell", "sense_amp")
@@ -19,8 +20,7 @@ BENCH_CELLS = ("sram_cell", "sense_amp")
 # padra characterise
 # -----------------------------------------------------------------------------
 
-def characterise(arguments, command):
-    root = Path.cwd()
+def selected_corners(arguments):
     corners = spec.read_corners(arguments.datasheet)
     if arguments.corners:
         named = arguments.corners.split(",")
@@ -28,6 +28,12 @@ def characterise(arguments, command):
         if unknown:
             raise chz.CharacteriseError(f"unknown corners {', '.join(unknown)}")
         corners = [corner for corner in corners if corner.name in named]
+    return corners
+
+
+def characterise(arguments, command):
+    root = Path.cwd()
+    corners = selected_corners(arguments)
     rows = spec.read_rows(arguments.datasheet)
     view = "extracted" if arguments.extracted else "schematic"
     signoff_values = {}
@@ -58,9 +64,13 @@ def characterise(arguments, command):
         print("\n".join(text))
         report += text
 
-    path = Path(arguments.report or f"runs/characterise_{view}.rst")
+    return write_report(report, arguments.report or f"runs/characterise_{view}.rst")
+
+
+def write_report(lines, path):
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(report).rstrip() + "\n")
+    path.write_text("\n".join(lines).rstrip() + "\n")
     print(f"padra: report written to {path}")
     return 0
 
@@ -139,6 +149,108 @@ def judge_rows(rows, bench, summaries, signoff_values, samples):
                  *chz.rst_table(["row", "corner", "sign-off", "padra", "spread", "difference / spread", "agree"],
                                 compared)]
     return text
+
+# -----------------------------------------------------------------------------
+# padra contributions
+# -----------------------------------------------------------------------------
+
+# The linear sigma and the Monte Carlo sigma agree when they differ by less
+MONTE_CARLO_AGREEMENT = 0.10
+
+
+def contributions(arguments, command):
+    root = Path.cwd()
+    corners = selected_corners(arguments)
+    rows = spec.read_rows(arguments.datasheet)
+    view = "extracted" if arguments.extracted else "schematic"
+    left_out = [row.name for row in rows if row.bench not in engine.BENCH_MEASURES]
+
+    title = f"Mismatch contributions of the {view} cells"
+    report = [title, "=" * len(title), "",
+              f"Made by ``{command}`` with {arguments.workers} workers. Every group of fingers that share their "
+              "four nets was run with its fingers at their nominal threshold plus and then minus their finger "
+              "sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's "
+              "sensitivity S is the figure's change per volt of common shift, its contribution is "
+              "S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. "
+              "Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, "
+              "and the row's mean and sigma are those of the lesser lobe or the slower polarity over "
+              f"{con.PART_DRAWS} normal draws (seed {con.PART_SEED}), one draw a group serving both parts.", ""]
+    if left_out:
+        report += [f"The rows {', '.join(left_out)} are on benches that padra's engine does not run, "
+                   "so they are not estimated.", ""]
+
+    for section, target in enumerate(chz.targets(arguments.config, arguments.cells, arguments.extracted, root), 1):
+        bench = engine.read_bench(target.deck, target.bench)
+        netlist = target.netlist.read_text()
+        cell_rows = [row for row in rows if row.bench == target.bench]
+        cell_corners = [corner for corner in corners if any(corner.name in row.corners for row in cell_rows)]
+        folder = root / "build" / "padra" / "contributions" / view / target.cell
+        groups, figures, cpu, wall = con.run(bench, target.cell, netlist, cell_corners, folder, arguments.workers,
+                                             progress=chz.Progress(f"padra: {target.cell} contributions"))
+        estimates = {(row.name, corner.name): con.estimate(groups, figures[corner.name], row.figure)
+                     for row in cell_rows for corner in cell_corners if corner.name in row.corners}
+        worst = {row.name: chz.worst_corner(row, {corner: found for (name, corner), found in estimates.items()
+                                                   if name == row.name})[0]
+                 for row in cell_rows if any(name == row.name for name, _ in estimates)}
+
+        runs = con.run_count(groups)
+        heading = f"{section}. {target.cell}"
+        text = [heading, "-" * len(heading), "",
+                f"Netlist {target.netlist.name} holds {sum(group.fingers for group in groups)} fingers in "
+                f"{len(groups)} groups, so each corner took {runs} runs of the {target.bench} bench. They took "
+                f"{sum(cpu.values()):.0f} s of ngspice CPU over {len(cell_corners)} corners "
+                f"({sum(cpu.values()) / (runs * len(cell_corners)):.2f} s a run, model loads and each worker's "
+                f"repeated first run included) and {wall:.0f} s of wall time.", "",
+                "The table below gives the linear estimate of every row at each of its corners, with the group "
+                "of largest share.", "",
+                *chz.rst_table(con.ROW_HEADER, con.row_lines(cell_rows, cell_corners, estimates, worst))]
+        # Every corner's group tables are printed; the report keeps each row's worst corner
+        printed = list(text)
+        for row in cell_rows:
+            for corner in cell_corners:
+                if (row.name, corner.name) not in estimates:
+                    continue
+                tables = con.group_tables(row, corner.name, estimates[(row.name, corner.name)])
+                printed += tables
+                if worst.get(row.name) == corner.name:
+                    text += tables
+        if arguments.monte_carlo:
+            compared = monte_carlo_section(arguments, bench, target, netlist, cell_rows, corners, worst,
+                                           estimates, cpu, folder.with_name(target.cell + "_monte_carlo"))
+            printed += compared
+            text += compared
+        print("\n".join(printed))
+        report += text
+
+    return write_report(report, arguments.report or
+                        f"runs/contributions{'' if arguments.extracted else '_schematic'}.rst")
+
+
+def monte_carlo_section(arguments, bench, target, netlist, rows, corners, worst, estimates, cpu, folder):
+    """The engine's Monte Carlo at each row's worst corner, beside the linear sigma."""
+    named = sorted(set(worst.values()), key=[corner.name for corner in corners].index)
+    chosen = [corner for corner in corners if corner.name in named]
+    batch = engine.Batch(bench, target.cell, netlist, chosen, arguments.monte_carlo, folder,
+                         seed=arguments.seed, workers=arguments.workers)
+    summaries, result = run_summarised(batch, f"padra: {target.cell} Monte Carlo")
+    lines = []
+    for row in rows:
+        corner = worst.get(row.name)
+        if corner is None:
+            continue
+        linear, sampled = estimates[(row.name, corner)], summaries[corner][row.figure]
+        difference = linear.sigma / sampled.sigma - 1
+        lines.append([row.name, corner, f"{linear.sigma:.3f}", f"{sampled.sigma:.3f}", f"{100 * difference:+.1f}",
+                      "yes" if abs(difference) <= MONTE_CARLO_AGREEMENT else "no",
+                      con.bound_text(row, linear), con.bound_text(row, sampled),
+                      f"{cpu[corner]:.0f}", f"{result.cpu[corner]:.0f}"])
+    return [f"The table below sets the linear sigma of each row at its worst corner beside the sigma of "
+            f"{arguments.monte_carlo} samples of padra.engine (seed {arguments.seed}) on the same netlist and "
+            "corner. The linear CPU is that of the corner's contribution runs, which serve every row of the "
+            "bench at once. The two agree when the sigmas differ by at most "
+            f"{100 * MONTE_CARLO_AGREEMENT:.0f} %.", "",
+            *chz.rst_table(["row", "corner", "linear sigma", "Monte Carlo sigma", "difference (%)", "agree",
+                            "linear bound", "Monte Carlo bound", "linear CPU (s)", "Monte Carlo CPU (s)"], lines)]
 
 # -----------------------------------------------------------------------------
 # padra size and padra apply
@@ -225,6 +337,20 @@ def parser():
     sizing.add_argument("--aged-samples", type=int, default=200)
     sizing.add_argument("--aging-model", default=str(aging.DEFAULT_MODEL))
 
+    linear = commands.add_parser("contributions", help="per-device mismatch contributions and linear sigma")
+    linear.add_argument("datasheet", nargs="?", default="signoff/sram.limits.toml",
+                        help="specification with the corners and rows (default signoff/sram.limits.toml)")
+    linear.add_argument("--extracted", action="store_true", help="use the extracted netlists, not the schematic")
+    linear.add_argument("--cells", nargs="+", default=list(BENCH_CELLS), choices=BENCH_CELLS)
+    linear.add_argument("--corners", help="comma-separated corner names (default every corner of each row)")
+    linear.add_argument("--workers", type=int, default=max(1, min(8, (os.cpu_count() or 2) - 1)))
+    linear.add_argument("--monte-carlo", type=int, default=0, metavar="SAMPLES",
+                        help="engine samples at each row's worst corner, beside the linear sigma")
+    linear.add_argument("--seed", type=int, default=10001, help="run seed of the Monte Carlo samples")
+    linear.add_argument("--config", default="signoff/sram.toml", help="sign-off configuration naming the benches")
+    linear.add_argument("--report", help="report path (default runs/contributions.rst, "
+                                         "or runs/contributions_schematic.rst)")
+
     applying = commands.add_parser("apply", help="write a proposal's sizes into the schematics")
     applying.add_argument("proposal")
     return top
@@ -237,12 +363,16 @@ def main(argv=None):
     if arguments.command == "characterise" and (arguments.samples < 2 or arguments.workers < 1):
         print("padra: at least 2 samples and 1 worker", file=sys.stderr)
         return 2
-    run = {"characterise": characterise, "size": size, "apply": apply}[arguments.command]
+    if arguments.command == "contributions" and (arguments.monte_carlo in (1,) or arguments.monte_carlo < 0
+                                                 or arguments.workers < 1):
+        print("padra: --monte-carlo takes 0 or at least 2 samples, and at least 1 worker is needed", file=sys.stderr)
+        return 2
+    run = {"characterise": characterise, "size": size, "apply": apply, "contributions": contributions}[arguments.command]
     try:
         return run(arguments, command)
     except (chz.CharacteriseError, engine.EngineError, spec.SpecError, kit.KitError, measure.MeasureError,
             devices.DeviceError, ratios.RatioError, ProposalError, schematic.ApplyError, aging.AgingError,
-            aged_read.AgedReadError, optimise.OptimiseError) as error:
+            aged_read.AgedReadError, optimise.OptimiseError, con.ContributionError) as error:
         print(f"padra: {error}", file=sys.stderr)
         return 1
 

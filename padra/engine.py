@@ -11,7 +11,7 @@ import threading
 import time
 import zlib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -64,6 +64,7 @@ class Device:
     kind: str
     width: float
     length: float
+    nets: tuple = field(default=(), compare=False)
 
     @property
     def parameter(self):
@@ -121,7 +122,8 @@ def cell_devices(text, cell, source="netlist"):
         if fingers != 1 or multiplier != 1:
             raise EngineError(f"{source}: {cell}: instance {words[0]} has nf={fingers} m={multiplier:g}; "
                               "each finger must be an instance of its own to take its own draw")
-        devices.append(Device(f"{DUT}.{words[0].lower()}", kind, width, length))
+        nets = tuple(node.lower() for node in nodes[:4])
+        devices.append(Device(f"{DUT}.{words[0].lower()}", kind, width, length, nets))
     if not found:
         raise EngineError(f"{source}: no subckt {cell}")
     if not devices:
@@ -198,6 +200,16 @@ def draws(device_sigmas, seed, corner, sample):
     generator = np.random.default_rng(np.random.SeedSequence([seed, corner_key(corner), sample]))
     return generator.standard_normal(len(device_sigmas)) * device_sigmas
 
+
+def sample_shifts(job, device_sigmas, sample):
+    """Threshold shifts in volts of one sample: the job's own when it sets them, else its draws."""
+    if job.shifts is None:
+        return draws(device_sigmas, job.seed, job.corner.name, sample)
+    shifts = np.asarray(job.shifts(sample), dtype=float)
+    if shifts.shape != (len(job.devices),) or not np.all(np.isfinite(shifts)):
+        raise EngineError(f"{job.deck}: sample {sample}: {shifts.size} shifts for {len(job.devices)} devices")
+    return shifts
+
 # -----------------------------------------------------------------------------
 # Worker deck
 # -----------------------------------------------------------------------------
@@ -219,6 +231,7 @@ class Job:
     done: int = 0
     sample_control: object = None
     measure: object = None
+    shifts: object = None
 
     @property
     def deck(self):
@@ -268,7 +281,7 @@ def sample_lines(job, sample, folder, device_sigmas, mark):
     if '"' in str(home):
         raise EngineError(f"{home}: a worker folder whose path holds a double quote cannot be named to ngspice")
     lines = ["", f"* sample {sample}", f'cd "{home / folder}"']
-    for index, (device, draw) in enumerate(zip(job.devices, draws(device_sigmas, job.seed, job.corner.name, sample))):
+    for index, (device, draw) in enumerate(zip(job.devices, sample_shifts(job, device_sigmas, sample))):
         lines.append(f"alter {device.parameter} = nominal_{index} + {draw:.9e}")
     lines += job.sample_control(sample) if job.sample_control else job.bench.control
     for index, device in enumerate(job.devices):
@@ -339,7 +352,7 @@ def check_repeat(job, first, again):
 def sample_figures(job, sample, nominal, device_sigmas, keep, folder_name=None):
     """Figures of one finished sample, after its draws are read back from the devices."""
     folder = job.folder / (folder_name or sample_folder(sample))
-    expected = nominal + draws(device_sigmas, job.seed, job.corner.name, sample)
+    expected = nominal + sample_shifts(job, device_sigmas, sample)
     applied = read_values(folder / "delvto.txt", len(job.devices), job)
     wrong = np.abs(applied - expected) > READBACK_ABSOLUTE + READBACK_RELATIVE * np.abs(expected)
     if wrong.any():
@@ -453,6 +466,7 @@ class Batch:
     laws: dict = None
     sample_control: object = None
     measure: object = None
+    shifts: object = None
 
     def jobs(self):
         devices = cell_devices(self.netlist, self.cell)
@@ -467,7 +481,7 @@ class Batch:
                 folder = self.folder / corner.name / f"samples_{start:05d}"
                 jobs.append(Job(self.bench, self.cell, self.netlist, devices, corner, samples,
                                 folder, self.seed, laws, sample_control=self.sample_control,
-                                measure=self.measure))
+                                measure=self.measure, shifts=self.shifts))
         return jobs
 
 

@@ -172,14 +172,20 @@ def ncurve(voltage, current):
 
 
 def bitcell(folder):
-    """Figures of the bit-cell bench from the data files in folder."""
+    """Figures of the bit-cell bench from the data files in folder.
+
+    Each SNM comes with its two lobes: {mode}_snm_q_mv is the lobe of the
+    state that holds Q high, {mode}_snm_qb_mv the lobe that holds QB high.
+    """
     folder = Path(folder)
     figures = {}
     for mode in ("hold", "read"):
         q_forced = read_columns(folder / f"{mode}_q.txt", 1)
         qb_forced = read_columns(folder / f"{mode}_qb.txt", 1)
-        snm = butterfly_snm(q_forced, qb_forced)[0]
+        snm, lobe_q_low, lobe_q_high, _ = butterfly_snm(q_forced, qb_forced)
         figures[f"{mode}_snm_mv"] = 1000 * snm
+        figures[f"{mode}_snm_q_mv"] = 1000 * lobe_q_high
+        figures[f"{mode}_snm_qb_mv"] = 1000 * lobe_q_low
     write = read_columns(folder / "write.txt", 3)
     figures["write_margin_mv"] = 1000 * write_trip(write[:, 0], write[:, 1], write[:, 2], write[:, 3])
     current = read_columns(folder / "read.txt", 1)
@@ -337,15 +343,21 @@ def resolution_time(time, enable, out, outb, supply, expected):
 # -----------------------------------------------------------------------------
 
 def sense(folder):
-    """Figures of the sense bench from the files in folder."""
+    """Figures of the sense bench from the files in folder.
+
+    resolution_ns is the slower of the two polarities, resolution_bl_ns
+    (BL above BLB) and resolution_blb_ns, which are printed beside it.
+    """
     folder = Path(folder)
     low, high, supply, steps = read_offset_log(folder / "sense_offset.txt")
     figures = {"offset_mv": 1000 * bisect_offset(low, high, supply, steps)}
-    delays = []
+    delays = {}
     for name, expected in (("bl", "out"), ("blb", "outb")):
         data = read_columns(folder / f"sense_delay_{name}.txt", 4)
-        delays.append(resolution_time(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], expected))
-    figures["resolution_ns"] = 1e9 * max(delays)
+        delays[f"resolution_{name}_ns"] = 1e9 * resolution_time(data[:, 0], data[:, 1], data[:, 2], data[:, 3],
+                                                                data[:, 4], expected)
+    figures["resolution_ns"] = max(delays.values())
+    figures.update(delays)
     return figures
 
 

@@ -232,14 +232,18 @@ def test_main_prints_rows_and_ncurve_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["bitcell"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 8
+    assert len(lines) == 12
     figures = {}
     for line in lines:
         name, equals, value = line.split()
         assert equals == "=" and name not in figures
         figures[name] = float(value)
     assert figures.keys() == {"hold_snm_mv", "read_snm_mv", "write_margin_mv", "read_ua",
-                              "svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"}
+                              "svnm_mv", "sinm_ua", "wtv_mv", "wti_ua", "hold_snm_q_mv", "hold_snm_qb_mv",
+                              "read_snm_q_mv", "read_snm_qb_mv"}
+    for mode in ("hold", "read"):
+        lobes = (figures[f"{mode}_snm_q_mv"], figures[f"{mode}_snm_qb_mv"])
+        assert figures[f"{mode}_snm_mv"] == min(lobes)
     assert (figures["svnm_mv"], figures["sinm_ua"], figures["wtv_mv"], figures["wti_ua"]) == (
         600.0, 200.0, 1000.0, 20.0)
     assert figures["hold_snm_mv"] == pytest.approx(675.0, abs=1.0)

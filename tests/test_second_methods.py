@@ -203,7 +203,8 @@ def dc_write_trip(path):
 def test_bench_figures(bench):
     print("\nbench " + ", ".join(f"{name} = {value:.1f}" for name, value in bench.items()))
     margins = {"hold_snm_mv", "read_snm_mv", "write_margin_mv"}
-    assert bench.keys() == margins | {"read_ua", "svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"}
+    lobes = {f"{mode}_snm_{side}_mv" for mode in ("hold", "read") for side in ("q", "qb")}
+    assert bench.keys() == margins | lobes | {"read_ua", "svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"}
     for name in margins:
         assert math.isfinite(bench[name]) and 0 < bench[name] < 1000 * VDD / 2, f"{name} = {bench[name]}"
     # The N-curve's voltages together span A to C, inside the sweep

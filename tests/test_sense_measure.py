@@ -188,14 +188,16 @@ def test_sense_reversed_decision_fails(tmp_path):
         measure.sense(bench_folder(tmp_path, bl="delay_reversed_out"))
 
 
-def test_main_prints_two_figures(tmp_path, monkeypatch, capsys):
+def test_main_prints_rows_and_both_polarities(tmp_path, monkeypatch, capsys):
     bench_folder(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["sense"]) == 0
     lines = capsys.readouterr().out.splitlines()
     figures = dict((line.split()[0], float(line.split()[2])) for line in lines)
-    assert len(lines) == 2
-    assert figures == {"offset_mv": pytest.approx(29.75), "resolution_ns": pytest.approx(0.99, abs=1e-3)}
+    assert len(lines) == 4
+    assert figures == {"offset_mv": pytest.approx(29.75), "resolution_ns": pytest.approx(0.99, abs=1e-3),
+                       "resolution_bl_ns": pytest.approx(0.99, abs=1e-3),
+                       "resolution_blb_ns": pytest.approx(0.30, abs=1e-3)}
 
 
 def test_main_missing_folder_fails(tmp_path, monkeypatch, capsys):
