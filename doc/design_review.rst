@@ -80,7 +80,7 @@ The findings below are those of the document "Design review of the plan", with t
      - The fault patches edit exact lines, so after `padra apply` writes an amplifier proposal with other input fingers, `patch --dry-run` fails on every hunk and the faults check fails on the first landing of any resized cell.
      - medium
      - A script in tests/faults writes both patches from the drawn schematics, shrinking relative to the drawn size, and a shrink below 0.42 um is a listed miss.
-     - None yet. The script and its `patch --dry-run` test come with the amplifier's sizing loop (padra:sizing:optimiser). Until then no test applies the committed patches with `patch --dry-run`, while `patch -p1 --dry-run` by hand applies both to the drawn schematics of this release.
+     - None yet. The script and its `patch --dry-run` test come with the amplifier's sizing loop (padra:sizing:optimiser). Until then no test applies the committed patches with `patch --dry-run`, while `patch -p1 --dry-run`, run once outside the test suite on this release, applies both to the drawn schematics.
    * - 14
      - The offset's nominal value lies within the 0.5 mV bisection step of zero at every corner, so ranking the corners by the nominal figure picks one by bisection noise.
      - medium

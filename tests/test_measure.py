@@ -85,6 +85,14 @@ def test_unequal_lobes(name, expected_low, expected_high):
     assert high == pytest.approx(expected_high, abs=1 * MV)
     assert snm == pytest.approx(0.500, abs=1 * MV)
 
+
+@pytest.mark.parametrize("name, q_lobe, qb_lobe", [("q_low_smaller", 900.0, 500.0), ("q_high_smaller", 500.0, 900.0)])
+def test_bench_names_each_lobe_by_its_stored_state(tmp_path, name, q_lobe, qb_lobe):
+    figures = measure.bitcell(bench_folder(tmp_path, read=name))
+    assert figures["read_snm_q_mv"] == pytest.approx(q_lobe, abs=1.0)
+    assert figures["read_snm_qb_mv"] == pytest.approx(qb_lobe, abs=1.0)
+    assert figures["read_snm_mv"] == pytest.approx(500.0, abs=1.0)
+
 # -----------------------------------------------------------------------------
 # Specification limits through the bench figures
 # -----------------------------------------------------------------------------
