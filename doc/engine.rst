@@ -1,6 +1,6 @@
-=====================================
+======================================
 padra.engine: batch Monte Carlo engine
-=====================================
+======================================
 
 1. Design
 =========
@@ -23,18 +23,18 @@ The draws are made with numpy. The generator of a sample is seeded from the run'
 
 A worker fails with an error that names its deck and log in each case of the table below. Nothing is skipped and no sample is dropped.
 
-================================================================ ===================================
-condition                                                        found by
-================================================================ ===================================
-ngspice exits with a non-zero status                             exit status
-a log line contains "error", "fatal" or "aborted"                log scan after the run
-a sample, its read-back file or the nominal file is missing      count of files and samples
-an unparsed line in the progress, nominal or read-back file      strict parsing
-a delvto read back differs from nominal plus draw                read-back check after each sample
-a measurement finds nothing (padra.measure raises)               the bench's measurement
-the first sample, run again after the others, gives other figures repeat of one sample per worker
-ngspice still runs after 300 s plus 300 s a sample               guard against a hung process
-================================================================ ===================================
+================================================================== ===================================
+condition                                                          found by
+================================================================== ===================================
+ngspice exits with a non-zero status                               exit status
+a log line contains "error", "fatal" or "aborted"                  log scan after the run
+a sample, its read-back file or the nominal file is missing        count of files and samples
+an unparsed line in the progress, nominal or read-back file        strict parsing
+a delvto read back differs from nominal plus draw                  read-back check after each sample
+a measurement finds nothing (padra.measure raises)                 the bench's measurement
+the first sample, run again after the others, gives other figures  repeat of one sample per worker
+ngspice still runs after 300 s plus 300 s a sample                 guard against a hung process
+================================================================== ===================================
 
 The read-back check catches anything in a bench that restores parsed values, such as a reset. The repeat catches a bench that leaves a source or switch changed for the next sample. It found one in the bit-cell bench, whose write test left both forcing resistors open, so that every second sample measured a hold SNM of 0. The bench now sets both resistors at the start of its hold sweep.
 
@@ -102,7 +102,7 @@ runs/engine_benchmark.rst, made by `.venv/bin/python3 doc/engine_benchmark.py`, 
 
 padra.contributions estimates the spread of each row from the sensitivities of its figure to each device's threshold, in the manner of a DC match analysis, with the engine's own decks. A group is every finger of the cell that shares the same four nets, with drain and source in either order. Groups are found from the nets of the netlist, so the schematic and the extracted cell give the same groups whatever their instance names. The fingers of a group must be of one size, and each finger's sigma comes from the kit's law for its own W and L.
 
-For each corner one engine batch runs the bench once at nominal and twice for each group, with every finger of the group at its nominal delvto plus and then minus its finger sigma and every other device at its nominal. The runs go through the worker deck of section 1, so they alter from the stored nominal, never reset, and read every delvto back. The group's sensitivity S is (F+ - F-) / (2 sigma_finger), the figure's change per volt of threshold shift common to its fingers. Parallel fingers share S equally and draw independently, so the group contributes S sigma_finger / sqrt(fingers), and the linear sigma of a figure is the root sum of squares of the contributions. The linear mean is the nominal figure. Each group also reports its curvature, (F+ + F- - 2 F0) / |F+ - F-|, which is near 0 for a linear group and near 1 where both shifts move the figure the same way.
+For each corner one engine batch runs the bench once at nominal and twice for each group, with every finger of the group at its nominal delvto plus and then minus its finger sigma and every other device at its nominal. The runs go through the worker deck of section 1, so they alter from the stored nominal, never reset, and read every delvto back. The group's sensitivity S is (F+ - F-) / (2 sigma_finger), the figure's change per volt of threshold shift common to its fingers. Parallel fingers share S equally and draw independently, so the group contributes S sigma_finger / sqrt(fingers), and the linear sigma of a figure is the root sum of squares of the contributions. The linear mean is the nominal figure. Each group also reports its curvature, (F+ + F- - 2 F0) / abs(F+ - F-), which is near 0 for a linear group and near 1 where both shifts move the figure the same way.
 
 A figure that is the lesser or greater of two parts is not smooth where the parts are equal. The bit-cell bench prints both lobes of each SNM (hold_snm_q_mv and hold_snm_qb_mv, read_snm_q_mv and read_snm_qb_mv), and the sense bench both polarities of the delay (resolution_bl_ns and resolution_blb_ns). Each part gets its own linear form, and the row's mean and sigma come from 200,000 numpy draws (seed 10,001) of the lesser lobe or the slower polarity, one normal draw a group serving both parts.
 
@@ -163,4 +163,6 @@ the worst of two corners, in both orders              the corner of least margin
 a missing run, a figure missing from one run          refused
 a reset planted in the deck                           the read-back check fails the run
 a garbled figure file, an ngspice error in the log    the run fails
+the command on one corner with 3 Monte Carlo samples  a report with every row's groups and the comparison
+--monte-carlo 1 or below 0, no worker                 refused
 ===================================================== ========================================================

@@ -154,7 +154,7 @@ def judge_rows(rows, bench, summaries, signoff_values, samples):
 # padra contributions
 # -----------------------------------------------------------------------------
 
-# The linear sigma and the Monte Carlo sigma agree when they differ by less
+# The linear sigma and the Monte Carlo sigma agree when they differ by this fraction at most
 MONTE_CARLO_AGREEMENT = 0.10
 
 
@@ -184,6 +184,8 @@ def contributions(arguments, command):
         netlist = target.netlist.read_text()
         cell_rows = [row for row in rows if row.bench == target.bench]
         cell_corners = [corner for corner in corners if any(corner.name in row.corners for row in cell_rows)]
+        if not cell_corners:
+            raise chz.CharacteriseError(f"no row of the {target.bench} bench names any of the chosen corners")
         folder = root / "build" / "padra" / "contributions" / view / target.cell
         groups, figures, cpu, wall = con.run(bench, target.cell, netlist, cell_corners, folder, arguments.workers,
                                              progress=chz.Progress(f"padra: {target.cell} contributions"))
@@ -228,8 +230,7 @@ def contributions(arguments, command):
 
 def monte_carlo_section(arguments, bench, target, netlist, rows, corners, worst, estimates, cpu, folder):
     """The engine's Monte Carlo at each row's worst corner, beside the linear sigma."""
-    named = sorted(set(worst.values()), key=[corner.name for corner in corners].index)
-    chosen = [corner for corner in corners if corner.name in named]
+    chosen = [corner for corner in corners if corner.name in worst.values()]
     batch = engine.Batch(bench, target.cell, netlist, chosen, arguments.monte_carlo, folder,
                          seed=arguments.seed, workers=arguments.workers)
     summaries, result = run_summarised(batch, f"padra: {target.cell} Monte Carlo")

@@ -10,9 +10,10 @@ import pytest
 
 from padra import characterise as chz
 from padra import contributions as con
-from padra import engine, kit, measure, spec
+from padra import cli, engine, kit, measure, spec
 from padra.contributions import ContributionError
 from padra.engine import EngineError
+from spice_run import require
 
 ROOT   = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sram.limits.toml"
@@ -351,3 +352,26 @@ def test_garbled_figure_file_fails(tmp_path):
 def test_error_in_the_ngspice_log_fails(tmp_path):
     with pytest.raises(EngineError, match="ngspice.log"):
         run_cell(tmp_path, ["let broken = v(nokit)"])
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def test_command_reports_rows_groups_and_monte_carlo(tmp_path, monkeypatch, capsys):
+    require(ROOT / "build" / "benches" / "bitcell.spice")
+    require(ROOT / "build" / "netlist" / "sram_cell.spice")
+    monkeypatch.chdir(ROOT)
+    report = tmp_path / "contributions.rst"
+    assert cli.main(["contributions", "--cells", "sram_cell", "--corners", "fs_1v62_125", "--workers", "1",
+                     "--monte-carlo", "3", "--report", str(report)]) == 0
+    text = report.read_text()
+    assert "Made by ``padra contributions --cells sram_cell" in text
+    for row in ("hold_snm", "read_snm", "write_margin"):
+        assert f"Row {row} at fs_1v62_125" in text
+    assert "Monte Carlo sigma" in text and "XPG1" in text
+    assert "array_pattern" in text and "not estimated" in text
+
+
+@pytest.mark.parametrize("arguments", [["--monte-carlo", "1"], ["--monte-carlo", "-2"], ["--workers", "0"]])
+def test_command_refuses_bad_counts(arguments, capsys):
+    assert cli.main(["contributions", *arguments]) == 2
