@@ -67,6 +67,19 @@ def row_range(row, summary):
     return summary.low, summary.high
 
 
+def bound_text(row, summary):
+    """The bound that a row judges: mean minus 3 sigma, plus 3 sigma, or both."""
+    if row.maximum is None:
+        return f"{summary.low:.3f}"
+    if row.minimum is None:
+        return f"{summary.high:.3f}"
+    return f"{summary.low:.3f} to {summary.high:.3f}"
+
+
+def limit_text(row):
+    return " to ".join(f"{value:g}" for value in (row.minimum, row.maximum) if value is not None)
+
+
 def worst_corner(row, summaries):
     """(corner, margin) of the row's corner with the least margin to its limits."""
     judged = [(row.margin(*row_range(row, summaries[corner])), corner)

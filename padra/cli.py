@@ -126,10 +126,8 @@ def judge_rows(rows, bench, summaries, signoff_values, samples):
             continue
         corner, margin = chz.worst_corner(row, figure_summaries)
         summary = figure_summaries[corner]
-        limit = " to ".join(f"{value:g}" for value in (row.minimum, row.maximum) if value is not None)
-        shown = f"{summary.low:.3f}" if row.maximum is None else (
-            f"{summary.high:.3f}" if row.minimum is None else f"{summary.low:.3f} to {summary.high:.3f}")
-        lines.append([row.name, row.figure, limit, corner, shown, f"{margin:.3f}", "met" if margin >= 0 else "missed"])
+        lines.append([row.name, row.figure, chz.limit_text(row), corner, chz.bound_text(row, summary),
+                      f"{margin:.3f}", "met" if margin >= 0 else "missed"])
         for corner_name, figure_summary in figure_summaries.items():
             values = signoff_values.get((row.name, corner_name))
             if values:
@@ -243,7 +241,7 @@ def monte_carlo_section(arguments, bench, target, netlist, rows, corners, worst,
         difference = linear.sigma / sampled.sigma - 1
         lines.append([row.name, corner, f"{linear.sigma:.3f}", f"{sampled.sigma:.3f}", f"{100 * difference:+.1f}",
                       "yes" if abs(difference) <= MONTE_CARLO_AGREEMENT else "no",
-                      con.bound_text(row, linear), con.bound_text(row, sampled),
+                      chz.bound_text(row, linear), chz.bound_text(row, sampled),
                       f"{cpu[corner]:.0f}", f"{result.cpu[corner]:.0f}"])
     return [f"The table below sets the linear sigma of each row at its worst corner beside the sigma of "
             f"{arguments.monte_carlo} samples of padra.engine (seed {arguments.seed}) on the same netlist and "

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from padra import engine, kit
-from padra.characterise import Bounds, rst_table
+from padra.characterise import Bounds, bound_text, limit_text, rst_table
 
 
 class ContributionError(Exception):
@@ -231,13 +231,13 @@ def number(value, digits=3):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def group_rows(form, unit_scale=1e-3):
+def group_rows(form):
     """Rows of a form's group table, by share; S is given per mV of threshold shift."""
     rows = []
     for term, share in form.shares():
         group = term.group
         rows.append([group.label, group.kind, group.nets, str(group.fingers), f"{1000 * group.finger_sigma:.2f}",
-                     f"{term.sensitivity * unit_scale:+.4g}", f"{term.contribution:+.4g}",
+                     f"{term.sensitivity / 1000:+.4g}", f"{term.contribution:+.4g}",
                      f"{100 * share:.1f}", number(term.curvature, 2)])
     return rows
 
@@ -246,19 +246,6 @@ GROUP_HEADER = ["group", "type", "nets", "fingers", "finger sigma (mV)", "S (per
                 "share (%)", "curvature"]
 
 ROW_HEADER = ["row", "corner", "linear mean", "linear sigma", "bound", "limit", "margin", "status", "largest share"]
-
-
-def bound_text(row, summary):
-    """The bound that a row judges: mean minus 3 sigma, plus 3 sigma, or both."""
-    if row.maximum is None:
-        return f"{summary.low:.3f}"
-    if row.minimum is None:
-        return f"{summary.high:.3f}"
-    return f"{summary.low:.3f} to {summary.high:.3f}"
-
-
-def limit_text(row):
-    return " to ".join(f"{value:g}" for value in (row.minimum, row.maximum) if value is not None)
 
 
 def row_lines(rows, corners, estimates, worst):
