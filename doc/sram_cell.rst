@@ -120,7 +120,7 @@ bitcell_area   8 um2    6.14 um2    none               met
 The figures are those of the sized cell. The planted fault that shrinks XPD1 from 0.63 to 0.42 um is not caught by the sized cell, and three attempts show it out of reach. The fault stays in signoff/sram.toml, the row sram:faults:shrink_pulldown in signoff/pending names the attempts, and the cell is not resized for the fault. With the first drawn sizes (pass gates 0.42/0.15 um) it was caught, with 11.5 mV at sf, 1.98 V, 125 C.
 
 1. With XPD1 at 0.42 um the read SNM stays at 144.1 mV at sf, 1.98 V, 125 C (`signoff sim signoff/sram.toml bitcell --corner sf_1v98_125 --samples 20` on a patched copy), above the 60 mV row. The sized cell's 0.175 um pass gates keep the cell ratio high enough.
-2. A narrower pull-down has no model. A one-device deck with an nfet_01v8 of 0.36/0.15 um on the kit's combined library stops ngspice at tt and at sf with "could not find a valid modelname", and a run that crashes catches nothing.
+2. A narrower pull-down has no model. A one-device deck with an nfet_01v8 of 0.36/0.15 um, loading the section tt or sf of libs.tech/combined/sky130.lib.spice and run with `ngspice -b`, stops at both with "could not find a valid modelname", and a run that crashes catches nothing.
 3. The bit-line bench with the patched extracted cell, at ss, 1.62 V, 125 C, beside the unpatched one, is given in the table below (`signoff sim signoff/sram.toml bitline --corner ss_1v62_125`, 20 samples, on a patched and an unpatched copy). The bench ends 0.3 ns after SAE, before the amplifier resolves at this corner, so the read's outcome and Q were taken from copies of each sample's run deck with the stop time 2.3 ns after SAE and OUT, OUTB, Q and QB of cell 0 written out. Each copy gave the sign-off's swing to 0.001 mV.
 
 ==================================== ================ ================
