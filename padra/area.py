@@ -402,9 +402,17 @@ def cell_area(cell, sizes, folder):
     """
     sizes = {name.upper(): size for name, size in sizes.items()}
     source = ROOT / "build" / "netlist" / f"{cell}.spice"
-    generator = ROOT / "layout" / f"{cell}.tcl"
     if not source.is_file():
         raise AreaError(f"{source}: missing, run make netlists")
+    return netlist_area(cell, sized_netlist(source.read_text(), cell, sizes), folder)
+
+
+def netlist_area(cell, text, folder):
+    """gds_box of the layout Magic draws for cell from the netlist text.
+
+    The netlist, GDS and Magic log are written to folder.
+    """
+    generator = ROOT / "layout" / f"{cell}.tcl"
     if not generator.is_file():
         raise AreaError(f"{generator}: no layout generator for {cell}")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -418,7 +426,7 @@ def cell_area(cell, sizes, folder):
     netlist = folder / f"{cell}.spice"
     gds     = folder / f"{cell}.gds"
     log     = folder / f"{cell}.magic.log"
-    netlist.write_text(sized_netlist(source.read_text(), cell, sizes))
+    netlist.write_text(text)
     gds.unlink(missing_ok=True)
 
     environment = dict(os.environ, PDK_ROOT=pdk_root, PDK=pdk,

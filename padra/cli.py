@@ -10,7 +10,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from padra import characterise as chz
-from padra import aged_read, aging, devices, engine, first_cut, kit, measure, optimise, ratios, schematic, sizing, spec
+from padra import aged_read, aging, devices, engine, first_cut, kit, loading, measure, optimise, ratios, schematic, sizing, spec
 from padra import contributions as con
 from padra.proposal import ProposalError, read_proposal, write_proposal
 
@@ -255,19 +255,30 @@ def monte_carlo_section(arguments, bench, target, netlist, rows, corners, worst,
 # padra size and padra apply
 # -----------------------------------------------------------------------------
 
+# Proposal and report of each cell that padra size sizes
+SIZE_DEFAULTS = {"sram_cell": ("proposals/sram.toml", "runs/size.rst"),
+                 "sense_amp": ("proposals/sense_amp.toml", "runs/size_sense_amp.rst")}
+
+
 def size(arguments, command):
     root = Path.cwd()
+    if arguments.first_cut and arguments.cell != "sram_cell":
+        print("padra: --first-cut sizes the bit cell only", file=sys.stderr)
+        return 2
     if not arguments.first_cut:
         settings = optimise.Settings(arguments.trials, arguments.startup, arguments.samples, arguments.worst,
                                      arguments.seed, arguments.workers)
-        output = Path(arguments.output or "proposals/sram.toml")
+        default = SIZE_DEFAULTS[arguments.cell]
+        output = Path(arguments.output or default[0])
+        report = Path(arguments.report or default[1])
         output.parent.mkdir(parents=True, exist_ok=True)
-        chosen = sizing.size(arguments.datasheet, command, root, output, Path(arguments.report), settings,
-                             arguments.verify_samples, arguments.aged, arguments.aged_samples, arguments.aging_model)
+        chosen = sizing.size(arguments.datasheet, command, root, output, report, settings,
+                             arguments.verify_samples, arguments.aged, arguments.aged_samples, arguments.aging_model,
+                             cell=arguments.cell)
         if chosen is None:
-            print(f"padra: no trial passed verification; see {arguments.report}", file=sys.stderr)
+            print(f"padra: no trial passed verification; see {report}", file=sys.stderr)
             return 1
-        print(f"padra: trial {chosen.number} proposed in {output}, report {arguments.report}")
+        print(f"padra: trial {chosen.number} proposed in {output}, report {report}")
         return 0
     proposal = first_cut.propose(arguments.datasheet, command, root, root / "build" / "padra" / "devices")
     path = Path(arguments.output or "proposals/first_cut.toml")
@@ -320,8 +331,10 @@ def parser():
     sizing = commands.add_parser("size", help="propose device sizes for the specification")
     sizing.add_argument("datasheet", help="specification with the corners and rows, such as signoff/sram.limits.toml")
     sizing.add_argument("--first-cut", action="store_true", help="the ratio equations alone")
-    sizing.add_argument("--output", help="proposal (default proposals/sram.toml, or first_cut.toml)")
-    sizing.add_argument("--report", default="runs/size.rst")
+    sizing.add_argument("--cell", default="sram_cell", choices=BENCH_CELLS, help="cell to size (default sram_cell)")
+    sizing.add_argument("--output", help="proposal (default proposals/sram.toml or proposals/sense_amp.toml, "
+                                         "or first_cut.toml)")
+    sizing.add_argument("--report", help="report (default runs/size.rst or runs/size_sense_amp.rst)")
     sizing.add_argument("--trials", type=int, default=optimise.Settings.trials)
     sizing.add_argument("--startup", type=int, default=optimise.Settings.startup,
                         help="trials before TPE: the first cut and Sobol points")
@@ -371,7 +384,7 @@ def main(argv=None):
         return run(arguments, command)
     except (chz.CharacteriseError, engine.EngineError, spec.SpecError, kit.KitError, measure.MeasureError,
             devices.DeviceError, ratios.RatioError, ProposalError, schematic.ApplyError, aging.AgingError,
-            aged_read.AgedReadError, optimise.OptimiseError, con.ContributionError) as error:
+            aged_read.AgedReadError, optimise.OptimiseError, con.ContributionError, loading.LoadingError) as error:
         print(f"padra: {error}", file=sys.stderr)
         return 1
 

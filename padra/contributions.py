@@ -203,25 +203,96 @@ def estimate(groups, figures, figure):
     return Estimate(form.nominal, form.sigma, (form,))
 
 # -----------------------------------------------------------------------------
+# Mirrored halves
+# -----------------------------------------------------------------------------
+# A cell drawn as two mirror images (the sense amplifier's schematic) needs
+# one side of each mirrored pair run: the other side's runs are the same
+# runs seen in the mirror, each figure taken from its mirror figure with its
+# sign (the offset changes sign, the two delay polarities swap). Only the
+# schematic is exactly symmetric, so an extracted netlist is run whole.
+
+@dataclass(frozen=True)
+class Mirror:
+    nets: dict
+    figures: dict
+
+    def net(self, name):
+        return self.nets.get(name.upper(), name.upper())
+
+
+def group_key(group):
+    return (group.kind, group.gate.upper(), tuple(sorted(net.upper() for net in group.channel)), group.bulk.upper())
+
+
+def mirrored_key(group, mirror):
+    return (group.kind, mirror.net(group.gate), tuple(sorted(mirror.net(net) for net in group.channel)),
+            mirror.net(group.bulk))
+
+
+def halves(groups, mirror):
+    """The groups to run and, for each group, (its position among them, taken from the mirror)."""
+    keys = {group_key(group): index for index, group in enumerate(groups)}
+    ran, sources, placed = [], [], {}
+    for index, group in enumerate(groups):
+        twin = keys.get(mirrored_key(group, mirror))
+        if twin is None:
+            raise ContributionError(f"group {group.label} ({group.nets}) has no mirror image")
+        other = groups[twin]
+        if (other.width, other.length, other.fingers) != (group.width, group.length, group.fingers):
+            raise ContributionError(f"group {group.label} is {group.fingers} x {group.width}/{group.length} and "
+                                    f"its mirror {other.label} {other.fingers} x {other.width}/{other.length}")
+        if twin in placed:
+            sources.append((placed[twin], True))
+        else:
+            placed[index] = len(ran)
+            ran.append(group)
+            sources.append((placed[index], False))
+    return ran, sources
+
+
+def mirrored_figures(figures, mirror):
+    """The figures of a run seen in the mirror; a figure with no mirror entry is left out."""
+    return {name: sign * figures[twin] for name, (twin, sign) in mirror.figures.items() if twin in figures}
+
+
+def expand(sources, figures, mirror):
+    """Figures by run for every group, from the runs of the groups run."""
+    if len(figures) != 1 + 2 * (max(index for index, _ in sources) + 1):
+        raise ContributionError(f"{len(figures)} runs for the halves of {len(sources)} groups")
+    full = [figures[0]]
+    for index, flipped in sources:
+        for run in (2 * index + 1, 2 * index + 2):
+            full.append(mirrored_figures(figures[run], mirror) if flipped else figures[run])
+    return full
+
+# -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
 
-def batch(bench, cell, netlist, corners, folder, workers=1, laws=None, measure=None):
-    """The engine batch of a cell's contribution runs, and its groups."""
+def batch(bench, cell, netlist, corners, folder, workers=1, laws=None, measure=None, mirror=None):
+    """The engine batch of a cell's contribution runs, its groups and each group's source run."""
     laws = laws or {kind: kit.mismatch_law(kind) for kind in kit.DEVICES}
     devices = engine.cell_devices(netlist, cell)
     groups = find_groups(devices, laws)
-    count = run_count(groups)
-    runs = engine.Batch(bench, cell, netlist, corners, count, folder, workers=workers, laws=laws,
-                        measure=measure, shifts=run_shifts(groups, len(devices)))
-    return runs, groups
+    ran, sources = halves(groups, mirror) if mirror else (groups, None)
+    runs = engine.Batch(bench, cell, netlist, corners, run_count(ran), folder, workers=workers, laws=laws,
+                        measure=measure, shifts=run_shifts(ran, len(devices)))
+    return runs, groups, sources
 
 
-def run(bench, cell, netlist, corners, folder, workers=1, laws=None, measure=None, progress=None):
-    """Groups, {corner: figures by run}, CPU seconds by corner and wall seconds."""
-    runs, groups = batch(bench, cell, netlist, corners, folder, workers, laws, measure)
+def run(bench, cell, netlist, corners, folder, workers=1, laws=None, measure=None, progress=None, mirror=None):
+    """Groups, {corner: figures by run of every group}, CPU seconds by corner and wall seconds."""
+    runs, groups, sources = batch(bench, cell, netlist, corners, folder, workers, laws, measure, mirror)
     result = engine.run_batch(runs, progress)
-    return groups, result.figures, result.cpu, result.wall
+    figures = result.figures
+    if sources is not None:
+        figures = {corner: expand(sources, found, mirror) for corner, found in figures.items()}
+    return groups, figures, result.cpu, result.wall
+
+
+def runs_a_corner(groups, mirror=None):
+    """Bench runs a corner takes: the halves only, with a mirror."""
+    return run_count(halves(groups, mirror)[0] if mirror else groups)
 
 # -----------------------------------------------------------------------------
 # Tables

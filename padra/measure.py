@@ -390,10 +390,28 @@ def bitline_swing(time, bl, blb, enable, supply, reads):
     return at_blb - at_bl if reads == "bl" else at_bl - at_blb
 
 
+def bitline_low(time, line, enable, supply):
+    """Lowest voltage of line from SAE's first rise through vdd/2 to the end of the run."""
+    time, line, enable, supply = (np.asarray(trace, dtype=float) for trace in (time, line, enable, supply))
+    if not (len(time) == len(line) == len(enable) == len(supply)) or len(time) < 3:
+        raise MeasureError("bit-line low: traces of unequal or short length")
+    rising = [moment for moment, up in level_crossings(time, enable, supply[-1] / 2) if up]
+    if not rising:
+        raise MeasureError("bit-line low: SAE never rises through vdd/2")
+    # a detected rise always has a sample after it
+    after = time > rising[0]
+    return float(min(np.interp(rising[0], time, line), line[after].min()))
+
+
 def bitline(folder):
-    """Figures of the bit-line bench from the files in folder; cell 0 reads onto BL."""
+    """Figures of the bit-line bench from the files in folder; cell 0 reads onto BL.
+
+    high_low_mv is the lowest that BLB, the line the read leaves high, falls to
+    after SAE rises, where the input pair's kick shows.
+    """
     data = read_columns(Path(folder) / "bitline.txt", 4)
-    return {"swing_mv": 1000 * bitline_swing(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], "bl")}
+    return {"swing_mv": 1000 * bitline_swing(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], "bl"),
+            "high_low_mv": 1000 * bitline_low(data[:, 0], data[:, 2], data[:, 3], data[:, 4])}
 
 
 def main(argv=None):

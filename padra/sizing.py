@@ -9,10 +9,11 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from padra import characterise, engine, first_cut, optimise, spec
+from padra import contributions as con
 from padra.proposal import DeviceSize, Proposal, RowPrediction
 
 CONFIG = "signoff/sram.toml"
@@ -53,12 +54,64 @@ def bitcell_problem(datasheet, root, start):
                             BITCELL_VARIABLES, rows, tuple(spec.read_corners(datasheet)), "read_ua", values)
 
 # -----------------------------------------------------------------------------
+# The sense amplifier as a problem
+# -----------------------------------------------------------------------------
+# Targets are the finger groups of the drawn amplifier. Each BL-side group
+# and its BLB-side mirror share a variable, the dummies follow the input
+# fingers' size, and the input count per side stays even for the layout's
+# two common-centroid rows. The latch and tail keep L = 0.15 um; the
+# precharge and output devices keep their drawn sizes. The drawn amplifier
+# is the top of every range, so the study starts there.
+
+SENSE_VARIABLES = (
+    optimise.Variable("in_n",   2,     8,     (("XINL", "fingers"), ("XINR", "fingers")), step=2),
+    optimise.Variable("in_w",   0.420, 2.000, (("XINL", "w"), ("XINR", "w"), ("XDUM", "w"))),
+    optimise.Variable("in_l",   0.150, 0.500, (("XINL", "l"), ("XINR", "l"), ("XDUM", "l"))),
+    optimise.Variable("nl_n",   1,     12,    (("XNL", "fingers"), ("XNR", "fingers")), step=1),
+    optimise.Variable("nl_w",   0.420, 4.000, (("XNL", "w"), ("XNR", "w"))),
+    optimise.Variable("pl_n",   1,     8,     (("XPL", "fingers"), ("XPR", "fingers")), step=1),
+    optimise.Variable("pl_w",   0.420, 1.000, (("XPL", "w"), ("XPR", "w"))),
+    optimise.Variable("tail_n", 1,     6,     (("XTAIL", "fingers"),), step=1),
+)
+
+# The schematic's mirror: nets swapped between the halves, and each figure's
+# mirror figure with its sign
+SENSE_MIRROR = con.Mirror({"BL": "BLB", "BLB": "BL", "DL": "DR", "DR": "DL", "XA": "XB", "XB": "XA",
+                           "OUT": "OUTB", "OUTB": "OUT"},
+                          {"offset_mv": ("offset_mv", -1.0), "resolution_ns": ("resolution_ns", 1.0),
+                           "resolution_bl_ns": ("resolution_blb_ns", 1.0),
+                           "resolution_blb_ns": ("resolution_bl_ns", 1.0)})
+
+
+def sense_problem(datasheet, root):
+    """The amplifier's variables, rows and corners, starting from the drawn sizes."""
+    rows = tuple(row for row in spec.read_rows(datasheet) if row.bench == "sense" and not row.stretch)
+    if not rows:
+        raise optimise.OptimiseError(f"{datasheet}: no sense amplifier rows")
+    netlist = root / "build" / "netlist" / "sense_amp.spice"
+    deck = root / "build" / "benches" / "sense.spice"
+    for path in (netlist, deck):
+        if not path.is_file():
+            raise optimise.OptimiseError(f"{path} missing: run make netlists benches")
+    problem = optimise.Problem("sense_amp", engine.read_bench(deck, "sense"), netlist.read_text(), SENSE_VARIABLES,
+                               rows, tuple(spec.read_corners(datasheet)), "-resolution_ns", {}, grouped=True,
+                               mirror=SENSE_MIRROR, ranked=("sa_offset",))
+    drawn, _ = optimise.drawn_sizes(problem)
+    start = {}
+    for variable in SENSE_VARIABLES:
+        target, dimension = variable.targets[0]
+        if target not in drawn:
+            raise optimise.OptimiseError(f"the drawn amplifier has no group {target}")
+        start[variable.name] = drawn[target][optimise.DIMENSIONS.index(dimension)]
+    return replace(problem, start=start)
+
+# -----------------------------------------------------------------------------
 # Verification
 # -----------------------------------------------------------------------------
 
 def verify(problem, trial, samples, workers, folder, seed):
     """{row: {corner: Summary}} over every corner each row names, and CPU seconds."""
-    netlist = optimise.sized_netlist(problem.netlist, trial.sizes)
+    netlist = optimise.netlist_of(problem, trial.sizes)
     corners = [corner for corner in problem.corners if any(corner.name in row.corners for row in problem.rows)]
     figures, cpu = optimise.engine_run(problem, netlist, corners, samples, seed, workers, folder)
     summaries = {row.name: {corner: characterise.summarise([sample[row.figure] for sample in figures[corner]])
@@ -86,14 +139,8 @@ def project_copy(root, folder):
 
 def signoff_check(root, proposal, rows, folder, samples=20):
     """{row: {corner: bound}} of signoff sim on the extracted cell with the proposal applied to a copy."""
-    from padra import schematic
-    copy = project_copy(root, folder)
-    schematic.apply(proposal, copy)
-    environment = {**os.environ, "PATH": str(Path(sys.executable).parent) + os.pathsep + os.environ.get("PATH", "")}
-    built = subprocess.run(["make", "netlists", "layouts", "benches"], cwd=copy, env=environment,
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        raise optimise.OptimiseError(f"make in {copy} failed:\n{(built.stdout + built.stderr)[-2000:]}")
+    copy = built_copy(root, folder, proposal)
+    environment = tool_environment()
     bounds = {row.name: {} for row in rows}
     for corner in sorted({corner for row in rows for corner in row.corners}):
         command = ["signoff", "sim", CONFIG, rows[0].bench, "--corner", corner, "--samples", str(samples)]
@@ -121,15 +168,88 @@ def signoff_met(rows, bounds):
     return met
 
 # -----------------------------------------------------------------------------
+# Bit-line figures of the amplifier
+# -----------------------------------------------------------------------------
+# The stretch bench of a 16-cell column at ss, 1.62 V, 125 C on the extracted
+# cells, for the drawn amplifier and the proposal, and the amplifier's input
+# capacitance on the schematic at the same corner.
+
+BITLINE_CORNER = "ss_1v62_125"
+
+
+def built_copy(root, folder, proposal=None):
+    """A copy of the project with the proposal applied and its netlists, layouts and benches built."""
+    from padra import schematic
+    copy = project_copy(root, folder)
+    if proposal is not None:
+        schematic.apply(proposal, copy)
+    built = subprocess.run(["make", "netlists", "layouts", "benches"], cwd=copy, env=tool_environment(),
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise optimise.OptimiseError(f"make in {copy} failed:\n{(built.stdout + built.stderr)[-2000:]}")
+    return copy
+
+
+def tool_environment():
+    return {**os.environ, "PATH": str(Path(sys.executable).parent) + os.pathsep + os.environ.get("PATH", "")}
+
+
+def bitline_figures(copy, samples):
+    """Swing summary and the lowest high-line voltage of each sample, in mV, from signoff sim in copy."""
+    from padra import measure
+    command = ["signoff", "sim", CONFIG, "bitline", "--corner", BITLINE_CORNER, "--samples", str(samples)]
+    result = subprocess.run(command, cwd=copy, env=tool_environment(), capture_output=True, text=True)
+    found = copy / "build" / "signoff" / "sram.sim.bitline" / "spec"
+    values = characterise.read_signoff_values(found / "values.csv") if (found / "values.csv").is_file() else {}
+    if ("bitline_swing", BITLINE_CORNER) not in values:
+        raise optimise.OptimiseError(f"{' '.join(command)}: exit status {result.returncode}, no swing\n"
+                                     f"{(result.stdout + result.stderr)[-2000:]}")
+    low, high = sorted(value for value, _ in values[("bitline_swing", BITLINE_CORNER)])
+    lows = []
+    for sample in range(1, samples + 1):
+        data = measure.read_columns(found / "bitline" / f"{BITLINE_CORNER}_sample_{sample}" / "bitline.txt", 4)
+        lows.append(1000 * measure.bitline_low(data[:, 0], data[:, 2], data[:, 3], data[:, 4]))
+    return characterise.Summary(samples, (low + high) / 2, (high - low) / 6), lows
+
+
+def bitline_record(root, problem, proposal, folder, samples=20):
+    """{"drawn" | "proposed": (input capacitance fF, swing Summary, high-line lows mV)}."""
+    from padra import loading
+    corner = next(corner for corner in problem.corners if corner.name == BITLINE_CORNER)
+    record = {}
+    for name, applied in (("drawn", None), ("proposed", proposal)):
+        copy = built_copy(root, folder / f"bitline_{name}", applied)
+        netlist = (copy / "build" / "netlist" / f"{problem.cell}.spice").read_text()
+        capacitance = loading.input_capacitance(netlist, problem.cell, corner, folder / f"loading_{name}")
+        record[name] = (capacitance, *bitline_figures(copy, samples))
+    return record
+
+
+def bitline_text(record):
+    lines = [f"The table below gives the amplifier's load on the bit lines at {BITLINE_CORNER}, drawn and "
+             "proposed. The input capacitance is the charge drawn from BL while it is lowered by 0.1 V with SAE "
+             "low, on the schematic (padra.loading). The swing is the bit-line bench's figure at SAE on the "
+             f"extracted cells, from ``signoff sim {CONFIG} bitline --corner {BITLINE_CORNER} --samples 20`` in a "
+             "copy of the project, and the high-line low is the lowest that BLB, the line the read leaves high, "
+             "falls to after SAE rises in those runs, which stop 0.3 ns after SAE.", ""]
+    table = []
+    for name in ("drawn", "proposed"):
+        capacitance, swing, lows = record[name]
+        table.append([name, f"{capacitance:.2f}", f"{swing.mean:.2f}", f"{swing.sigma:.2f}", f"{swing.low:.2f}",
+                      f"{min(lows):.1f}", f"{sum(lows) / len(lows):.1f}"])
+    return characterise.rst_table(["amplifier", "input capacitance fF", "swing mean mV", "swing sigma mV",
+                                   "swing mean - 3 sigma mV", "high-line low, least mV", "high-line low, mean mV"],
+                                  table) + [""]
+
+# -----------------------------------------------------------------------------
 # Proposal and report
 # -----------------------------------------------------------------------------
 
 def proposal_of(problem, trial, summaries, command):
-    kinds = {device.path.split(".")[-1].upper(): device.kind
-             for device in engine.cell_devices(problem.netlist, problem.cell)}
-    devices = [DeviceSize(problem.cell, name, kinds[name], width, length, 1,
+    _, kinds = optimise.drawn_sizes(problem)
+    devices = [DeviceSize(problem.cell, name, kinds[name], size[0], size[1], size[2] if len(size) > 2 else 1,
                           f"sizing loop, trial {trial.number} of the study", problem.corners[0].name)
-               for name, (width, length) in sorted(trial.sizes.items())]
+               for name, size in sorted(trial.sizes.items())]
     rows = []
     for row in problem.rows:
         corner, _ = characterise.worst_corner(row, summaries[row.name])
@@ -145,7 +265,7 @@ def proposal_of(problem, trial, summaries, command):
     return Proposal(command, "sizing loop", devices, rows)
 
 
-def plot_trials(trials, path):
+def plot_trials(trials, path, cell):
     """Area against the tightest guard margin of every trial that ran."""
     import matplotlib
     matplotlib.use("Agg")
@@ -157,9 +277,9 @@ def plot_trials(trials, path):
         axis.plot([trial.tightest[1] for trial in chosen], [trial.area for trial in chosen], marker,
                   linestyle="none", markersize=4, label=label)
     axis.axvline(0, color="black", linewidth=0.5)
-    axis.set_xlabel("tightest guard margin / mV", fontsize=8)
+    axis.set_xlabel("tightest guard margin, in the row's unit", fontsize=8)
     axis.set_ylabel("cell area / um2", fontsize=8)
-    axis.set_title("Sizing trials of sram_cell", fontsize=9)
+    axis.set_title(f"Sizing trials of {cell}", fontsize=9)
     axis.tick_params(labelsize=7)
     axis.grid(linewidth=0.3)
     axis.legend(fontsize=7)
@@ -178,34 +298,88 @@ def judged_text(row, values):
     return " / ".join(shown)
 
 
+def value_text(value):
+    return f"{value:.3f}" if isinstance(value, float) else str(value)
+
+
+def size_text(size):
+    width, length = size[:2]
+    return f"{width:.3f}/{length:.3f}" + (f" x {size[2]}" if len(size) > 2 else "")
+
+
+def worst_screen_corner(row, trial):
+    """The corner of least linear margin among a trial's screen corners of a row."""
+    found = trial.linear[row.name]
+    return optimise.ranked_corners(row, found)[0]
+
+
+TIE_LABELS = {"read_ua": "read uA (tt)", "-resolution_ns": "delay ns (tt)"}
+
+START_TEXT = {"sram_cell": "the first cut", "sense_amp": "the drawn amplifier"}
+
+
 def report(path, command, problem, settings, trials, chosen, summaries, verify_samples, bounds, cpu, wall,
-           simulations, plot, refused, aged):
+           simulations, plot, refused, aged=None, study_wall=None, bitlines=None):
     names = [variable.name for variable in problem.variables]
-    lines = ["Sizing of sram_cell", "===================", "",
+    ranked = [row for row in problem.rows if row.name in problem.ranked]
+    title = f"Sizing of {problem.cell}"
+    lines = [title, "=" * len(title), "",
              f"Made by ``{command}``. The study ran {settings.trials} trials with Optuna's TPE sampler "
-             f"(seed {settings.seed}), the first cut as trial 0 and {settings.startup - 1} scrambled Sobol points "
-             "after it, all on the 5 nm grid. "
-             f"Each trial was screened without mismatch at all {len(problem.corners)} corners and measured with "
-             f"{settings.samples} samples of padra.engine at the {settings.worst} corners of least nominal margin of "
-             f"each row. A row's guard margin is mean minus 3 sigma less its limit, less {optimise.GUARD} sigma "
-             "(for a maximum, the mirror). The area is the box of the GDS that the layout generator writes.", "",
-             "1. Trials", "---------", "",
-             "The trials are listed below, sizes in um, the read current at the typical corner without mismatch. "
-             "The tightest row is the one of least guard margin, in its unit.", ""]
-    header = ["trial"] + names + ["area um2", "read uA", "tightest row", "margin", "status"]
+             f"(seed {settings.seed}), {START_TEXT.get(problem.cell, 'the start point')} as trial 0 and "
+             f"{settings.startup - 1} scrambled Sobol points after it, widths and lengths on the 5 nm grid. "
+             f"Each trial was screened without mismatch at all {len(problem.corners)} corners, then by its "
+             "mismatch contributions (padra.contributions) at each row's screen corners. "
+             f"Only a trial that the contributions placed inside every band was measured with {settings.samples} "
+             "samples of padra.engine at those corners, and then the Monte Carlo figures judged it. "
+             f"A row's guard margin is mean minus 3 sigma less its limit, less {optimise.GUARD} sigma "
+             "(for a maximum, the mirror). The area is the box of the GDS that the layout generator writes.", ""]
+    plain = [row.name for row in problem.rows if row.name not in problem.ranked]
+    if plain:
+        lines += [f"The screen corners of {', '.join(plain)} are the {settings.worst} corners of least nominal "
+                  "margin of each trial.", ""]
+    if problem.mirror is not None:
+        lines += ["The schematic is drawn as two mirror images, so the contribution runs shift one side of each "
+                  "mirrored pair of groups and count the other side's runs as the same runs seen in the mirror "
+                  "(the offset changes sign and the two delay polarities swap).", ""]
+    first = next((trial for trial in trials if trial.ranked), None)
+    for row in ranked:
+        if first is None:
+            lines += [f"No trial ranked the corners of {row.name}, so no trial was screened on it.", ""]
+            continue
+        estimates = {corner: found for corner, found in first.linear_all[row.name].items()}
+        order = optimise.ranked_corners(row, estimates)
+        lines += [f"The nominal {row.name} cannot rank the corners, so its screen corners are the "
+                  f"{settings.worst} of least linear margin from contributions at all of its corners in trial "
+                  f"{first.number}: {', '.join(first.ranked[row.name])}. The table below gives that trial's "
+                  "linear figures.", ""]
+        table = [[corner, f"{estimates[corner].mean:.3f}", f"{estimates[corner].sigma:.3f}",
+                  characterise.bound_text(row, estimates[corner]),
+                  f"{row.margin(estimates[corner].low, estimates[corner].high):.3f}",
+                  "yes" if corner in first.ranked[row.name] else ""] for corner in order]
+        lines += characterise.rst_table(["corner", "linear mean", "linear sigma", "bound", "margin", "screen corner"],
+                                        table)
+        lines.append("")
+
+    lines += ["1. Trials", "---------", "",
+              "The trials are listed below, sizes in um. The tightest row is the one of least guard margin, in "
+              "its unit, from the method named in the judged column.", ""]
+    tie = TIE_LABELS.get(problem.tie, problem.tie)
+    sign = -1 if problem.tie.startswith("-") else 1
+    header = ["trial"] + names + ["area um2", tie, "tightest row", "margin", "judged by", "status"]
     table = []
     for trial in trials:
         row, margin = trial.tightest
         status = "failed" if trial.failed else ("held" if trial.feasible else "missed")
-        table.append([str(trial.number)] + [f"{trial.values[name]:.3f}" for name in names]
+        table.append([str(trial.number)] + [value_text(trial.values[name]) for name in names]
                      + [f"{trial.area:.4f}" if math.isfinite(trial.area) else "none",
-                        f"{trial.tie:.1f}" if math.isfinite(trial.tie) else "none",
-                        row or "none", f"{margin:.1f}" if math.isfinite(margin) else "none", status])
+                        f"{sign * trial.tie:.3g}" if math.isfinite(trial.tie) else "none",
+                        row or "none", f"{margin:.2f}" if math.isfinite(margin) else "none",
+                        trial.judged or "none", status])
     lines += characterise.rst_table(header, table)
     failed = [trial for trial in trials if trial.failed]
     if failed:
         lines += ["", "The failed trials, whose simulation or layout did not finish, are scored as failures:", ""]
-        lines += [f"- trial {trial.number}: {trial.failed}" for trial in failed]
+        lines += [f"- trial {trial.number}: {trial.failed.splitlines()[0]}" for trial in failed]
     lines += ["", f".. image:: {plot.name}", ""]
 
     lines += ["2. Verified proposal", "--------------------", ""]
@@ -216,64 +390,92 @@ def report(path, command, problem, settings, trials, chosen, summaries, verify_s
     if chosen is None:
         lines += ["No trial passed verification, so nothing is proposed.", ""]
     else:
-        sizes = ", ".join(f"{name} {width:.3f}/{length:.3f}" for name, (width, length) in sorted(chosen.sizes.items()))
+        sizes = ", ".join(f"{name} {size_text(size)}" for name, size in sorted(chosen.sizes.items()))
         lines += [f"Trial {chosen.number} is proposed ({sizes} um, area {chosen.area:.4f} um2). "
-                  f"padra.engine ran {verify_samples} samples at every corner of each row, and "
-                  f"``signoff sim {CONFIG} bitcell --corner CORNER --samples 20`` ran on the extracted cell of a "
-                  "copy of the project with the proposal applied. The table gives both; the guard band holds "
-                  "where the margin is at least 0.", ""]
-        header = ["row", "corner", "mean", "sigma", "mean - 3 sigma", "guard margin", "signoff 20"]
+                  f"padra.engine ran {verify_samples} samples on the schematic at every corner of each row, and "
+                  f"``signoff sim {CONFIG} {problem.rows[0].bench} --corner CORNER --samples 20`` ran on the "
+                  "extracted cell of a copy of the project with the proposal applied. The table gives both; the "
+                  "guard band holds where the margin is at least 0.", ""]
+        header = ["row", "corner", "mean", "sigma", "mean -/+ 3 sigma", "guard margin", "signoff 20"]
         table = []
         for row in problem.rows:
             for corner in row.corners:
                 summary = summaries[row.name][corner]
-                bound = summary.low if row.minimum is not None else summary.high
-                table.append([row.name, corner, f"{summary.mean:.2f}", f"{summary.sigma:.2f}", f"{bound:.2f}",
-                              f"{optimise.guard_margin(row, summary):.2f}",
+                table.append([row.name, corner, f"{summary.mean:.3f}", f"{summary.sigma:.3f}",
+                              characterise.bound_text(row, summary),
+                              f"{optimise.guard_margin(row, summary):.3f}",
                               judged_text(row, bounds[row.name][corner])])
         lines += characterise.rst_table(header, table)
         lines.append("")
-        row, found, samples, held, model = aged
-        state = "held as a row of the proposal (--aged)" if held else "reported, not held (a stretch row)"
-        lines += [f"The read SNM with the pull-ups aged by {model} at its reference stress time, the lowest of "
-                  f"XPU1, XPU2 and both aged, over {samples} samples, is {state}.", ""]
-        table = [[row.name, corner, f"{summary.mean:.2f}", f"{summary.sigma:.2f}", f"{summary.low:.2f}",
-                  f"{optimise.guard_margin(row, summary):.2f}"] for corner, summary in found.items()]
-        lines += characterise.rst_table(["row", "corner", "mean", "sigma", "mean - 3 sigma", "guard margin"], table)
+        lines += ["The table below sets the worst of each row's screen corners, by the linear margin of the "
+                  f"proposed trial, beside the worst corner of the {verify_samples}-sample verification.", ""]
+        table = []
+        for row in problem.rows:
+            screen = worst_screen_corner(row, chosen) if chosen.linear else "none"
+            verified, _ = characterise.worst_corner(row, summaries[row.name])
+            table.append([row.name, ", ".join(chosen.linear.get(row.name, {})) or "none", screen, verified,
+                          "yes" if screen == verified else "no"])
+        lines += characterise.rst_table(["row", "screen corners", "worst screen corner",
+                                         f"worst of {verify_samples} samples", "same"], table)
         lines.append("")
+        if aged is not None:
+            row, found, samples, held, model = aged
+            state = "held as a row of the proposal (--aged)" if held else "reported, not held (a stretch row)"
+            lines += [f"The read SNM with the pull-ups aged by {model} at its reference stress time, the lowest of "
+                      f"XPU1, XPU2 and both aged, over {samples} samples, is {state}.", ""]
+            table = [[row.name, corner, f"{summary.mean:.2f}", f"{summary.sigma:.2f}", f"{summary.low:.2f}",
+                      f"{optimise.guard_margin(row, summary):.2f}"] for corner, summary in found.items()]
+            lines += characterise.rst_table(["row", "corner", "mean", "sigma", "mean - 3 sigma", "guard margin"],
+                                            table)
+            lines.append("")
+        if bitlines is not None:
+            lines += bitline_text(bitlines)
+
     lines += ["3. Cost", "-------", "",
-              f"The study and its verification ran {simulations} bench samples in ngspice, took {cpu:.0f} s of "
+              f"The study and its verification ran {simulations} bench runs in ngspice, took {cpu:.0f} s of "
               f"ngspice CPU and {wall:.0f} s of wall time with {settings.workers} workers, "
-              "layout generation and the sign-off runs of the verification included in the wall time only.", ""]
+              "layout generation and the sign-off runs of the verification included in the wall time only."
+              + (f" The study alone, without the verification, took {study_wall:.0f} s of wall time."
+                 if study_wall is not None else ""), ""]
     Path(path).write_text("\n".join(lines))
 
 
 def size(datasheet, command, root, output, report_path, settings, verify_samples, aged=False, aged_samples=200,
-         aging_model=None, progress=sys.stderr):
-    """The whole sizing of the bit cell; the proposal written, or None."""
-    from padra.area import cell_area
+         aging_model=None, progress=sys.stderr, cell="sram_cell"):
+    """The whole sizing of the bit cell or the sense amplifier; the chosen trial, or None."""
+    from padra.area import cell_area, netlist_area
     started = time.monotonic()
-    cut = first_cut.propose(datasheet, command, root, root / "build" / "padra" / "devices")
-    start = {device.name: (device.width, device.length) for device in cut.devices if device.cell == "sram_cell"}
-    problem = bitcell_problem(datasheet, root, start)
-    folder = root / "build" / "padra" / "size"
+    folder = root / "build" / "padra" / ("size" if cell == "sram_cell" else f"size_{cell}")
+    if cell == "sram_cell":
+        cut = first_cut.propose(datasheet, command, root, root / "build" / "padra" / "devices")
+        start = {device.name: (device.width, device.length) for device in cut.devices if device.cell == "sram_cell"}
+        problem = bitcell_problem(datasheet, root, start)
+
+        def area(name, sizes, place):
+            return cell_area(name, sizes, place)[2]
+    elif cell == "sense_amp":
+        problem = sense_problem(datasheet, root)
+
+        def area(name, sizes, place):
+            return netlist_area(name, optimise.grouped_netlist(problem.netlist, name, sizes), place)[2]
+    else:
+        raise optimise.OptimiseError(f"no sizing problem for cell {cell}")
     from padra import aging
     aging_model = aging_model or aging.DEFAULT_MODEL
-    aged_limits = aged_row(datasheet)
+    aged_limits = aged_row(datasheet) if cell == "sram_cell" else None
 
     def shown(trial, seconds):
         row, margin = trial.tightest
-        state = "failed" if trial.failed else f"{row} {margin:+.1f}"
+        state = "failed" if trial.failed else f"{row} {margin:+.2f} ({trial.judged})"
         print(f"padra size: trial {trial.number + 1}/{settings.trials}, area {trial.area:.4f} um2, {state}, "
               f"{seconds:.0f} s", file=progress, flush=True)
 
-    trials = optimise.optimise(problem, settings, folder,
-                               lambda cell, sizes, place: cell_area(cell, sizes, place)[2], progress=shown)
+    trials = optimise.optimise(problem, settings, folder, area, progress=shown)
+    study_wall = time.monotonic() - started
     cpu = sum(trial.cpu for trial in trials)
-    simulations = sum(len(problem.corners) + settings.samples * len(
-        {corner for summaries in trial.summaries.values() for corner in summaries}) for trial in trials)
+    simulations = sum(trial.runs for trial in trials)
 
-    chosen, summaries, bounds, refused, aged_found = None, {}, {}, [], {}
+    chosen, summaries, bounds, refused, aged_found, bitlines = None, {}, {}, [], {}, None
     for candidate in optimise.best_trials(trials):
         print(f"padra size: verifying trial {candidate.number}", file=progress, flush=True)
         summaries, seconds = verify(problem, candidate, verify_samples, settings.workers,
@@ -283,19 +485,21 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
         margins = verified_margins(problem, summaries)
         if min(margins.values()) < 0:
             row = min(margins, key=margins.get)
-            refused.append((candidate.number, f"{row} missed the guard band by {-margins[row]:.1f} over "
+            refused.append((candidate.number, f"{row} missed the guard band by {-margins[row]:.2f} over "
                                               f"{verify_samples} samples"))
             continue
-        print(f"padra size: ageing trial {candidate.number}", file=progress, flush=True)
-        aged_found, seconds = aged_summaries(problem, candidate.sizes, aged_limits, aged_samples, settings.seed + 2,
-                                             settings.workers, folder / f"aged_{candidate.number:03d}", aging_model)
-        cpu += seconds
-        simulations += aged_samples * len(aged_found)
-        aged_margin = min(optimise.guard_margin(aged_limits, summary) for summary in aged_found.values())
-        if aged and aged_margin < 0:
-            refused.append((candidate.number, f"{aged_limits.name} missed the guard band by {-aged_margin:.1f} over "
-                                              f"{aged_samples} samples (--aged)"))
-            continue
+        if aged_limits is not None:
+            print(f"padra size: ageing trial {candidate.number}", file=progress, flush=True)
+            aged_found, seconds = aged_summaries(problem, candidate.sizes, aged_limits, aged_samples,
+                                                 settings.seed + 2, settings.workers,
+                                                 folder / f"aged_{candidate.number:03d}", aging_model)
+            cpu += seconds
+            simulations += aged_samples * len(aged_found)
+            aged_margin = min(optimise.guard_margin(aged_limits, summary) for summary in aged_found.values())
+            if aged and aged_margin < 0:
+                refused.append((candidate.number, f"{aged_limits.name} missed the guard band by "
+                                                  f"{-aged_margin:.1f} over {aged_samples} samples (--aged)"))
+                continue
         proposal = proposal_of(problem, candidate, summaries, command)
         print(f"padra size: signoff sim of trial {candidate.number}", file=progress, flush=True)
         bounds = signoff_check(root, proposal, problem.rows, folder / "copy")
@@ -303,13 +507,18 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
             refused.append((candidate.number, "signoff sim on the extracted cell missed a row"))
             continue
         chosen = candidate
+        if cell == "sense_amp":
+            print("padra size: bit-line figures of the drawn and the proposed amplifier", file=progress, flush=True)
+            bitlines = bitline_record(root, problem, proposal, folder)
         break
 
     plot = Path(report_path).with_name(Path(report_path).stem + "_trials.png")
-    plot_trials(trials, plot)
+    plot_trials(trials, plot, problem.cell)
+    aged_text = None
+    if aged_limits is not None:
+        aged_text = (aged_limits, aged_found, aged_samples, aged, Path(aging_model).name)
     report(report_path, command, problem, settings, trials, chosen, summaries, verify_samples, bounds, cpu,
-           time.monotonic() - started, simulations, plot, refused,
-           (aged_limits, aged_found, aged_samples, aged, Path(aging_model).name))
+           time.monotonic() - started, simulations, plot, refused, aged_text, study_wall, bitlines)
     if chosen is None:
         return None
     from padra.proposal import write_proposal

@@ -6,6 +6,7 @@ import math
 
 import pytest
 
+from padra import contributions as con
 from padra import engine, optimise, spec
 from padra.characterise import Summary
 
@@ -99,7 +100,9 @@ def problem():
 
 
 def test_sizes_follow_the_variables_on_the_grid():
-    sizes = optimise.sizes_of(problem(), {"pd_w": 0.6333, "pu_l": 9.0})
+    pd_w = VARIABLES[0].snapped(0.6333)
+    sizes = optimise.sizes_of(problem(), {"pd_w": pd_w, "pu_l": VARIABLES[1].snapped(9.0)})
+    assert pd_w == 0.635
     assert sizes["XPD1"] == sizes["XPD2"] == (0.635, 0.15)
     assert sizes["XPU1"] == (0.42, 0.50) and sizes["XPG1"] == (0.42, 0.15)
     text = optimise.sized_netlist(NETLIST, sizes)
@@ -129,6 +132,14 @@ def toy_run(problem, netlist, corners, samples, seed, workers, folder, laws=None
     return figures, 0.5
 
 
+def toy_linear(problem, netlist, corners, workers, folder):
+    """The toy's nominal read SNM with a fixed linear sigma of 6 mV."""
+    figures, _ = toy_run(problem, netlist, corners, 1, 0, workers, folder, laws=optimise.ZERO_LAWS)
+    estimates = {corner.name: {row.name: con.Estimate(figures[corner.name][0][row.figure], 6.0, ())
+                               for row in problem.rows} for corner in corners}
+    return estimates, 0.1, 3 * len(corners)
+
+
 def toy_area(cell, sizes, folder):
     return sum(width * length for width, length in sizes.values())
 
@@ -139,8 +150,8 @@ def failing_run(*arguments, **keywords):
 
 def test_loop_is_repeatable_with_a_fixed_seed(tmp_path):
     settings = optimise.Settings(trials=8, startup=4, samples=10, worst=1, seed=10001, workers=1)
-    first = optimise.optimise(problem(), settings, tmp_path / "a", toy_area, toy_run)
-    second = optimise.optimise(problem(), settings, tmp_path / "b", toy_area, toy_run)
+    first = optimise.optimise(problem(), settings, tmp_path / "a", toy_area, toy_run, linear=toy_linear)
+    second = optimise.optimise(problem(), settings, tmp_path / "b", toy_area, toy_run, linear=toy_linear)
     assert [trial.values for trial in first] == [trial.values for trial in second]
     assert len(first) == 8 and first[0].values == {"pd_w": 0.70, "pu_l": 0.30}
     assert optimise.best_trials(first)[0].values == optimise.best_trials(second)[0].values
@@ -149,6 +160,6 @@ def test_loop_is_repeatable_with_a_fixed_seed(tmp_path):
 
 def test_failed_simulation_is_a_failed_trial(tmp_path):
     settings = optimise.Settings(trials=2, startup=2, samples=4, worst=1, seed=10001, workers=1)
-    trials = optimise.optimise(problem(), settings, tmp_path, toy_area, failing_run)
+    trials = optimise.optimise(problem(), settings, tmp_path, toy_area, failing_run, linear=toy_linear)
     assert [trial.failed for trial in trials] == ["EngineError: simulation failed"] * 2
     assert optimise.best_trials(trials) == []

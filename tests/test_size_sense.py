@@ -1,0 +1,370 @@
+# =============================================================================
+# test_size_sense.py : the sense amplifier as a sizing problem and the screen
+# =============================================================================
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from padra import area, engine, kit, loading, measure, optimise, sizing, spec
+from padra import contributions as con
+from padra.measure import MeasureError
+from spice_run import require
+
+ROOT   = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "sram.limits.toml"
+LAWS   = {kind: kit.mismatch_law(kind) for kind in kit.DEVICES}
+
+# A small amplifier with every group of the drawn one
+AMPLIFIER = """* small sense amplifier
+.subckt sense_amp BL BLB SAE OUT OUTB VDD VSS
+XTAIL1 TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.00 nf=1 m=1
+XTAIL2 TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.00 nf=1 m=1
+XINL1 DL BL TAIL VSS sky130_fd_pr__nfet_01v8 L=0.50 W=2.00 nf=1 m=1
+XINL2 DL BL TAIL VSS sky130_fd_pr__nfet_01v8 L=0.50 W=2.00 nf=1 m=1
+XINR1 DR BLB TAIL VSS sky130_fd_pr__nfet_01v8 L=0.50 W=2.00 nf=1 m=1
+XINR2 DR BLB TAIL VSS sky130_fd_pr__nfet_01v8 L=0.50 W=2.00 nf=1 m=1
+XDUM1 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 L=0.50 W=2.00 nf=1 m=1
+XDUM2 TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 L=0.50 W=2.00 nf=1 m=1
+XNL1 XA XB DL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.00 nf=1 m=1
+XNR1 XB XA DR VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.00 nf=1 m=1
+XPL1 XA XB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.00 nf=1 m=1
+XPR1 XB XA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.00 nf=1 m=1
+XPCL XA SAE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.00 nf=1 m=1
+XPCR XB SAE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.00 nf=1 m=1
+XON OUT XA VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.00 nf=1 m=1
+XOP OUT XA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XOBN OUTB XB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.00 nf=1 m=1
+XOBP OUTB XB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+.ends
+"""
+
+CORNERS = (spec.Corner("tt_1v80_27", "tt", 1.8, 27), spec.Corner("ss_1v62_125", "ss", 1.62, 125),
+           spec.Corner("sf_1v98_125", "sf", 1.98, 125))
+OFFSET  = spec.Row("sa_offset", "sense", "offset_mv", -30.0, 30.0, tuple(corner.name for corner in CORNERS), "3sigma")
+DELAY   = spec.Row("sa_resolution", "sense", "resolution_ns", None, 1.0, ("ss_1v62_125",), "3sigma")
+
+START = {"in_n": 2, "in_w": 2.0, "in_l": 0.5, "nl_n": 1, "nl_w": 4.0, "pl_n": 1, "pl_w": 1.0, "tail_n": 2}
+
+
+def problem(**changes):
+    found = optimise.Problem("sense_amp", None, AMPLIFIER, sizing.SENSE_VARIABLES, (OFFSET, DELAY), CORNERS,
+                             "-resolution_ns", dict(START), grouped=True, mirror=sizing.SENSE_MIRROR,
+                             ranked=("sa_offset",))
+    return found if not changes else optimise.Problem(**{**found.__dict__, **changes})
+
+# -----------------------------------------------------------------------------
+# Variables and sizes
+# -----------------------------------------------------------------------------
+
+def test_drawn_groups_and_their_sizes():
+    sizes, kinds = optimise.drawn_sizes(problem())
+    assert sizes["XINL"] == (2.0, 0.5, 2) and sizes["XTAIL"] == (1.0, 0.15, 2) and sizes["XPCL"] == (1.0, 0.15, 1)
+    assert kinds["XPL"] == "pfet_01v8" and len(sizes) == 14
+
+
+def test_the_drawn_amplifier_is_the_start_of_its_problem():
+    built = require(ROOT / "build" / "netlist" / "sense_amp.spice")
+    found = sizing.sense_problem(LIMITS, ROOT)
+    assert found.netlist == built.read_text()
+    assert found.start == {"in_n": 8, "in_w": 2.0, "in_l": 0.5, "nl_n": 12, "nl_w": 4.0, "pl_n": 8, "pl_w": 1.0,
+                           "tail_n": 6}
+    assert [row.name for row in found.rows] == ["sa_offset", "sa_resolution"]
+
+
+@pytest.mark.parametrize("variable", sizing.SENSE_VARIABLES, ids=lambda variable: variable.name)
+def test_each_variable_just_past_its_bounds_is_refused(variable):
+    values = dict(START)
+    values[variable.name] = variable.low
+    optimise.sizes_of(problem(), values)
+    values[variable.name] = variable.high
+    optimise.sizes_of(problem(), values)
+    for value in (variable.low - variable.step, variable.high + variable.step):
+        values[variable.name] = value
+        with pytest.raises(optimise.OptimiseError, match="outside"):
+            optimise.sizes_of(problem(), values)
+
+
+def test_an_odd_input_count_is_refused():
+    with pytest.raises(optimise.OptimiseError, match="off its steps"):
+        optimise.sizes_of(problem(), {**START, "in_n": 5})
+
+
+@pytest.mark.parametrize("value", [float("nan"), "4", None])
+def test_a_garbled_value_is_refused(value):
+    with pytest.raises(optimise.OptimiseError, match="not a number"):
+        optimise.sizes_of(problem(), {**START, "in_w": value})
+
+
+def test_mirrored_groups_share_their_variable():
+    sizes = optimise.sizes_of(problem(), {**START, "in_n": 6, "in_w": 1.5, "nl_n": 3, "pl_w": 0.5})
+    assert sizes["XINL"] == sizes["XINR"] == (1.5, 0.5, 6)
+    assert sizes["XDUM"] == (1.5, 0.5, 2)
+    assert sizes["XNL"] == sizes["XNR"] == (4.0, 0.15, 3)
+    assert sizes["XPL"] == sizes["XPR"] == (0.5, 0.15, 1)
+
+
+def test_grouped_netlist_writes_one_instance_a_finger():
+    sizes = optimise.sizes_of(problem(), {**START, "in_n": 4, "in_w": 0.6, "nl_n": 3, "tail_n": 1})
+    text = optimise.grouped_netlist(AMPLIFIER, "sense_amp", sizes)
+    devices = engine.cell_devices(text, "sense_amp")
+    names = [device.path.split(".")[-1] for device in devices]
+    assert names.count("xinl4") == 1 and "xinl5" not in names and "xtail2" not in names
+    assert [name for name in names if name.startswith("xnl")] == ["xnl1", "xnl2", "xnl3"]
+    assert {(device.width, device.length) for device in devices if device.path.endswith(("xinr1", "xdum2"))} == {
+        (0.6, 0.5)}
+    assert "XINR3 DR BLB TAIL VSS sky130_fd_pr__nfet_01v8 L=0.500 W=0.600 nf=1 m=1" in text
+
+
+def test_a_single_device_cannot_take_fingers():
+    sizes, _ = optimise.drawn_sizes(problem())
+    sizes["XPCL"] = (1.0, 0.15, 2)
+    with pytest.raises(optimise.OptimiseError, match="one device"):
+        optimise.grouped_netlist(AMPLIFIER, "sense_amp", sizes)
+
+
+def test_a_group_of_unequal_fingers_is_refused():
+    text = AMPLIFIER.replace("XINL2 DL BL TAIL VSS sky130_fd_pr__nfet_01v8 L=0.50 W=2.00",
+                             "XINL2 DL BL TAIL VSS sky130_fd_pr__nfet_01v8 L=0.50 W=1.00")
+    with pytest.raises(optimise.OptimiseError, match="unlike the rest of XINL"):
+        optimise.drawn_sizes(problem(netlist=text))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_smaller_delay_breaks_an_area_tie(order):
+    figures = [{"resolution_ns": 0.30}, {"resolution_ns": 0.31}]
+    trials = [optimise.Trial(k, {}, {}, area=100.0, tie=optimise.tie_value(problem(), figures[k]),
+                             margins={"sa_offset": 1.0}) for k in (0, 1)]
+    assert optimise.best_trials([trials[k] for k in order])[0].number == 0
+
+# -----------------------------------------------------------------------------
+# Corner selection
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_corner_of_largest_mean_plus_3_sigma_is_first_in_either_order(order):
+    found = [("ss_1v62_125", con.Estimate(0.1, 4.3, ())), ("sf_1v98_125", con.Estimate(0.4, 3.6, ()))]
+    estimates = dict(found[k] for k in order)
+    assert optimise.ranked_corners(OFFSET, estimates) == ["ss_1v62_125", "sf_1v98_125"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_negative_mean_counts_by_its_size(order):
+    found = [("tt_1v80_27", con.Estimate(-2.0, 4.0, ())), ("ss_1v62_125", con.Estimate(1.0, 4.0, ()))]
+    assert optimise.ranked_corners(OFFSET, dict(found[k] for k in order))[0] == "tt_1v80_27"
+
+
+def test_ranking_nothing_fails():
+    with pytest.raises(optimise.OptimiseError, match="no estimates"):
+        optimise.ranked_corners(OFFSET, {})
+
+# -----------------------------------------------------------------------------
+# The screen
+# -----------------------------------------------------------------------------
+# The fake linear method gives every corner an offset of mean 0 and the
+# sigma that puts its guard margin at the given value; ss_1v62_125 is made
+# the worst offset corner. Monte Carlo returns the same sigma.
+
+def fakes(margin):
+    sigma = (30.0 - margin) / 4.5
+    calls = {"linear": [], "monte_carlo": []}
+
+    def figures(corner, k=0):
+        spread = sigma if corner == "ss_1v62_125" else sigma / 2
+        return {"offset_mv": spread * (k % 5 - 2) / math.sqrt(2.5), "resolution_ns": 0.5}
+
+    def run(problem, netlist, corners, samples, seed, workers, folder, laws=None):
+        if laws is None:
+            calls["monte_carlo"].append([corner.name for corner in corners])
+        return {corner.name: [figures(corner.name, k) for k in range(samples)] for corner in corners}, 1.0
+
+    def linear(problem, netlist, corners, workers, folder):
+        calls["linear"].append([corner.name for corner in corners])
+        estimates = {corner.name: {"sa_offset": con.Estimate(0.0, sigma if corner.name == "ss_1v62_125"
+                                                              else sigma / 2, ()),
+                                   "sa_resolution": con.Estimate(0.5, 0.01, ())}
+                     for corner in corners}
+        return {name: {row: found for row, found in by_row.items()
+                       if name in {"sa_offset": OFFSET, "sa_resolution": DELAY}[row].corners}
+                for name, by_row in estimates.items()}, 1.0, 17 * len(corners)
+
+    return run, linear, calls
+
+
+def evaluate(tmp_path, margin, screen=None):
+    run, linear, calls = fakes(margin)
+    settings = optimise.Settings(trials=1, startup=1, samples=10, worst=2, seed=10001, workers=1)
+    trial = optimise.evaluate(problem(), 0, START, settings, tmp_path, lambda *arguments: 50.0, run, linear, screen)
+    return trial, calls
+
+
+def test_a_trial_just_inside_the_band_goes_to_monte_carlo(tmp_path):
+    trial, calls = evaluate(tmp_path, 0.01)
+    assert not trial.failed and trial.judged == "Monte Carlo"
+    assert trial.screened["sa_offset"] == pytest.approx(0.01)
+    assert calls["linear"] == [["tt_1v80_27", "ss_1v62_125", "sf_1v98_125"]]
+    assert trial.ranked["sa_offset"] == ["ss_1v62_125", "tt_1v80_27"]
+    assert calls["monte_carlo"] == [["tt_1v80_27", "ss_1v62_125"]]
+    assert set(trial.summaries["sa_offset"]) == set(trial.ranked["sa_offset"])
+
+
+def test_a_trial_just_outside_the_band_is_judged_by_the_contributions(tmp_path):
+    trial, calls = evaluate(tmp_path, -0.01)
+    assert trial.judged == "contributions" and calls["monte_carlo"] == []
+    assert trial.margins["sa_offset"] == pytest.approx(-0.01) and not trial.feasible
+    assert trial.summaries == {}
+
+
+def test_a_later_trial_is_screened_at_the_first_trials_corners(tmp_path):
+    trial, calls = evaluate(tmp_path, 5.0, screen={"sa_offset": ("sf_1v98_125", "tt_1v80_27")})
+    assert calls["linear"] == [["tt_1v80_27", "ss_1v62_125", "sf_1v98_125"]]
+    assert list(trial.linear["sa_offset"]) == ["sf_1v98_125", "tt_1v80_27"] and trial.ranked == {}
+
+
+def test_a_trial_whose_generator_writes_no_gds_is_failed(tmp_path, monkeypatch):
+    monkeypatch.setenv("MAGIC", "true")
+    run, linear, calls = fakes(5.0)
+    settings = optimise.Settings(trials=1, startup=1, samples=10, worst=2, seed=10001, workers=1)
+
+    def drawn(cell, sizes, folder):
+        return area.netlist_area(cell, optimise.grouped_netlist(AMPLIFIER, cell, sizes), folder)[2]
+
+    trial = optimise.evaluate(problem(), 0, START, settings, tmp_path, drawn, run, linear)
+    assert trial.failed.startswith("AreaError") and "not written" in trial.failed
+    assert not trial.feasible and optimise.constraint(trial) == {"failed": math.inf}
+    assert calls["linear"] == [] and optimise.best_trials([trial]) == []
+
+# -----------------------------------------------------------------------------
+# Mirrored halves
+# -----------------------------------------------------------------------------
+
+def halves():
+    groups = con.find_groups(engine.cell_devices(AMPLIFIER, "sense_amp"), LAWS)
+    return groups, *con.halves(groups, sizing.SENSE_MIRROR)
+
+
+def test_one_side_of_each_mirrored_pair_is_run():
+    groups, ran, sources = halves()
+    assert [group.label for group in ran] == ["XTAIL1 +1", "XINL1 +1", "XDUM1 +1", "XNL1", "XPL1", "XPCL", "XON",
+                                              "XOP"]
+    assert len(sources) == len(groups) == 14
+    assert con.runs_a_corner(groups, sizing.SENSE_MIRROR) == 17 and con.runs_a_corner(groups) == 29
+
+
+def test_mirrored_runs_flip_the_offset_and_swap_the_polarities():
+    groups, ran, sources = halves()
+    figures = [{"offset_mv": 0.0, "resolution_ns": 0.5, "resolution_bl_ns": 0.5, "resolution_blb_ns": 0.5}]
+    for k, group in enumerate(ran):
+        for sign in (1, -1):
+            figures.append({"offset_mv": sign * (k + 1), "resolution_ns": 0.5 + sign * 0.01 * (k + 1),
+                            "resolution_bl_ns": 0.5 + sign * 0.01 * (k + 1), "resolution_blb_ns": 0.5})
+    full = con.expand(sources, figures, sizing.SENSE_MIRROR)
+    form = con.linear_form(groups, full, "offset_mv")
+    by_label = {term.group.label: term.sensitivity for term in form.terms}
+    assert by_label["XINR1 +1"] == pytest.approx(-by_label["XINL1 +1"]) != 0
+    assert by_label["XTAIL1 +1"] == pytest.approx(by_label["XTAIL1 +1"])
+    bl = {term.group.label: term.sensitivity for term in con.linear_form(groups, full, "resolution_bl_ns").terms}
+    blb = {term.group.label: term.sensitivity for term in con.linear_form(groups, full, "resolution_blb_ns").terms}
+    assert blb["XNR1"] == pytest.approx(bl["XNL1"]) != 0 and bl["XNR1"] == 0
+
+
+def test_a_figure_without_a_mirror_is_left_out():
+    groups, ran, sources = halves()
+    figures = [{"offset_mv": 0.0, "swing_mv": 1.0}] * con.run_count(ran)
+    full = con.expand(sources, figures, sizing.SENSE_MIRROR)
+    with pytest.raises(con.ContributionError, match="swing_mv missing"):
+        con.linear_form(groups, full, "swing_mv")
+
+
+def test_a_cell_without_its_mirror_image_fails():
+    text = AMPLIFIER.replace("XPR1 XB XA VDD VDD", "XPR1 XB XB VDD VDD")
+    groups = con.find_groups(engine.cell_devices(text, "sense_amp"), LAWS)
+    with pytest.raises(con.ContributionError, match="no mirror image"):
+        con.halves(groups, sizing.SENSE_MIRROR)
+
+
+def test_mirror_images_of_unequal_size_fail():
+    text = AMPLIFIER.replace("XPR1 XB XA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.00",
+                             "XPR1 XB XA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.90")
+    groups = con.find_groups(engine.cell_devices(text, "sense_amp"), LAWS)
+    with pytest.raises(con.ContributionError, match="its mirror"):
+        con.halves(groups, sizing.SENSE_MIRROR)
+
+
+def test_a_short_run_list_fails():
+    groups, ran, sources = halves()
+    with pytest.raises(con.ContributionError, match="runs for the halves"):
+        con.expand(sources, [{"offset_mv": 0.0}] * (con.run_count(ran) - 1), sizing.SENSE_MIRROR)
+
+# -----------------------------------------------------------------------------
+# Bit-line low
+# -----------------------------------------------------------------------------
+
+def kicked(dip_before, dip_after):
+    """BLB at 1.8 V with a dip before SAE rises at 1 ns and another after it."""
+    time = np.linspace(0, 2e-9, 2001)
+    line = (1.8 - dip_before * np.exp(-((time - 0.5e-9) / 0.05e-9) ** 2)
+            - dip_after * np.exp(-((time - 1.2e-9) / 0.05e-9) ** 2))
+    enable = np.clip((time - 0.99e-9) / 0.02e-9, 0, 1) * 1.8
+    return time, line, enable, np.full_like(time, 1.8)
+
+
+@pytest.mark.parametrize("before, after, low", [(0.3, 0.1, 1.7), (0.1, 0.3, 1.5)])
+def test_the_low_is_taken_after_sae_whichever_dip_is_deeper(before, after, low):
+    assert measure.bitline_low(*kicked(before, after)) == pytest.approx(low, abs=1e-4)
+
+
+def test_the_low_needs_sae():
+    time, line, enable, supply = kicked(0.1, 0.1)
+    with pytest.raises(MeasureError, match="SAE never rises"):
+        measure.bitline_low(time, line, np.zeros_like(enable), supply)
+
+
+def test_the_low_needs_traces_of_one_length():
+    time, line, enable, supply = kicked(0.1, 0.1)
+    with pytest.raises(MeasureError, match="unequal"):
+        measure.bitline_low(time, line[:-1], enable, supply)
+
+
+# -----------------------------------------------------------------------------
+# Input capacitance
+# -----------------------------------------------------------------------------
+# A 10 fF capacitor on BL checks the charge method's scale and sense; a
+# 2/0.5 um nfet held in saturation against 2/3 Cox W L plus its two overlap
+# edges is the hand estimate.
+
+TT = spec.Corner("tt_1v80_27", "tt", 1.8, 27)
+
+
+def test_a_10_ff_capacitor_reads_10_ff(tmp_path):
+    netlist = ".subckt sense_amp BL BLB SAE OUT OUTB VDD VSS\nC1 BL VSS 10f\n.ends\n"
+    assert loading.input_capacitance(netlist, "sense_amp", TT, tmp_path) == pytest.approx(10.0, rel=0.005)
+
+
+def test_a_saturated_nfet_against_its_hand_estimate(tmp_path):
+    netlist = (".subckt sense_amp BL BLB SAE OUT OUTB VDD VSS\n"
+               "XINL1 VDD BL VSS VSS sky130_fd_pr__nfet_01v8 L=0.50 W=2.00 nf=1 m=1\n.ends\n")
+    oxide   = 3.9 * 8.854e-12 / 4.148e-9 * 1e3        # fF per um2, from the kit's toxe of 4.148 nm
+    overlap = 2.449068e-10 * 1e-6 * 1e15              # fF per um of gate edge, the kit's cgso and cgdo
+    hand = 2 / 3 * oxide * 2.0 * 0.5 + 2 * overlap * 2.0
+    assert loading.input_capacitance(netlist, "sense_amp", TT, tmp_path) == pytest.approx(hand, rel=0.25)
+
+
+def test_a_netlist_without_the_cell_fails():
+    with pytest.raises(loading.LoadingError, match="no .subckt"):
+        loading.deck(".subckt other BL BLB SAE OUT OUTB VDD VSS\n.ends\n", "sense_amp", TT)
+
+
+@pytest.mark.parametrize("text", ["", "charge = x\n", "charge = 1e-15\nnoise\n", "cgg = 1e-15\n"])
+def test_a_garbled_or_missing_charge_fails(tmp_path, text):
+    (tmp_path / "loading.txt").write_text(text)
+    with pytest.raises(loading.LoadingError):
+        loading.read_loading(tmp_path / "loading.txt")
+
+
+def test_a_missing_charge_file_fails(tmp_path):
+    with pytest.raises(loading.LoadingError, match="missing"):
+        loading.read_loading(tmp_path / "loading.txt")
