@@ -80,12 +80,12 @@ The findings below are those of the document "Design review of the plan", with t
      - The fault patches edit exact lines, so after `padra apply` writes an amplifier proposal with other input fingers, `patch --dry-run` fails on every hunk and the faults check fails on the first landing of any resized cell.
      - medium
      - A script in tests/faults writes both patches from the drawn schematics, shrinking relative to the drawn size, and a shrink below 0.42 um is a listed miss.
-     - None yet. The script and its `patch --dry-run` test come with the amplifier's sizing loop (padra:sizing:optimiser). Until then no test applies the committed patches with `patch --dry-run`, while `patch -p1 --dry-run`, run once outside the test suite on this release, applies both to the drawn schematics.
+     - tests/faults/write_patches.py writes both patches from xschem/sram_cell.sch and xschem/sense_amp.sch (XPD1 to 0.42 um, every BL-side input finger to 0.9 of its drawn width on the 5 nm grid) and refuses a width under 0.42 um. tests/test_faults.py applies each committed patch to a copy with `patch --dry-run`, checks that the committed patches are what the script writes now, and fails a patch run against a schematic whose width has moved.
    * - 14
      - The offset's nominal value lies within the 0.5 mV bisection step of zero at every corner, so ranking the corners by the nominal figure picks one by bisection noise.
      - medium
      - The screen's corners for sa_offset are the two of largest mean plus 3 linear sigma, from the mismatch contributions at all eight corners of the first trial.
-     - padra.contributions gives the linear mean and sigma of sa_offset at all eight corners (runs/contributions.rst, runs/contributions_schematic.rst), and tests/test_contributions.py picks the worst corner of two linear estimates given in both orders. The corner-selection test of the amplifier's loop is open with padra:sizing:optimiser.
+     - padra.optimise ranks the corners of sa_offset by least linear margin in the first trial that runs the contributions at all its corners, and screens every later trial there. tests/test_size_sense.py picks the first of two corners (mean 0.1 mV, sigma 4.3 mV against mean 0.4 mV, sigma 3.6 mV) given in both orders, and runs/size_sense_amp.rst sets the screen's worst corner beside the worst corner of the 500-sample verification.
    * - 15
      - The pattern bench runs without mismatch, where the amplifier's mean offset is under 0.5 mV, so it cannot be the third attempt at the pull-down fault.
      - low

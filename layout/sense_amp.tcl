@@ -96,6 +96,7 @@ set ptap_to_nwell         130
 set ring_width            290
 set tap_enclosure         120
 set m1_space              140
+set m2_space              140
 set mcon_enclosure         45
 set mcon_enclosure_far     60
 set mcon_pitch            360
@@ -124,7 +125,9 @@ proc min_of {values} {
 # built as mirror images about its middle element. place_row sets x with
 # that element's centre at x = 0. Bars join neighbouring gates of one net
 # whose contacts sit on the same side of the row; a bar's contact goes over
-# its region of the row's contact nets nearest x = 0, if it has one.
+# its region of the row's contact nets nearest x = 0, if it has one. In a
+# row with contact nets, a bar without one (a dummy) takes its contact over
+# its outermost region, so that strips inside it can pass the contact's li.
 
 # Contacts of a region of the given height: first one's offset and the span
 proc contact_layout {height} {
@@ -336,6 +339,8 @@ proc place_row {elements island_gap {contact_nets {}}} {
         }
         if {$best ne ""} {
             set centre $best
+        } elseif {[llength $contact_nets] > 0} {
+            set centre [column_centre [lindex $placed [expr {$left < 0 ? $i - 1 : $last + 1}]]]
         }
         lappend bars [dict create net [dict get $first_gate net] side [dict get $first_gate side] \
             group [dict get $first_gate group] first $i last $last left $left right $right centre $centre]
@@ -719,12 +724,45 @@ set upper_y      [expr {$upper_gate_y + $gate_reach + $half_contact}]
 set upper_drains [concat [row_regions $upper_row DL] [row_regions $upper_row DR]]
 set upper_tails  [row_regions $upper_row TAIL]
 set upper_strap  [expr {$upper_y + [max_of [lmap element $upper_drains {lowest_contact [dict get $element height]}]]}]
-set upper_tail_y [expr {$upper_y + [min_of [lmap element $upper_tails {highest_contact [dict get $element height]}]]}]
 set dl_jog_y     [expr {$upper_strap + $track_pitch}]
 set dr_jog_y     [expr {$upper_strap + 2 * $track_pitch}]
 set input_li_top [expr {$upper_y \
     + [max_of [lmap element [row_regions $upper_row] {strip_top [dict get $element height]}]]}]
 set input_poly_top [expr {$upper_y + [row_height $upper_row] + $poly_endcap}]
+
+# Strip joining an upper row TAIL region to a lower row one under it, as
+# {left right}, or none where it would meet a dummy gate's li
+proc tail_strip {element below} {
+    if {[dict get $below left] >= [dict get $element right] \
+            || [dict get $below right] <= [dict get $element left]} {
+        return {}
+    }
+    set left  [expr {min([dict get $element column], [dict get $below column])}]
+    set right [expr {max([dict get $element column], [dict get $below column]) + $::contact}]
+    foreach bar $::dummy_bars {
+        set centre [dict get $bar centre]
+        if {($centre < 0 && $left < $centre + $::half_contact + $::li_space) || \
+                ($centre > 0 && $right > $centre - $::half_contact - $::li_space)} {
+            return {}
+        }
+    }
+    return [list $left $right]
+}
+
+# Upper row TAIL regions cut off from the lower row by a dummy gate's li get
+# a strap on the top contacts, raised clear of the jumpers
+set dummy_bars [concat [row_bars $lower_row net VSS] [row_bars $upper_row net VSS]]
+set tail_cut_off 0
+foreach element $upper_tails {
+    if {[llength [concat {*}[lmap below [row_regions $lower_row TAIL] {tail_strip $element $below}]]] == 0} {
+        set tail_cut_off 1
+    }
+}
+if {$tail_cut_off} {
+    set upper_tail_y [expr {max($dr_jog_y + $track_pitch,
+        $upper_y + [min_of [lmap element $upper_tails {highest_contact [dict get $element height]}]])}]
+    set input_li_top [expr {max($input_li_top, $upper_tail_y + $half_contact)}]
+}
 
 # Ring boxes (inner edges)
 set n_half [max_of [lmap row [list $tail_row $lower_row $upper_row $n_row] \
@@ -734,12 +772,15 @@ set p_ring_half [expr {max(-[dict get $p_row left], [dict get $p_row right]) + $
 set nwell_half  [expr {$p_ring_half + $ring_width + $nwell_enclosure}]
 
 # Latch row levels: XA, XB, OUT and OUTB below it, DL and DR straps inside
-set level_a [max_of [list [expr {$dr_jog_y + $track_pitch}] [expr {$upper_tail_y + $track_pitch}] \
+set level_a [max_of [list [expr {$dr_jog_y + $track_pitch}] \
     [expr {$input_li_top + $li_space + $half_contact}]]]
+if {$tail_cut_off} {
+    set level_a [expr {max($level_a, $upper_tail_y + $track_pitch)}]
+}
 set latch_heights [lmap element [concat [row_regions $n_row DL] [row_regions $n_row DR]] {dict get $element height}]
 set n_strap_offset [min_of [lmap height $latch_heights {highest_contact $height}]]
 
-# Met2 columns and output nfet straps, per side
+# Distances from x = 0 of a net's contact columns on one side
 proc distances {row net sign} {
     set result {}
     foreach element [row_regions $row $net] {
@@ -749,20 +790,38 @@ proc distances {row net sign} {
     }
     return $result
 }
-set n_y_floor -1000000
-foreach {sign drain latch output supply} {-1 DL XA OUT XON 1 DR XB OUTB XOBN} {
-    # Output column outside every OUT drain
-    set output_distance [max_of [concat [distances $n_row $output $sign] [distances $p_row $output $sign]]]
-    set out_x($sign) [expr {$sign * $output_distance}]
 
-    # Latch column at the p row's innermost XA drain, inside the OUT strap
+# Latch columns at the p row's innermost XA drains, inside the OUT straps,
+# and the latch gate columns beside them. The foot of a latch column must
+# clear the top of the crossover column beside SAE: it moves out past that
+# column where the OUT strap leaves room, and the XA level rises where not.
+set reach [expr {$half_via + $via_enclosure_far}]
+foreach {sign latch output} {-1 XA OUT 1 XB OUTB} {
     set output_inner [expr {[min_of [distances $n_row $output $sign]] - $half_contact - $mcon_enclosure_far}]
-    set reach [expr {$half_via + $via_enclosure_far}]
-    set latch_distance [expr {min([min_of [distances $p_row $latch $sign]], $output_inner - $m1_space - $reach)}]
+    set latch_limit [expr {$output_inner - $m1_space - $reach}]
+    set latch_distance [expr {min([min_of [distances $p_row $latch $sign]], $latch_limit)}]
     if {$latch_distance < $half_via + $m1_space + $reach} {
         fail "no met2 column for $latch between SAE and $output"
     }
+    if {abs($latch_distance - $cross_near) < $column_pitch && $level_a - $dr_jog_y < 2 * $reach + $m2_space} {
+        if {$cross_near + $column_pitch <= $latch_limit} {
+            set latch_distance [expr {$cross_near + $column_pitch}]
+        } else {
+            set level_a [expr {$dr_jog_y + 2 * $reach + $m2_space}]
+        }
+    }
     set latch_x($sign) [expr {$sign * $latch_distance}]
+    set gate_x($sign)  [expr {$latch_x($sign) + $sign * $column_pitch}]
+}
+
+# Output and drain columns and output nfet straps, per side
+set n_y_floor -1000000
+foreach {sign drain latch output supply} {-1 DL XA OUT XON 1 DR XB OUTB XOBN} {
+    # Output column outside every OUT drain, the drain column and the latch
+    # gate column
+    set output_distance [max_of [concat [distances $n_row $output $sign] [distances $p_row $output $sign] \
+        [expr {$drain_min + $column_pitch}] [expr {abs($gate_x($sign)) + $column_pitch}]]]
+    set out_x($sign) [expr {$sign * $output_distance}]
 
     # The outer VSS region of the output nfets reaches the ring side in li.
     # Inner ones, cut off by OUT strips, get a met1 strap to the ring side
@@ -831,16 +890,9 @@ set p_output_y [max_of [list [expr {$ring_p_top + $li_space + $half_contact}] \
 set p_latch_y  [expr {$p_output_y + $track_pitch}]
 set p_y        [expr {$p_latch_y + $half_contact + $gate_reach}]
 
-# XA and XB crossover: jumpers between the gate tracks, gate columns beside
-# the latch columns
+# XA and XB crossover: jumpers between the gate tracks to the gate columns
 set xa_jog_y [expr {$n_output_y + $track_pitch}]
 set xb_jog_y [expr {$p_output_y - $track_pitch}]
-foreach sign {-1 1} {
-    set gate_x($sign) [expr {$latch_x($sign) + $sign * $column_pitch}]
-    if {abs($out_x($sign)) - abs($gate_x($sign)) < $column_pitch} {
-        fail "no met2 column for the latch gates inside the output columns"
-    }
-}
 
 # VDD ring side over the p row
 set p_top     [expr {$p_y + [row_height $p_row]}]
@@ -931,32 +983,21 @@ foreach bar $dummy_bars {
     }
 }
 
-# Upper row TAIL: a strap on the top contacts, and strips down to the lower
-# row's TAIL strips that stay clear of the dummy gates' li
+# Upper row TAIL: strips down to the lower row's TAIL strips, and the strap
+# where a region is cut off
 foreach element [row_regions $upper_row TAIL] {
     foreach below [row_regions $lower_row TAIL] {
-        if {[dict get $below left] >= [dict get $element right] \
-                || [dict get $below right] <= [dict get $element left]} {
-            continue
-        }
-        set left  [expr {min([dict get $element column], [dict get $below column])}]
-        set right [expr {max([dict get $element column], [dict get $below column]) + $contact}]
-        set clear 1
-        foreach bar $dummy_bars {
-            set centre [dict get $bar centre]
-            if {($centre < 0 && $left < $centre + $half_contact + $li_space) || \
-                    ($centre > 0 && $right > $centre - $half_contact - $li_space)} {
-                set clear 0
-            }
-        }
-        if {$clear} {
-            rect li $left [dict get $below top] $right [dict get $element bottom]
+        set strip [tail_strip $element $below]
+        if {[llength $strip] > 0} {
+            rect li [lindex $strip 0] [dict get $below top] [lindex $strip 1] [dict get $element bottom]
         }
     }
+    if {$tail_cut_off && $upper_tail_y + $half_contact > [dict get $element top]} {
+        li_column [dict get $element column] [dict get $element top] [expr {$upper_tail_y + $half_contact}]
+    }
 }
-set centres [lmap element [row_regions $upper_row TAIL] {column_centre $element}]
-if {[llength $centres] > 1} {
-    track $upper_tail_y $centres
+if {$tail_cut_off} {
+    track $upper_tail_y [lmap element [row_regions $upper_row TAIL] {column_centre $element}]
 }
 
 # DL and DR: lower row straps to the drain columns, upper row straps across

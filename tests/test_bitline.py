@@ -139,10 +139,30 @@ def header(title):
 
 
 @pytest.fixture(scope="module")
-def bench_swing(tmp_path_factory):
+def bench_run(tmp_path_factory):
+    """Figures of the bench and its log, in which ngspice's own measure gives BLB's low after SAE."""
     folder = tmp_path_factory.mktemp("bitline")
-    run_deck("\n".join(header("bit-line bench") + [require(BENCH).read_text()]), folder)
-    return measure.bitline(folder)["swing_mv"] * 1e-3
+    deck = require(BENCH).read_text()
+    marker = "wrdata bitline.txt v(bl) v(blb) v(sae) v(vdd)\n"
+    assert deck.count(marker) == 1
+    deck = deck.replace(marker, marker + "meas tran sae_up when v(sae)={vdd_cs / 2} rise=1\n"
+                                         "meas tran high_low min v(blb) from=$&sae_up to=$&t_stop\n")
+    log = run_deck("\n".join(header("bit-line bench") + [deck]), folder)
+    return measure.bitline(folder), log
+
+
+@pytest.fixture(scope="module")
+def bench_swing(bench_run):
+    return bench_run[0]["swing_mv"] * 1e-3
+
+
+def test_high_line_low_against_ngspice_measure(bench_run):
+    figures, log = bench_run
+    found = re.findall(r"^high_low\s*=\s*(\S+)", log, re.M)
+    assert len(found) == 1, "ngspice printed no high_low"
+    print(f"high-line low {figures['high_low_mv']:.2f} mV, ngspice measure {1e3 * float(found[0]):.2f} mV")
+    assert figures["high_low_mv"] == pytest.approx(1e3 * float(found[0]), abs=0.5)
+    assert figures["high_low_mv"] < 1e3 * VDD
 
 
 def column(prefix, bl, blb, word_line):
