@@ -110,6 +110,7 @@ class Trial:
     ranked: dict = field(default_factory=dict)
     linear_all: dict = field(default_factory=dict)
     runs: int = 0
+    sigmas: dict = field(default_factory=dict)
 
     @property
     def feasible(self):
@@ -117,10 +118,13 @@ class Trial:
 
     @property
     def tightest(self):
-        """(row, margin in the row's unit) of the least guard margin."""
+        """(row, margin in the row's unit) of the least guard margin in sigmas of the row's figure.
+
+        Rows of different units compare by margin over the sigma at the
+        margin's corner; a row without a sigma counts its margin as it is."""
         if not self.margins:
             return None, -math.inf
-        return min(self.margins.items(), key=lambda item: item[1])
+        return min(self.margins.items(), key=lambda item: item[1] / self.sigmas.get(item[0], 1.0))
 
 # -----------------------------------------------------------------------------
 # Sizes and netlists
@@ -328,6 +332,15 @@ def nominal_corners(row, nominal, count):
                                                              nominal[corner][row.figure]))[:count]
 
 
+def binding_sigmas(rows, found):
+    """{row: sigma} at each row's corner of least guard margin, from {row: {corner: estimate}}."""
+    sigmas = {}
+    for row in rows:
+        corner = min(found[row.name], key=lambda name: guard_margin(row, found[row.name][name]))
+        sigmas[row.name] = found[row.name][corner].sigma
+    return sigmas
+
+
 def evaluate(problem, number, values, settings, folder, area, run=engine_run, linear=linear_run, screen=None):
     """A trial: area, nominal at every corner, contributions at the screen corners, Monte Carlo if they pass.
 
@@ -373,6 +386,7 @@ def evaluate(problem, number, values, settings, folder, area, run=engine_run, li
         if min(trial.screened.values()) < 0:
             trial.judged = "contributions"
             trial.margins = dict(trial.screened)
+            trial.sigmas = binding_sigmas(problem.rows, trial.linear)
             return trial
 
         trial.judged = "Monte Carlo"
@@ -388,6 +402,7 @@ def evaluate(problem, number, values, settings, folder, area, run=engine_run, li
                                          for corner in chosen[row.name]}
             trial.margins[row.name] = min(guard_margin(row, summary)
                                           for summary in trial.summaries[row.name].values())
+        trial.sigmas = binding_sigmas(problem.rows, trial.summaries)
     except (OptimiseError, AreaError, engine.EngineError, measure.MeasureError, con.ContributionError,
             characterise.CharacteriseError, kit.KitError, KeyError) as error:
         trial.failed = f"{type(error).__name__}: {error}"

@@ -274,10 +274,10 @@ def plot_trials(trials, path, cell):
     figure, axis = pyplot.subplots(figsize=(4.8, 3.2))
     for feasible, marker, label in ((True, "o", "guard band held"), (False, "x", "guard band missed")):
         chosen = [trial for trial in ran if trial.feasible == feasible]
-        axis.plot([trial.tightest[1] for trial in chosen], [trial.area for trial in chosen], marker,
-                  linestyle="none", markersize=4, label=label)
+        axis.plot([trial.tightest[1] / trial.sigmas.get(trial.tightest[0], 1.0) for trial in chosen],
+                  [trial.area for trial in chosen], marker, linestyle="none", markersize=4, label=label)
     axis.axvline(0, color="black", linewidth=0.5)
-    axis.set_xlabel("tightest guard margin, in the row's unit", fontsize=8)
+    axis.set_xlabel("tightest guard margin / sigma of the figure", fontsize=8)
     axis.set_ylabel("cell area / um2", fontsize=8)
     axis.set_title(f"Sizing trials of {cell}", fontsize=9)
     axis.tick_params(labelsize=7)
@@ -361,11 +361,12 @@ def report(path, command, problem, settings, trials, chosen, summaries, verify_s
         lines.append("")
 
     lines += ["1. Trials", "---------", "",
-              "The trials are listed below, sizes in um. The tightest row is the one of least guard margin, in "
-              "its unit, from the method named in the judged column.", ""]
+              "The trials are listed below, sizes in um. The tightest row is the one of least guard margin in "
+              "sigmas of its figure, and its margin is given in its unit and in those sigmas, from the method "
+              "named in the judged column.", ""]
     tie = TIE_LABELS.get(problem.tie, problem.tie)
     sign = -1 if problem.tie.startswith("-") else 1
-    header = ["trial"] + names + ["area um2", tie, "tightest row", "margin", "judged by", "status"]
+    header = ["trial"] + names + ["area um2", tie, "tightest row", "margin", "sigmas", "judged by", "status"]
     table = []
     for trial in trials:
         row, margin = trial.tightest
@@ -373,7 +374,8 @@ def report(path, command, problem, settings, trials, chosen, summaries, verify_s
         table.append([str(trial.number)] + [value_text(trial.values[name]) for name in names]
                      + [f"{trial.area:.4f}" if math.isfinite(trial.area) else "none",
                         f"{sign * trial.tie:.3g}" if math.isfinite(trial.tie) else "none",
-                        row or "none", f"{margin:.2f}" if math.isfinite(margin) else "none",
+                        row or "none", f"{margin:.3g}" if math.isfinite(margin) else "none",
+                        f"{margin / trial.sigmas[row]:.2f}" if row in trial.sigmas else "none",
                         trial.judged or "none", status])
     lines += characterise.rst_table(header, table)
     failed = [trial for trial in trials if trial.failed]

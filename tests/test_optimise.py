@@ -63,6 +63,16 @@ def test_tightest_row_is_the_least_margin_in_either_order():
         trial = optimise.Trial(0, {}, {}, margins=margins)
         assert trial.tightest == ("b", -1.0) and not trial.feasible
 
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_tightest_row_counts_its_margin_in_sigmas(order):
+    # 0.5 ns over a sigma of 0.01 ns is 50 sigmas; 5 mV over 4 mV is 1.25
+    items = [("sa_offset", 5.0, 4.0), ("sa_resolution", 0.5, 0.01)]
+    chosen = [items[k] for k in order]
+    trial = optimise.Trial(0, {}, {}, margins={name: margin for name, margin, _ in chosen},
+                           sigmas={name: sigma for name, _, sigma in chosen})
+    assert trial.tightest == ("sa_offset", 5.0)
+
 # -----------------------------------------------------------------------------
 # Ranking
 # -----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import re
 import os
 from pathlib import Path
 
@@ -368,3 +369,42 @@ def test_a_garbled_or_missing_charge_fails(tmp_path, text):
 def test_a_missing_charge_file_fails(tmp_path):
     with pytest.raises(loading.LoadingError, match="missing"):
         loading.read_loading(tmp_path / "loading.txt")
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+
+def test_the_report_names_the_judging_method_and_both_worst_corners(tmp_path):
+    from padra.characterise import Summary
+    settings = optimise.Settings(trials=3, startup=2, samples=10, worst=2, seed=10001, workers=1)
+    found = problem()
+    linear = {"sa_offset": {"ss_1v62_125": con.Estimate(0.0, 5.0, ()), "tt_1v80_27": con.Estimate(0.0, 4.0, ())},
+              "sa_resolution": {"ss_1v62_125": con.Estimate(0.5, 0.01, ())}}
+    everywhere = {"sa_offset": {**linear["sa_offset"], "sf_1v98_125": con.Estimate(0.0, 3.0, ())}}
+    sizes, _ = optimise.drawn_sizes(found)
+    chosen = optimise.Trial(0, dict(START), sizes, area=100.0, tie=-0.3, margins={"sa_offset": 7.0,
+                            "sa_resolution": 0.4}, sigmas={"sa_offset": 5.0, "sa_resolution": 0.01},
+                            linear=linear, judged="Monte Carlo", ranked={"sa_offset": ["ss_1v62_125", "tt_1v80_27"]},
+                            linear_all=everywhere)
+    missed = optimise.Trial(1, {**START, "in_n": 4}, sizes, area=50.0, tie=-0.3, margins={"sa_offset": -2.0,
+                            "sa_resolution": 0.4}, linear=linear, judged="contributions")
+    failed = optimise.Trial(2, {**START, "in_n": 6}, {}, failed="AreaError: Magic failed\nlog line")
+    summaries = {"sa_offset": {corner.name: Summary(500, 0.0, 4.9 if corner.name == "tt_1v80_27" else 4.0)
+                               for corner in CORNERS},
+                 "sa_resolution": {"ss_1v62_125": Summary(500, 0.5, 0.01)}}
+    bounds = {"sa_offset": {corner.name: [-14.0, 14.0] for corner in CORNERS},
+              "sa_resolution": {"ss_1v62_125": [0.45, 0.55]}}
+    record = {name: (16.0, Summary(20, 50.0, 5.0), [900.0, 910.0]) for name in ("drawn", "proposed")}
+    path = tmp_path / "size_sense_amp.rst"
+    sizing.plot_trials([chosen, missed, failed], tmp_path / "plot.png", "sense_amp")
+    assert (tmp_path / "plot.png").stat().st_size > 0
+    sizing.report(path, "padra size", found, settings, [chosen, missed, failed], chosen, summaries, 500, bounds,
+                  10.0, 20.0, 100, tmp_path / "plot.png", [], None, 15.0, record)
+    text = path.read_text()
+    assert "Sizing of sense_amp" in text and "XINL 2.000/0.500 x 2" in text
+    assert "| contributions" in text.replace("  ", " ") or " contributions " in text
+    assert "trial 2: AreaError: Magic failed" in text and "log line" not in text
+    assert "ss_1v62_125, tt_1v80_27" in text
+    # the screen's worst corner is ss, the 500-sample worst is tt
+    assert re.search(r"sa_offset\s+ss_1v62_125, tt_1v80_27\s+ss_1v62_125\s+tt_1v80_27\s+no", text)
+    assert "input capacitance" in text and "study alone" in text
