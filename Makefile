@@ -38,7 +38,6 @@ $(VENV)/done: pyproject.toml
 
 # CACE may be missing from the registry; make datasheet then runs plain ngspice
 $(VENV)/datasheet.done: $(VENV)/done
-	$(PYTHON) -m pip install -q -e ".[test,datasheet]"
 	$(PYTHON) -m pip install -q -e ".[cace]" || echo "make datasheet: CACE could not be installed"
 	@touch $@
 
