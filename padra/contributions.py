@@ -82,10 +82,10 @@ def find_groups(devices, laws=None):
     return groups
 
 
-def run_shifts(groups, count):
-    """Threshold shifts of each run: 0 nominal, 2k + 1 group k up, 2k + 2 group k down."""
+def run_shifts(groups, count, base=None):
+    """Threshold shifts of each run: 0 nominal, 2k + 1 group k up, 2k + 2 group k down, all on top of base."""
     def shifts(sample):
-        values = np.zeros(count)
+        values = np.zeros(count) if base is None else np.array(base, dtype=float)
         if sample == 0:
             return values
         group = groups[(sample - 1) // 2]
@@ -269,20 +269,21 @@ def expand(sources, figures, mirror):
 # Runs
 # -----------------------------------------------------------------------------
 
-def batch(bench, cell, netlist, corners, folder, workers=1, laws=None, measure=None, mirror=None):
+def batch(bench, cell, netlist, corners, folder, workers=1, laws=None, measure=None, mirror=None, base=None):
     """The engine batch of a cell's contribution runs, its groups and each group's source run."""
     laws = laws or {kind: kit.mismatch_law(kind) for kind in kit.DEVICES}
     devices = engine.cell_devices(netlist, cell)
     groups = find_groups(devices, laws)
     ran, sources = halves(groups, mirror) if mirror else (groups, None)
     runs = engine.Batch(bench, cell, netlist, corners, run_count(ran), folder, workers=workers, laws=laws,
-                        measure=measure, shifts=run_shifts(ran, len(devices)))
+                        measure=measure, shifts=run_shifts(ran, len(devices), base))
     return runs, groups, sources
 
 
-def run(bench, cell, netlist, corners, folder, workers=1, laws=None, measure=None, progress=None, mirror=None):
+def run(bench, cell, netlist, corners, folder, workers=1, laws=None, measure=None, progress=None, mirror=None,
+        base=None):
     """Groups, {corner: figures by run of every group}, CPU seconds by corner and wall seconds."""
-    runs, groups, sources = batch(bench, cell, netlist, corners, folder, workers, laws, measure, mirror)
+    runs, groups, sources = batch(bench, cell, netlist, corners, folder, workers, laws, measure, mirror, base)
     result = engine.run_batch(runs, progress)
     figures = result.figures
     if sources is not None:

@@ -80,6 +80,7 @@ class Problem:
     grouped: bool = False
     mirror: object = None
     ranked: tuple = ()
+    imbalance: tuple = ()     # (group or device, volts) added to the threshold in nominal and contribution runs
 
 
 @dataclass(frozen=True)
@@ -300,10 +301,30 @@ def best_trials(trials):
 ZERO_LAWS = {kind: kit.Law(kind, 0.0) for kind in kit.DEVICES}
 
 
+def imbalance_shifts(problem, netlist):
+    """Threshold shift of every device of the netlist from the problem's imbalance, or None without one."""
+    if not problem.imbalance:
+        return None
+    devices = engine.cell_devices(netlist, problem.cell)
+    shifts = np.zeros(len(devices))
+    for target, volts in problem.imbalance:
+        chosen = [index for index, device in enumerate(devices)
+                  if (group_of(device.path.split(".")[-1])[0] if problem.grouped
+                      else device.path.split(".")[-1].upper()) == target]
+        if not chosen:
+            raise OptimiseError(f"imbalance: no {target} in {problem.cell}")
+        shifts[chosen] += volts
+    return shifts
+
+
 def engine_run(problem, netlist, corners, samples, seed, workers, folder, laws=None):
-    """{corner: [figures of each sample]} and CPU seconds from padra.engine."""
+    """{corner: [figures of each sample]} and CPU seconds from padra.engine.
+
+    A run without mismatch (laws given) carries the problem's imbalance."""
+    base = imbalance_shifts(problem, netlist) if laws is not None else None
     batch = engine.Batch(problem.bench, problem.cell, netlist, list(corners), samples, Path(folder),
-                         seed=seed, workers=workers, laws=laws)
+                         seed=seed, workers=workers, laws=laws,
+                         shifts=None if base is None else (lambda sample: base))
     result = engine.run_batch(batch)
     return result.figures, sum(result.cpu.values())
 
@@ -311,7 +332,7 @@ def engine_run(problem, netlist, corners, samples, seed, workers, folder, laws=N
 def linear_run(problem, netlist, corners, workers, folder):
     """{corner: {row: linear Estimate}} from padra.contributions, CPU seconds and bench runs."""
     groups, figures, cpu, _ = con.run(problem.bench, problem.cell, netlist, list(corners), Path(folder), workers,
-                                      mirror=problem.mirror)
+                                      mirror=problem.mirror, base=imbalance_shifts(problem, netlist))
     estimates = {corner.name: {row.name: con.estimate(groups, figures[corner.name], row.figure)
                                for row in problem.rows if corner.name in row.corners} for corner in corners}
     return estimates, sum(cpu.values()), con.runs_a_corner(groups, problem.mirror) * len(corners)

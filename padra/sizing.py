@@ -74,6 +74,13 @@ SENSE_VARIABLES = (
     optimise.Variable("tail_n", 1,     6,     (("XTAIL", "fingers"),), step=1),
 )
 
+# The schematic is exactly symmetric, and the offset search's first step puts
+# no input on it, so without mismatch a small amplifier can sit on its
+# metastable point past the end of the step. Nominal and contribution runs
+# therefore raise the BL-side input threshold by 0.1 mV, under a fifth of
+# the search's 0.5 mV step.
+SENSE_IMBALANCE = (("XINL", 1e-4),)
+
 # The schematic's mirror: nets swapped between the halves, and each figure's
 # mirror figure with its sign
 SENSE_MIRROR = con.Mirror({"BL": "BLB", "BLB": "BL", "DL": "DR", "DR": "DL", "XA": "XB", "XB": "XA",
@@ -95,7 +102,7 @@ def sense_problem(datasheet, root):
             raise optimise.OptimiseError(f"{path} missing: run make netlists benches")
     problem = optimise.Problem("sense_amp", engine.read_bench(deck, "sense"), netlist.read_text(), SENSE_VARIABLES,
                                rows, tuple(spec.read_corners(datasheet)), "-resolution_ns", {}, grouped=True,
-                               mirror=SENSE_MIRROR, ranked=("sa_offset",))
+                               mirror=SENSE_MIRROR, ranked=("sa_offset",), imbalance=SENSE_IMBALANCE)
     drawn, _ = optimise.drawn_sizes(problem)
     start = {}
     for variable in SENSE_VARIABLES:

@@ -408,3 +408,29 @@ def test_the_report_names_the_judging_method_and_both_worst_corners(tmp_path):
     # the screen's worst corner is ss, the 500-sample worst is tt
     assert re.search(r"sa_offset\s+ss_1v62_125, tt_1v80_27\s+ss_1v62_125\s+tt_1v80_27\s+no", text)
     assert "input capacitance" in text and "study alone" in text
+
+# -----------------------------------------------------------------------------
+# Imbalance of runs without mismatch
+# -----------------------------------------------------------------------------
+
+def test_the_imbalance_raises_the_bl_input_fingers_only():
+    found = problem(imbalance=sizing.SENSE_IMBALANCE)
+    shifts = optimise.imbalance_shifts(found, AMPLIFIER)
+    names = [device.path.split(".")[-1] for device in engine.cell_devices(AMPLIFIER, "sense_amp")]
+    assert {name: shift for name, shift in zip(names, shifts) if shift} == {"xinl1": 1e-4, "xinl2": 1e-4}
+    assert optimise.imbalance_shifts(problem(), AMPLIFIER) is None
+
+
+def test_an_imbalance_on_a_missing_group_fails():
+    with pytest.raises(optimise.OptimiseError, match="no XNONE"):
+        optimise.imbalance_shifts(problem(imbalance=(("XNONE", 1e-4),)), AMPLIFIER)
+
+
+def test_contribution_runs_carry_the_imbalance_in_every_run():
+    groups, ran, _ = halves()
+    base = np.zeros(18)
+    base[2] = 1e-4
+    shifts = con.run_shifts(ran, 18, base)
+    assert shifts(0)[2] == 1e-4 and np.count_nonzero(shifts(0)) == 1
+    up = shifts(1)
+    assert up[2] == 1e-4 and up[0] == pytest.approx(ran[0].finger_sigma)
