@@ -72,6 +72,8 @@ Before the sizing loop existed, the first cut (pull-down 0.64/0.15 um, pull-up a
 
 The longer pass gate (0.175 um) lets the pull-down shrink to 0.63 um while read SNM keeps 200.3 mV at sf, 1.62 V, 125 C (500 samples). The write margin binds, 272.2 mV at fs, 1.62 V, 125 C, 4.2 mV beyond the 1.5 sigma band. The read current at tt, 1.8 V, 27 C is 121 uA against 136 uA for the first drawn sizes, but the sigma of the bit-line swing fell further (6.5 against 10.9 mV at ss with a 50 ps delay), so the WL-to-SAE delay came out shorter than before (doc/sense_amp.rst, section 6). The study took 45 minutes of wall time on 2 cores, over its 30 minute goal, of which the 500-sample verification, the aged read and the sign-off runs took about 11.
 
+The loop now screens each trial by its mismatch contributions before any Monte Carlo (doc/engine.rst, section 7). A trial is measured with its 60 samples only when the linear estimates place every row inside its band at the row's screen corners, and a trial outside is judged by the linear estimates alone. The same study was run again with the screen and the same seed, `padra size signoff/sram.limits.toml --workers 2 --output build/padra/sram_screened.toml --report runs/size_screened.rst` on commit c60f9af, pinned to 2 cores (`taskset -c 2,3`) while other runs shared the machine. It took 2213 s of wall time against 2703 s, and the study without its verification took 1520 s against about 2040 s. Four trials were judged by the contributions and never sampled. Among them is trial 6, whose 60-sample run had failed before on a butterfly with one crossing, and whose linear read SNM now lies 130 mV outside its band. The first eight trials are the same points as before, but the screen's margins of the rejected trials differ from the Monte Carlo margins, so TPE went another way from trial 8. The screened study proposes its own trial 12 (pull-down 0.670/0.150 um, pass gate 0.430/0.215 um, pull-up 0.420/0.165 um, 6.1110 um2 against 6.1362 um2), which held the band over 500 samples and met every row in `signoff sim` on its extracted cell. The drawn cell keeps the sizes of proposals/sram.toml, and runs/size_screened.rst records the screened study.
+
 3. Layout
 =========
 

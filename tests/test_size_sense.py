@@ -434,3 +434,20 @@ def test_contribution_runs_carry_the_imbalance_in_every_run():
     assert shifts(0)[2] == 1e-4 and np.count_nonzero(shifts(0)) == 1
     up = shifts(1)
     assert up[2] == 1e-4 and up[0] == pytest.approx(ran[0].finger_sigma)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_binding_sigma_is_that_of_the_least_margin_in_either_order(order):
+    found = [("ss_1v62_125", con.Estimate(0.0, 5.0, ())), ("tt_1v80_27", con.Estimate(8.0, 3.0, ()))]
+    sigmas = optimise.binding_sigmas((OFFSET,), {"sa_offset": dict(found[k] for k in order)})
+    # margins 30 - 22.5 = 7.5 and 30 - 8 - 13.5 = 8.5
+    assert sigmas == {"sa_offset": 5.0}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_nominal_corners_are_those_of_least_nominal_margin_in_either_order(order):
+    row = spec.Row("read_snm", "bitcell", "read_snm_mv", 60.0, None,
+                   tuple(CORNERS[k].name for k in order), "3sigma")
+    nominal = {"tt_1v80_27": {"read_snm_mv": 300.0}, "ss_1v62_125": {"read_snm_mv": 200.0},
+               "sf_1v98_125": {"read_snm_mv": 250.0}}
+    assert optimise.nominal_corners(row, nominal, 2) == ["ss_1v62_125", "sf_1v98_125"]
