@@ -165,14 +165,14 @@ def signoff_check(root, proposal, rows, folder, samples=20):
     return bounds
 
 
-def signoff_met(rows, bounds):
-    met = True
+def signoff_missed(rows, bounds):
+    """The first sign-off bound past its row's limit, as text, or an empty string."""
     for row in rows:
-        for values in bounds[row.name].values():
+        for corner, values in bounds[row.name].items():
             for value in values:
                 if (row.minimum is not None and value < row.minimum) or (row.maximum is not None and value > row.maximum):
-                    met = False
-    return met
+                    return f"{row.name} at {corner} ({value:.3f} against {characterise.limit_text(row)})"
+    return ""
 
 # -----------------------------------------------------------------------------
 # Bit-line figures of the amplifier
@@ -253,10 +253,13 @@ def bitline_text(record):
 # -----------------------------------------------------------------------------
 
 def proposal_of(problem, trial, summaries, command):
+    """The proposal of a trial; without summaries it holds the devices only."""
     _, kinds = optimise.drawn_sizes(problem)
     devices = [DeviceSize(problem.cell, name, kinds[name], size[0], size[1], size[2] if len(size) > 2 else 1,
                           f"sizing loop, trial {trial.number} of the study", problem.corners[0].name)
                for name, size in sorted(trial.sizes.items())]
+    if summaries is None:
+        return Proposal(command, "sizing loop", devices, [])
     rows = []
     for row in problem.rows:
         corner, _ = characterise.worst_corner(row, summaries[row.name])
@@ -401,10 +404,10 @@ def report(path, command, problem, settings, trials, chosen, summaries, verify_s
     else:
         sizes = ", ".join(f"{name} {size_text(size)}" for name, size in sorted(chosen.sizes.items()))
         lines += [f"Trial {chosen.number} is proposed ({sizes} um, area {chosen.area:.4f} um2). "
-                  f"padra.engine ran {verify_samples} samples on the schematic at every corner of each row, and "
-                  f"``signoff sim {CONFIG} {problem.rows[0].bench} --corner CORNER --samples 20`` ran on the "
-                  "extracted cell of a copy of the project with the proposal applied. The table gives both; the "
-                  "guard band holds where the margin is at least 0.", ""]
+                  f"``signoff sim {CONFIG} {problem.rows[0].bench} --corner CORNER --samples 20`` ran first on the "
+                  "extracted cell of a copy of the project with the proposal applied, and then padra.engine ran "
+                  f"{verify_samples} samples on the schematic at every corner of each row. The table gives both; "
+                  "the guard band holds where the margin is at least 0.", ""]
         header = ["row", "corner", "mean", "sigma", "mean -/+ 3 sigma", "guard margin", "signoff 20"]
         table = []
         for row in problem.rows:
@@ -485,7 +488,15 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
     simulations = sum(trial.runs for trial in trials)
 
     chosen, summaries, bounds, refused, aged_found, bitlines = None, {}, {}, [], {}, None
+    # signoff sim first: 20 extracted samples a corner cost minutes, the 500-sample verification most of an hour
     for candidate in optimise.best_trials(trials):
+        print(f"padra size: signoff sim of trial {candidate.number}", file=progress, flush=True)
+        sized = proposal_of(problem, candidate, None, command)
+        bounds = signoff_check(root, sized, problem.rows, folder / "copy")
+        missed = signoff_missed(problem.rows, bounds)
+        if missed:
+            refused.append((candidate.number, f"signoff sim on the extracted cell missed {missed}"))
+            continue
         print(f"padra size: verifying trial {candidate.number}", file=progress, flush=True)
         summaries, seconds = verify(problem, candidate, verify_samples, settings.workers,
                                     folder / f"verify_{candidate.number:03d}", settings.seed + 1)
@@ -509,16 +520,10 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
                 refused.append((candidate.number, f"{aged_limits.name} missed the guard band by "
                                                   f"{-aged_margin:.1f} over {aged_samples} samples (--aged)"))
                 continue
-        proposal = proposal_of(problem, candidate, summaries, command)
-        print(f"padra size: signoff sim of trial {candidate.number}", file=progress, flush=True)
-        bounds = signoff_check(root, proposal, problem.rows, folder / "copy")
-        if not signoff_met(problem.rows, bounds):
-            refused.append((candidate.number, "signoff sim on the extracted cell missed a row"))
-            continue
         chosen = candidate
         if cell == "sense_amp":
             print("padra size: bit-line figures of the drawn and the proposed amplifier", file=progress, flush=True)
-            bitlines = bitline_record(root, problem, proposal, folder)
+            bitlines = bitline_record(root, problem, sized, folder)
         break
 
     plot = Path(report_path).with_name(Path(report_path).stem + "_trials.png")

@@ -451,3 +451,22 @@ def test_nominal_corners_are_those_of_least_nominal_margin_in_either_order(order
     nominal = {"tt_1v80_27": {"read_snm_mv": 300.0}, "ss_1v62_125": {"read_snm_mv": 200.0},
                "sf_1v98_125": {"read_snm_mv": 250.0}}
     assert optimise.nominal_corners(row, nominal, 2) == ["ss_1v62_125", "sf_1v98_125"]
+
+
+@pytest.mark.parametrize("bounds, missed", [
+    ({"sa_offset": {"tt_1v80_27": [-29.99, 29.99]}, "sa_resolution": {"ss_1v62_125": [0.999]}}, ""),
+    ({"sa_offset": {"tt_1v80_27": [-30.01, 29.99]}, "sa_resolution": {"ss_1v62_125": [0.999]}}, "sa_offset at tt"),
+    ({"sa_offset": {"tt_1v80_27": [-29.99, 30.01]}, "sa_resolution": {"ss_1v62_125": [0.999]}}, "sa_offset at tt"),
+    ({"sa_offset": {"tt_1v80_27": [-29.99, 29.99]}, "sa_resolution": {"ss_1v62_125": [1.001]}}, "sa_resolution"),
+])
+def test_a_sign_off_bound_just_past_a_limit_refuses_the_trial(bounds, missed):
+    found = sizing.signoff_missed((OFFSET, DELAY), bounds)
+    assert (found == "") == (missed == "") and found.startswith(missed)
+
+
+def test_a_trial_without_summaries_proposes_its_devices_only():
+    sizes, _ = optimise.drawn_sizes(problem())
+    trial = optimise.Trial(3, dict(START), sizes)
+    proposal = sizing.proposal_of(problem(), trial, None, "padra size")
+    assert proposal.rows == [] and {device.name for device in proposal.devices} == set(sizes)
+    assert next(device for device in proposal.devices if device.name == "XINL").fingers == 2
