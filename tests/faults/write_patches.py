@@ -8,6 +8,7 @@
 
 import difflib
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -60,7 +61,7 @@ def diff(path, old, new):
 
 
 def heading(lines):
-    return "\n".join(lines) + "\n\n"
+    return textwrap.fill(" ".join(lines), 79) + "\n\n"
 
 # -----------------------------------------------------------------------------
 # Patches
@@ -92,10 +93,9 @@ def sense_input_patch():
     return heading([
         "Deliberate test bug, written by tests/faults/write_patches.py from the drawn",
         f"schematic: shrinks the {len(fingers)} fingers of the input device on BL ({fingers[0]} to",
-        f"{fingers[-1]}) of the sense amplifier from {drawn:.3f} to {on_grid(INPUT_FACTOR * drawn):.3f} um, "
-        f"{INPUT_FACTOR:g} of their",
-        "drawn width on the 5 nm grid, which weakens that side of the input pair. It is",
-        "meant to fail spec:sa_offset on this copy.",
+        f"{fingers[-1]}) of the sense amplifier from {drawn:.3f} to {on_grid(INPUT_FACTOR * drawn):.3f} um,",
+        f"{INPUT_FACTOR:g} of their drawn width on the 5 nm grid, which weakens that side of the",
+        "input pair. It is meant to fail spec:sa_offset on this copy.",
     ]) + diff(path, old, new)
 
 
