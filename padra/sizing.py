@@ -166,12 +166,23 @@ def signoff_check(root, proposal, rows, folder, samples=20):
 
 
 def signoff_missed(rows, bounds):
-    """The first sign-off bound past its row's limit, as text, or an empty string."""
+    """The first row and corner whose sign-off figures miss the guard band, as text, or an empty string.
+
+    The sign-off gives mean minus and plus 3 sigma of its samples, so its
+    mean and sigma follow from the two, and the guard band of the loop is
+    held on them as on the engine's figures.
+    """
     for row in rows:
         for corner, values in bounds[row.name].items():
-            for value in values:
-                if (row.minimum is not None and value < row.minimum) or (row.maximum is not None and value > row.maximum):
-                    return f"{row.name} at {corner} ({value:.3f} against {characterise.limit_text(row)})"
+            if len(values) != 2:
+                raise optimise.OptimiseError(f"signoff sim gave {len(values)} bounds of {row.name} at {corner}, "
+                                             "2 expected")
+            low, high = sorted(values)
+            found = characterise.Summary(0, (low + high) / 2, (high - low) / 6)
+            margin = optimise.guard_margin(row, found)
+            if margin < 0:
+                return (f"{row.name} at {corner} ({characterise.bound_text(row, found)} against "
+                        f"{characterise.limit_text(row)}, {-margin:.3f} inside the {optimise.GUARD} sigma band)")
     return ""
 
 # -----------------------------------------------------------------------------
@@ -495,7 +506,7 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
         bounds = signoff_check(root, sized, problem.rows, folder / "copy")
         missed = signoff_missed(problem.rows, bounds)
         if missed:
-            refused.append((candidate.number, f"signoff sim on the extracted cell missed {missed}"))
+            refused.append((candidate.number, f"signoff sim on the extracted cell held no guard band for {missed}"))
             continue
         print(f"padra size: verifying trial {candidate.number}", file=progress, flush=True)
         summaries, seconds = verify(problem, candidate, verify_samples, settings.workers,

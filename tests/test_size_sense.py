@@ -453,15 +453,26 @@ def test_nominal_corners_are_those_of_least_nominal_margin_in_either_order(order
     assert optimise.nominal_corners(row, nominal, 2) == ["ss_1v62_125", "sf_1v98_125"]
 
 
-@pytest.mark.parametrize("bounds, missed", [
-    ({"sa_offset": {"tt_1v80_27": [-29.99, 29.99]}, "sa_resolution": {"ss_1v62_125": [0.999]}}, ""),
-    ({"sa_offset": {"tt_1v80_27": [-30.01, 29.99]}, "sa_resolution": {"ss_1v62_125": [0.999]}}, "sa_offset at tt"),
-    ({"sa_offset": {"tt_1v80_27": [-29.99, 30.01]}, "sa_resolution": {"ss_1v62_125": [0.999]}}, "sa_offset at tt"),
-    ({"sa_offset": {"tt_1v80_27": [-29.99, 29.99]}, "sa_resolution": {"ss_1v62_125": [1.001]}}, "sa_resolution"),
+# Sign-off bounds of mean -/+ 3 sigma; the band needs 1.5 sigma more
+@pytest.mark.parametrize("offset, resolution, missed", [
+    ((-19.99, 19.99), (0.9, 0.979), ""),
+    ((-20.01, 19.99), (0.9, 0.979), "sa_offset at tt"),
+    ((-19.99, 20.01), (0.9, 0.979), "sa_offset at tt"),
+    ((-19.99, 19.99), (0.9, 0.9801), "sa_resolution"),
+    ((-19.99, 19.99), (0.979, 0.9), ""),
 ])
-def test_a_sign_off_bound_just_past_a_limit_refuses_the_trial(bounds, missed):
+def test_a_sign_off_bound_just_inside_the_band_refuses_the_trial(offset, resolution, missed):
+    # at the band the offset is 0 +- 20 mV (30 mV is 4.5 sigma) and the
+    # resolution's upper bound plus 1.5 sigma is 1 ns
+    bounds = {"sa_offset": {"tt_1v80_27": list(offset)}, "sa_resolution": {"ss_1v62_125": list(resolution)}}
     found = sizing.signoff_missed((OFFSET, DELAY), bounds)
     assert (found == "") == (missed == "") and found.startswith(missed)
+
+
+@pytest.mark.parametrize("values", [[0.9], [0.9, 0.95, 0.98]])
+def test_sign_off_figures_other_than_two_bounds_fail(values):
+    with pytest.raises(optimise.OptimiseError, match="2 expected"):
+        sizing.signoff_missed((DELAY,), {"sa_resolution": {"ss_1v62_125": values}})
 
 
 def test_a_trial_without_summaries_proposes_its_devices_only():
