@@ -166,3 +166,38 @@ a garbled figure file, an ngspice error in the log    the run fails
 the command on one corner with 3 Monte Carlo samples  a report with every row's groups and the comparison
 --monte-carlo 1 or below 0, no worker                 refused
 ===================================================== ========================================================
+
+8. The screen of the sizing loop
+================================
+
+8.1 Method
+----------
+
+padra.optimise screens every trial of `padra size` in three steps. The bench first runs once at each of the eight corners without mismatch. The trial's mismatch contributions (section 7) then run at each row's screen corners, and the row's linear mean and sigma give its guard margin there. Only a trial that the contributions place inside every band is measured with Monte Carlo at the same corners, and then the Monte Carlo margins judge it. A trial outside a band keeps its linear margins, which Optuna's constraint sees as it sees Monte Carlo margins. The report of the study names, for each trial, the method that judged it.
+
+A row's screen corners are the two corners of least nominal margin, except for sa_offset. The offset's nominal value lies inside the 0.5 mV bisection step of zero at every corner, so it cannot rank them. Its screen corners are the two of largest absolute mean plus 3 linear sigma, from contributions at all eight corners of the first trial that runs them (trial 0, the drawn amplifier), and every later trial is screened there. The corners of equal margin keep the order of the specification.
+
+The amplifier's schematic is two mirror images, so one side of each mirrored pair of groups is run (XINL, XNL, XPL, XPCL, XON, XOP, and the tail and the dummies, which are their own mirrors). The other side's runs are the same runs seen in the mirror. The offset changes sign, resolution_bl_ns and resolution_blb_ns swap, and a figure without a mirror entry is left out, so estimating it fails. A corner then takes 17 bench runs instead of 29. The groups must be each other's mirror image by their nets and equal in size and finger count, or the runs fail. An extracted netlist is not exactly symmetric and is always run whole.
+
+The bench's offset search starts with no input at all. Without mismatch a symmetric amplifier then sits on its metastable point, and a small one had not resolved at the end of the 6 ns step (2 of the first 9 trials of a first study). The runs without mismatch, nominal and contribution runs, therefore raise the threshold of the BL-side input fingers by 0.1 mV, a fifth of the search's step. The Monte Carlo runs and the verification carry no such shift.
+
+8.2 Tests
+---------
+
+tests/test_size_sense.py checks the screen in the cases below, with a toy linear method and Monte Carlo where a simulation is not the point.
+
+=========================================================== ================================================
+case                                                        expected
+=========================================================== ================================================
+each variable at its bounds and one step past each          accepted, refused
+an odd input finger count, a garbled value                  refused
+a trial whose linear margin is 0.01 inside the band         Monte Carlo at its screen corners, judged by it
+a trial whose linear margin is 0.01 outside the band        judged by the contributions, no Monte Carlo run
+a later trial                                               screened at the first trial's corners
+two corners (0.1 mV, 4.3 mV and 0.4 mV, 3.6 mV), both orders the first
+a layout generator that writes no GDS                       a failed trial, never best
+mirrored runs                                               offset sign flipped, polarities swapped
+a cell without its mirror image, or of unequal mirror       refused
+sign-off bounds just inside and just past the guard band    accepted, refused
+=========================================================== ================================================
+

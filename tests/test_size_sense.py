@@ -481,3 +481,15 @@ def test_a_trial_without_summaries_proposes_its_devices_only():
     proposal = sizing.proposal_of(problem(), trial, None, "padra size")
     assert proposal.rows == [] and {device.name for device in proposal.devices} == set(sizes)
     assert next(device for device in proposal.devices if device.name == "XINL").fingers == 2
+
+
+def test_the_first_cut_sizes_the_bit_cell_only(capsys):
+    from padra import cli
+    assert cli.main(["size", str(LIMITS), "--cell", "sense_amp", "--first-cut"]) == 2
+    assert "bit cell only" in capsys.readouterr().err
+
+
+def test_an_unknown_cell_is_refused_by_the_command():
+    from padra import cli
+    with pytest.raises(SystemExit):
+        cli.main(["size", str(LIMITS), "--cell", "nokit_cell"])
