@@ -255,9 +255,9 @@ def bitline_text(record):
         capacitance, swing, lows = record[name]
         table.append([name, f"{capacitance:.2f}", f"{swing.mean:.2f}", f"{swing.sigma:.2f}", f"{swing.low:.2f}",
                       f"{min(lows):.1f}", f"{sum(lows) / len(lows):.1f}"])
-    return characterise.rst_table(["amplifier", "input capacitance fF", "swing mean mV", "swing sigma mV",
-                                   "swing mean - 3 sigma mV", "high-line low, least mV", "high-line low, mean mV"],
-                                  table) + [""]
+    return lines + characterise.rst_table(["amplifier", "input capacitance fF", "swing mean mV", "swing sigma mV",
+                                           "swing mean - 3 sigma mV", "high-line low, least mV",
+                                           "high-line low, mean mV"], table) + [""]
 
 # -----------------------------------------------------------------------------
 # Proposal and report

@@ -408,6 +408,7 @@ def test_the_report_names_the_judging_method_and_both_worst_corners(tmp_path):
     # the screen's worst corner is ss, the 500-sample worst is tt
     assert re.search(r"sa_offset\s+ss_1v62_125, tt_1v80_27\s+ss_1v62_125\s+tt_1v80_27\s+no", text)
     assert "input capacitance" in text and "study alone" in text
+    assert re.search(r"The table below gives the amplifier's load on the bit lines.*\n\n=+ ", text)
 
 # -----------------------------------------------------------------------------
 # Imbalance of runs without mismatch
