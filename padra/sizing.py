@@ -144,24 +144,33 @@ def project_copy(root, folder):
     return folder
 
 
-def signoff_check(root, proposal, rows, folder, samples=20):
-    """{row: {corner: bound}} of signoff sim on the extracted cell with the proposal applied to a copy."""
+def signoff_check(root, proposal, rows, folder, samples=20, first=()):
+    """{row: {corner: bounds}} of signoff sim on the extracted cell with the proposal applied to a copy.
+
+    The corners in first run first, and the check stops at the first corner
+    whose figures miss the guard band, so a refused trial costs few runs.
+    """
     copy = built_copy(root, folder, proposal)
     environment = tool_environment()
+    values = copy / "build" / "signoff" / f"sram.sim.{rows[0].bench}" / "spec" / "values.csv"
     bounds = {row.name: {} for row in rows}
-    for corner in sorted({corner for row in rows for corner in row.corners}):
+    corners = sorted({corner for row in rows for corner in row.corners})
+    for corner in [name for name in first if name in corners] + [name for name in corners if name not in first]:
         command = ["signoff", "sim", CONFIG, rows[0].bench, "--corner", corner, "--samples", str(samples)]
+        values.unlink(missing_ok=True)
         result = subprocess.run(command, cwd=copy, env=environment, capture_output=True, text=True)
-        if result.returncode != 0:
+        # exit status 1 is a missed row, whose figures are still written
+        if result.returncode not in (0, 1) or not values.is_file():
             raise optimise.OptimiseError(f"{' '.join(command)}: exit status {result.returncode}\n"
                                          f"{(result.stdout + result.stderr)[-2000:]}")
-        found = characterise.read_signoff_values(copy / "build" / "signoff" / f"sram.sim.{rows[0].bench}"
-                                                 / "spec" / "values.csv")
+        found = characterise.read_signoff_values(values)
         for row in rows:
             if corner in row.corners:
                 if (row.name, corner) not in found:
                     raise optimise.OptimiseError(f"signoff sim gave no {row.name} at {corner}")
                 bounds[row.name][corner] = [value for value, _ in found[(row.name, corner)]]
+        if signoff_missed(rows, bounds):
+            break
     return bounds
 
 
@@ -503,7 +512,8 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
     for candidate in optimise.best_trials(trials):
         print(f"padra size: signoff sim of trial {candidate.number}", file=progress, flush=True)
         sized = proposal_of(problem, candidate, None, command)
-        bounds = signoff_check(root, sized, problem.rows, folder / "copy")
+        bounds = signoff_check(root, sized, problem.rows, folder / "copy",
+                               first=[corner for found in candidate.summaries.values() for corner in found])
         missed = signoff_missed(problem.rows, bounds)
         if missed:
             refused.append((candidate.number, f"signoff sim on the extracted cell held no guard band for {missed}"))

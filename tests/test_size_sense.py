@@ -5,6 +5,7 @@
 import math
 import re
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -494,3 +495,70 @@ def test_an_unknown_cell_is_refused_by_the_command():
     from padra import cli
     with pytest.raises(SystemExit):
         cli.main(["size", str(LIMITS), "--cell", "nokit_cell"])
+
+# -----------------------------------------------------------------------------
+# Sign-off check of a candidate
+# -----------------------------------------------------------------------------
+# A stand-in signoff on PATH writes values.csv for the corner it is given,
+# from a table of bounds, and exits as told.
+
+FAKE_SIGNOFF = """#!/usr/bin/env python3
+import json, sys
+from dataclasses import replace
+from pathlib import Path
+table = json.loads(Path("table.json").read_text())
+corner = sys.argv[sys.argv.index("--corner") + 1]
+Path("calls.txt").open("a").write(corner + "\\n")
+entry = table[corner]
+if entry["values"]:
+    folder = Path("build/signoff/sram.sim.sense/spec")
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["row,where,value,unit,netlist"]
+    for row, values in entry["values"].items():
+        lines += [f'{row},"{corner}, 3sigma of 20 samples",{value},x,layout' for value in values]
+    (folder / "values.csv").write_text("\\n".join(lines) + "\\n")
+sys.exit(entry["status"])
+"""
+
+
+def fake_check(tmp_path, monkeypatch, table):
+    import json
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    (copy / "table.json").write_text(json.dumps(table))
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "signoff").write_text(FAKE_SIGNOFF)
+    (tools / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(sizing, "built_copy", lambda root, folder, proposal: copy)
+    monkeypatch.setattr(sizing, "tool_environment", lambda: dict(os.environ))
+    rows = (replace(OFFSET, corners=("tt_1v80_27", "ss_1v62_125")), DELAY)
+    return rows, copy
+
+
+def test_a_missed_row_stops_the_check_at_its_corner(tmp_path, monkeypatch):
+    rows, copy = fake_check(tmp_path, monkeypatch, {
+        "ss_1v62_125": {"status": 1, "values": {"sa_offset": [-10, 10], "sa_resolution": [0.9, 1.05]}},
+        "tt_1v80_27": {"status": 0, "values": {"sa_offset": [-10, 10]}}})
+    bounds = sizing.signoff_check(tmp_path, None, rows, tmp_path / "unused", first=["ss_1v62_125"])
+    assert (copy / "calls.txt").read_text().split() == ["ss_1v62_125"]
+    assert bounds["sa_resolution"] == {"ss_1v62_125": [0.9, 1.05]}
+    assert sizing.signoff_missed(rows, bounds).startswith("sa_resolution at ss_1v62_125")
+
+
+def test_a_met_candidate_runs_every_corner(tmp_path, monkeypatch):
+    rows, copy = fake_check(tmp_path, monkeypatch, {
+        "ss_1v62_125": {"status": 0, "values": {"sa_offset": [-10, 10], "sa_resolution": [0.6, 0.7]}},
+        "tt_1v80_27": {"status": 0, "values": {"sa_offset": [-10, 10]}}})
+    bounds = sizing.signoff_check(tmp_path, None, rows, tmp_path / "unused")
+    assert sorted((copy / "calls.txt").read_text().split()) == ["ss_1v62_125", "tt_1v80_27"]
+    assert sizing.signoff_missed(rows, bounds) == ""
+
+
+@pytest.mark.parametrize("status, values", [(1, {}), (2, {"sa_offset": [-10, 10], "sa_resolution": [0.6, 0.7]})])
+def test_a_sign_off_that_ends_without_figures_or_in_error_fails(tmp_path, monkeypatch, status, values):
+    rows, _ = fake_check(tmp_path, monkeypatch, {"ss_1v62_125": {"status": status, "values": values},
+                                                 "tt_1v80_27": {"status": 0, "values": {"sa_offset": [-1, 1]}}})
+    with pytest.raises(optimise.OptimiseError, match="exit status"):
+        sizing.signoff_check(tmp_path, None, rows, tmp_path / "unused", first=["ss_1v62_125"])
