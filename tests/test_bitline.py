@@ -27,6 +27,8 @@ ROWS    = 16
 # I t / C leaves out the WL edge, over which the pass gate is still turning
 # on, and the SAE edge, which kicks both bit lines before the sample; both
 # make it read high. 25 % still catches a factor of 2; 15 % is not met.
+# Q / C takes the charge that one cell draws under the bench's own word line,
+# so it leaves out only the SAE kick and the fall of the bit line.
 HAND_TOLERANCE   = 0.25
 TIGHT_TOLERANCE  = 0.15
 
@@ -224,3 +226,43 @@ def test_bit_cell_bench_read_current_against_operating_point(hand_estimate, tmp_
     bench = measure.bitcell(tmp_path)["read_ua"] * 1e-6
     print(f"bench read current {1e6 * bench:.2f} uA, operating point {1e6 * read:.2f} uA")
     assert bench == pytest.approx(read, rel=READ_TOLERANCE)
+
+
+def bench_line(deck, pattern):
+    found = [line for line in deck.splitlines() if re.match(pattern, line)]
+    if len(found) != 1:
+        pytest.fail(f"{BENCH}: {len(found)} lines match {pattern!r}, 1 expected")
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def charge_estimate(hand_estimate, tmp_path_factory):
+    """(estimate, bench swing) in volts, from the differential charge that one
+    cell draws from its held bit lines under the bench's word line and SAE."""
+    estimate, swing, read = hand_estimate
+    capacitance = read * delay() / estimate
+    bench = require(BENCH).read_text()
+    word_line = bench_line(bench, r"^Vwl0 wl0 0 pwl\(")
+    enable = bench_line(bench, r"^Vsae sae 0 pwl\(")
+    deck = header("charge of one reading cell") + [
+        "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        "xread rbl rblb wl0 vdd vss sram_cell", "Vrbl rbl 0 {vdd}", "Vrblb rblb 0 {vdd}",
+        word_line, enable, f".param t_wl_sae={1e12 * delay():.0f}p",
+        ".ic v(xread.q)=0 v(xread.qb)={vdd}",
+        ".control", "set num_threads=1", "tran 0.1p 1.5n",
+        "let drawn = i(vrblb) - i(vrbl)",
+        f"meas tran sae_up when v(sae)={VDD / 2} rise=1",
+        "meas tran charge integ drawn from=0 to=sae_up", ".endc", ".end"]
+    log = run_deck("\n".join(deck), tmp_path_factory.mktemp("charge"))
+    found = re.findall(r"^charge\s*=\s*(\S+)", log, re.M)
+    assert len(found) == 1, "ngspice printed no charge"
+    charge = float(found[0])
+    assert charge > 0
+    print(f"charge {1e15 * charge:.3f} fC, bit-line capacitance {1e15 * capacitance:.2f} fF, "
+          f"estimate {1e3 * charge / capacitance:.1f} mV, bench {1e3 * swing:.1f} mV")
+    return charge / capacitance, swing
+
+
+def test_swing_against_charge_and_capacitance(charge_estimate):
+    estimate, swing = charge_estimate
+    assert abs(estimate - swing) <= HAND_TOLERANCE * swing
