@@ -79,15 +79,15 @@ tests/test_engine.py         draws read back after the whole bench equal nominal
                              A sample folder that ngspice cannot enter fails the run, and no sample writes
                              outside its worker's folder. A worker folder whose path holds a double quote,
                              which would end ngspice's cd argument early, is refused before ngspice runs.
-tests/test_engine_sense.py   20 mV of delvto on the BL input fingers moves the offset by +22.5 mV through the
-                             engine and by +23.0 mV through the bench deck, within the search's resolution.
+tests/test_engine_sense.py   20 mV of delvto on the BL input fingers moves the offset by +21.00 mV through
+                             the engine and through the bench deck alike, on the sized amplifier.
 runs/characterise_extracted  the engine's 500-sample figures of the extracted cells beside the sign-off's
                              20-sample figures at every corner.
 ============================ ==============================================================================
 
 In one run of `.venv/bin/python3 -m pytest -s tests/test_engine_kit.py` on the sized cell (doc/sram_cell.rst, section 2.4) the engine gave means of 697.67, 359.16 and 658.12 mV with sigmas of 15.16, 20.87 and 42.60 mV for hold SNM, read SNM and write margin, and the kit gave 695.42, 358.63 and 650.33 mV with 17.30, 18.97 and 37.77 mV. The largest difference of means was 1.4 standard errors (write margin). With the first drawn sizes the same test had given a largest difference of 1.4 standard errors, also of the write margin.
 
-The delvto test of the sense amplifier is 15 % over its 10 % tolerance of 20 mV through both paths. This is a listed miss (xfail) in tests/test_engine_sense.py and tests/test_sense_second_methods.py. A delvto step is not a gate-referred shift in the kit's model, and the input pair's referral factor at tt is 1.15 (datasheet of sense_amp, section 2.2).
+On the sized sense amplifier the delvto test of tests/test_engine_sense.py gives +21.00 mV for 20 mV on the BL input fingers through the engine and through the bench deck alike, within its 10 % tolerance (`.venv/bin/python3 -m pytest -s tests/test_engine_sense.py`). On the hand-sized cell both paths gave 13 to 15 % over the tolerance, and the test was a listed miss (xfail) until the sized cell replaced it. A delvto step is not a gate-referred shift in the kit's model (datasheet of sense_amp, section 5.4).
 
 6. Cost
 =======
@@ -124,24 +124,26 @@ option                  effect
 7.3 Results
 -----------
 
-`padra contributions --extracted --monte-carlo 500 --workers 5` (runs/contributions.rst) set the linear sigma of each row at its worst corner beside 500 engine samples of the same extracted netlist and corner, with the ngspice CPU of both methods from the same run. The table below gives them. The Monte Carlo samples use the run seed of runs/characterise_extracted.rst, so they repeat its figures.
+`padra contributions --extracted --monte-carlo 500 --workers 2` (runs/contributions.rst) set the linear sigma of each row at its worst corner beside 500 engine samples of the same extracted netlist and corner, with the ngspice CPU of both methods from the same run. The table below gives them, for the sized bit cell and the sized sense amplifier. The Monte Carlo samples use the run seed of runs/characterise_extracted.rst, so they repeat its figures.
 
 ============== ============= ============ ============= ========== ============ =============
 row            worst corner  linear sigma Monte Carlo   difference linear CPU   Monte Carlo
                                           sigma                                 CPU
 ============== ============= ============ ============= ========== ============ =============
-hold_snm       sf_1v62_m40   16.84 mV     16.67 mV      +1.0 %     6 s          164 s
-read_snm       sf_1v62_125   19.64 mV     19.05 mV      +3.1 %     5 s          161 s
-write_margin   fs_1v62_125   43.67 mV     43.21 mV      +1.1 %     5 s          135 s
-sa_offset      sf_1v98_125   3.926 mV     4.019 mV      -2.3 %     62 s         929 s
-sa_resolution  ss_1v62_125   0.009 ns     0.010 ns      -4.7 %     63 s         936 s
+hold_snm       sf_1v62_m40   16.84 mV     16.67 mV      +1.0 %     5 s          199 s
+read_snm       sf_1v62_125   19.64 mV     19.05 mV      +3.1 %     5 s          187 s
+write_margin   fs_1v62_125   43.67 mV     43.21 mV      +1.1 %     5 s          204 s
+sa_offset      sf_1v98_125   4.999 mV     4.980 mV      +0.4 %     68 s         1039 s
+sa_resolution  ss_1v62_125   0.011 ns     0.011 ns      +1.0 %     58 s         1027 s
 ============== ============= ============ ============= ========== ============ =============
 
-Every row lies within 10 % of its Monte Carlo sigma, and the linear method found the same worst corner as runs/characterise_extracted.rst for every row. On the schematic cells (`padra contributions --workers 2`, runs/contributions_schematic.rst) the linear sigmas lie within 7 % of the 500-sample sigmas of runs/characterise_schematic.rst at the same corners: 16.85 against 17.15 mV (hold SNM, sf, 1.62 V, -40 C), 19.70 against 21.05 mV (read SNM, sf, 1.62 V, 125 C), 43.71 against 45.26 mV (write margin, fs, 1.62 V, 125 C) and 5.00 against 5.16 mV (offset, ss, 1.62 V, 125 C). Over all eight corners the schematic offset's linear sigma lies within 7.5 % of the Monte Carlo sigma.
+Every row lies within 10 % of its Monte Carlo sigma. For the bit-cell rows and sa_resolution the linear method found the same worst corner as runs/characterise_extracted.rst. For sa_offset it found sf, 1.98 V, 125 C (linear margin 14.25 mV), while the 500 samples of runs/characterise_extracted.rst put the least margin at sf, 1.62 V, 125 C (14.37 mV, against 14.69 mV at sf, 1.98 V, 125 C). The two corners' margins differ by 0.21 mV in the linear method and 0.33 mV in the samples, less than the standard error of a 500-sample mean plus 3 sigma (about 0.5 mV), so neither method can rank them. On the hand-sized amplifier, before the sizing loop, both methods had named sf, 1.98 V, 125 C (linear 3.926 mV against 4.019 mV over 500 samples, -2.3 %).
+
+On the schematic cells (`padra contributions --workers 4`, runs/contributions_schematic.rst) the linear sigmas lie within 7 % of the 500-sample sigmas of runs/characterise_schematic.rst at the same corners: 16.85 against 17.15 mV (hold SNM, sf, 1.62 V, -40 C), 19.70 against 21.05 mV (read SNM, sf, 1.62 V, 125 C), 43.71 against 45.26 mV (write margin, fs, 1.62 V, 125 C) and 6.54 against 6.35 mV (offset, ss, 1.62 V, 125 C). Over all eight corners the schematic offset's linear sigma lies within 6.4 % of the Monte Carlo sigma (-5.2 % at fs, 1.62 V, -40 C to +6.4 % at sf, 1.98 V, 125 C).
 
 The linear CPU of a row is that of its corner's contribution runs, which serve every row of the bench at once. A corner costs 13 runs of the bit-cell bench and 29 of the sense bench, against hundreds of samples.
 
-The write margin is set by the pass gate on the BL side, which holds 82 to 93 % of its variance at every corner. The read SNM is shared by the pull-down and the pass gate of the low node and the pull-down of the high node. The amplifier's offset is set by the latch nfets and the input pair, which together hold 93 % of its variance after extraction (sf, 1.98 V, 125 C) and 89 % on the schematic (ss, 1.62 V, 125 C). The latch nfets' sensitivity is lower in the extracted cell (1.02 to 1.05 against 1.45 on the schematic at ss, 1.62 V, 125 C, from the printed tables of both runs), which is why the extracted offset spreads less.
+The write margin is set by the pass gate on the BL side, which holds 82 to 93 % of its variance at every corner. The read SNM is shared by the pull-down and the pass gate of the low node and the pull-down of the high node. The sized amplifier's offset is set by the latch nfets and the input pair, which together hold 99 % of its variance after extraction (latch nfets 60 %, input pair 39 %, sf, 1.98 V, 125 C) and on the schematic (76 % and 23 %, ss, 1.62 V, 125 C). The latch nfets' sensitivity is lower in the extracted cell (0.75 to 0.78 against 1.12 on the schematic, from the printed tables of both runs at those corners), which is why the extracted offset spreads less. On the hand-sized amplifier the two groups held 93 % after extraction and 89 % on the schematic.
 
 7.4 Tests
 ---------
@@ -201,3 +203,23 @@ a cell without its mirror image, or of unequal mirror       refused
 sign-off bounds just inside and just past the guard band    accepted, refused
 =========================================================== ================================================
 
+
+8.3 Mirrored halves against whole runs
+--------------------------------------
+
+Counting the run side's variance twice is compared once with the whole runs of every group. The linear sigma of sa_offset of the hand-sized amplifier, the loop's trial 0, is set below beside the whole runs of `padra contributions --workers 2` on the same schematic. The halves come from `.venv/bin/python3 doc/sense_amp_halves.py`, which runs the loop's own screen (padra.optimise.linear_run) at all eight corners, on a checkout of commit 44d2f15, whose amplifier is the hand-sized one (395 s of ngspice CPU, 136 bench runs). The whole runs are those of runs/contributions_schematic.rst in the same commit; that file now holds the sized amplifier. The loop's runs carry the 0.1 mV shift of section 8.1 and the whole runs do not, which moves the linear mean from -0.250 to 0.250 mV at most corners.
+
+=========== ============= ============ ==========
+corner      halves (mV)   whole (mV)   difference
+=========== ============= ============ ==========
+tt_1v80_27  4.537         4.551        -0.3 %
+ss_1v62_125 4.968         4.997        -0.6 %
+ff_1v98_m40 3.990         4.021        -0.8 %
+sf_1v62_125 4.479         4.546        -1.5 %
+sf_1v98_125 4.351         4.461        -2.5 %
+sf_1v62_m40 4.405         4.349        +1.3 %
+fs_1v62_125 4.670         4.774        -2.2 %
+fs_1v62_m40 4.236         4.353        -2.7 %
+=========== ============= ============ ==========
+
+The two agree within 2.7 % at every corner. A variance counted once instead of twice would read 29 % low, and a whole side counted twice 41 % high, so either slip would show. The remaining difference is of the size of the 0.5 mV step to which each pair of runs is read (section 7). Both rank ss_1v62_125 and fs_1v62_125 as the two widest corners, the screen corners of the loop.

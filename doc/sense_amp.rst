@@ -20,25 +20,27 @@ VDD      supply    1.8 V rail, also the n-well tie
 VSS      supply    ground, also the substrate tie
 ======== ========= =================================================
 
-Every finger is an instance of its own in the schematic, so the schematic and the extracted netlist draw mismatch for the same devices. The device table is written once, in xschem/sense_amp_sch.py, which writes xschem/sense_amp.sch. The layout generator reads the sizes back from the netlisted schematic. Each row of the table below stands for the BL-side group and its mirror on the BLB side (XINR, XNR, XPR, XPCR, XOBN, XOBP), except for the tail and the dummies.
+Every finger is an instance of its own in the schematic, so the schematic and the extracted netlist draw mismatch for the same devices. The device table is written once, in xschem/sense_amp_sch.py, which writes xschem/sense_amp.sch. The layout generator reads the sizes back from the netlisted schematic. Each row of the table below stands for the BL-side group and its mirror on the BLB side (XINR, XNR, XPR, XPCR, XOBN, XOBP), except for the tail and the dummies. The input pair, the latch and the tail carry the sizes of trial 34 of the sizing loop's study (section 2.5), called the sized cell below. The loop's 500-sample verification refused that trial, so these sizes are not yet a proposal of the loop, and proposals/sense_amp.toml is not written yet. The precharge and output devices keep their hand-drawn sizes, which the loop does not vary.
 
 =============== ========== ============================ ======= ======== ========
 group           type       role                         fingers W (um)   L (um)
 =============== ========== ============================ ======= ======== ========
-XTAIL1-6        nfet_01v8  tail switch, gate SAE        6       1.00     0.15
-XINL1-8         nfet_01v8  input, gate BL, drain DL     8       2.00     0.50
-XDUM1-2         nfet_01v8  dummies at the input row     2       2.00     0.50
-XNL1-12         nfet_01v8  latch nfet, drain XA         12      4.00     0.15
-XPL1-8          pfet_01v8  latch pfet, drain XA         8       1.00     0.15
+XTAIL1-2        nfet_01v8  tail switch, gate SAE        2       1.00     0.15
+XINL1-8         nfet_01v8  input, gate BL, drain DL     8       1.535    0.42
+XDUM1-2         nfet_01v8  dummies at the input row     2       1.535    0.42
+XNL1-5          nfet_01v8  latch nfet, drain XA         5       3.18     0.15
+XPL1-6          pfet_01v8  latch pfet, drain XA         6       0.935    0.15
 XPCL            pfet_01v8  precharge of XA, gate SAE    1       1.00     0.15
 XON             nfet_01v8  output inverter, OUT         1       2.00     0.15
 XOP             pfet_01v8  output inverter, OUT         1       0.42     0.15
 =============== ========== ============================ ======= ======== ========
 
-The output inverters are skewed towards their nfet, so that they switch at 0.68 V while the latch's metastable level is 0.76 V (ss, 1.62 V, 125 C). An output therefore rises only after its latch node has left the metastable level.
+The output inverters are skewed towards their nfet, so that they switch at 0.68 V while the latch's metastable level is 0.82 V (ss, 1.62 V, 125 C). An output therefore rises only after its latch node has left the metastable level.
 
-2. First cut
-============
+2. First cut and sizing
+=======================
+
+Sections 2.1 to 2.4 tell how the hand-sized amplifier was reached, the cell that the sizing loop of section 2.5 started from as its trial 0. The figures of sections 2.2 and 2.3 are those of the hand-sized cell (fingers 8 of 2.00/0.50 um at the input, 12 of 4.00/0.15 um in the latch nfets, 8 of 1.00/0.15 um in the latch pfets and 6 in the tail, 259.7 um2), except where a figure names the sized cell. Section 2.4 gives the sized cell's figures.
 
 2.1 Mismatch law
 ----------------
@@ -63,7 +65,7 @@ output pfet 1       0.42/0.15 1.000 23.3 mV 23.3 mV 0.025 0.025 0.82 mV
 
 The predicted offset sigma is 4.9 mV at tt and 5.2 mV at ss. The offset is read to 0.5 mV, so a referral factor of 0.025 is the resolution of the step and may be zero. The 3-sigma limit of 30 mV leaves room for a sigma of 10 mV. The drawn sizes keep the prediction near half of that, because the row is judged on 20 samples, whose sigma estimate itself spreads by about 16 %.
 
-The mismatch contributions of padra.contributions (doc/engine.rst, section 7) shift each group by its finger sigma instead of 20 mV, on the same bench. On the schematic (`padra contributions --workers 2`, runs/contributions_schematic.rst) they give the sensitivities in the table below beside the referral factors. Each pair of runs of the contributions method is read to one bisection step over twice the finger sigma, which is 0.058 for the input pair and 0.036 for the latch nfets.
+The mismatch contributions of padra.contributions (doc/engine.rst, section 7) shift each group by its finger sigma instead of 20 mV, on the same bench. On the schematic of the hand-sized cell (`padra contributions --workers 2`, run before the sizing loop; runs/contributions_schematic.rst now holds the sized cell) they gave the sensitivities in the table below beside the referral factors. Each pair of runs of the contributions method is read to one bisection step over twice the finger sigma, which is 0.058 for the input pair and 0.036 for the latch nfets.
 
 =========== ===== ======= ============= ===== ======= =============
 group       k, tt S, tt   difference    k, ss S, ss   difference
@@ -72,7 +74,7 @@ input pair  1.150 1.102   -0.048        1.125 1.101   -0.024
 latch nfet  1.425 1.343   -0.082        1.475 1.451   -0.024
 =========== ===== ======= ============= ===== ======= =============
 
-Three of the four differences lie within that step. The latch nfets' difference at tt, 0.082, is 2.3 of their steps. The referral factor came from a one-sided shift of 20 mV and the sensitivity from plus and minus 6.89 mV, so a curvature over the larger shift can part them, but its cause was not run down. Both methods agree far better than the factor of 2 that the comparison must catch. The linear offset sigma is 4.55 mV at tt and 5.00 mV at ss, against this budget's 4.9 and 5.2 mV and the 4.52 and 5.16 mV of 500 engine samples (runs/characterise_schematic.rst).
+Three of the four differences lie within that step. The latch nfets' difference at tt, 0.082, is 2.3 of their steps. The referral factor came from a one-sided shift of 20 mV and the sensitivity from plus and minus 6.89 mV, so a curvature over the larger shift can part them, but its cause was not run down. Both methods agree far better than the factor of 2 that the comparison must catch. The linear offset sigma is 4.55 mV at tt and 5.00 mV at ss, against this budget's 4.9 and 5.2 mV and the 4.52 and 5.16 mV of 500 engine samples of the hand-sized cell (`padra characterise --workers 6`, run before the sizing loop).
 
 2.3 From the first cut to the drawn sizes
 -----------------------------------------
@@ -86,29 +88,59 @@ The referral factors explain the miss. With both bit lines near VDD the input de
 
 The resolution time at ss, 1.62 V, 125 C is estimated in three parts. The latch nodes first fall together from VDD to the metastable level V_m, at the mean discharge current of one side, t_fall = C_cm (VDD - V_m) / I. The input difference builds a latch difference dV_1 = g_d * dV_in * t_fall / C_d in that time, where g_d is the difference of the two sides' currents per volt of input. The latch then regenerates with tau = C_d / g, where g is the negative differential conductance of the latch nodes at V_m, until the losing node reaches the output inverter's threshold V_inv, a difference of 2 (V_m - V_inv). Last, the output pfet charges the output node to VDD / 2.
 
-The table below gives the pieces, each from an operating point, a DC sweep of both latch nodes held on one source, or a small-signal admittance of the latch nodes at 200 MHz, in tests/test_sense_second_methods.py (`.venv/bin/python3 -m pytest -s tests/test_sense_second_methods.py`).
+The table below gives the pieces of the sized cell, each from an operating point, a DC sweep of both latch nodes held on one source, or a small-signal admittance of the latch nodes at 200 MHz, in tests/test_sense_second_methods.py (`.venv/bin/python3 -m pytest -s tests/test_sense_second_methods.py`).
 
 =========================== ============= =========================================
 piece                       value         source
 =========================== ============= =========================================
-V_m                         0.763 V       zero of the latch-node current
+V_m                         0.816 V       zero of the latch-node current
 V_inv                       0.682 V       OUTB at VDD / 2 in the same sweep
-C_d (differential)          110 fF        admittance of XA with XB driven opposite
-g (differential)            -1.62 mS      same admittance, real part
-tau = C_d / g               67.8 ps
-C_cm (common mode)          61.8 fF       admittance of XA with XB driven alike
-I (mean, VDD to V_m)        380 uA        DC sweep
-g_d                         0.497 mS      DC sweep with a 1 mV input split
+C_d (differential)          44.8 fF       admittance of XA with XB driven opposite
+g (differential)            -0.941 mS     same admittance, real part
+tau = C_d / g               47.5 ps
+C_cm (common mode)          38.0 fF       admittance of XA with XB driven alike
+I (mean, VDD to V_m)        156 uA        DC sweep
+g_d                         0.204 mS      DC sweep with a 1 mV input split
 output node                 5.9 fF        admittance of OUT, with the 5 fF load
 output pull-up current      41.8 uA       operating point, OUT at VDD / 2
 =========================== ============= =========================================
 
-With a 50 mV input the estimate is 0.366 ns, against the 1 ns of the resolution row.
+With a 50 mV input the estimate is 0.396 ns, against the 1 ns of the resolution row. The hand-sized cell gave 0.366 ns from the same pieces (C_d 110 fF, g -1.62 mS, C_cm 61.8 fF, I 380 uA): the sized cell's latch is smaller and its tail weaker, so its latch nodes fall more slowly and regenerate about as fast.
+
+2.5 Sizing loop
+---------------
+
+The amplifier is the second problem of padra.optimise (`padra size signoff/sram.limits.toml --cell sense_amp`, padra.sizing). Its variables are the input pair's finger count (2 to 8, even, as the layout generator requires), W (0.42 to 2.00 um) and L (0.15 to 0.50 um), with the tail's dummies at the input pair's W and L; the latch nfets' finger count (1 to 12) and W (0.42 to 4.00 um); the latch pfets' finger count (1 to 8) and W (0.42 to 1.00 um); and the tail's finger count (1 to 6). Mirrored groups share a variable. Its rows are sa_offset at all eight corners and sa_resolution at ss, 1.62 V, 125 C, each with the 1.5 sigma guard band, and the objective is the box of the GDS that layout/sense_amp.tcl writes for the trial. A trial is screened without mismatch at every corner, then by its mismatch contributions at two screen corners, with one side of each mirrored pair run and its variance counted twice (doc/engine.rst, section 8.3). The screen corners of sa_offset are the two of largest mean plus 3 linear sigma in trial 0, the hand-sized cell, which ran its contributions at all eight corners: ss, 1.62 V, 125 C and fs, 1.62 V, 125 C. Only a trial that the contributions place inside every band is measured with padra.engine at those corners. The loop then takes its candidates by area, checks each with `signoff sim signoff/sram.toml sense --corner CORNER --samples 20` on the extracted cell of a copy with the trial applied, and verifies the first that passes with 500 engine samples at all eight corners on the schematic.
+
+`padra size signoff/sram.limits.toml --cell sense_amp --workers 2 --samples 40 --trials 40 --startup 8` was run pinned to two cores, from the hand-sized cell as trial 0, in a checkout of commit 6bd5044. The figures below are from the progress lines it printed, one a trial; its report, runs/size_sense_amp.rst, is written only when the loop ends, which it had not when this was written.
+
+- The 40 trials took 4673 s, 78 minutes, by the sum of the per-trial times the command printed, against the goal of 60 minutes on 2 workers. A trial that the contributions judged took 47 to 85 s, and one measured with Monte Carlo 127 to 219 s; trial 0 took 411 s, with its contributions at all eight corners.
+- The contributions judged 22 trials and placed each outside a band; Monte Carlo judged 18, and placed 17 of them inside every band.
+- By area, trials 38, 36 and 35 (152.4 to 153.6 um2) and 33 and 32 (157.6 and 158.7 um2) were refused by signoff sim on their extracted cells, which held no guard band for them. Trial 34 (159.0 um2, input pair 8 x 1.535/0.42 um, latch nfets 5 x 3.18/0.15 um, latch pfets 6 x 0.935/0.15 um, tail 2 x 1.00/0.15 um) passed it, and the drawn cell carries its sizes, copied from the loop's copy of the schematic into xschem/sense_amp_sch.py in an earlier run of the same command that was cut off before its verification ended. Both runs gave the same trials in the same order (seeded sampler, deterministic trials).
+- The 500-sample verification of trial 34 refused it. Its 40-sample screen had placed sa_offset 3.13 mV inside the band at the screen corners, while over 500 samples at ss, 1.62 V, 125 C the offset was -0.08 mV mean and 6.73 mV sigma, -20.26 to 20.10 mV, 0.35 mV inside the band. This was read from a second run of the same draws (seed 10002, the loop's verification seed), corner by corner: tt, 1.8 V, 27 C held the band by 0.74 mV and sa_resolution by 0.434 ns.
+- The loop then refused trials 9 and 30 by signoff sim and began to verify trial 26 (181.4 um2).
+
+The screen's Monte Carlo margin is read from 40 samples, whose mean plus 3 sigma spreads by about 0.37 sigma, 2.5 mV for this cell, so a margin of 3 mV does not hold a trial inside the band over 500 samples. The 1.5 sigma band is sized for the 20-sample spread of the sign-off's own estimate and is not a guard against the screen's. A verification of all eight corners took about an hour on 2 workers, so each refused candidate cost about as much as 30 trials of the study (117 s a trial on average). The loop's verification now runs the screen corners first and each corner as a batch of its own, and stops at the first corner that misses a band (tests/test_size_sense.py); the engine fixes each draw by seed, corner and sample, so the figures do not change. The run above used the earlier verification, which ran all eight corners before deciding.
+
+The drawn cell meets both rows after extraction with room (section 5.1), and the engine's 500 samples of its extracted netlist hold the guard band at every corner (section 5.3); the refusal concerns the schematic, on which the loop judges. The budget of section 2.2 for the sized cell, from `.venv/bin/python3 doc/sense_amp_first_cut.py` on its schematic, is listed below.
+
+=========== ======= ========== ===== ======= ======= ===== ===== ========
+group       fingers W/L (um)   G     finger  device  k, tt k, ss pair, ss
+=========== ======= ========== ===== ======= ======= ===== ===== ========
+input pair  8       1.535/0.42 1.397 5.84 mV 2.07 mV 1.050 1.050 3.07 mV
+latch nfet  5       3.18/0.15  1.650 8.02 mV 3.59 mV 1.075 1.175 5.96 mV
+latch pfet  6       0.935/0.15 1.000 15.6 mV 6.38 mV 0.025 0.075 0.68 mV
+precharge   1       1.00/0.15  1.000 15.1 mV 15.1 mV 0.025 0.025 0.53 mV
+output nfet 1       2.00/0.15  1.829 11.2 mV 11.2 mV 0.000 0.000 0.00 mV
+output pfet 1       0.42/0.15  1.000 23.3 mV 23.3 mV 0.025 0.025 0.82 mV
+=========== ======= ========== ===== ======= ======= ===== ===== ========
+
+The predicted offset sigma is 6.34 mV at tt and 6.81 mV at ss, against 6.23 and 6.35 mV over 500 engine samples of the schematic (`padra characterise --workers 4`, runs/characterise_schematic.rst). The sized cell trades the hand-sized cell's twelve wide latch fingers for five narrower ones, whose sigma rises from 1.99 to 3.59 mV a device, and so spends most of the room that the hand-sized cell left under the 30 mV row.
 
 3. Layout
 =========
 
-layout/sense_amp.tcl draws the cell in Magic from the sizes in build/netlist/sense_amp.spice and writes build/gds/sense_amp.gds. Every finger is a gate of its own, so the extracted netlist holds the same 70 devices as the schematic. The cell is a mirror image about its vertical centre line: every shape of a BL-side net lies on the mirror image of its BLB-side partner (BL and BLB, DL and DR, XA and XB, OUT and OUTB), and TAIL, SAE, VDD and VSS are symmetric in themselves. From bottom to top it holds the rows below.
+layout/sense_amp.tcl draws the cell in Magic from the sizes in build/netlist/sense_amp.spice and writes build/gds/sense_amp.gds. Every finger is a gate of its own, so the extracted netlist holds the same 48 devices as the schematic. The cell is a mirror image about its vertical centre line: every shape of a BL-side net lies on the mirror image of its BLB-side partner (BL and BLB, DL and DR, XA and XB, OUT and OUTB), and TAIL, SAE, VDD and VSS are symmetric in themselves. From bottom to top it holds the rows below.
 
 ============== ==============================================================
 row            contents
@@ -125,18 +157,18 @@ VDD rail       met1 over the top side of the n+ ring
 
 The input pair is a cross-coupled common centroid over two rows of two-finger units (S g D g S, with TAIL as the source), so both devices' centroids lie on the centre line midway between the rows, and the mirror maps XINL onto XINR. The dummies have their gates on VSS and their diffusions on TAIL, and LVS drops them as shorted devices. BL and BLB, DL and DR, and XA and XB each cross the centre line once. At each crossing both nets use jumpers of the same length and layers with two vias each, one track apart in height. This crossing is the only departure from the mirror, and it leaves the two latch nodes' capacitances to the supplies within 15 aF of each other.
 
-The ports are labelled in the top cell as listed below, and TAIL, DL, DR, XA and XB are labelled as well.
+The ports are labelled in the top cell as listed below, and TAIL, DL, DR, XA and XB are labelled as well. The positions are those of the sized cell, from `$PYTHON_EXE doc/port_labels.py build/gds/sense_amp.gds`; the generator places them from the sizes, so they move with every resized cell.
 
 ======== ======== ==========================
 port     layer    label position (um)
 ======== ======== ==========================
-BL       met1     -7.120, 2.355
-BLB      met1     7.120, 2.355
-SAE      met2     0.000, -2.575
-OUT      met2     -5.940, 15.390
-OUTB     met2     5.940, 15.390
-VDD      met1     0.000, 15.235
-VSS      met1     0.000, -2.475
+BL       met1     -4.825, 1.890
+BLB      met1     4.825, 1.890
+SAE      met2     0.000, -2.515
+OUT      met2     -4.020, 13.640
+OUTB     met2     4.020, 13.640
+VDD      met1     0.000, 13.485
+VSS      met1     0.000, -2.415
 ======== ======== ==========================
 
 The generator reads each group's finger count and size from the netlist. It stops with an error, and writes no GDS, on a missing netlist or group, a size it cannot read, a size off the 5 nm grid or under 0.42 um wide, unequal sizes within a group, unequal finger counts between the two sides, or any Magic DRC error. The two input devices may differ in width, as under the planted fault, and their shared diffusion then steps clear of the narrower gates. The kit's SRAM macro library holds a cell of the same name, so the generator empties Magic's search path before it creates the cell, and the cell is always drawn afresh.
@@ -163,95 +195,95 @@ The resolution time is measured twice, with BL at VDD and BLB 50 mV below, and w
 5.1 Sign-off
 ------------
 
-The table below gives the binding rows after extraction with "c" parasitics, from `signoff run signoff/sram.toml`. The offset row holds mean plus and minus 3 sigma over 20 fixed-seed mismatch samples at each of the eight corners, and the resolution row mean plus 3 sigma at ss, 1.62 V, 125 C.
+The table below gives the binding rows of the sized cell after extraction with "c" parasitics, from `signoff run signoff/sram.toml`. The offset row holds mean plus and minus 3 sigma over 20 fixed-seed mismatch samples at each of the eight corners, and the resolution row mean plus 3 sigma at ss, 1.62 V, 125 C. The hand-sized cell's figures from the same command stand beside them.
 
-============== =============== =================== ================== ======
-row            limit           figure              worst corner       status
-============== =============== =================== ================== ======
-sa_offset      -30 to 30 mV    -13.03 to 10.68 mV  sf, 1.98 V, 125 C  met
-sa_resolution  1 ns            0.665 ns            ss, 1.62 V, 125 C  met
-============== =============== =================== ================== ======
+============== =============== =================== ================== =================== ======
+row            limit           figure              worst corner       hand-sized cell     status
+============== =============== =================== ================== =================== ======
+sa_offset      -30 to 30 mV    -11.81 to 13.33 mV  sf, 1.62 V, 125 C  -13.03 to 10.68 mV  met
+sa_resolution  1 ns            0.708 ns            ss, 1.62 V, 125 C  0.665 ns            met
+============== =============== =================== ================== =================== ======
 
-The offset's mean and sigma at each corner follow, from the same run.
+The worst corner of the offset is that of its larger bound, 13.33 mV at sf, 1.62 V, 125 C; the lower bound is widest at sf, 1.98 V, 125 C (-11.81 mV). The offset's mean and sigma at each corner follow, from the same run.
 
 =================== ========= =========
 corner              mean (mV) sigma (mV)
 =================== ========= =========
-tt, 1.80 V, 27 C    -1.00     3.67
-ss, 1.62 V, 125 C   -1.18     3.80
-ff, 1.98 V, -40 C   -0.87     3.44
-sf, 1.62 V, 125 C   -1.23     3.90
-sf, 1.98 V, 125 C   -1.18     3.95
-sf, 1.62 V, -40 C   -0.80     3.62
-fs, 1.62 V, 125 C   -1.18     3.70
-fs, 1.62 V, -40 C   -0.75     3.40
+tt, 1.80 V, 27 C    0.88      4.11
+ss, 1.62 V, 125 C   0.93      4.08
+ff, 1.98 V, -40 C   0.75      4.02
+sf, 1.62 V, 125 C   0.85      4.16
+sf, 1.98 V, 125 C   0.72      4.18
+sf, 1.62 V, -40 C   0.95      4.08
+fs, 1.62 V, 125 C   0.82      3.91
+fs, 1.62 V, -40 C   0.85      3.91
 =================== ========= =========
 
-The planted fault that shrinks the eight fingers of XINL from 2.00 to 1.80 um is caught by sa_offset in the same run, with mean plus 3 sigma at 47.1 mV at sf, 1.98 V, 125 C. The layout measures 14.36 x 18.085 um, 259.7 um2 (figure sense_amp.area_um2). No row of the specification limits it.
+The planted fault that shrinks the eight fingers of XINL from 1.535 to 1.380 um is not caught by sa_offset in the same run: mean plus 3 sigma reaches 28.33 mV at sf, 1.98 V, 125 C, inside the 30 mV row. On the hand-sized cell the same patch, 2.00 to 1.80 um, reached 47.1 mV. The miss stands in signoff/pending (sram:faults:shrink_sense_input) with its figure, and the cell was not resized for it. The layout measures 9.770 x 16.275 um, 159.01 um2 (figure sense_amp.area_um2), against 14.36 x 18.085 um, 259.7 um2, for the hand-sized cell. No row of the specification limits it.
 
 5.2 Schematic and extracted offset
 ----------------------------------
 
-Each finger is an instance of its own in the schematic as well as in the extracted netlist, so both draw mismatch for the same 70 devices. The table below compares the offset at ss, 1.62 V, 125 C over 300 fixed-seed samples, from `signoff sim signoff/sram.toml sense --samples 300 --corner ss_1v62_125`, with and without `--schematic`.
+Each finger is an instance of its own in the schematic as well as in the extracted netlist, so both draw mismatch for the same 48 devices. The table below compares the offset of the sized cell at ss, 1.62 V, 125 C over 300 fixed-seed samples, from `signoff sim signoff/sram.toml sense --samples 300 --corner ss_1v62_125`, with and without `--schematic`.
 
 ============================ ========= ========== ================
 netlist                      mean (mV) sigma (mV) mean +- 3 sigma
 ============================ ========= ========== ================
-schematic                    -0.14     4.93       -14.92 to 14.63
-extracted, "c" parasitics    -0.40     4.06       -12.58 to 11.79
+schematic                    0.14      6.30       -18.76 to 19.04
+extracted, "c" parasitics    -0.04     4.57       -13.76 to 13.68
 ============================ ========= ========== ================
 
-padra.engine drew the same devices from the kit's law, each finger on its own, with 500 samples at each corner (`padra characterise --workers 6` for the schematic, runs/characterise_schematic.rst, and `padra characterise --extracted` as in runs/characterise_extracted.rst). Its figures at the same corner are listed below. They agree with the kit's own draws within 5 % in sigma on both netlists, which is within the standard error of a 300-sample sigma (4 %) and a 500-sample one (3 %) combined.
+padra.engine drew the same devices from the kit's law, each finger on its own, with 500 samples at each corner (`padra characterise --workers 4` for the schematic, runs/characterise_schematic.rst, and `padra characterise --extracted --workers 4` as in runs/characterise_extracted.rst). Its figures at the same corner are listed below. They agree with the kit's own draws within 4 % in sigma on both netlists (0.7 % on the schematic, 3.7 % extracted), which is within the standard error of a 300-sample sigma (4 %) and a 500-sample one (3 %) combined.
 
 ============================ ========= ========== ================
 netlist, engine              mean (mV) sigma (mV) mean +- 3 sigma
 ============================ ========= ========== ================
-schematic                    -0.08     5.16       -15.57 to 15.41
-extracted, "c" parasitics    -0.23     3.95       -12.07 to 11.61
+schematic                    0.34      6.35       -18.70 to 19.37
+extracted, "c" parasitics    -0.59     4.74       -14.82 to 13.63
 ============================ ========= ========== ================
 
-The engine gives the extracted cell a lower sigma than the schematic at every one of the eight corners, by 3 to 24 %. At ss, 1.62 V, 125 C the kit's draws give 18 % lower and the engine's 24 % lower, about three times the standard error of the difference of two 300-sample estimates (6 %). The schematic gives its devices no source and drain areas, while the extracted fingers carry their junction areas and the wiring capacitance. That these slow the latch nodes' common-mode fall and so give the input pair longer to act is a likely cause, which was not tested here. The first-cut budget (5.2 mV at ss) lies above both. Extraction with "rc" parasitics is reported in runs/sense_amp_rc.rst.
+The engine gives the extracted cell a lower sigma than the schematic at every one of the eight corners, by 12 to 25 %. At ss, 1.62 V, 125 C the kit's draws give 27 % lower and the engine's 25 % lower, more than four times the standard error of the difference of two 300-sample estimates (6 %). The schematic gives its devices no source and drain areas, while the extracted fingers carry their junction areas and the wiring capacitance. That these slow the latch nodes' common-mode fall and so give the input pair longer to act is a likely cause, which was not tested here. The sizing loop judges its trials on the schematic, so the sized cell's offset is set by the schematic's larger sigma and its extracted offset keeps the difference as extra margin. On the hand-sized cell the same runs gave a sigma of 4.93 mV on the schematic and 4.06 mV extracted with the kit's draws, and 5.16 and 3.95 mV with the engine's. Extraction with "rc" parasitics is reported in runs/sense_amp_rc.rst: it moves the sized cell's offset sigma by at most 0.22 mV and adds 0.076 ns to the resolution time.
 
 5.3 Characterisation with the engine
 ------------------------------------
 
-With 500 samples at each corner on the extracted cell (runs/characterise_extracted.rst), the offset's mean minus and plus 3 sigma is -12.31 to 11.80 mV at its worst corner (sf, 1.98 V, 125 C), and the resolution's mean plus 3 sigma is 0.660 ns at ss, 1.62 V, 125 C. The sign-off's 20-sample figures lie within 0.91 spreads of the engine's at every corner, and both name the same worst corners.
+With 500 samples at each corner on the extracted sized cell (`padra characterise --extracted --workers 4 --signoff-values ...`, runs/characterise_extracted.rst), the offset's mean minus and plus 3 sigma is -15.63 to 14.15 mV at its worst corner (sf, 1.62 V, 125 C), and the resolution's mean plus 3 sigma is 0.706 ns at ss, 1.62 V, 125 C. The sign-off's worst corner for the offset is the same one. The engine's offset sigma is 4.36 to 4.98 mV over the eight corners, against 3.91 to 4.18 mV in the sign-off's 20 samples. The engine's mean offset is -0.30 to -0.74 mV and the sign-off's +0.72 to +0.95 mV; the sign-off draws the same 20 samples at every corner, so its means move together, and each lies about 1.4 standard errors of a 20-sample mean from the engine's. Every sign-off bound lies within 1.48 spreads of the engine's (the report's own test of agreement), its lower bounds all on the narrow side.
 
 5.4 Second methods
 ------------------
 
-Each comparison below is run by tests/test_sense_second_methods.py (`make test`) on the schematic cell with the kit's continuous models, the ones the sign-off uses, without mismatch. The figures come from `.venv/bin/python3 -m pytest -s tests/test_sense_second_methods.py`.
+Each comparison below is run by tests/test_sense_second_methods.py (`make test`) on the schematic of the sized cell with the kit's continuous models, the ones the sign-off uses, without mismatch. The figures come from `.venv/bin/python3 -m pytest -s tests/test_sense_second_methods.py`.
 
 ================================== ====================== ================ ===========
 comparison                         bench                  second method    tolerance
 ================================== ====================== ================ ===========
-BL input gates 20 mV low, tt       +20.50 mV              +20 mV           0.6 mV
-BLB input gates 20 mV low, tt      -19.50 mV              -20 mV           0.6 mV
-delvto +20 mV on XINL1-8, tt       +23.00 mV              +20 mV           10 %
-delvto +20 mV on XINR1-8, tt       -22.50 mV              -20 mV           10 %
-resolution, 50 mV, ss              0.501 ns               0.366 ns (hand)  35 %
-regeneration slope, ss             62.8 ps                67.8 ps (C/g)    25 %
+BL input gates 20 mV low, tt       +20.00 mV              +20 mV           0.6 mV
+BLB input gates 20 mV low, tt      -20.00 mV              -20 mV           0.6 mV
+delvto +20 mV on XINL1-8, tt       +21.00 mV              +20 mV           10 %
+delvto +20 mV on XINR1-8, tt       -20.50 mV              -20 mV           10 %
+resolution, 50 mV, ss              0.515 ns               0.396 ns (hand)  35 %
+regeneration slope, ss             47.0 ps                47.5 ps (C/g)    25 %
 ================================== ====================== ================ ===========
 
 A gate shift is made by a source in series with the gates of one input device in a copy of the cell, and it reappears within the 0.5 mV resolution of the search.
 
-The delvto imbalance misses its 10 % tolerance, and is listed as a miss (an expected failure in the test). Its sign is right, and it holds within a factor of 2, which the test gates. The kit's model turns a threshold shift into a larger current change than the same gate shift. A single input finger at 1.775 V of gate voltage gives 1.28 to 1.82 times the current change for delvto as for the gate, depending on its drain voltage (`ngspice -b doc/sense_amp_delvto.spice`), because its mobility falls with the vertical field, which the model takes from the gate overdrive plus twice the threshold. The offset figure of the bench is input-referred, so a threshold draw of the sign-off reads about 13 % larger as offset than its own size.
+The delvto imbalance meets its 10 % tolerance on the sized cell. On the hand-sized cell it gave +23.00 and -22.50 mV, 13 to 15 % over, and was a listed miss (an expected failure in the test) until this cell replaced it. The kit's model turns a threshold shift into a larger current change than the same gate shift. A single input finger of the hand-sized cell at 1.775 V of gate voltage gives 1.28 to 1.82 times the current change for delvto as for the gate, depending on its drain voltage (`ngspice -b doc/sense_amp_delvto.spice`), because its mobility falls with the vertical field, which the model takes from the gate overdrive plus twice the threshold. The sized cell's input pair is narrower and shorter and its tail weaker, so its input devices leave their linear region sooner; that this shrinks the difference is a likely cause, which was not tested.
 
-The hand estimate of the resolution time reads 27 % short. It leaves out the SAE edge, the kickback of the latch nodes above VDD when SAE rises, and the time that the common mode spends near V_m. The slope of the resolution time against the logarithm of the input (50 and 5 mV) gives the regeneration time constant of the transient, 62.8 ps, against 67.8 ps from C_d / g at V_m.
+The hand estimate of the resolution time reads 23 % short (27 % on the hand-sized cell, 0.366 against 0.501 ns). It leaves out the SAE edge, the kickback of the latch nodes above VDD when SAE rises, and the time that the common mode spends near V_m. The slope of the resolution time against the logarithm of the input (50 and 5 mV) gives the regeneration time constant of the transient, 47.0 ps, against 47.5 ps from C_d / g at V_m (62.8 against 67.8 ps on the hand-sized cell).
 
 5.5 CACE datasheet
 ------------------
 
-The rows of the sense amplifier are also written as a CACE datasheet, cace/sense_amp.yaml, which tests/test_cace_spec.py holds equal to signoff/sram.limits.toml. `make datasheet` runs it with CACE 2.13.0 on the schematic and on the extracted cell, from a template that padra.datasheet derives from xschem/tb_sense.sch, and writes doc/datasheet_sense_amp.md with the outputs' transient for a 50 mV input. Its 20 samples draw the kit's mismatch models with `.option seed` 10001 to 10020. The table below gives its extracted figures beside the sign-off's.
+The rows of the sense amplifier are also written as a CACE datasheet, cace/sense_amp.yaml, which tests/test_cace_spec.py holds equal to signoff/sram.limits.toml. `make datasheet` runs it with CACE 2.13.0 on the schematic and on the extracted cell, from a template that padra.datasheet derives from xschem/tb_sense.sch, and writes doc/datasheet_sense_amp.md with the outputs' transient for a 50 mV input. Its 20 samples draw the kit's mismatch models with `.option seed` 10001 to 10020. The table below gives its extracted figures for the sized cell, from `make datasheet JOBS=2`, beside the sign-off's of section 5.1.
 
-============== =============== =================== =================== ==================
-row            limit           datasheet           sign-off            worst corner
-============== =============== =================== =================== ==================
-sa_offset      -30 to 30 mV    -8.72 to 7.17 mV    -13.03 to 10.68 mV  sf, 1.98 V, 125 C
-sa_resolution  1 ns            0.66 ns             0.665 ns            ss, 1.62 V, 125 C
-============== =============== =================== =================== ==================
+============= ============ ================== ================= ================== =================
+row           limit        datasheet          worst corner      sign-off           worst corner
+============= ============ ================== ================= ================== =================
+sa_offset     -30 to 30 mV -14.00 to 15.10 mV sf, 1.98 V, 125 C -11.81 to 13.33 mV sf, 1.62 V, 125 C
+sa_resolution 1 ns         0.71 ns            ss, 1.62 V, 125 C 0.708 ns           ss, 1.62 V, 125 C
+============= ============ ================== ================= ================== =================
 
-The datasheet's extracted offset sigma is 2.4 to 2.7 mV at the eight corners, against 3.4 to 4.0 mV in the sign-off and 3.9 mV at tt over the engine's 500 samples, and its schematic sigma is 3.4 to 4.3 mV. A probe (not committed) ran the same templates through plain ngspice at tt with 80 samples (seeds 10001 to 10080) and gave 3.27 mV extracted and 4.42 mV on the schematic, against the engine's 3.91 and 4.52 mV. Both methods give the extracted cell the lower sigma, by 26 % with the kit's draws and by 13 % with the engine's; the cause was not tested. At tt, 1.8 V, 27 C without mismatch, the offset equals that of `signoff sim signoff/sram.toml sense --corner tt_1v80_27 --samples 0` on both netlists, inside the 2 mV that make datasheet requires.
+The datasheet's extracted offset sigma is 4.24 to 4.85 mV at the eight corners, against 3.91 to 4.18 mV in the sign-off, and its schematic sigma is 6.02 to 7.13 mV. Each is a 20-sample estimate, whose sigma spreads by about 16 %, so the two extracted ranges overlap within one spread. Both give the extracted cell the lower sigma, as the 300-sample runs of section 5.2 do. On the hand-sized cell the datasheet gave -8.72 to 7.17 mV extracted, with a sigma of 2.4 to 2.7 mV against the sign-off's 3.4 to 4.0 mV; a probe then (not committed) ran the same templates through plain ngspice at tt with 80 samples (seeds 10001 to 10080) and gave 3.27 mV extracted and 4.42 mV on the schematic, against the engine's 3.91 and 4.52 mV. The probe was not repeated on the sized cell. At tt, 1.8 V, 27 C without mismatch, the offset equals that of `signoff sim signoff/sram.toml sense --corner tt_1v80_27 --samples 0` on both netlists (-0.25 mV), inside the 2 mV that make datasheet requires.
 
 6. Sense-enable timing
 ======================
@@ -268,4 +300,15 @@ delay     mean - 3 sigma sigma     needed      status
 50 ps     50.4 mV        6.5 mV    37.0 mV     met
 ========= ============== ========= =========== ======
 
-The bit cell drawn before the sizing loop (pass gates 0.42/0.15 um) needed 50 ps by the same rule (40 ps gave 38.6 mV against 39.5 mV needed). The WL and SAE edges of the bench are 20 ps. A slower word line in the array would need a longer delay.
+The bit cell drawn before the sizing loop (pass gates 0.42/0.15 um) needed 50 ps by the same rule (40 ps gave 38.6 mV against 39.5 mV needed).
+
+The table above holds the hand-sized amplifier. The sized amplifier loads each bit line less (the column's capacitance on the schematic at tt, 1.8 V, 27 C falls from 18.83 to 13.90 fF, from `.venv/bin/python3 -m pytest -s tests/test_bitline.py`, datasheet of sram_cell, section 5.5), so the rule was run again on its extracted cell with the same command, the delay set to 30 and to 40 ps in a copy of the symbol.
+
+========= ============== ========= =========== ======
+delay     mean - 3 sigma sigma     needed      status
+========= ============== ========= =========== ======
+30 ps     32.1 mV        4.51 mV   34.9 mV     short
+40 ps     46.2 mV        6.10 mV   36.6 mV     met
+========= ============== ========= =========== ======
+
+The delay therefore stays at 40 ps with the sized amplifier. The WL and SAE edges of the bench are 20 ps. A slower word line in the array would need a longer delay.

@@ -123,7 +123,7 @@ The figures are those of the sized cell. The planted fault that shrinks XPD1 fro
 
 1. With XPD1 at 0.42 um the read SNM stays at 144.1 mV at sf, 1.98 V, 125 C (`signoff sim signoff/sram.toml bitcell --corner sf_1v98_125 --samples 20` on a patched copy), above the 60 mV row. The sized cell's 0.175 um pass gates keep the cell ratio high enough.
 2. A narrower pull-down has no model. A one-device deck with an nfet_01v8 of 0.36/0.15 um, loading the section tt or sf of libs.tech/combined/sky130.lib.spice and run with `ngspice -b`, stops at both with "could not find a valid modelname", and a run that crashes catches nothing.
-3. The bit-line bench with the patched extracted cell, at ss, 1.62 V, 125 C, beside the unpatched one, is given in the table below (`signoff sim signoff/sram.toml bitline --corner ss_1v62_125`, 20 samples, on a patched and an unpatched copy). The bench ends 0.3 ns after SAE, before the amplifier resolves at this corner, so the read's outcome and Q were taken from copies of each sample's run deck with the stop time 2.3 ns after SAE and OUT, OUTB, Q and QB of cell 0 written out. Each copy gave the sign-off's swing to 0.001 mV.
+3. The bit-line bench with the patched extracted cell, at ss, 1.62 V, 125 C, beside the unpatched one, is given in the table below (`signoff sim signoff/sram.toml bitline --corner ss_1v62_125`, 20 samples, on a patched and an unpatched copy). These runs were made before the sense amplifier's sizing loop, with the hand-sized amplifier as the column's load, and were not repeated with the sized one, whose lighter load raises the swing (doc/sense_amp.rst, section 6). The bench ends 0.3 ns after SAE, before the amplifier resolves at this corner, so the read's outcome and Q were taken from copies of each sample's run deck with the stop time 2.3 ns after SAE and OUT, OUTB, Q and QB of cell 0 written out. Each copy gave the sign-off's swing to 0.001 mV.
 
 ==================================== ================ ================
 figure                               unpatched        patched
@@ -143,7 +143,7 @@ The weaker pull-down lets Q rise further while the word line is high and costs 7
 5.2 Characterisation with the engine
 ------------------------------------
 
-`padra characterise --extracted --workers 6 --signoff-values build/signoff/sram.sim.bitcell/spec/values.csv build/signoff/sram.sim.sense/spec/values.csv` ran the bit-cell bench on the extracted sized cell with 500 samples at each of the eight corners, with mismatch drawn by padra.engine from the kit's law (runs/characterise_extracted.rst). The table below gives each row at its worst corner beside the sign-off's 20-sample figure from `signoff sim signoff/sram.toml bitcell`, which was run just before it. `padra characterise --workers 6` gives the same on the schematic cell (runs/characterise_schematic.rst).
+`padra characterise --extracted --workers 4 --signoff-values build/signoff/sram.sim.bitcell/spec/values.csv build/signoff/sram.sim.sense/spec/values.csv` ran the bit-cell bench on the extracted sized cell with 500 samples at each of the eight corners, with mismatch drawn by padra.engine from the kit's law (runs/characterise_extracted.rst). The table below gives each row at its worst corner beside the sign-off's 20-sample figure from `signoff sim signoff/sram.toml bitcell`, which was run just before it. `padra characterise --workers 4` gives the same on the schematic cell (runs/characterise_schematic.rst).
 
 ============== ======== ============= ============= ================== ======
 row            limit    500 samples   20 samples    worst corner       status
@@ -198,13 +198,13 @@ Against the 500-sample figure of the sizing loop's verification on the schematic
 
 The bit-line bench (xschem/tb_bitline.sch, written by xschem/tb_bitline_sch.py) holds a column of 16 bit cells on BL and BLB with the sense amplifier as their input load, precharged to vdd by three bench pfets of 1.00/0.15 um. Cell 0 holds Q low and reads onto BL. The other 15 hold the opposite value, so their pass-gate leakage pulls BLB down against the read. The word line rises at 1.1 ns with a 20 ps edge, and SAE follows after the WL-to-SAE delay of doc/sense_amp.rst, section 6 (40 ps). padra.measure prints swing_mv, BLB minus BL at SAE's 50 % point, for the stretch row bitline_swing. With the extracted cells, the column's load is the cells' extracted wiring, their junctions and the sense amplifier's inputs.
 
-The table below gives the row from `signoff sim signoff/sram.toml bitline --corner CORNER --samples 20`.
+The table below gives the row with the sized sense amplifier as the column's load, from `signoff sim signoff/sram.toml bitline --samples 20 -j 2`, beside the figures with the hand-sized amplifier from the same command before the amplifier's sizing loop.
 
-=============== ======== =============== =========== ======
-corner          limit    mean - 3 sigma  sigma       status
-=============== ======== =============== =========== ======
-tt_1v80_27      30 mV    89.2 mV         8.8 mV      met
-ss_1v62_125     30 mV    38.6 mV         5.2 mV      met
-=============== ======== =============== =========== ======
+=============== ======== =============== =========== ====== ============================
+corner          limit    mean - 3 sigma  sigma       status hand-sized amplifier
+=============== ======== =============== =========== ====== ============================
+tt_1v80_27      30 mV    106.0 mV        10.3 mV     met    89.2 mV, sigma 8.8 mV
+ss_1v62_125     30 mV    46.2 mV         6.1 mV      met    38.6 mV, sigma 5.2 mV
+=============== ======== =============== =========== ====== ============================
 
-tests/test_bitline.py compares the bench's swing once at tt, 1.8 V, 27 C on the schematic cells with I t / C, from the read current of one cell with both bit lines held at vdd (121.3 uA) and the column's capacitance, measured by drawing a constant 100 uA from BL over the same fall (18.83 fF). The estimate gives 257.6 mV against the bench's 207.4 mV, 24 % high (`.venv/bin/python3 -m pytest -s tests/test_bitline.py`). The gap comes from the two edges. The pass gate is still turning on during the WL edge, and the SAE edge kicks both bit lines before the sample, while the bench's BL current between the edges stays within 3 % of the read current. With the first drawn sizes and a 50 ps delay the estimate was 20 % high (360.0 against 301.0 mV); the 40 ps window leaves the edges a larger share. The test gates at 25 %, which still catches a factor of 2. A tolerance of 15 % is not met and stays in the test as a listed miss (an expected failure). The same test holds the bench's read current (read_ua, 121.27 uA) to the operating point's (121.25 uA) within 2 %.
+tests/test_bitline.py compares the bench's swing once at tt, 1.8 V, 27 C on the schematic cells with two estimates (`.venv/bin/python3 -m pytest -s tests/test_bitline.py`). The first is I t / C, from the read current of one cell with both bit lines held at vdd (121.3 uA) and the column's capacitance, measured by drawing a constant 100 uA from BL over the same fall (13.90 fF with the sized amplifier). It gives 349.0 mV against the bench's 273.4 mV, 28 % high. The gap comes from the two edges: the pass gate is still turning on during the WL edge, and the SAE edge kicks both bit lines before the sample. The second estimate takes the charge that one cell draws from its held bit lines, BL less BLB, under the bench's own word line and up to SAE at half swing (4.264 fC), over the same capacitance, which leaves out only the SAE kick and the fall of the bit line. It gives 306.8 mV, 12 % high, and the test holds it to 25 %, which catches a factor of 2. I t / C is held to 25 % and to 15 %, and misses both; both stay in the test as listed misses (expected failures). With the hand-sized amplifier the column had 18.83 fF, and the two estimates read 24 % and 9 % high (257.6 and 226.5 against 207.4 mV), so I t / C met its 25 % then. That the lighter column's faster fall leaves the edges a larger share is a likely cause of the change, which was not tested. With the first drawn sizes and a 50 ps delay I t / C was 20 % high (360.0 against 301.0 mV). The same test holds the bench's read current (read_ua, 121.27 uA) to the operating point's (121.25 uA) within 2 %.

@@ -116,19 +116,37 @@ def sense_problem(datasheet, root):
 # Verification
 # -----------------------------------------------------------------------------
 
-def verify(problem, trial, samples, workers, folder, seed):
-    """{row: {corner: Summary}} over every corner each row names, and CPU seconds."""
+def verify(problem, trial, samples, workers, folder, seed, first=(), run=None):
+    """{row: {corner: Summary}}, CPU seconds and the first miss of the guard band as text ('' for none).
+
+    Each corner that a row names runs as a batch of its own, the corners in
+    first before the others, and the verification stops at the first corner
+    where a row misses its guard band, so a refused trial costs one or a few
+    corners instead of all of them. The engine fixes each draw by seed,
+    corner and sample, so the order does not change a figure.
+    """
+    run = run or optimise.engine_run
     netlist = optimise.netlist_of(problem, trial.sizes)
     corners = [corner for corner in problem.corners if any(corner.name in row.corners for row in problem.rows)]
-    figures, cpu = optimise.engine_run(problem, netlist, corners, samples, seed, workers, folder)
-    summaries = {row.name: {corner: characterise.summarise([sample[row.figure] for sample in figures[corner]])
-                            for corner in row.corners} for row in problem.rows}
-    return summaries, cpu
-
-
-def verified_margins(problem, summaries):
-    return {row.name: min(optimise.guard_margin(row, summary) for summary in summaries[row.name].values())
-            for row in problem.rows}
+    ordered = ([corner for name in first for corner in corners if corner.name == name]
+               + [corner for corner in corners if corner.name not in first])
+    summaries = {row.name: {} for row in problem.rows}
+    cpu = 0.0
+    for corner in ordered:
+        figures, seconds = run(problem, netlist, [corner], samples, seed, workers, Path(folder) / corner.name)
+        cpu += seconds
+        if corner.name not in figures:
+            raise optimise.OptimiseError(f"verification of trial {trial.number}: no figures at {corner.name}")
+        for row in problem.rows:
+            if corner.name in row.corners:
+                found = characterise.summarise([sample[row.figure] for sample in figures[corner.name]])
+                summaries[row.name][corner.name] = found
+                margin = optimise.guard_margin(row, found)
+                if margin < 0:
+                    return summaries, cpu, (f"{row.name} at {corner.name} ({characterise.bound_text(row, found)} "
+                                            f"against {characterise.limit_text(row)}) missed the guard band by "
+                                            f"{-margin:.2f}")
+    return summaries, cpu, ""
 
 
 def project_copy(root, folder):
@@ -519,15 +537,17 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
             refused.append((candidate.number, f"signoff sim on the extracted cell held no guard band for {missed}"))
             continue
         print(f"padra size: verifying trial {candidate.number}", file=progress, flush=True)
-        summaries, seconds = verify(problem, candidate, verify_samples, settings.workers,
-                                    folder / f"verify_{candidate.number:03d}", settings.seed + 1)
+        summaries, seconds, missed = verify(problem, candidate, verify_samples, settings.workers,
+                                            folder / f"verify_{candidate.number:03d}", settings.seed + 1,
+                                            first=[corner for found in candidate.summaries.values()
+                                                   for corner in found])
         cpu += seconds
-        simulations += verify_samples * len({corner for row in problem.rows for corner in row.corners})
-        margins = verified_margins(problem, summaries)
-        if min(margins.values()) < 0:
-            row = min(margins, key=margins.get)
-            refused.append((candidate.number, f"{row} missed the guard band by {-margins[row]:.2f} over "
-                                              f"{verify_samples} samples"))
+        done = {corner for found in summaries.values() for corner in found}
+        simulations += verify_samples * len(done)
+        if missed:
+            total = len({corner for row in problem.rows for corner in row.corners})
+            refused.append((candidate.number, f"{missed} over {verify_samples} samples, after {len(done)} of "
+                                              f"{total} corners"))
             continue
         if aged_limits is not None:
             print(f"padra size: ageing trial {candidate.number}", file=progress, flush=True)

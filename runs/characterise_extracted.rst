@@ -1,76 +1,108 @@
 Characterisation of the extracted cells
 =======================================
 
-Made by ``padra characterise --extracted --workers 6 --signoff-values build/signoff/sram.sim.bitcell/spec/values.csv build/signoff/sram.sim.sense/spec/values.csv``, with 500 samples at each corner, run seed 10001 and 6 workers. Mismatch is drawn by padra.engine from the kit's law, each device on its own.
+Made by ``padra characterise --extracted --workers 4 --signoff-values build/signoff/sram.sim.bitcell/spec/values.csv build/signoff/sram.sim.sense/spec/values.csv``, with 500 samples at each corner, run seed 10001 and 4 workers. Mismatch is drawn by padra.engine from the kit's law, each device on its own.
 
 1. sram_cell
 ------------
 
-The figures of every corner are given in the table below. Its ngspice processes took 1568 s of CPU (392 ms a sample, model loads included) and 292 s of wall time.
+The figures of every corner are given in the table below. Its ngspice processes took 1779 s of CPU (445 ms a sample, model loads included) and 488 s of wall time.
 
 Cell sram_cell, bench bitcell, netlist sram_cell.spice.
 
 ===========  =======  ===============  ========  =======  ==============  ==============  =====
 corner       samples  figure           mean      sigma    mean - 3 sigma  mean + 3 sigma  CPU s
 ===========  =======  ===============  ========  =======  ==============  ==============  =====
-tt_1v80_27   500      hold_snm_mv      697.290   16.029   649.203         745.377         198
+tt_1v80_27   500      hold_snm_mv      697.290   16.029   649.203         745.377         245
+tt_1v80_27   500      hold_snm_q_mv    710.172   19.985   650.216         770.127
+tt_1v80_27   500      hold_snm_qb_mv   710.986   21.665   645.990         775.982
 tt_1v80_27   500      read_snm_mv      359.695   19.329   301.707         417.684
+tt_1v80_27   500      read_snm_q_mv    379.932   28.160   295.453         464.412
+tt_1v80_27   500      read_snm_qb_mv   379.444   28.191   294.870         464.018
 tt_1v80_27   500      read_ua          120.881   6.856    100.313         141.449
 tt_1v80_27   500      sinm_ua          199.896   13.815   158.452         241.341
 tt_1v80_27   500      svnm_mv          634.904   63.145   445.470         824.338
 tt_1v80_27   500      write_margin_mv  654.901   43.832   523.406         786.395
 tt_1v80_27   500      wti_ua           25.258    1.978    19.323          31.193
 tt_1v80_27   500      wtv_mv           957.392   55.500   790.891         1123.894
-ss_1v62_125  500      hold_snm_mv      636.546   13.747   595.305         677.786         186
+ss_1v62_125  500      hold_snm_mv      636.546   13.747   595.305         677.786         195
+ss_1v62_125  500      hold_snm_q_mv    651.264   19.706   592.146         710.383
+ss_1v62_125  500      hold_snm_qb_mv   651.005   20.472   589.589         712.421
 ss_1v62_125  500      read_snm_mv      358.238   20.546   296.601         419.875
+ss_1v62_125  500      read_snm_q_mv    380.790   28.937   293.978         467.602
+ss_1v62_125  500      read_snm_qb_mv   378.011   29.762   288.724         467.297
 ss_1v62_125  500      read_ua          60.087    4.318    47.132          73.041
 ss_1v62_125  500      sinm_ua          124.942   9.521    96.379          153.506
 ss_1v62_125  500      svnm_mv          598.101   37.698   485.006         711.196
 ss_1v62_125  500      write_margin_mv  457.547   42.139   331.131         583.963
 ss_1v62_125  500      wti_ua           18.621    1.393    14.443          22.799
 ss_1v62_125  500      wtv_mv           847.478   31.396   753.290         941.666
-ff_1v98_m40  500      hold_snm_mv      725.382   18.152   670.927         779.837         218
+ff_1v98_m40  500      hold_snm_mv      725.382   18.152   670.927         779.837         260
+ff_1v98_m40  500      hold_snm_q_mv    740.207   22.654   672.245         808.168
+ff_1v98_m40  500      hold_snm_qb_mv   739.199   23.662   668.213         810.186
 ff_1v98_m40  500      read_snm_mv      358.762   19.705   299.649         417.876
+ff_1v98_m40  500      read_snm_q_mv    379.242   27.143   297.814         460.671
+ff_1v98_m40  500      read_snm_qb_mv   379.016   29.187   291.456         466.577
 ff_1v98_m40  500      read_ua          210.374   9.825    180.900         239.849
 ff_1v98_m40  500      sinm_ua          275.599   20.592   213.823         337.375
 ff_1v98_m40  500      svnm_mv          689.836   95.914   402.094         977.578
 ff_1v98_m40  500      write_margin_mv  829.679   42.338   702.664         956.694
 ff_1v98_m40  500      wti_ua           36.673    2.542    29.046          44.299
 ff_1v98_m40  500      wtv_mv           1058.194  87.842   794.666         1321.721
-sf_1v62_125  500      hold_snm_mv      576.399   17.022   525.332         627.467         184
+sf_1v62_125  500      hold_snm_mv      576.399   17.022   525.332         627.467         212
+sf_1v62_125  500      hold_snm_q_mv    589.296   21.789   523.928         654.665
+sf_1v62_125  500      hold_snm_qb_mv   590.469   21.290   526.600         654.337
 sf_1v62_125  500      read_snm_mv      258.616   19.053   201.457         315.774
+sf_1v62_125  500      read_snm_q_mv    279.066   28.218   194.411         363.721
+sf_1v62_125  500      read_snm_qb_mv   279.077   28.353   194.017         364.138
 sf_1v62_125  500      read_ua          94.415    5.762    77.128          111.701
 sf_1v62_125  500      sinm_ua          131.145   13.065   91.949          170.340
 sf_1v62_125  500      svnm_mv          540.023   91.140   266.605         813.442
 sf_1v62_125  500      write_margin_mv  666.371   42.083   540.121         792.621
 sf_1v62_125  500      wti_ua           16.322    1.528    11.737          20.907
 sf_1v62_125  500      wtv_mv           867.328   81.948   621.484         1113.173
-sf_1v98_125  500      hold_snm_mv      649.723   18.792   593.348         706.098         221
+sf_1v98_125  500      hold_snm_mv      649.723   18.792   593.348         706.098         240
+sf_1v98_125  500      hold_snm_q_mv    663.081   22.698   594.988         731.174
+sf_1v98_125  500      hold_snm_qb_mv   663.995   23.247   594.253         733.736
 sf_1v98_125  500      read_snm_mv      277.620   20.631   215.729         339.512
+sf_1v98_125  500      read_snm_q_mv    296.695   29.502   208.190         385.200
+sf_1v98_125  500      read_snm_qb_mv   299.460   28.560   213.778         385.141
 sf_1v98_125  500      read_ua          144.124   6.681    124.081         164.168
 sf_1v98_125  500      sinm_ua          159.048   14.846   114.509         203.586
 sf_1v98_125  500      svnm_mv          641.650   91.732   366.454         916.845
 sf_1v98_125  500      write_margin_mv  858.730   42.633   730.831         986.630
 sf_1v98_125  500      wti_ua           31.199    2.717    23.047          39.352
 sf_1v98_125  500      wtv_mv           1062.850  83.467   812.448         1313.251
-sf_1v62_m40  500      hold_snm_mv      562.913   16.671   512.901         612.925         206
+sf_1v62_m40  500      hold_snm_mv      562.913   16.671   512.901         612.925         225
+sf_1v62_m40  500      hold_snm_q_mv    576.307   22.101   510.003         642.611
+sf_1v62_m40  500      hold_snm_qb_mv   575.221   21.114   511.878         638.564
 sf_1v62_m40  500      read_snm_mv      281.167   18.180   226.628         335.706
+sf_1v62_m40  500      read_snm_q_mv    300.499   26.136   222.089         378.908
+sf_1v62_m40  500      read_snm_qb_mv   299.637   26.272   220.821         378.453
 sf_1v62_m40  500      read_ua          125.355   7.413    103.116         147.594
 sf_1v62_m40  500      sinm_ua          188.416   16.513   138.876         237.955
 sf_1v62_m40  500      svnm_mv          557.791   181.575  13.067          1102.515
 sf_1v62_m40  500      write_margin_mv  695.629   42.469   568.222         823.037
 sf_1v62_m40  500      wti_ua           10.707    5.042    -4.418          25.833
 sf_1v62_m40  500      wtv_mv           847.205   171.979  331.268         1363.142
-fs_1v62_125  500      hold_snm_mv      625.040   11.080   591.800         658.280         174
+fs_1v62_125  500      hold_snm_mv      625.040   11.080   591.800         658.280         210
+fs_1v62_125  500      hold_snm_q_mv    637.552   17.519   584.994         690.109
+fs_1v62_125  500      hold_snm_qb_mv   639.685   17.502   587.178         692.192
 fs_1v62_125  500      read_snm_mv      375.552   18.773   319.233         431.871
+fs_1v62_125  500      read_snm_q_mv    394.804   27.746   311.566         478.041
+fs_1v62_125  500      read_snm_qb_mv   396.950   28.180   312.411         481.488
 fs_1v62_125  500      read_ua          65.907    4.469    52.499          79.315
 fs_1v62_125  500      sinm_ua          136.759   9.625    107.885         165.633
 fs_1v62_125  500      svnm_mv          667.288   30.035   577.184         757.392
 fs_1v62_125  500      write_margin_mv  406.043   43.205   276.427         535.659
 fs_1v62_125  500      wti_ua           26.009    1.878    20.374          31.645
 fs_1v62_125  500      wtv_mv           774.885   24.915   700.139         849.631
-fs_1v62_m40  500      hold_snm_mv      703.538   11.204   669.925         737.151         181
+fs_1v62_m40  500      hold_snm_mv      703.538   11.204   669.925         737.151         191
+fs_1v62_m40  500      hold_snm_q_mv    717.721   17.577   664.991         770.452
+fs_1v62_m40  500      hold_snm_qb_mv   715.687   16.774   665.366         766.008
 fs_1v62_m40  500      read_snm_mv      395.939   21.402   331.733         460.144
+fs_1v62_m40  500      read_snm_q_mv    417.308   28.128   332.925         501.692
+fs_1v62_m40  500      read_snm_qb_mv   413.105   28.748   326.861         499.348
 fs_1v62_m40  500      read_ua          87.515    7.188    65.950          109.079
 fs_1v62_m40  500      sinm_ua          181.236   12.573   143.518         218.955
 fs_1v62_m40  500      svnm_mv          658.743   27.342   576.717         740.768
@@ -156,38 +188,54 @@ fs_1v62_m40  331.733                326.421               -4.727
 2. sense_amp
 ------------
 
-The figures of every corner are given in the table below. Its ngspice processes took 13286 s of CPU (3322 ms a sample, model loads included) and 2352 s of wall time.
+The figures of every corner are given in the table below. Its ngspice processes took 8443 s of CPU (2111 ms a sample, model loads included) and 2169 s of wall time.
 
 Cell sense_amp, bench sense, netlist sense_amp.spice.
 
-===========  =======  =============  ======  =====  ==============  ==============  =====
-corner       samples  figure         mean    sigma  mean - 3 sigma  mean + 3 sigma  CPU s
-===========  =======  =============  ======  =====  ==============  ==============  =====
-tt_1v80_27   500      offset_mv      -0.542  3.913  -12.280         11.196          1631
-tt_1v80_27   500      resolution_ns  0.393   0.006  0.375           0.412
-ss_1v62_125  500      offset_mv      -0.230  3.947  -12.071         11.611          1620
-ss_1v62_125  500      resolution_ns  0.631   0.010  0.602           0.660
-ff_1v98_m40  500      offset_mv      -0.068  3.384  -10.220         10.084          1829
-ff_1v98_m40  500      resolution_ns  0.250   0.004  0.239           0.261
-sf_1v62_125  500      offset_mv      -0.500  3.886  -12.159         11.159          1496
-sf_1v62_125  500      resolution_ns  0.533   0.010  0.504           0.562
-sf_1v98_125  500      offset_mv      -0.256  4.019  -12.313         11.801          1628
-sf_1v98_125  500      resolution_ns  0.379   0.006  0.362           0.397
-sf_1v62_m40  500      offset_mv      -0.195  3.672  -11.212         10.822          1931
-sf_1v62_m40  500      resolution_ns  0.577   0.019  0.519           0.634
-fs_1v62_125  500      offset_mv      -0.408  3.741  -11.630         10.814          1533
-fs_1v62_125  500      resolution_ns  0.508   0.005  0.492           0.524
-fs_1v62_m40  500      offset_mv      -0.145  3.472  -10.561         10.271          1618
-fs_1v62_m40  500      resolution_ns  0.446   0.007  0.426           0.467
-===========  =======  =============  ======  =====  ==============  ==============  =====
+===========  =======  =================  ======  =====  ==============  ==============  =====
+corner       samples  figure             mean    sigma  mean - 3 sigma  mean + 3 sigma  CPU s
+===========  =======  =================  ======  =====  ==============  ==============  =====
+tt_1v80_27   500      offset_mv          -0.388  4.825  -14.862         14.086          1158
+tt_1v80_27   500      resolution_bl_ns   0.422   0.008  0.399           0.446
+tt_1v80_27   500      resolution_blb_ns  0.422   0.007  0.400           0.444
+tt_1v80_27   500      resolution_ns      0.426   0.007  0.406           0.447
+ss_1v62_125  500      offset_mv          -0.594  4.741  -14.816         13.628          1086
+ss_1v62_125  500      resolution_bl_ns   0.665   0.013  0.626           0.704
+ss_1v62_125  500      resolution_blb_ns  0.666   0.013  0.627           0.706
+ss_1v62_125  500      resolution_ns      0.672   0.011  0.638           0.706
+ff_1v98_m40  500      offset_mv          -0.641  4.531  -14.233         12.951          1192
+ff_1v98_m40  500      resolution_bl_ns   0.279   0.005  0.265           0.294
+ff_1v98_m40  500      resolution_blb_ns  0.280   0.005  0.265           0.294
+ff_1v98_m40  500      resolution_ns      0.282   0.004  0.269           0.295
+sf_1v62_125  500      offset_mv          -0.744  4.963  -15.634         14.146          918
+sf_1v62_125  500      resolution_bl_ns   0.553   0.012  0.517           0.588
+sf_1v62_125  500      resolution_blb_ns  0.554   0.012  0.519           0.589
+sf_1v62_125  500      resolution_ns      0.560   0.010  0.529           0.590
+sf_1v98_125  500      offset_mv          -0.368  4.980  -15.309         14.573          972
+sf_1v98_125  500      resolution_bl_ns   0.406   0.007  0.385           0.428
+sf_1v98_125  500      resolution_blb_ns  0.406   0.007  0.386           0.427
+sf_1v98_125  500      resolution_ns      0.410   0.006  0.392           0.428
+sf_1v62_m40  500      offset_mv          -0.601  4.468  -14.005         12.803          1040
+sf_1v62_m40  500      resolution_bl_ns   0.557   0.020  0.496           0.617
+sf_1v62_m40  500      resolution_blb_ns  0.558   0.020  0.499           0.617
+sf_1v62_m40  500      resolution_ns      0.568   0.017  0.517           0.620
+fs_1v62_125  500      offset_mv          -0.300  4.679  -14.336         13.736          975
+fs_1v62_125  500      resolution_bl_ns   0.543   0.009  0.515           0.571
+fs_1v62_125  500      resolution_blb_ns  0.544   0.009  0.516           0.571
+fs_1v62_125  500      resolution_ns      0.548   0.008  0.523           0.572
+fs_1v62_m40  500      offset_mv          -0.336  4.361  -13.420         12.748          1103
+fs_1v62_m40  500      resolution_bl_ns   0.470   0.009  0.442           0.497
+fs_1v62_m40  500      resolution_blb_ns  0.469   0.010  0.440           0.498
+fs_1v62_m40  500      resolution_ns      0.474   0.009  0.448           0.500
+===========  =======  =================  ======  =====  ==============  ==============  =====
 
 Each row of the specification is judged at its worst corner in the table below, on mean minus (or plus) 3 sigma.
 
 =============  =============  =========  ============  =================  ======  ======
 row            figure         limit      worst corner  figure there       margin  status
 =============  =============  =========  ============  =================  ======  ======
-sa_offset      offset_mv      -30 to 30  sf_1v98_125   -12.313 to 11.801  17.687  met
-sa_resolution  resolution_ns  1          ss_1v62_125   0.660              0.340   met
+sa_offset      offset_mv      -30 to 30  sf_1v62_125   -15.634 to 14.146  14.366  met
+sa_resolution  resolution_ns  1          ss_1v62_125   0.706              0.294   met
 =============  =============  =========  ============  =================  ======  ======
 
 The sign-off's 20-sample figures are set beside Padra's 500-sample figures in the table below. The spread is the standard deviation of the difference of the two estimates of mean minus (or plus) 3 sigma, and they agree when they differ by at most 3 spreads.
@@ -195,22 +243,22 @@ The sign-off's 20-sample figures are set beside Padra's 500-sample figures in th
 =============  ===========  ========  =======  ======  ===================  =====
 row            corner       sign-off  padra    spread  difference / spread  agree
 =============  ===========  ========  =======  ======  ===================  =====
-sa_offset      tt_1v80_27   -12.017   -12.280  2.135   -0.12                yes
-sa_offset      tt_1v80_27   10.017    11.196   2.135   +0.55                yes
-sa_offset      ss_1v62_125  -12.581   -12.071  2.154   +0.24                yes
-sa_offset      ss_1v62_125  10.231    11.611   2.154   +0.64                yes
-sa_offset      ff_1v98_m40  -11.186   -10.220  1.847   +0.52                yes
-sa_offset      ff_1v98_m40  9.436     10.084   1.847   +0.35                yes
-sa_offset      sf_1v62_125  -12.910   -12.159  2.121   +0.35                yes
-sa_offset      sf_1v62_125  10.460    11.159   2.121   +0.33                yes
-sa_offset      sf_1v98_125  -13.029   -12.313  2.193   +0.33                yes
-sa_offset      sf_1v98_125  10.679    11.801   2.193   +0.51                yes
-sa_offset      sf_1v62_m40  -11.648   -11.212  2.004   +0.22                yes
-sa_offset      sf_1v62_m40  10.048    10.822   2.004   +0.39                yes
-sa_offset      fs_1v62_125  -12.286   -11.630  2.041   +0.32                yes
-sa_offset      fs_1v62_125  9.936     10.814   2.041   +0.43                yes
-sa_offset      fs_1v62_m40  -10.958   -10.561  1.895   +0.21                yes
-sa_offset      fs_1v62_m40  9.458     10.271   1.895   +0.43                yes
-sa_resolution  ss_1v62_125  0.597     0.602    0.005   +0.91                yes
-sa_resolution  ss_1v62_125  0.665     0.660    0.005   -0.85                yes
+sa_offset      tt_1v80_27   -11.464   -14.862  2.633   -1.29                yes
+sa_offset      tt_1v80_27   13.214    14.086   2.633   +0.33                yes
+sa_offset      ss_1v62_125  -11.322   -14.816  2.587   -1.35                yes
+sa_offset      ss_1v62_125  13.172    13.628   2.587   +0.18                yes
+sa_offset      ff_1v98_m40  -11.319   -14.233  2.473   -1.18                yes
+sa_offset      ff_1v98_m40  12.819    12.951   2.473   +0.05                yes
+sa_offset      sf_1v62_125  -11.630   -15.634  2.709   -1.48                yes
+sa_offset      sf_1v62_125  13.330    14.146   2.709   +0.30                yes
+sa_offset      sf_1v98_125  -11.811   -15.309  2.718   -1.29                yes
+sa_offset      sf_1v98_125  13.261    14.573   2.718   +0.48                yes
+sa_offset      sf_1v62_m40  -11.298   -14.005  2.439   -1.11                yes
+sa_offset      sf_1v62_m40  13.198    12.803   2.439   -0.16                yes
+sa_offset      fs_1v62_125  -10.898   -14.336  2.554   -1.35                yes
+sa_offset      fs_1v62_125  12.548    13.736   2.554   +0.47                yes
+sa_offset      fs_1v62_m40  -10.876   -13.420  2.380   -1.07                yes
+sa_offset      fs_1v62_m40  12.576    12.748   2.380   +0.07                yes
+sa_resolution  ss_1v62_125  0.640     0.638    0.006   -0.29                yes
+sa_resolution  ss_1v62_125  0.708     0.706    0.006   -0.26                yes
 =============  ===========  ========  =======  ======  ===================  =====

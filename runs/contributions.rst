@@ -1,14 +1,14 @@
 Mismatch contributions of the extracted cells
 =============================================
 
-Made by ``padra contributions --extracted --monte-carlo 500 --workers 5`` with 5 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
+Made by ``padra contributions --extracted --monte-carlo 500 --workers 2`` with 2 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
 
 The rows read_snm_aged, bitline_swing, array_pattern are on benches that padra's engine does not run, so they are not estimated.
 
 1. sram_cell
 ------------
 
-Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 46 s of ngspice CPU over 8 corners (0.45 s a run, model loads and each worker's repeated first run included) and 12 s of wall time.
+Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 45 s of ngspice CPU over 8 corners (0.43 s a run, model loads and each worker's repeated first run included) and 25 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
@@ -108,100 +108,100 @@ The table below sets the linear sigma of each row at its worst corner beside the
 ============  ===========  ============  =================  ==============  =====  ============  =================  ==============  ===================
 row           corner       linear sigma  Monte Carlo sigma  difference (%)  agree  linear bound  Monte Carlo bound  linear CPU (s)  Monte Carlo CPU (s)
 ============  ===========  ============  =================  ==============  =====  ============  =================  ==============  ===================
-hold_snm      sf_1v62_m40  16.837        16.671             +1.0            yes    512.809       512.901            6               164
-read_snm      sf_1v62_125  19.638        19.053             +3.1            yes    201.538       201.457            5               161
-write_margin  fs_1v62_125  43.666        43.205             +1.1            yes    275.696       276.427            5               135
+hold_snm      sf_1v62_m40  16.837        16.671             +1.0            yes    512.809       512.901            5               199
+read_snm      sf_1v62_125  19.638        19.053             +3.1            yes    201.538       201.457            5               187
+write_margin  fs_1v62_125  43.666        43.205             +1.1            yes    275.696       276.427            5               204
 ============  ===========  ============  =================  ==============  =====  ============  =================  ==============  ===================
 
 2. sense_amp
 ------------
 
-Netlist sense_amp.spice holds 70 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 528 s of ngspice CPU over 8 corners (2.28 s a run, model loads and each worker's repeated first run included) and 112 s of wall time.
+Netlist sense_amp.spice holds 48 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 541 s of ngspice CPU over 8 corners (2.33 s a run, model loads and each worker's repeated first run included) and 282 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
 =============  ===========  ===========  ============  =================  =========  ======  ==========  =============================
 row            corner       linear mean  linear sigma  bound              limit      margin  status      largest share
 =============  ===========  ===========  ============  =================  =========  ======  ==========  =============================
-sa_offset      tt_1v80_27   -0.250       3.830         -11.739 to 11.239  -30 to 30  18.261  met         X8 +11 (28 %)
-sa_offset      ss_1v62_125  -0.250       3.753         -11.510 to 11.010  -30 to 30  18.490  met         X13 +11 (31 %)
-sa_offset      ff_1v98_m40  -0.250       3.509         -10.777 to 10.277  -30 to 30  19.223  met         X0 +7 (25 %)
-sa_offset      sf_1v62_125  -0.250       3.850         -11.800 to 11.300  -30 to 30  18.200  met         X8 +11 (30 %)
-sa_offset      sf_1v98_125  -0.250       3.926         -12.029 to 11.529  -30 to 30  17.971  met, worst  X8 +11 (26 %)
-sa_offset      sf_1v62_m40  -0.250       3.686         -11.309 to 10.809  -30 to 30  18.691  met         X13 +11 (32 %)
-sa_offset      fs_1v62_125  -0.250       3.735         -11.454 to 10.954  -30 to 30  18.546  met         X8 +11 (25 %)
-sa_offset      fs_1v62_m40  -0.250       3.443         -10.579 to 10.079  -30 to 30  19.421  met         X8 +11 (30 %)
-sa_resolution  ss_1v62_125  0.630        0.009         0.658              1          0.342   met, worst  resolution_blb_ns: X68 (76 %)
+sa_offset      tt_1v80_27   -0.250       4.839         -14.768 to 14.268  -30 to 30  15.232  met         X10 +4 (28 %)
+sa_offset      ss_1v62_125  -0.250       4.918         -15.005 to 14.505  -30 to 30  14.995  met         X10 +4 (32 %)
+sa_offset      ff_1v98_m40  -0.750       4.576         -14.477 to 12.977  -30 to 30  15.523  met         X10 +4 (26 %)
+sa_offset      sf_1v62_125  -0.250       5.094         -15.533 to 15.033  -30 to 30  14.467  met         X10 +4 (30 %)
+sa_offset      sf_1v98_125  -0.750       4.999         -15.746 to 14.246  -30 to 30  14.254  met, worst  X18 +4 (31 %)
+sa_offset      sf_1v62_m40  -0.250       4.652         -14.205 to 13.705  -30 to 30  15.795  met         X10 +4 (31 %)
+sa_offset      fs_1v62_125  -0.250       4.562         -13.936 to 13.436  -30 to 30  16.064  met         X18 +4 (29 %)
+sa_offset      fs_1v62_m40  -0.250       4.359         -13.327 to 12.827  -30 to 30  16.673  met         X10 +4 (26 %)
+sa_resolution  ss_1v62_125  0.672        0.011         0.706              1          0.294   met, worst  resolution_blb_ns: X37 (54 %)
 =============  ===========  ===========  ============  =================  =========  ======  ==========  =============================
 
-Row sa_offset at sf_1v98_125: nominal -0.250, linear sigma 3.926.
+Row sa_offset at sf_1v98_125: nominal -0.750, linear sigma 4.999.
 
-=======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-group    type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
-=======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-X8 +11   nfet_01v8  g XA, d/s DR/XB, b VSS       12       6.89               -1.016      -2.021        26.5       0.00
-X13 +11  nfet_01v8  g XB, d/s DL/XA, b VSS       12       6.89               +1.016      +2.021        26.5       0.00
-X0 +7    nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.31               +1.159      +1.768        20.3       0.00
-X5 +7    nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.31               -1.159      -1.768        20.3       0.00
-X4 +7    pfet_01v8  g XA, d/s VDD/XB, b VDD      8        15.12              -0.1323     -0.7071       3.2        -0.00
-X11 +7   pfet_01v8  g XB, d/s VDD/XA, b VDD      8        15.12              +0.1323     +0.7071       3.2        -0.00
-X1 +5    nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   6        20.41              +0          +0            0.0        -
-X3       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0          +0            0.0        -
-X6       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0          +0            0.0        -
-X16      pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0          +0            0.0        -
-X18 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.31               +0          +0            0.0        -
-X40      nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +0          +0            0.0        -
-X64      pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +0          +0            0.0        -
-X68      pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              +0          +0            0.0        -
-=======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+X18 +4  nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               +0.7793     +2.795        31.3       0.04
+X10 +4  nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               -0.7482     -2.683        28.8       -0.00
+X2 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               -1.07       -2.21         19.5       0.04
+X14 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               +1.07       +2.21         19.5       0.04
+X17     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.3        1.00
+X33     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.3        1.00
+X1 +5   pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              -0.03198    -0.2041       0.2        0.00
+X4 +5   pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              +0.03198    +0.2041       0.2        0.00
+X0      pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0          +0            0.0        -
+X3 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               +0          +0            0.0        -
+X6      nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0          +0            0.0        -
+X22     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +0          +0            0.0        -
+X28 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0          +0            0.0        -
+X37     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              +0          +0            0.0        -
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
-Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.623, linear sigma 0.012.
+Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.665, linear sigma 0.013.
 
-=======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-group    type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
-=======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-X16      pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0004335  -0.01011      76.1       0.03
-X13 +11  nfet_01v8  g XB, d/s DL/XA, b VSS       12       6.89               +0.001572   +0.003126     7.3        0.09
-X1 +5    nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   6        20.41              +0.0003258  +0.002715     5.5        0.03
-X5 +7    nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.31               -0.001447   -0.002206     3.6        0.05
-X0 +7    nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.31               +0.001423   +0.00217      3.5        0.06
-X8 +11   nfet_01v8  g XA, d/s DR/XB, b VSS       12       6.89               -0.00106    -0.002108     3.3        0.08
-X4 +7    pfet_01v8  g XA, d/s VDD/XB, b VDD      8        15.12              -0.000145   -0.000775     0.4        0.01
-X11 +7   pfet_01v8  g XB, d/s VDD/XA, b VDD      8        15.12              +8.357e-05  +0.0004467    0.1        0.06
-X40      nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -3.1e-05    -0.0003475    0.1        0.04
-X64      pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -9.078e-06  -0.0001373    0.0        0.00
-X6       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +6.945e-06  +0.000105     0.0        -0.00
-X68      pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -1.502e-06  -3.504e-05    0.0        -0.04
-X3       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +1.634e-06  +1.832e-05    0.0        0.02
-X18 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.31               -2.259e-07  -6.888e-07    0.0        0.00
-=======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+X0      pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.00042    -0.009799     54.8       0.03
+X28 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005207  +0.007516     32.2       0.03
+X18 +4  nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               +0.0008977  +0.00322      5.9        0.08
+X2 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               -0.001088   -0.002246     2.9        0.07
+X10 +4  nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               -0.0005364  -0.001924     2.1        0.07
+X14 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               +0.0009139  +0.001887     2.0        0.08
+X1 +5   pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              -4.706e-05  -0.0003004    0.1        -0.01
+X22     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -1.523e-05  -0.0001707    0.0        0.04
+X17     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.082e-05  -0.0001636    0.0        0.02
+X33     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +7.001e-06  +0.0001059    0.0        0.05
+X37     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -7.757e-07  -1.81e-05     0.0        -0.06
+X6      nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +8.614e-07  +9.655e-06    0.0        0.02
+X4 +5   pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              +1.063e-06  +6.784e-06    0.0        1.13
+X3 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -1.915e-07  -7.91e-07     0.0        0.02
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
-Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.623, linear sigma 0.012.
+Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.666, linear sigma 0.013.
 
-=======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-group    type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
-=======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-X68      pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0004337  -0.01012      75.8       0.03
-X8 +11   nfet_01v8  g XA, d/s DR/XB, b VSS       12       6.89               +0.001587   +0.003157     7.4        0.09
-X1 +5    nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   6        20.41              +0.000326   +0.002717     5.5        0.03
-X0 +7    nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.31               -0.001461   -0.002228     3.7        0.06
-X5 +7    nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.31               +0.001437   +0.002191     3.6        0.06
-X13 +11  nfet_01v8  g XB, d/s DL/XA, b VSS       12       6.89               -0.001073   -0.002134     3.4        0.08
-X11 +7   pfet_01v8  g XB, d/s VDD/XA, b VDD      8        15.12              -0.0001465  -0.000783     0.5        0.01
-X4 +7    pfet_01v8  g XA, d/s VDD/XB, b VDD      8        15.12              +8.471e-05  +0.0004528    0.2        0.06
-X3       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -3.125e-05  -0.0003503    0.1        0.04
-X6       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -8.972e-06  -0.0001357    0.0        0.03
-X64      pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +6.898e-06  +0.0001043    0.0        -0.02
-X16      pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -1.519e-06  -3.544e-05    0.0        -0.04
-X40      nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +1.654e-06  +1.853e-05    0.0        0.02
-X18 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.31               -2.32e-07   -7.075e-07    0.0        0.01
-=======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+X37     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0004199  -0.009796     54.5       0.03
+X28 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005205  +0.007513     32.0       0.03
+X10 +4  nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               +0.0009147  +0.003281     6.1        0.09
+X14 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               -0.00111    -0.002292     3.0        0.08
+X18 +4  nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               -0.0005502  -0.001973     2.2        0.07
+X2 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               +0.0009353  +0.001932     2.1        0.09
+X4 +5   pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              -4.779e-05  -0.0003051    0.1        -0.01
+X6      nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -1.538e-05  -0.0001724    0.0        0.04
+X33     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.066e-05  -0.0001611    0.0        0.02
+X17     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +7.334e-06  +0.0001109    0.0        0.02
+X0      pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -7.924e-07  -1.849e-05    0.0        -0.06
+X22     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +8.798e-07  +9.861e-06    0.0        0.02
+X1 +5   pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              +1.273e-06  +8.127e-06    0.0        0.61
+X3 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -1.913e-07  -7.9e-07      0.0        0.02
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
 The table below sets the linear sigma of each row at its worst corner beside the sigma of 500 samples of padra.engine (seed 10001) on the same netlist and corner. The linear CPU is that of the corner's contribution runs, which serve every row of the bench at once. The two agree when the sigmas differ by at most 10 %.
 
 =============  ===========  ============  =================  ==============  =====  =================  =================  ==============  ===================
 row            corner       linear sigma  Monte Carlo sigma  difference (%)  agree  linear bound       Monte Carlo bound  linear CPU (s)  Monte Carlo CPU (s)
 =============  ===========  ============  =================  ==============  =====  =================  =================  ==============  ===================
-sa_offset      sf_1v98_125  3.926         4.019              -2.3            yes    -12.029 to 11.529  -12.313 to 11.801  62              929
-sa_resolution  ss_1v62_125  0.009         0.010              -4.7            yes    0.658              0.660              63              936
+sa_offset      sf_1v98_125  4.999         4.980              +0.4            yes    -15.746 to 14.246  -15.309 to 14.573  68              1039
+sa_resolution  ss_1v62_125  0.011         0.011              +1.0            yes    0.706              0.706              58              1027
 =============  ===========  ============  =================  ==============  =====  =================  =================  ==============  ===================

@@ -1,14 +1,14 @@
 Mismatch contributions of the schematic cells
 =============================================
 
-Made by ``padra contributions --workers 2`` with 2 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
+Made by ``padra contributions --workers 4`` with 4 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
 
 The rows read_snm_aged, bitline_swing, array_pattern are on benches that padra's engine does not run, so they are not estimated.
 
 1. sram_cell
 ------------
 
-Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 29 s of ngspice CPU over 8 corners (0.28 s a run, model loads and each worker's repeated first run included) and 16 s of wall time.
+Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 44 s of ngspice CPU over 8 corners (0.42 s a run, model loads and each worker's repeated first run included) and 14 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
@@ -106,83 +106,83 @@ XPD1   nfet_01v8  g QB, d/s Q/VSS, b VSS   1        33.37              -0.000613
 2. sense_amp
 ------------
 
-Netlist sense_amp.spice holds 70 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 512 s of ngspice CPU over 8 corners (2.21 s a run, model loads and each worker's repeated first run included) and 271 s of wall time.
+Netlist sense_amp.spice holds 48 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 477 s of ngspice CPU over 8 corners (2.06 s a run, model loads and each worker's repeated first run included) and 125 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
 =============  ===========  ===========  ============  =================  =========  ======  ==========  ==============================
 row            corner       linear mean  linear sigma  bound              limit      margin  status      largest share
 =============  ===========  ===========  ============  =================  =========  ======  ==========  ==============================
-sa_offset      tt_1v80_27   0.250        4.551         -13.402 to 13.902  -30 to 30  16.098  met         XNL1 +11 (34 %)
-sa_offset      ss_1v62_125  -0.250       4.997         -15.242 to 14.742  -30 to 30  14.758  met, worst  XNL1 +11 (33 %)
-sa_offset      ff_1v98_m40  0.250        4.021         -11.812 to 12.312  -30 to 30  17.688  met         XNL1 +11 (31 %)
-sa_offset      sf_1v62_125  -0.250       4.546         -13.888 to 13.388  -30 to 30  16.112  met         XNL1 +11 (31 %)
-sa_offset      sf_1v98_125  -0.250       4.461         -13.633 to 13.133  -30 to 30  16.367  met         XNL1 +11 (29 %)
-sa_offset      sf_1v62_m40  -0.250       4.349         -13.298 to 12.798  -30 to 30  16.702  met         XNL1 +11 (34 %)
-sa_offset      fs_1v62_125  -0.250       4.774         -14.571 to 14.071  -30 to 30  15.429  met         XNL1 +11 (28 %)
-sa_offset      fs_1v62_m40  -0.250       4.353         -13.309 to 12.809  -30 to 30  16.691  met         XNL1 +11 (34 %)
-sa_resolution  ss_1v62_125  0.508        0.008         0.532              1          0.468   met, worst  resolution_blb_ns: XOBP (62 %)
+sa_offset      tt_1v80_27   -0.250       6.117         -18.601 to 18.101  -30 to 30  11.399  met         XNL1 +4 (36 %)
+sa_offset      ss_1v62_125  -0.250       6.541         -19.874 to 19.374  -30 to 30  10.126  met, worst  XNL1 +4 (38 %)
+sa_offset      ff_1v98_m40  0.250        5.590         -16.520 to 17.020  -30 to 30  12.980  met         XNL1 +4 (34 %)
+sa_offset      sf_1v62_125  0.250        6.131         -18.142 to 18.642  -30 to 30  11.358  met         XNL1 +4 (36 %)
+sa_offset      sf_1v98_125  -0.250       5.997         -18.240 to 17.740  -30 to 30  11.760  met         XNL1 +4 (36 %)
+sa_offset      sf_1v62_m40  -0.250       5.853         -17.810 to 17.310  -30 to 30  12.190  met         XNL1 +4 (37 %)
+sa_offset      fs_1v62_125  0.250        6.068         -17.955 to 18.455  -30 to 30  11.545  met         XNL1 +4 (35 %)
+sa_offset      fs_1v62_m40  -0.250       5.458         -16.625 to 16.125  -30 to 30  13.375  met         XNL1 +4 (33 %)
+sa_resolution  ss_1v62_125  0.522        0.009         0.549              1          0.451   met, worst  resolution_blb_ns: XOBP (44 %)
 =============  ===========  ===========  ============  =================  =========  ======  ==========  ==============================
 
-Row sa_offset at ss_1v62_125: nominal -0.250, linear sigma 4.997.
+Row sa_offset at ss_1v62_125: nominal -0.250, linear sigma 6.541.
 
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-XNL1 +11   nfet_01v8  g XB, d/s DL/XA, b VSS       12       6.89               +1.451      +2.887        33.4       0.05
-XNR1 +11   nfet_01v8  g XA, d/s DR/XB, b VSS       12       6.89               -1.451      -2.887        33.4       0.00
-XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.31               +1.101      +1.679        11.3       0.05
-XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.31               -1.101      -1.679        11.3       0.05
-XPL1 +7    pfet_01v8  g XB, d/s VDD/XA, b VDD      8        15.12              +0.1984     +1.061        4.5        0.17
-XPR1 +7    pfet_01v8  g XA, d/s VDD/XB, b VDD      8        15.12              -0.1984     -1.061        4.5        -0.00
-XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.3        1.00
-XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.3        1.00
-XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -0.02231    -0.25         0.3        1.00
-XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0.01072    +0.25         0.3        1.00
-XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0.02231    +0.25         0.3        1.00
-XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.01072    -0.25         0.3        1.00
-XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.31               +0.05797    +0.1768       0.1        1.00
-XTAIL1 +5  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   6        20.41              +0.01225    +0.1021       0.0        1.00
+XNL1 +4    nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               +1.122      +4.025        37.9       0.06
+XNR1 +4    nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               -1.122      -4.025        37.9       -0.00
+XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               +1.07       +2.21         11.4       0.04
+XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               -1.07       -2.21         11.4       0.04
+XPL1 +5    pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              +0.04796    +0.3062       0.2        0.33
+XPR1 +5    pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              -0.04796    -0.3062       0.2        0.33
+XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.1        1.00
+XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.1        1.00
+XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -0.02231    -0.25         0.1        1.00
+XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0.01072    +0.25         0.1        1.00
+XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0.02231    +0.25         0.1        1.00
+XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.01072    -0.25         0.1        1.00
+XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.01225    +0.1768       0.1        1.00
+XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -0.0428     -0.1768       0.1        1.00
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
-Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.502, linear sigma 0.010.
-
-=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
-=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0003405  -0.007944     61.9       0.03
-XNL1 +11   nfet_01v8  g XB, d/s DL/XA, b VSS       12       6.89               +0.001895   +0.003768     13.9       0.12
-XNR1 +11   nfet_01v8  g XA, d/s DR/XB, b VSS       12       6.89               -0.001348   -0.002681     7.1        0.11
-XTAIL1 +5  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   6        20.41              +0.0003174  +0.002645     6.9        -0.01
-XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.31               -0.001295   -0.001975     3.8        0.05
-XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.31               +0.001236   +0.001885     3.5        0.06
-XPR1 +7    pfet_01v8  g XA, d/s VDD/XB, b VDD      8        15.12              -0.0002451  -0.00131      1.7        0.03
-XPL1 +7    pfet_01v8  g XB, d/s VDD/XA, b VDD      8        15.12              +0.0001682  +0.000899     0.8        0.06
-XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -5.053e-05  -0.0005663    0.3        0.02
-XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.468e-05  -0.0002219    0.0        0.00
-XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +1.124e-05  +0.00017      0.0        0.00
-XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -3.039e-06  -7.09e-05     0.0        -0.03
-XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +3.229e-06  +3.619e-05    0.0        0.02
-XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.31               -2.681e-07  -8.177e-07    0.0        -0.01
-=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-
-Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.502, linear sigma 0.010.
+Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.516, linear sigma 0.011.
 
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0003405  -0.007944     61.9       0.03
-XNR1 +11   nfet_01v8  g XA, d/s DR/XB, b VSS       12       6.89               +0.001895   +0.003769     13.9       0.12
-XNL1 +11   nfet_01v8  g XB, d/s DL/XA, b VSS       12       6.89               -0.001348   -0.002681     7.1        0.11
-XTAIL1 +5  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   6        20.41              +0.0003174  +0.002645     6.9        -0.01
-XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.31               -0.001295   -0.001975     3.8        0.05
-XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.31               +0.001236   +0.001885     3.5        0.06
-XPL1 +7    pfet_01v8  g XB, d/s VDD/XA, b VDD      8        15.12              -0.000245   -0.00131      1.7        0.03
-XPR1 +7    pfet_01v8  g XA, d/s VDD/XB, b VDD      8        15.12              +0.0001682  +0.000899     0.8        0.06
-XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -5.053e-05  -0.0005663    0.3        0.02
-XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.468e-05  -0.0002219    0.0        0.00
-XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +1.125e-05  +0.0001701    0.0        -0.00
-XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -3.039e-06  -7.09e-05     0.0        -0.03
-XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +3.229e-06  +3.619e-05    0.0        0.02
-XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.31               -2.591e-07  -7.901e-07    0.0        -0.09
+XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0003082  -0.00719      44.2       0.03
+XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0004167  +0.006014     30.9       0.01
+XNL1 +4    nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               +0.001108   +0.003974     13.5       0.11
+XNR1 +4    nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               -0.0007023  -0.002519     5.4        0.10
+XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               -0.0009648  -0.001992     3.4        0.07
+XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               +0.0007641  +0.001578     2.1        0.08
+XPR1 +5    pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              -7.465e-05  -0.0004765    0.2        -0.00
+XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.919e-05  -0.0002902    0.1        -0.00
+XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -2.124e-05  -0.0002381    0.0        0.02
+XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +1.234e-05  +0.0001866    0.0        -0.01
+XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -1.997e-06  -4.658e-05    0.0        -0.05
+XPL1 +5    pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              +6.809e-06  +4.346e-05    0.0        0.29
+XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +2.034e-06  +2.28e-05     0.0        0.02
+XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -2.25e-07   -9.291e-07    0.0        0.13
+=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
+
+Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.516, linear sigma 0.011.
+
+=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
+group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
+=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
+XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0003082  -0.00719      44.2       0.03
+XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0004167  +0.006014     30.9       0.01
+XNR1 +4    nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               +0.001108   +0.003974     13.5       0.11
+XNL1 +4    nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               -0.0007023  -0.002519     5.4        0.10
+XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               -0.0009648  -0.001992     3.4        0.07
+XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               +0.0007641  +0.001578     2.1        0.08
+XPL1 +5    pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              -7.465e-05  -0.0004765    0.2        -0.00
+XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.919e-05  -0.0002902    0.1        -0.00
+XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -2.124e-05  -0.0002381    0.0        0.02
+XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +1.234e-05  +0.0001867    0.0        -0.01
+XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -1.997e-06  -4.658e-05    0.0        -0.05
+XPR1 +5    pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              +6.812e-06  +4.348e-05    0.0        0.29
+XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +2.034e-06  +2.28e-05     0.0        0.02
+XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -2.227e-07  -9.2e-07      0.0        -0.01
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========

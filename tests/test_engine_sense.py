@@ -56,7 +56,7 @@ def test_engine_alter_matches_the_bench_deck(changes):
     assert 0.5 < through_engine / IMBALANCE < 2.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a delvto of 20 mV on the BL input fingers moves the "
-                   "offset by about 23 mV through either path, 15 % over the shift")
+# With the hand-sized amplifier this was a listed miss (about 23 mV, 15 % over);
+# the sized amplifier's input pair gives 21 mV through either path
 def test_engine_imbalance_within_ten_percent(changes):
     assert changes[0] == pytest.approx(IMBALANCE, rel=DELVTO_TOLERANCE)

@@ -141,8 +141,8 @@ def test_gate_shift_reappears_as_offset(tmp_path, nominal, side, sense):
     assert change == pytest.approx(sense * IMBALANCE, abs=SHIFT_SLACK)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the kit's model turns a delvto of 20 mV on one input "
-                   "device into an offset change of 22.5 to 23.0 mV (13 to 15 % over), see the sense_amp datasheet")
+# With the hand-sized amplifier this was a listed miss (22.5 to 23.0 mV, 13 to
+# 15 % over); the sized amplifier gives 20.5 to 21.0 mV (sense_amp datasheet, section 5.4)
 @pytest.mark.parametrize("side, sense", [("BL", 1), ("BLB", -1)], ids=["BL device", "BLB device"])
 def test_delvto_imbalance_reappears_as_offset(tmp_path, nominal, side, sense):
     shifted = offset(run_bench(tmp_path, "tt", control=delvto_lines(input_fingers(side), IMBALANCE)))

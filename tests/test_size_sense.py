@@ -72,8 +72,8 @@ def test_the_drawn_amplifier_is_the_start_of_its_problem():
     built = require(ROOT / "build" / "netlist" / "sense_amp.spice")
     found = sizing.sense_problem(LIMITS, ROOT)
     assert found.netlist == built.read_text()
-    assert found.start == {"in_n": 8, "in_w": 2.0, "in_l": 0.5, "nl_n": 12, "nl_w": 4.0, "pl_n": 8, "pl_w": 1.0,
-                           "tail_n": 6}
+    assert found.start == {"in_n": 8, "in_w": 1.535, "in_l": 0.42, "nl_n": 5, "nl_w": 3.18, "pl_n": 6,
+                           "pl_w": 0.935, "tail_n": 2}
     assert [row.name for row in found.rows] == ["sa_offset", "sa_resolution"]
 
 
@@ -562,3 +562,64 @@ def test_a_sign_off_that_ends_without_figures_or_in_error_fails(tmp_path, monkey
                                                  "tt_1v80_27": {"status": 0, "values": {"sa_offset": [-1, 1]}}})
     with pytest.raises(optimise.OptimiseError, match="exit status"):
         sizing.signoff_check(tmp_path, None, rows, tmp_path / "unused", first=["ss_1v62_125"])
+
+# -----------------------------------------------------------------------------
+# 500-sample verification, corner by corner
+# -----------------------------------------------------------------------------
+
+def fake_engine(offsets, delay=0.5, sigma=1.0):
+    """An engine_run stand-in: offsets {corner: mean}, two samples a corner at mean -/+ sigma."""
+    calls = []
+
+    def run(problem_, netlist, corners, samples, seed, workers, folder):
+        calls.append([corner.name for corner in corners])
+        figures = {corner.name: [{"offset_mv": offsets[corner.name] + step, "resolution_ns": delay}
+                                 for step in (-sigma, sigma)] for corner in corners}
+        return figures, 1.0
+    return run, calls
+
+
+def test_verification_runs_the_screen_corners_first_and_stops_at_a_miss(tmp_path):
+    # sigma of two samples at -/+ 1 is 1.414 mV; 30 mV less 4.5 sigma leaves a mean of 23.6 mV
+    run, calls = fake_engine({"tt_1v80_27": 0.0, "ss_1v62_125": 0.0, "sf_1v98_125": 25.0})
+    trial = optimise.Trial(5, dict(START), optimise.drawn_sizes(problem())[0])
+    summaries, cpu, missed = sizing.verify(problem(), trial, 2, 1, tmp_path, 10002, first=["sf_1v98_125"], run=run)
+    assert calls == [["sf_1v98_125"]] and cpu == 1.0
+    assert missed.startswith("sa_offset at sf_1v98_125")
+    assert summaries["sa_offset"].keys() == {"sf_1v98_125"}
+
+
+def test_a_miss_at_the_last_corner_is_found_after_all_the_others(tmp_path):
+    run, calls = fake_engine({"tt_1v80_27": 0.0, "ss_1v62_125": 0.0, "sf_1v98_125": 25.0})
+    trial = optimise.Trial(5, dict(START), optimise.drawn_sizes(problem())[0])
+    _, _, missed = sizing.verify(problem(), trial, 2, 1, tmp_path, 10002, first=["ss_1v62_125"], run=run)
+    assert calls == [["ss_1v62_125"], ["tt_1v80_27"], ["sf_1v98_125"]]
+    assert missed.startswith("sa_offset at sf_1v98_125")
+
+
+@pytest.mark.parametrize("mean, held", [(23.5, True), (23.7, False)])
+def test_a_verified_trial_just_inside_or_outside_its_band(tmp_path, mean, held):
+    # band edge: |mean| + 4.5 * 1.414 = 30 at a mean of 23.636 mV
+    run, calls = fake_engine({"tt_1v80_27": -mean, "ss_1v62_125": 0.0, "sf_1v98_125": 0.0})
+    trial = optimise.Trial(5, dict(START), optimise.drawn_sizes(problem())[0])
+    summaries, _, missed = sizing.verify(problem(), trial, 2, 1, tmp_path, 10002, run=run)
+    assert (missed == "") == held
+    if held:
+        assert len(calls) == 3 and summaries["sa_resolution"].keys() == {"ss_1v62_125"}
+
+
+@pytest.mark.parametrize("delay, held", [(0.99, True), (1.01, False)])
+def test_the_resolution_at_its_only_corner_just_inside_or_outside_its_band(tmp_path, delay, held):
+    # every sample at the same delay has sigma 0, so the band is the 1 ns limit itself
+    run, _ = fake_engine({"tt_1v80_27": 0.0, "ss_1v62_125": 0.0, "sf_1v98_125": 0.0}, delay=delay)
+    trial = optimise.Trial(5, dict(START), optimise.drawn_sizes(problem())[0])
+    _, _, missed = sizing.verify(problem(), trial, 2, 1, tmp_path, 10002, run=run)
+    assert (missed == "") == held and (held or missed.startswith("sa_resolution at ss_1v62_125"))
+
+
+def test_a_verification_without_figures_at_a_corner_fails(tmp_path):
+    def run(problem_, netlist, corners, samples, seed, workers, folder):
+        return {}, 1.0
+    trial = optimise.Trial(5, dict(START), optimise.drawn_sizes(problem())[0])
+    with pytest.raises(optimise.OptimiseError, match="no figures"):
+        sizing.verify(problem(), trial, 2, 1, tmp_path, 10002, run=run)

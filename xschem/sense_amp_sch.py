@@ -15,14 +15,14 @@ def group(prefix, count, kind, drain, gate, source, body, width, length):
     return [(f"{prefix}{k}", kind, drain, gate, source, body, width, length) for k in range(1, count + 1)]
 
 
-DEVICES = (group("TAIL", 6,  "n", "TAIL", "SAE", "VSS",  "VSS", 1.00, 0.15)
-         + group("INL",  8,  "n", "DL",   "BL",  "TAIL", "VSS", 2.00, 0.50)
-         + group("INR",  8,  "n", "DR",   "BLB", "TAIL", "VSS", 2.00, 0.50)
-         + group("DUM",  2,  "n", "TAIL", "VSS", "TAIL", "VSS", 2.00, 0.50)
-         + group("NL",   12, "n", "XA",   "XB",  "DL",   "VSS", 4.00, 0.15)
-         + group("NR",   12, "n", "XB",   "XA",  "DR",   "VSS", 4.00, 0.15)
-         + group("PL",   8,  "p", "XA",   "XB",  "VDD",  "VDD", 1.00, 0.15)
-         + group("PR",   8,  "p", "XB",   "XA",  "VDD",  "VDD", 1.00, 0.15)
+DEVICES = (group("TAIL", 2,  "n", "TAIL", "SAE", "VSS",  "VSS", 1.00, 0.15)
+         + group("INL",  8,  "n", "DL",   "BL",  "TAIL", "VSS", 1.535, 0.42)
+         + group("INR",  8,  "n", "DR",   "BLB", "TAIL", "VSS", 1.535, 0.42)
+         + group("DUM",  2,  "n", "TAIL", "VSS", "TAIL", "VSS", 1.535, 0.42)
+         + group("NL",   5,  "n", "XA",   "XB",  "DL",   "VSS", 3.18, 0.15)
+         + group("NR",   5,  "n", "XB",   "XA",  "DR",   "VSS", 3.18, 0.15)
+         + group("PL",   6,  "p", "XA",   "XB",  "VDD",  "VDD", 0.935, 0.15)
+         + group("PR",   6,  "p", "XB",   "XA",  "VDD",  "VDD", 0.935, 0.15)
          + [("PCL", "p", "XA",   "SAE", "VDD", "VDD", 1.00, 0.15),
             ("PCR", "p", "XB",   "SAE", "VDD", "VDD", 1.00, 0.15),
             ("ON",  "n", "OUT",  "XA",  "VSS", "VSS", 2.00, 0.15),

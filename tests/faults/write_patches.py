@@ -7,6 +7,7 @@
 #     python3 tests/faults/write_patches.py --check  exits 1 if either is stale
 
 import difflib
+import re
 import sys
 import textwrap
 from pathlib import Path
@@ -61,7 +62,9 @@ def diff(path, old, new):
 
 
 def heading(lines):
-    return textwrap.fill(" ".join(lines), 79) + "\n\n"
+    # A figure and its unit stay on one line
+    text = re.sub(r"(\d) (um|nm)\b", "\\1\0\\2", " ".join(lines))
+    return textwrap.fill(text, 79).replace("\0", " ") + "\n\n"
 
 # -----------------------------------------------------------------------------
 # Patches

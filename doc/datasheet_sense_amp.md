@@ -8,8 +8,8 @@ Each row is judged at every corner it names, as mean minus 3 sigma against a min
 
 | Row | Limit | Samples | Schematic | Corner | Extracted | Corner | Status |
 |---|---|---|---|---|---|---|---|
-| sa_offset | min -30, max 30 mV | 20 | -13.47 / 12.47 | ss_1v62_125 | -8.72 / 7.17 | sf_1v98_125 | met |
-| sa_resolution | max 1 ns | 20 | 0.53 | ss_1v62_125 | 0.66 | ss_1v62_125 | met |
+| sa_offset | min -30, max 30 mV | 20 | -22.39 / 20.39 | ss_1v62_125 | -14.00 / 15.10 | sf_1v98_125 | met |
+| sa_resolution | max 1 ns | 20 | 0.54 | ss_1v62_125 | 0.71 | ss_1v62_125 | met |
 
 ## 2. Monte Carlo figures per corner
 
@@ -19,20 +19,20 @@ The tables give the mean, the sample sigma and the judged bound at each corner o
 
 | Corner | Schematic mean | Sigma | Bound | Extracted mean | Sigma | Bound |
 |---|---|---|---|---|---|---|
-| tt_1v80_27 | -0.40 | 3.88 | -12.03 / 11.23 | -0.80 | 2.56 | -8.48 / 6.88 |
-| ss_1v62_125 | -0.50 | 4.32 | -13.47 / 12.47 | -0.80 | 2.62 | -8.65 / 7.05 |
-| ff_1v98_m40 | -0.30 | 3.37 | -10.41 / 9.81 | -0.70 | 2.39 | -7.87 / 6.47 |
-| sf_1v62_125 | -0.45 | 4.00 | -12.46 / 11.56 | -0.80 | 2.56 | -8.49 / 6.89 |
-| sf_1v98_125 | -0.42 | 3.88 | -12.07 / 11.22 | -0.78 | 2.65 | -8.72 / 7.17 |
-| sf_1v62_m40 | -0.30 | 3.58 | -11.04 / 10.44 | -0.75 | 2.56 | -8.43 / 6.93 |
-| fs_1v62_125 | -0.45 | 4.30 | -13.36 / 12.46 | -0.70 | 2.46 | -8.08 / 6.68 |
-| fs_1v62_m40 | -0.33 | 3.53 | -10.90 / 10.25 | -0.72 | 2.40 | -7.93 / 6.48 |
+| tt_1v80_27 | -0.88 | 6.65 | -20.84 / 19.09 | 0.55 | 4.56 | -13.12 / 14.22 |
+| ss_1v62_125 | -1.00 | 7.13 | -22.39 / 20.39 | 0.65 | 4.55 | -12.99 / 14.29 |
+| ff_1v98_m40 | -0.72 | 6.14 | -19.16 / 17.71 | 0.47 | 4.40 | -12.71 / 13.66 |
+| sf_1v62_125 | -0.97 | 6.68 | -21.01 / 19.06 | 0.65 | 4.75 | -13.59 / 14.89 |
+| sf_1v98_125 | -0.90 | 6.44 | -20.21 / 18.41 | 0.55 | 4.85 | -14.00 / 15.10 |
+| sf_1v62_m40 | -0.88 | 6.63 | -20.77 / 19.02 | 0.53 | 4.53 | -13.08 / 14.13 |
+| fs_1v62_125 | -1.02 | 6.32 | -19.97 / 17.92 | 0.75 | 4.36 | -12.33 / 13.83 |
+| fs_1v62_m40 | -0.72 | 6.02 | -18.78 / 17.33 | 0.57 | 4.24 | -12.14 / 13.29 |
 
 ### 2.2 sa_resolution (ns)
 
 | Corner | Schematic mean | Sigma | Bound | Extracted mean | Sigma | Bound |
 |---|---|---|---|---|---|---|
-| ss_1v62_125 | 0.51 | 0.01 | 0.53 | 0.63 | 0.01 | 0.66 |
+| ss_1v62_125 | 0.52 | 0.01 | 0.54 | 0.67 | 0.01 | 0.71 |
 
 ## 3. Nominal figures
 
@@ -42,27 +42,27 @@ Sense amplifier, nominal, schematic:
 
 | Corner | offset (mV) | resolution (ns) |
 |---|---|---|
-| tt_1v80_27 | 0.25 | 0.31 |
-| ss_1v62_125 | -0.25 | 0.50 |
-| ff_1v98_m40 | 0.25 | 0.20 |
-| sf_1v62_125 | -0.25 | 0.42 |
-| sf_1v98_125 | -0.25 | 0.30 |
-| sf_1v62_m40 | -0.25 | 0.48 |
-| fs_1v62_125 | -0.25 | 0.40 |
+| tt_1v80_27 | -0.25 | 0.33 |
+| ss_1v62_125 | -0.25 | 0.52 |
+| ff_1v98_m40 | 0.25 | 0.22 |
+| sf_1v62_125 | 0.25 | 0.44 |
+| sf_1v98_125 | -0.25 | 0.32 |
+| sf_1v62_m40 | -0.25 | 0.44 |
+| fs_1v62_125 | 0.25 | 0.42 |
 | fs_1v62_m40 | -0.25 | 0.36 |
 
 Sense amplifier, nominal, extracted layout:
 
 | Corner | offset (mV) | resolution (ns) |
 |---|---|---|
-| tt_1v80_27 | -0.25 | 0.39 |
-| ss_1v62_125 | -0.25 | 0.62 |
-| ff_1v98_m40 | -0.25 | 0.25 |
-| sf_1v62_125 | -0.25 | 0.53 |
-| sf_1v98_125 | -0.25 | 0.38 |
+| tt_1v80_27 | -0.25 | 0.42 |
+| ss_1v62_125 | -0.25 | 0.67 |
+| ff_1v98_m40 | -0.75 | 0.28 |
+| sf_1v62_125 | -0.25 | 0.55 |
+| sf_1v98_125 | -0.75 | 0.41 |
 | sf_1v62_m40 | -0.25 | 0.56 |
-| fs_1v62_125 | -0.25 | 0.50 |
-| fs_1v62_m40 | -0.25 | 0.44 |
+| fs_1v62_125 | -0.25 | 0.54 |
+| fs_1v62_m40 | -0.25 | 0.47 |
 
 ## 4. Curves
 
@@ -76,7 +76,7 @@ At tt_1v80_27 without mismatch, the figures of the rows in mV must agree with th
 
 | Figure | Netlist | Datasheet | signoff sim | Difference |
 |---|---|---|---|---|
-| offset_mv | schematic | 0.25 | 0.25 | +0.00 |
+| offset_mv | schematic | -0.25 | -0.25 | +0.00 |
 | offset_mv | extracted layout | -0.25 | -0.25 | +0.00 |
 
 The sign-off figures come from these commands:
@@ -95,5 +95,5 @@ The simulations were run by:
 
 with these commands, from the project's root:
 
-- `cace cace/sense_amp.yaml -s schematic -j 4 --max-runs 1 --run-path build/cace/runs/sense_amp/schematic --no-progress-bar --no-plot`
-- `cace cace/sense_amp.yaml -s pex -j 4 --max-runs 1 --run-path build/cace/runs/sense_amp/pex --no-progress-bar --no-plot`
+- `cace cace/sense_amp.yaml -s schematic -j 2 --max-runs 1 --run-path build/cace/runs/sense_amp/schematic --no-progress-bar --no-plot`
+- `cace cace/sense_amp.yaml -s pex -j 2 --max-runs 1 --run-path build/cace/runs/sense_amp/pex --no-progress-bar --no-plot`
