@@ -117,7 +117,7 @@ The amplifier is the second problem of padra.optimise (`padra size signoff/sram.
 - The 40 trials took 4673 s, 78 minutes, by the sum of the per-trial times the command printed, against the goal of 60 minutes on 2 workers. A trial that the contributions judged took 47 to 85 s, and one measured with Monte Carlo 127 to 219 s; trial 0 took 411 s, with its contributions at all eight corners.
 - The contributions judged 22 trials and placed each outside a band; Monte Carlo judged 18, and placed 17 of them inside every band.
 - By area, trials 38, 36 and 35 (152.4 to 153.6 um2) and 33 and 32 (157.6 and 158.7 um2) were refused by signoff sim on their extracted cells, which held no guard band for them. Trial 34 (159.0 um2, input pair 8 x 1.535/0.42 um, latch nfets 5 x 3.18/0.15 um, latch pfets 6 x 0.935/0.15 um, tail 2 x 1.00/0.15 um) passed it, and the drawn cell carries its sizes, copied from the loop's copy of the schematic into xschem/sense_amp_sch.py in an earlier run of the same command that was cut off before its verification ended. Both runs gave the same trials in the same order (seeded sampler, deterministic trials).
-- The 500-sample verification of trial 34 refused it. Its 40-sample screen had placed sa_offset 3.13 mV inside the band at the screen corners, while over 500 samples at ss, 1.62 V, 125 C the offset was -0.08 mV mean and 6.73 mV sigma, -20.26 to 20.10 mV, 0.35 mV inside the band. This was read from a second run of the same draws (seed 10002, the loop's verification seed), corner by corner: tt, 1.8 V, 27 C held the band by 0.74 mV and sa_resolution by 0.434 ns.
+- The 500-sample verification of trial 34 refused it. Its 40-sample screen had placed sa_offset 3.13 mV inside the band at the screen corners, while over 500 samples at ss, 1.62 V, 125 C the offset was -0.08 mV mean and 6.73 mV sigma, -20.26 to 20.10 mV, 0.35 mV inside the band. This was read from a second run of the same draws (seed 10002, the loop's verification seed), corner by corner on four cores (`.venv/bin/python3 doc/sense_amp_verify.py 4`). Only that corner missed: the other seven held the band by 0.74 mV (tt, 1.8 V, 27 C) to 6.17 mV (fs, 1.62 V, -40 C), and sa_resolution held it by 0.434 ns.
 - The loop then refused trials 9 and 30 by signoff sim and began to verify trial 26 (181.4 um2).
 
 The screen's Monte Carlo margin is read from 40 samples, whose mean plus 3 sigma spreads by about 0.37 sigma, 2.5 mV for this cell, so a margin of 3 mV does not hold a trial inside the band over 500 samples. The 1.5 sigma band is sized for the 20-sample spread of the sign-off's own estimate and is not a guard against the screen's. A verification of all eight corners took about an hour on 2 workers, so each refused candidate cost about as much as 30 trials of the study (117 s a trial on average). The loop's verification now runs the screen corners first and each corner as a batch of its own, and stops at the first corner that misses a band (tests/test_size_sense.py); the engine fixes each draw by seed, corner and sample, so the figures do not change. The run above used the earlier verification, which ran all eight corners before deciding.
