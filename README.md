@@ -41,7 +41,7 @@ Other targets are `make netlists`, `make layouts`, `make benches`, `make datashe
 
 `.venv/bin/padra contributions` estimates the sigma of every row of both cells from per-device sensitivities. It runs each group of fingers that share their four nets once with its threshold raised and once lowered by its finger sigma, and adds the contributions as a root sum of squares. It prints every group's sensitivity, contribution and share of the variance for each row at each of its corners, takes `--extracted` as `padra characterise` does, and with `--monte-carlo N` sets the engine's N-sample sigma beside the linear one at each row's worst corner. It writes runs/contributions.rst (extracted) or runs/contributions_schematic.rst, and doc/engine.rst, section 7, describes it.
 
-`.venv/bin/padra size signoff/sram.limits.toml --first-cut` proposes device sizes of both cells from the ratio equations (doc/ratios.rst) and writes proposals/first_cut.toml (doc/proposal.rst). Without `--first-cut`, `padra size signoff/sram.limits.toml` runs the sizing loop of the bit cell (padra.optimise: Optuna's TPE sampler over batch ngspice, area from the GDS that the layout generator writes, a 1.5 sigma guard band). Each trial is screened without mismatch at every corner and then by its mismatch contributions, and only a trial that the contributions place inside every band is measured with Monte Carlo. The loop verifies the best trial with 500 samples and with `signoff sim` on its extracted layout, and writes proposals/sram.toml and runs/size.rst. It reports the aged read SNM of the proposal, and `--aged` refuses a proposal that misses its band. `--cell sense_amp` sizes the sense amplifier instead (finger counts and sizes of its input pair, latch and tail) and writes proposals/sense_amp.toml and runs/size_sense_amp.rst, with the bit-line swing, the high bit line's low after SAE and the input capacitance of the drawn and the proposed amplifier. The drawn bit cell holds the sizes of proposals/sram.toml; the drawn amplifier holds trial 34 of its loop's study until the loop proposes a verified trial. `.venv/bin/padra apply PROPOSAL` writes a proposal's sizes into the schematics, after which `make all` rebuilds the netlists and layouts and `.venv/bin/python3 tests/faults/write_patches.py` writes the planted fault patches for the new schematics (the test suite fails on a stale patch). A proposal reaches the drawn cells only when it is applied and committed. While designing, `signoff sim signoff/sram.toml bitcell --schematic` (or `sense`) runs one bench alone, and `signoff extract signoff/sram.toml sram_cell` (or `sense_amp`) extracts one layout in seconds.
+`.venv/bin/padra size signoff/sram.limits.toml --first-cut` proposes device sizes of both cells from the ratio equations (doc/ratios.rst) and writes proposals/first_cut.toml (doc/proposal.rst). Without `--first-cut`, `padra size signoff/sram.limits.toml` runs the sizing loop of the bit cell (padra.optimise: Optuna's TPE sampler over batch ngspice, area from the GDS that the layout generator writes, a 1.5 sigma guard band). Each trial is screened without mismatch at every corner and then by its mismatch contributions, and only a trial that the contributions place inside every band is measured with Monte Carlo. The loop verifies the best trial with 500 samples and with `signoff sim` on its extracted layout, and writes proposals/sram.toml and runs/size.rst. It reports the aged read SNM of the proposal, and `--aged` refuses a proposal that misses its band. `--cell sense_amp` sizes the sense amplifier instead (finger counts and sizes of its input pair, latch and tail) and writes proposals/sense_amp.toml and runs/size_sense_amp.rst, with the bit-line swing, the high bit line's low after SAE and the input capacitance of the drawn and the proposed amplifier. The drawn bit cell holds the sizes of proposals/sram.toml; the drawn amplifier holds trial 34 of its loop's study until the loop proposes a trial that passes its 500-sample verification. `.venv/bin/padra apply PROPOSAL` writes a proposal's sizes into the schematics, after which `make all` rebuilds the netlists and layouts and `.venv/bin/python3 tests/faults/write_patches.py` writes the planted fault patches for the new schematics (the test suite fails on a stale patch). A proposal reaches the drawn cells only when it is applied and committed. While designing, `signoff sim signoff/sram.toml bitcell --schematic` (or `sense`) runs one bench alone, and `signoff extract signoff/sram.toml sram_cell` (or `sense_amp`) extracts one layout in seconds.
 
 ## 3. Repository
 
