@@ -45,7 +45,7 @@ The findings below are those of the document "Design review of the plan", with t
      - A 1 sigma guard band does not survive the spread of the 20-sample estimate of mean minus 3 sigma.
      - medium
      - The sizing loop (padra.optimise) requires each row to clear its limit by 1.5 sigma beyond mean minus 3 sigma, and verifies the best trial with 500 samples and `signoff sim` at 20 samples on the extracted cell. The sized bit cell clears read SNM by 7.1 sigma and write margin by 1.6 sigma at their worst corners over 500 samples.
-     - runs/size.rst sets the 20-sample sign-off figure of every row and corner beside the 500-sample one, and tests/test_optimise.py checks the band with a row just inside and just outside it. The amplifier's loop ran its 40-trial study, and its 500-sample verification on the schematic refused trial 34, which the 40-sample screen had placed inside the band and which the drawn amplifier holds (datasheet of sense_amp, section 2.5). The loop has not yet proposed a trial that passes its 500-sample verification (padra:sizing:optimiser).
+     - runs/size.rst sets the 20-sample sign-off figure of every row and corner beside the 500-sample one, and tests/test_optimise.py checks the band with a row just inside and just outside it. The amplifier's loop ran its 40-trial study, and its 500-sample verification on the schematic refused trial 34, which the 40-sample screen had placed inside the band and which the drawn amplifier holds (datasheet of sense_amp, section 2.5). The loop went on and proposed trial 26, which held the band over 500 samples by 3.54 mV at least (runs/size_sense_amp.rst); it is not drawn yet (padra:sizing:optimiser).
    * - 7
      - The optimiser took Magic's box as the area, while signoff measures the written GDS with its implants.
      - high
@@ -85,7 +85,7 @@ The findings below are those of the document "Design review of the plan", with t
      - The offset's nominal value lies within the 0.5 mV bisection step of zero at every corner, so ranking the corners by the nominal figure picks one by bisection noise.
      - medium
      - The screen's corners for sa_offset are the two of largest mean plus 3 linear sigma, from the mismatch contributions at all eight corners of the first trial.
-     - padra.optimise ranks the corners of sa_offset by least linear margin in the first trial that runs the contributions at all its corners, and screens every later trial there. tests/test_size_sense.py picks the first of two corners (mean 0.1 mV, sigma 4.3 mV against mean 0.4 mV, sigma 3.6 mV) given in both orders, and the report that `padra size --cell sense_amp` writes sets the screen's worst corner beside the worst corner of the 500-sample verification (tests/test_size_sense.py). That report, runs/size_sense_amp.rst, is not written yet, because the loop has not yet proposed a trial that passes its 500-sample verification (padra:sizing:optimiser).
+     - padra.optimise ranks the corners of sa_offset by least linear margin in the first trial that runs the contributions at all its corners, and screens every later trial there. tests/test_size_sense.py picks the first of two corners (mean 0.1 mV, sigma 4.3 mV against mean 0.4 mV, sigma 3.6 mV) given in both orders, and the report that `padra size --cell sense_amp` writes sets the screen's worst corner beside the worst corner of the 500-sample verification (tests/test_size_sense.py). In runs/size_sense_amp.rst the screen's worst corner of the proposal, ss, 1.62 V, 125 C, differs from the 500-sample worst, sf, 1.62 V, 125 C, whose guard margins differ by 0.48 mV.
    * - 15
      - The pattern bench runs without mismatch, where the amplifier's mean offset is under 0.5 mV, so it cannot be the third attempt at the pull-down fault.
      - low
@@ -95,7 +95,7 @@ The findings below are those of the document "Design review of the plan", with t
      - When SAE fires, the amplifier's input pair kicks both bit lines down, and with the word line still high BLB fell to 0.83 V at ss, 1.62 V, 125 C.
      - low
      - The pattern bench lowers the word line as SAE rises, and the amplifier's loop reports the proposal's bit-line swing and kick.
-     - The bit-line bench now prints high_low_mv, the lowest that BLB falls to after SAE rises, within the bench's 0.3 ns after SAE (padra.measure, tests/test_size_sense.py). With the drawn amplifier (trial 34 of the loop) it lay between 1076.2 and 1091.1 mV over 20 samples at ss, 1.62 V, 125 C (`signoff sim signoff/sram.toml bitline --samples 20 -j 2`); with the hand-sized amplifier the bit-line runs of doc/sram_cell.rst, section 5.1, had seen BLB at 0.960 V 0.3 ns after SAE, and the cell held Q. The loop's record of the proposal's kick beside the hand-sized cell's waits for a proposal that passes the verification (padra:sizing:optimiser), and the pattern bench for sram:spec:array_pattern.
+     - The bit-line bench now prints high_low_mv, the lowest that BLB falls to after SAE rises, within the bench's 0.3 ns after SAE (padra.measure, tests/test_size_sense.py). With the drawn amplifier (trial 34 of the loop) it lay between 1076.2 and 1091.1 mV over 20 samples at ss, 1.62 V, 125 C (`signoff sim signoff/sram.toml bitline --samples 20 -j 2`); with the hand-sized amplifier the bit-line runs of doc/sram_cell.rst, section 5.1, had seen BLB at 0.960 V 0.3 ns after SAE, and the cell held Q. runs/size_sense_amp.rst sets the loop's proposal, trial 26, beside the hand-sized amplifier at the same corner: BLB's least low was 1029.7 against 955.7 mV, with input capacitances of 14.89 and 16.11 fF and swings of 39.90 and 38.58 mV mean minus 3 sigma. The pattern bench, which lowers the word line as SAE rises, is open with sram:spec:array_pattern.
 
 2. Cases from the second review
 ===============================

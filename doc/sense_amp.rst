@@ -20,7 +20,7 @@ VDD      supply    1.8 V rail, also the n-well tie
 VSS      supply    ground, also the substrate tie
 ======== ========= =================================================
 
-Every finger is an instance of its own in the schematic, so the schematic and the extracted netlist draw mismatch for the same devices. The device table is written once, in xschem/sense_amp_sch.py, which writes xschem/sense_amp.sch. The layout generator reads the sizes back from the netlisted schematic. Each row of the table below stands for the BL-side group and its mirror on the BLB side (XINR, XNR, XPR, XPCR, XOBN, XOBP), except for the tail and the dummies. The input pair, the latch and the tail carry the sizes of trial 34 of the sizing loop's study (section 2.5), called the sized cell below. The loop's 500-sample verification refused that trial, so these sizes are not yet a proposal of the loop, and proposals/sense_amp.toml is not written yet. The precharge and output devices keep their hand-drawn sizes, which the loop does not vary.
+Every finger is an instance of its own in the schematic, so the schematic and the extracted netlist draw mismatch for the same devices. The device table is written once, in xschem/sense_amp_sch.py, which writes xschem/sense_amp.sch. The layout generator reads the sizes back from the netlisted schematic. Each row of the table below stands for the BL-side group and its mirror on the BLB side (XINR, XNR, XPR, XPCR, XOBN, XOBP), except for the tail and the dummies. The input pair, the latch and the tail carry the sizes of trial 34 of the sizing loop's study (section 2.5), called the sized cell below. The loop's 500-sample verification refused that trial and the loop proposed trial 26 (proposals/sense_amp.toml), which is not drawn yet; every figure of this datasheet that names the sized cell is that of trial 34. The precharge and output devices keep their hand-drawn sizes, which the loop does not vary.
 
 =============== ========== ============================ ======= ======== ========
 group           type       role                         fingers W (um)   L (um)
@@ -112,13 +112,25 @@ With a 50 mV input the estimate is 0.396 ns, against the 1 ns of the resolution 
 
 The amplifier is the second problem of padra.optimise (`padra size signoff/sram.limits.toml --cell sense_amp`, padra.sizing). Its variables are the input pair's finger count (2 to 8, even, as the layout generator requires), W (0.42 to 2.00 um) and L (0.15 to 0.50 um), with the tail's dummies at the input pair's W and L; the latch nfets' finger count (1 to 12) and W (0.42 to 4.00 um); the latch pfets' finger count (1 to 8) and W (0.42 to 1.00 um); and the tail's finger count (1 to 6). Mirrored groups share a variable. Its rows are sa_offset at all eight corners and sa_resolution at ss, 1.62 V, 125 C, each with the 1.5 sigma guard band, and the objective is the box of the GDS that layout/sense_amp.tcl writes for the trial. A trial is screened without mismatch at every corner, then by its mismatch contributions at two screen corners, with one side of each mirrored pair run and its variance counted twice (doc/engine.rst, section 8.3). The screen corners of sa_offset are the two of largest mean plus 3 linear sigma in trial 0, the hand-sized cell, which ran its contributions at all eight corners: ss, 1.62 V, 125 C and fs, 1.62 V, 125 C. Only a trial that the contributions place inside every band is measured with padra.engine at those corners. The loop then takes its candidates by area, checks each with `signoff sim signoff/sram.toml sense --corner CORNER --samples 20` on the extracted cell of a copy with the trial applied, and verifies the first that passes with 500 engine samples at all eight corners on the schematic.
 
-`padra size signoff/sram.limits.toml --cell sense_amp --workers 2 --samples 40 --trials 40 --startup 8` was run pinned to two cores, from the hand-sized cell as trial 0, in a checkout of commit 6bd5044. The figures below are from the progress lines it printed, one a trial; its report, runs/size_sense_amp.rst, is written only when the loop ends, which it had not when this was written.
+`padra size signoff/sram.limits.toml --cell sense_amp --workers 2 --samples 40 --trials 40 --startup 8` was run pinned to two cores, from the hand-sized cell as trial 0, in a checkout of commit 6bd5044. It wrote runs/size_sense_amp.rst, with the trials, the screen's verdicts, the refused candidates with their reasons and the verification of the proposal, and proposals/sense_amp.toml. The loop took 13696 s, 3 h 48 min, of wall time on 2 workers and 25031 s of ngspice CPU.
 
-- The 40 trials took 4673 s, 78 minutes, by the sum of the per-trial times the command printed, against the goal of 60 minutes on 2 workers. A trial that the contributions judged took 47 to 85 s, and one measured with Monte Carlo 127 to 219 s; trial 0 took 411 s, with its contributions at all eight corners.
+- The study of 40 trials took 4673 s, 78 minutes, against the goal of 60 minutes on 2 workers, so the goal is missed; the rest of the wall time went to the sign-off checks of nine candidates and two 500-sample verifications of about an hour each. A trial that the contributions judged took 47 to 85 s, and one measured with Monte Carlo 127 to 219 s; trial 0 took 411 s, with its contributions at all eight corners.
 - The contributions judged 22 trials and placed each outside a band; Monte Carlo judged 18, and placed 17 of them inside every band.
-- By area, trials 38, 36 and 35 (152.4 to 153.6 um2) and 33 and 32 (157.6 and 158.7 um2) were refused by signoff sim on their extracted cells, which held no guard band for them. Trial 34 (159.0 um2, input pair 8 x 1.535/0.42 um, latch nfets 5 x 3.18/0.15 um, latch pfets 6 x 0.935/0.15 um, tail 2 x 1.00/0.15 um) passed it, and the drawn cell carries its sizes, copied from the loop's copy of the schematic into xschem/sense_amp_sch.py in an earlier run of the same command that was cut off before its verification ended. Both runs gave the same trials in the same order (seeded sampler, deterministic trials).
+- By area, trials 38, 36 and 35 (152.4 to 153.6 um2) and 33 and 32 (157.6 and 158.7 um2) were refused by signoff sim on their extracted cells: four held no guard band for sa_resolution at ss, 1.62 V, 125 C (1.007 to 1.121 ns as mean plus 3 sigma), and trial 35 none for sa_offset there. The schematic screen does not see the extracted cell's slower resolution: for the drawn trial 34 it is 0.551 ns over 500 schematic samples (mean plus 3 sigma) against 0.708 ns in the sign-off. Trial 34 (159.0 um2, input pair 8 x 1.535/0.42 um, latch nfets 5 x 3.18/0.15 um, latch pfets 6 x 0.935/0.15 um, tail 2 x 1.00/0.15 um) passed it, and the drawn cell carries its sizes, copied from the loop's copy of the schematic into xschem/sense_amp_sch.py in an earlier run of the same command that was cut off before its verification ended. Both runs gave the same trials in the same order (seeded sampler, deterministic trials).
 - The 500-sample verification of trial 34 refused it. Its 40-sample screen had placed sa_offset 3.13 mV inside the band at the screen corners, while over 500 samples at ss, 1.62 V, 125 C the offset was -0.08 mV mean and 6.73 mV sigma, -20.26 to 20.10 mV, 0.35 mV inside the band. This was read from a second run of the same draws (seed 10002, the loop's verification seed), corner by corner on four cores (`.venv/bin/python3 doc/sense_amp_verify.py 4`). Only that corner missed: the other seven held the band by 0.74 mV (tt, 1.8 V, 27 C) to 6.17 mV (fs, 1.62 V, -40 C), and sa_resolution held it by 0.434 ns.
-- The loop then refused trials 9 and 30 by signoff sim and began to verify trial 26 (181.4 um2).
+- The loop then refused trial 9 (sa_offset) and trial 30 (sa_resolution) by signoff sim, and verified trial 26 (181.44 um2: input pair 8 x 1.975/0.47 um, latch nfets 8 x 2.64/0.15 um, latch pfets 7 x 0.945/0.15 um, tail 2 x 1.00/0.15 um), which held every band over 500 samples, by 3.54 mV at least (tt, 1.8 V, 27 C), and sa_resolution by 0.326 ns. Its sign-off figures on the extracted cell were -12.87 to 10.82 mV (sf, 1.62 V, 125 C) and 0.82 ns. The loop proposed it.
+- The screen's worst corner of sa_offset for trial 26 was ss, 1.62 V, 125 C and the 500-sample worst sf, 1.62 V, 125 C, whose guard margins differ by 0.48 mV; for sa_resolution both were ss, 1.62 V, 125 C.
+
+The report's bit-line table, from `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20` on extracted copies and padra.loading on the schematic, sets the proposal beside the amplifier drawn when the loop ran, the hand-sized one:
+
+============ ============ ============== ============== ================
+amplifier    input C (fF) swing mean, mV mean - 3 sigma high-line low
+============ ============ ============== ============== ================
+hand-sized   16.11        54.14          38.58 mV       955.7 mV
+trial 26     14.89        55.72          39.90 mV       1029.7 mV
+============ ============ ============== ============== ================
+
+The high-line low is the least over 20 samples of the lowest that BLB falls to within the bench's 0.3 ns after SAE; with the proposal the high line falls 74 mV less; the cause was not run down. With the drawn trial 34 the same bench gave 1076.2 mV at least and a swing of 46.2 mV mean minus 3 sigma (section 6).
 
 The screen's Monte Carlo margin is read from 40 samples, whose mean plus 3 sigma spreads by about 0.37 sigma, 2.5 mV for this cell, so a margin of 3 mV does not hold a trial inside the band over 500 samples. The 1.5 sigma band is sized for the 20-sample spread of the sign-off's own estimate and is not a guard against the screen's. A verification of all eight corners took about an hour on 2 workers, so each refused candidate cost about as much as 30 trials of the study (117 s a trial on average). The loop's verification now runs the screen corners first and each corner as a batch of its own, and stops at the first corner that misses a band (tests/test_size_sense.py); the engine fixes each draw by seed, corner and sample, so the figures do not change. The run above used the earlier verification, which ran all eight corners before deciding.
 
