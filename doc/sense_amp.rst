@@ -132,6 +132,8 @@ trial 26     14.89        55.72          39.90 mV       1029.7 mV
 
 The high-line low is the least over 20 samples of the lowest that BLB falls to within the bench's 0.3 ns after SAE; with the proposal the high line falls 74 mV less; the cause was not run down. With the drawn trial 34 the same bench gave 1076.2 mV at least and a swing of 46.2 mV mean minus 3 sigma (section 6).
 
+The proposal was applied to a scratch copy of commit f82fe0e (`padra apply proposals/sense_amp.toml`, `make all`, `.venv/bin/python3 tests/faults/write_patches.py`) and `signoff run signoff/sram.toml -j 6` was run there on six cores in 4 min 17 s. It gave SIGNOFF OPEN with the same open items as the drawn cell: sa_offset -12.87 to 10.82 mV (sf, 1.62 V, 125 C), sa_resolution 0.825 ns, bitline_swing 39.9 mV at ss, 1.62 V, 125 C and an area of 181.44 um2. The input patch, 1.975 to 1.775 um, was not caught there either (27.85 mV at sf, 1.98 V, 125 C). The copy was not committed; drawing the proposal is the open item padra:sizing:optimiser.
+
 The screen's Monte Carlo margin is read from 40 samples, whose mean plus 3 sigma spreads by about 0.37 sigma, 2.5 mV for this cell, so a margin of 3 mV does not hold a trial inside the band over 500 samples. The 1.5 sigma band is sized for the 20-sample spread of the sign-off's own estimate and is not a guard against the screen's. A verification of all eight corners took about an hour on 2 workers, so each refused candidate cost about as much as 30 trials of the study (117 s a trial on average). The loop's verification now runs the screen corners first and each corner as a batch of its own, and stops at the first corner that misses a band (tests/test_size_sense.py); the engine fixes each draw by seed, corner and sample, so the figures do not change. The run above used the earlier verification, which ran all eight corners before deciding.
 
 The drawn cell meets both rows after extraction with room (section 5.1), and the engine's 500 samples of its extracted netlist hold the guard band at every corner (section 5.3); the refusal concerns the schematic, on which the loop judges. The budget of section 2.2 for the sized cell, from `.venv/bin/python3 doc/sense_amp_first_cut.py` on its schematic, is listed below.

@@ -22,4 +22,4 @@ faults                              shrink_sense_input and shrink_pulldown not c
 verdict                             SIGNOFF OPEN
 =================================== =============================================
 
-The figures of the binding rows, on the extracted cells, were hold_snm 504.7 mV, read_snm 200.9 mV, write_margin 248.0 mV, bitcell_area 6.1362 um2, sa_offset -11.81 to 13.33 mV (mean minus 3 sigma at sf, 1.98 V, 125 C and mean plus 3 sigma at sf, 1.62 V, 125 C) and sa_resolution 0.708 ns, each met. The sense amplifier's area (figure sense_amp.area_um2) was 159.01 um2. The stretch rows gave read_snm_aged 194.5 mV and bitline_swing 46.2 mV (ss, 1.62 V, 125 C), both met. The open spec item was array_pattern, whose array and bench are not built yet. The fault shrink_pulldown was not caught: its read SNM stayed at 144.1 mV at sf, 1.98 V, 125 C, and its row in signoff/pending names its three attempts. The fault shrink_sense_input was not caught on this amplifier: it took sa_offset to 28.33 mV at sf, 1.98 V, 125 C, inside the 30 mV row, and its row in signoff/pending gives the figure. The two listed misses are the bit-line estimate I * t / C held to 25 % and to 15 % in tests/test_bitline.py, which is 28 % off (doc/sram_cell.rst, section 5.5). `make datasheet`, `padra size` and `padra contributions` are not part of the CI job. The run used 29 % of the 60 minute limit. A run of the same tree with its changes not yet committed, on the same cores while other runs used four further cores, gave the same figures and verdict in 1097 s. Commit b2b84a3, with the hand-sized amplifier, had taken 912 s.
+The figures of the binding rows, on the extracted cells, were hold_snm 504.7 mV, read_snm 200.9 mV, write_margin 248.0 mV, bitcell_area 6.1362 um2, sa_offset -11.81 to 13.33 mV (mean minus 3 sigma at sf, 1.98 V, 125 C and mean plus 3 sigma at sf, 1.62 V, 125 C) and sa_resolution 0.708 ns, each met. The sense amplifier's area (figure sense_amp.area_um2) was 159.01 um2. The stretch rows gave read_snm_aged 194.5 mV and bitline_swing 46.2 mV (ss, 1.62 V, 125 C), both met. The open spec item was array_pattern, whose array and bench are not built yet. The fault shrink_pulldown was not caught: its read SNM stayed at 144.1 mV at sf, 1.98 V, 125 C, and its row in signoff/pending names its three attempts. The fault shrink_sense_input was not caught on this amplifier: it took sa_offset to 28.33 mV at sf, 1.98 V, 125 C, inside the 30 mV row, and its row in signoff/pending gives the figure. The two listed misses are the bit-line estimate I * t / C held to 25 % and to 15 % in tests/test_bitline.py, which is 28 % off (doc/sram_cell.rst, section 5.5). `make datasheet`, `padra size` and `padra contributions` are not part of the CI job. The run used 29 % of the 60 minute limit. A run of the same tree with its changes not yet committed, on the same cores while other runs used four further cores, gave the same figures and verdict in 1097 s. A clean clone of commit f82fe0e, which adds the loop's report and proposal and changes only documents and records, gave the same figures and verdict in 913 s on the same two cores, with no other run on the machine after its first 9 minutes. Commit b2b84a3, with the hand-sized amplifier, had taken 912 s.
