@@ -128,6 +128,7 @@ def verify(problem, trial, samples, workers, folder, seed, first=(), run=None):
     run = run or optimise.engine_run
     netlist = optimise.netlist_of(problem, trial.sizes)
     corners = [corner for corner in problem.corners if any(corner.name in row.corners for row in problem.rows)]
+    first = list(dict.fromkeys(first))
     ordered = ([corner for name in first for corner in corners if corner.name == name]
                + [corner for corner in corners if corner.name not in first])
     summaries = {row.name: {} for row in problem.rows}
@@ -173,7 +174,8 @@ def signoff_check(root, proposal, rows, folder, samples=20, first=()):
     values = copy / "build" / "signoff" / f"sram.sim.{rows[0].bench}" / "spec" / "values.csv"
     bounds = {row.name: {} for row in rows}
     corners = sorted({corner for row in rows for corner in row.corners})
-    for corner in [name for name in first if name in corners] + [name for name in corners if name not in first]:
+    first = [name for name in dict.fromkeys(first) if name in corners]
+    for corner in first + [name for name in corners if name not in first]:
         command = ["signoff", "sim", CONFIG, rows[0].bench, "--corner", corner, "--samples", str(samples)]
         values.unlink(missing_ok=True)
         result = subprocess.run(command, cwd=copy, env=environment, capture_output=True, text=True)
@@ -530,8 +532,9 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
     for candidate in optimise.best_trials(trials):
         print(f"padra size: signoff sim of trial {candidate.number}", file=progress, flush=True)
         sized = proposal_of(problem, candidate, None, command)
-        bounds = signoff_check(root, sized, problem.rows, folder / "copy",
-                               first=[corner for found in candidate.summaries.values() for corner in found])
+        # a corner that screens two rows is named once
+        screened = list(dict.fromkeys(corner for found in candidate.summaries.values() for corner in found))
+        bounds = signoff_check(root, sized, problem.rows, folder / "copy", first=screened)
         missed = signoff_missed(problem.rows, bounds)
         if missed:
             refused.append((candidate.number, f"signoff sim on the extracted cell held no guard band for {missed}"))
@@ -539,8 +542,7 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
         print(f"padra size: verifying trial {candidate.number}", file=progress, flush=True)
         summaries, seconds, missed = verify(problem, candidate, verify_samples, settings.workers,
                                             folder / f"verify_{candidate.number:03d}", settings.seed + 1,
-                                            first=[corner for found in candidate.summaries.values()
-                                                   for corner in found])
+                                            first=screened)
         cpu += seconds
         done = {corner for found in summaries.values() for corner in found}
         simulations += verify_samples * len(done)

@@ -623,3 +623,12 @@ def test_a_verification_without_figures_at_a_corner_fails(tmp_path):
     trial = optimise.Trial(5, dict(START), optimise.drawn_sizes(problem())[0])
     with pytest.raises(optimise.OptimiseError, match="no figures"):
         sizing.verify(problem(), trial, 2, 1, tmp_path, 10002, run=run)
+
+
+def test_a_corner_that_screens_two_rows_is_verified_once(tmp_path):
+    # ss_1v62_125 is a screen corner of sa_offset and of sa_resolution alike
+    run, calls = fake_engine({"tt_1v80_27": 0.0, "ss_1v62_125": 0.0, "sf_1v98_125": 0.0})
+    trial = optimise.Trial(5, dict(START), optimise.drawn_sizes(problem())[0])
+    _, _, missed = sizing.verify(problem(), trial, 2, 1, tmp_path, 10002,
+                                 first=["ss_1v62_125", "sf_1v98_125", "ss_1v62_125"], run=run)
+    assert missed == "" and calls == [["ss_1v62_125"], ["sf_1v98_125"], ["tt_1v80_27"]]
