@@ -123,7 +123,7 @@ def test_drawn_sizes():
     assert len(cells) == 6 + 14
     assert drawn(ROOT, "XPU1") == ("pfet_01v8", 0.435, 0.175, 1)
     assert drawn(ROOT, "XPD1") == ("nfet_01v8", 0.63, 0.15, 1)
-    assert drawn(ROOT, "XINL") == ("nfet_01v8", 1.535, 0.42, 8)
+    assert drawn(ROOT, "XINL") == ("nfet_01v8", 1.975, 0.47, 8)
     assert drawn(ROOT, "XOBP") == ("pfet_01v8", 0.42, 0.15, 1)
 
 
@@ -145,15 +145,15 @@ def test_changed_sizes_are_written_and_read_back(root):
     assert [(before, after) for _, before, after in changed] == [("W=0.63", "W=0.64")]
     assert instance_of(root, "sram_cell.sch", changed[0][0]) == "PD1"
     assert [(before.strip(), after.strip()) for _, before, after in changed_lines(root, "sense_amp_sch.py")] == [
-        ('+ group("INL",  8,  "n", "DL",   "BL",  "TAIL", "VSS", 1.535, 0.42)',
+        ('+ group("INL",  8,  "n", "DL",   "BL",  "TAIL", "VSS", 1.975, 0.47)',
          '+ group("INL",  6,  "n", "DL",   "BL",  "TAIL", "VSS", 2.50,  0.50)'),
-        ('+ group("INR",  8,  "n", "DR",   "BLB", "TAIL", "VSS", 1.535, 0.42)',
+        ('+ group("INR",  8,  "n", "DR",   "BLB", "TAIL", "VSS", 1.975, 0.47)',
          '+ group("INR",  6,  "n", "DR",   "BLB", "TAIL", "VSS", 2.50,  0.50)')]
 
     assert drawn(root, "XPD1") == ("nfet_01v8", 0.64, 0.15, 1)
     assert drawn(root, "XINL") == ("nfet_01v8", 2.50, 0.50, 6)
     assert drawn(root, "XINR") == ("nfet_01v8", 2.50, 0.50, 6)
-    assert drawn(root, "XNL") == ("nfet_01v8", 3.18, 0.15, 5)
+    assert drawn(root, "XNL") == ("nfet_01v8", 2.64, 0.15, 8)
 
 
 def test_sense_schematic_is_the_generators(root):
@@ -171,8 +171,8 @@ def test_longer_values_keep_the_table_columns_and_apply_back(root):
     apply(resized(root, XINL={"fingers": 12, "width": 2.5}, XINR={"fingers": 12, "width": 2.5},
                   XOP={"width": 0.425}, XOBP={"width": 0.425}, XPD1={"width": 0.425}), root)
     table = [after.strip() for _, _, after in changed_lines(root, "sense_amp_sch.py")]
-    assert table == ['+ group("INL",  12, "n", "DL",   "BL",  "TAIL", "VSS", 2.50,  0.42)',
-                     '+ group("INR",  12, "n", "DR",   "BLB", "TAIL", "VSS", 2.50,  0.42)',
+    assert table == ['+ group("INL",  12, "n", "DL",   "BL",  "TAIL", "VSS", 2.50,  0.47)',
+                     '+ group("INR",  12, "n", "DR",   "BLB", "TAIL", "VSS", 2.50,  0.47)',
                      '("OP",  "p", "OUT",  "XA",  "VDD", "VDD", 0.425, 0.15),',
                      '("OBP", "p", "OUTB", "XB",  "VDD", "VDD", 0.425, 0.15)])']
     assert "{name=OP\nW=0.425\nL=0.15\n" in (root / "xschem" / "sense_amp.sch").read_text()

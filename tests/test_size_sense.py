@@ -72,8 +72,8 @@ def test_the_drawn_amplifier_is_the_start_of_its_problem():
     built = require(ROOT / "build" / "netlist" / "sense_amp.spice")
     found = sizing.sense_problem(LIMITS, ROOT)
     assert found.netlist == built.read_text()
-    assert found.start == {"in_n": 8, "in_w": 1.535, "in_l": 0.42, "nl_n": 5, "nl_w": 3.18, "pl_n": 6,
-                           "pl_w": 0.935, "tail_n": 2}
+    assert found.start == {"in_n": 8, "in_w": 1.975, "in_l": 0.47, "nl_n": 8, "nl_w": 2.64, "pl_n": 7,
+                           "pl_w": 0.945, "tail_n": 2}
     assert [row.name for row in found.rows] == ["sa_offset", "sa_resolution"]
 
 

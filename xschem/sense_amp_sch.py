@@ -16,13 +16,13 @@ def group(prefix, count, kind, drain, gate, source, body, width, length):
 
 
 DEVICES = (group("TAIL", 2,  "n", "TAIL", "SAE", "VSS",  "VSS", 1.00, 0.15)
-         + group("INL",  8,  "n", "DL",   "BL",  "TAIL", "VSS", 1.535, 0.42)
-         + group("INR",  8,  "n", "DR",   "BLB", "TAIL", "VSS", 1.535, 0.42)
-         + group("DUM",  2,  "n", "TAIL", "VSS", "TAIL", "VSS", 1.535, 0.42)
-         + group("NL",   5,  "n", "XA",   "XB",  "DL",   "VSS", 3.18, 0.15)
-         + group("NR",   5,  "n", "XB",   "XA",  "DR",   "VSS", 3.18, 0.15)
-         + group("PL",   6,  "p", "XA",   "XB",  "VDD",  "VDD", 0.935, 0.15)
-         + group("PR",   6,  "p", "XB",   "XA",  "VDD",  "VDD", 0.935, 0.15)
+         + group("INL",  8,  "n", "DL",   "BL",  "TAIL", "VSS", 1.975, 0.47)
+         + group("INR",  8,  "n", "DR",   "BLB", "TAIL", "VSS", 1.975, 0.47)
+         + group("DUM",  2,  "n", "TAIL", "VSS", "TAIL", "VSS", 1.975, 0.47)
+         + group("NL",   8,  "n", "XA",   "XB",  "DL",   "VSS", 2.64, 0.15)
+         + group("NR",   8,  "n", "XB",   "XA",  "DR",   "VSS", 2.64, 0.15)
+         + group("PL",   7,  "p", "XA",   "XB",  "VDD",  "VDD", 0.945, 0.15)
+         + group("PR",   7,  "p", "XB",   "XA",  "VDD",  "VDD", 0.945, 0.15)
          + [("PCL", "p", "XA",   "SAE", "VDD", "VDD", 1.00, 0.15),
             ("PCR", "p", "XB",   "SAE", "VDD", "VDD", 1.00, 0.15),
             ("ON",  "n", "OUT",  "XA",  "VSS", "VSS", 2.00, 0.15),
