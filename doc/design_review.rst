@@ -45,7 +45,7 @@ The findings below are those of the document "Design review of the plan", with t
      - A 1 sigma guard band does not survive the spread of the 20-sample estimate of mean minus 3 sigma.
      - medium
      - The sizing loop (padra.optimise) requires each row to clear its limit by 1.5 sigma beyond mean minus 3 sigma, and verifies the best trial with 500 samples and `signoff sim` at 20 samples on the extracted cell. The sized bit cell clears read SNM by 7.1 sigma and write margin by 1.6 sigma at their worst corners over 500 samples.
-     - runs/size.rst sets the 20-sample sign-off figure of every row and corner beside the 500-sample one, and tests/test_optimise.py checks the band with a row just inside and just outside it. The amplifier's loop ran its 40-trial study, and its 500-sample verification on the schematic refused trial 34, which the 40-sample screen had placed inside the band and which the drawn amplifier holds (datasheet of sense_amp, section 2.5). The loop went on and proposed trial 26, which held the band over 500 samples by 3.54 mV at least (runs/size_sense_amp.rst); it is not drawn yet (padra:sizing:optimiser).
+     - runs/size.rst sets the 20-sample sign-off figure of every row and corner beside the 500-sample one, and tests/test_optimise.py checks the band with a row just inside and just outside it. The amplifier's loop ran its 40-trial study, and its 500-sample verification on the schematic refused trial 34, which the 40-sample screen had placed inside the band (datasheet of sense_amp, section 2.5). The loop went on and proposed trial 26, which held the band over 500 samples by 3.54 mV at least (runs/size_sense_amp.rst). The drawn amplifier holds trial 26.
    * - 7
      - The optimiser took Magic's box as the area, while signoff measures the written GDS with its implants.
      - high
@@ -65,7 +65,7 @@ The findings below are those of the document "Design review of the plan", with t
      - ngspice's reset wipes delvto set by alter, so a bisection by alterparam and reset would run without mismatch.
      - high
      - Inputs are stepped by alter on sources, and engine decks never reset.
-     - The sense bench steps both bit-line sources by alter and never resets. tests/test_sense_second_methods.py adds delvto to one input device from its own value through the bench. On the sized cell it gives +21.00 and -20.50 mV for 20 mV on either side, within the test's 10 % (datasheet of sense_amp, section 5.4); on the hand-sized cell it gave 13 to 15 % over, which was a listed miss until the sized cell replaced it. The engine reads every delvto back after each sample and fails when it is not nominal plus draw. tests/test_engine.py shows the draws surviving the whole bit-cell bench and a reset planted in the engine's deck being caught. tests/test_engine_sense.py applies 20 mV to the BL input fingers of the sized cell through the engine and gets +21.00 mV, equal to the bench deck's +21.00 mV (`.venv/bin/python3 -m pytest -s tests/test_engine_sense.py`), and its 10 % check against 20 mV is met.
+     - The sense bench steps both bit-line sources by alter and never resets. tests/test_sense_second_methods.py adds delvto to one input device from its own value through the bench. On the sized cell it gives +21.00 and -20.50 mV for 20 mV on either side, within the test's 10 % (datasheet of sense_amp, section 5.4); on the hand-sized cell it gave 13 to 15 % over, which was a listed miss until the sized cell replaced it. The engine reads every delvto back after each sample and fails when it is not nominal plus draw. tests/test_engine.py shows the draws surviving the whole bit-cell bench and a reset planted in the engine's deck being caught. tests/test_engine_sense.py applies 20 mV to the BL input fingers of the sized cell through the engine and gets +20.50 mV, one 0.5 mV search step from the bench deck's +21.00 mV and inside the test's 1 mV between the two paths (`.venv/bin/python3 -m pytest -s tests/test_engine_sense.py`), and its 10 % check against 20 mV is met.
    * - 11
      - A delay timed to the first output crossing also times a wrong decision.
      - low
@@ -80,7 +80,7 @@ The findings below are those of the document "Design review of the plan", with t
      - The fault patches edit exact lines, so after `padra apply` writes an amplifier proposal with other input fingers, `patch --dry-run` fails on every hunk and the faults check fails on the first landing of any resized cell.
      - medium
      - A script in tests/faults writes both patches from the drawn schematics, shrinking relative to the drawn size, and a shrink below 0.42 um is a listed miss.
-     - tests/faults/write_patches.py writes both patches from xschem/sram_cell.sch and xschem/sense_amp.sch (XPD1 to 0.42 um, every BL-side input finger to 0.9 of its drawn width on the 5 nm grid) and refuses a width under 0.42 um. tests/test_faults.py applies each committed patch to a copy with `patch --dry-run`, checks that the committed patches are what the script writes now, and fails a patch run against a schematic whose width has moved. On the sized amplifier the input patch (1.535 to 1.380 um) is not caught: sa_offset reaches 28.33 mV at sf, 1.98 V, 125 C against the 30 mV row (`signoff run signoff/sram.toml`). The miss stands in signoff/pending as sram:faults:shrink_sense_input with its figure, and the cell was not resized for it.
+     - tests/faults/write_patches.py writes both patches from xschem/sram_cell.sch and xschem/sense_amp.sch (XPD1 to 0.42 um, every BL-side input finger to 0.9 of its drawn width on the 5 nm grid) and refuses a width under 0.42 um. tests/test_faults.py applies each committed patch to a copy with `patch --dry-run`, checks that the committed patches are what the script writes now, and fails a patch run against a schematic whose width has moved. On the sized amplifier the input patch (1.975 to 1.775 um) is not caught: sa_offset reaches 27.85 mV at sf, 1.98 V, 125 C against the 30 mV row (`signoff run signoff/sram.toml`), and on trial 34, drawn before it, the patch (1.535 to 1.380 um) reached 28.33 mV. The miss stands in signoff/pending as sram:faults:shrink_sense_input with its figure, and the cell was not resized for it.
    * - 14
      - The offset's nominal value lies within the 0.5 mV bisection step of zero at every corner, so ranking the corners by the nominal figure picks one by bisection noise.
      - medium
@@ -95,7 +95,7 @@ The findings below are those of the document "Design review of the plan", with t
      - When SAE fires, the amplifier's input pair kicks both bit lines down, and with the word line still high BLB fell to 0.83 V at ss, 1.62 V, 125 C.
      - low
      - The pattern bench lowers the word line as SAE rises, and the amplifier's loop reports the proposal's bit-line swing and kick.
-     - The bit-line bench now prints high_low_mv, the lowest that BLB falls to after SAE rises, within the bench's 0.3 ns after SAE (padra.measure, tests/test_size_sense.py). With the drawn amplifier (trial 34 of the loop) it lay between 1076.2 and 1091.1 mV over 20 samples at ss, 1.62 V, 125 C (`signoff sim signoff/sram.toml bitline --samples 20 -j 2`); with the hand-sized amplifier the bit-line runs of doc/sram_cell.rst, section 5.1, had seen BLB at 0.960 V 0.3 ns after SAE, and the cell held Q. runs/size_sense_amp.rst sets the loop's proposal, trial 26, beside the hand-sized amplifier at the same corner: BLB's least low was 1029.7 against 955.7 mV, with input capacitances of 14.89 and 16.11 fF and swings of 39.90 and 38.58 mV mean minus 3 sigma. The pattern bench, which lowers the word line as SAE rises, is open with sram:spec:array_pattern.
+     - The bit-line bench now prints high_low_mv, the lowest that BLB falls to after SAE rises, within the bench's 0.3 ns after SAE (padra.measure, tests/test_size_sense.py). With the drawn amplifier, trial 26 of its loop, it lay between 1029.7 and 1039.6 mV over 20 samples at ss, 1.62 V, 125 C (`signoff sim signoff/sram.toml bitline --samples 20 -j 2`), and with trial 34, drawn before it, between 1076.2 and 1091.1 mV; with the hand-sized amplifier the bit-line runs of doc/sram_cell.rst, section 5.1, had seen BLB at 0.960 V 0.3 ns after SAE, and the cell held Q. runs/size_sense_amp.rst sets the loop's proposal, trial 26, beside the hand-sized amplifier at the same corner: BLB's least low was 1029.7 against 955.7 mV, with input capacitances of 14.89 and 16.11 fF and swings of 39.90 and 38.58 mV mean minus 3 sigma. The pattern bench, which lowers the word line as SAE rises, is open with sram:spec:array_pattern.
 
 2. Cases from the second review
 ===============================

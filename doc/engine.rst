@@ -79,15 +79,15 @@ tests/test_engine.py         draws read back after the whole bench equal nominal
                              A sample folder that ngspice cannot enter fails the run, and no sample writes
                              outside its worker's folder. A worker folder whose path holds a double quote,
                              which would end ngspice's cd argument early, is refused before ngspice runs.
-tests/test_engine_sense.py   20 mV of delvto on the BL input fingers moves the offset by +21.00 mV through
-                             the engine and through the bench deck alike, on the sized amplifier.
+tests/test_engine_sense.py   20 mV of delvto on the BL input fingers moves the offset by +20.50 mV through
+                             the engine and +21.00 mV through the bench deck, on the sized amplifier.
 runs/characterise_extracted  the engine's 500-sample figures of the extracted cells beside the sign-off's
                              20-sample figures at every corner.
 ============================ ==============================================================================
 
 In one run of `.venv/bin/python3 -m pytest -s tests/test_engine_kit.py` on the sized cell (doc/sram_cell.rst, section 2.4) the engine gave means of 697.67, 359.16 and 658.12 mV with sigmas of 15.16, 20.87 and 42.60 mV for hold SNM, read SNM and write margin, and the kit gave 695.42, 358.63 and 650.33 mV with 17.30, 18.97 and 37.77 mV. The largest difference of means was 1.4 standard errors (write margin). With the first drawn sizes the same test had given a largest difference of 1.4 standard errors, also of the write margin.
 
-On the sized sense amplifier the delvto test of tests/test_engine_sense.py gives +21.00 mV for 20 mV on the BL input fingers through the engine and through the bench deck alike, within its 10 % tolerance (`.venv/bin/python3 -m pytest -s tests/test_engine_sense.py`). On the hand-sized cell both paths gave 13 to 15 % over the tolerance, and the test was a listed miss (xfail) until the sized cell replaced it. A delvto step is not a gate-referred shift in the kit's model (datasheet of sense_amp, section 5.4).
+On the sized sense amplifier the delvto test of tests/test_engine_sense.py gives +20.50 mV for 20 mV on the BL input fingers through the engine and +21.00 mV through the bench deck, one 0.5 mV step of the offset search apart and both within its 10 % tolerance (`.venv/bin/python3 -m pytest -s tests/test_engine_sense.py`). Trial 34 of the amplifier's loop, drawn before the proposal, gave +21.00 mV on both paths. On the hand-sized cell both paths gave 13 to 15 % over the tolerance, and the test was a listed miss (xfail) until the sized cell replaced it. A delvto step is not a gate-referred shift in the kit's model (datasheet of sense_amp, section 5.4).
 
 6. Cost
 =======

@@ -20,16 +20,16 @@ VDD      supply    1.8 V rail, also the n-well tie
 VSS      supply    ground, also the substrate tie
 ======== ========= =================================================
 
-Every finger is an instance of its own in the schematic, so the schematic and the extracted netlist draw mismatch for the same devices. The device table is written once, in xschem/sense_amp_sch.py, which writes xschem/sense_amp.sch. The layout generator reads the sizes back from the netlisted schematic. Each row of the table below stands for the BL-side group and its mirror on the BLB side (XINR, XNR, XPR, XPCR, XOBN, XOBP), except for the tail and the dummies. The input pair, the latch and the tail carry the sizes of trial 34 of the sizing loop's study (section 2.5), called the sized cell below. The loop's 500-sample verification refused that trial and the loop proposed trial 26 (proposals/sense_amp.toml), which is not drawn yet; every figure of this datasheet that names the sized cell is that of trial 34. The precharge and output devices keep their hand-drawn sizes, which the loop does not vary.
+Every finger is an instance of its own in the schematic, so the schematic and the extracted netlist draw mismatch for the same devices. The device table is written once, in xschem/sense_amp_sch.py, which writes xschem/sense_amp.sch. The layout generator reads the sizes back from the netlisted schematic. Each row of the table below stands for the BL-side group and its mirror on the BLB side (XINR, XNR, XPR, XPCR, XOBN, XOBP), except for the tail and the dummies. The input pair, the latch and the tail carry the sizes of the sizing loop's proposal, trial 26 of its study (proposals/sense_amp.toml, section 2.5), written into the schematic by `padra apply proposals/sense_amp.toml` and called the sized cell below. The precharge and output devices keep their hand-drawn sizes, which the loop does not vary.
 
 =============== ========== ============================ ======= ======== ========
 group           type       role                         fingers W (um)   L (um)
 =============== ========== ============================ ======= ======== ========
 XTAIL1-2        nfet_01v8  tail switch, gate SAE        2       1.00     0.15
-XINL1-8         nfet_01v8  input, gate BL, drain DL     8       1.535    0.42
-XDUM1-2         nfet_01v8  dummies at the input row     2       1.535    0.42
-XNL1-5          nfet_01v8  latch nfet, drain XA         5       3.18     0.15
-XPL1-6          pfet_01v8  latch pfet, drain XA         6       0.935    0.15
+XINL1-8         nfet_01v8  input, gate BL, drain DL     8       1.975    0.47
+XDUM1-2         nfet_01v8  dummies at the input row     2       1.975    0.47
+XNL1-8          nfet_01v8  latch nfet, drain XA         8       2.64     0.15
+XPL1-7          pfet_01v8  latch pfet, drain XA         7       0.945    0.15
 XPCL            pfet_01v8  precharge of XA, gate SAE    1       1.00     0.15
 XON             nfet_01v8  output inverter, OUT         1       2.00     0.15
 XOP             pfet_01v8  output inverter, OUT         1       0.42     0.15
@@ -93,19 +93,19 @@ The table below gives the pieces of the sized cell, each from an operating point
 =========================== ============= =========================================
 piece                       value         source
 =========================== ============= =========================================
-V_m                         0.816 V       zero of the latch-node current
+V_m                         0.822 V       zero of the latch-node current
 V_inv                       0.682 V       OUTB at VDD / 2 in the same sweep
-C_d (differential)          44.8 fF       admittance of XA with XB driven opposite
-g (differential)            -0.941 mS     same admittance, real part
-tau = C_d / g               47.5 ps
-C_cm (common mode)          38.0 fF       admittance of XA with XB driven alike
-I (mean, VDD to V_m)        156 uA        DC sweep
-g_d                         0.204 mS      DC sweep with a 1 mV input split
+C_d (differential)          56.7 fF       admittance of XA with XB driven opposite
+g (differential)            -1.089 mS     same admittance, real part
+tau = C_d / g               52.1 ps
+C_cm (common mode)          53.5 fF       admittance of XA with XB driven alike
+I (mean, VDD to V_m)        163 uA        DC sweep
+g_d                         0.223 mS      DC sweep with a 1 mV input split
 output node                 5.9 fF        admittance of OUT, with the 5 fF load
 output pull-up current      41.8 uA       operating point, OUT at VDD / 2
 =========================== ============= =========================================
 
-With a 50 mV input the estimate is 0.396 ns, against the 1 ns of the resolution row. The hand-sized cell gave 0.366 ns from the same pieces (C_d 110 fF, g -1.62 mS, C_cm 61.8 fF, I 380 uA): the sized cell's latch is smaller and its tail weaker, so its latch nodes fall more slowly and regenerate about as fast.
+With a 50 mV input the estimate is 0.466 ns, against the 1 ns of the resolution row. The hand-sized cell gave 0.366 ns from the same pieces (C_d 110 fF, g -1.62 mS, C_cm 61.8 fF, I 380 uA): the sized cell's latch is smaller and its tail weaker, so its latch nodes fall more slowly and regenerate about as fast. Trial 34 of the loop, drawn before the proposal, gave 0.396 ns (C_d 44.8 fF, g -0.941 mS, C_cm 38.0 fF, I 156 uA); the sized cell's wider input pair and latch nfets add 15.5 fF to the common-mode capacitance at about the same discharge current, which slows the common-mode fall.
 
 2.5 Sizing loop
 ---------------
@@ -116,7 +116,7 @@ The amplifier is the second problem of padra.optimise (`padra size signoff/sram.
 
 - The study of 40 trials took 4673 s, 78 minutes, against the goal of 60 minutes on 2 workers, so the goal is missed; the rest of the wall time went to the sign-off checks of nine candidates and two 500-sample verifications of about an hour each. A trial that the contributions judged took 47 to 85 s, and one measured with Monte Carlo 127 to 219 s; trial 0 took 411 s, with its contributions at all eight corners.
 - The contributions judged 22 trials and placed each outside a band; Monte Carlo judged 18, and placed 17 of them inside every band.
-- By area, trials 38, 36 and 35 (152.4 to 153.6 um2) and 33 and 32 (157.6 and 158.7 um2) were refused by signoff sim on their extracted cells: four held no guard band for sa_resolution at ss, 1.62 V, 125 C (1.007 to 1.121 ns as mean plus 3 sigma), and trial 35 none for sa_offset there. The schematic screen does not see the extracted cell's slower resolution: for the drawn trial 34 it is 0.551 ns over 500 schematic samples (mean plus 3 sigma) against 0.708 ns in the sign-off. Trial 34 (159.0 um2, input pair 8 x 1.535/0.42 um, latch nfets 5 x 3.18/0.15 um, latch pfets 6 x 0.935/0.15 um, tail 2 x 1.00/0.15 um) passed it, and the drawn cell carries its sizes, copied from the loop's copy of the schematic into xschem/sense_amp_sch.py in an earlier run of the same command that was cut off before its verification ended. Both runs gave the same trials in the same order (seeded sampler, deterministic trials).
+- By area, trials 38, 36 and 35 (152.4 to 153.6 um2) and 33 and 32 (157.6 and 158.7 um2) were refused by signoff sim on their extracted cells: four held no guard band for sa_resolution at ss, 1.62 V, 125 C (1.007 to 1.121 ns as mean plus 3 sigma), and trial 35 none for sa_offset there. The schematic screen does not see the extracted cell's slower resolution: for trial 34 it is 0.551 ns over 500 schematic samples (mean plus 3 sigma) against 0.708 ns in the sign-off. Trial 34 (159.0 um2, input pair 8 x 1.535/0.42 um, latch nfets 5 x 3.18/0.15 um, latch pfets 6 x 0.935/0.15 um, tail 2 x 1.00/0.15 um) passed it. Its sizes were drawn from an earlier run of the same command that was cut off before its verification ended, and the amplifier held them until the proposal below was applied. Both runs gave the same trials in the same order (seeded sampler, deterministic trials).
 - The 500-sample verification of trial 34 refused it. Its 40-sample screen had placed sa_offset 3.13 mV inside the band at the screen corners, while over 500 samples at ss, 1.62 V, 125 C the offset was -0.08 mV mean and 6.73 mV sigma, -20.26 to 20.10 mV, 0.35 mV inside the band. This was read from a second run of the same draws (seed 10002, the loop's verification seed), corner by corner on four cores (`.venv/bin/python3 doc/sense_amp_verify.py 4`). Only that corner missed: the other seven held the band by 0.74 mV (tt, 1.8 V, 27 C) to 6.17 mV (fs, 1.62 V, -40 C), and sa_resolution held it by 0.434 ns.
 - The loop then refused trial 9 (sa_offset) and trial 30 (sa_resolution) by signoff sim, and verified trial 26 (181.44 um2: input pair 8 x 1.975/0.47 um, latch nfets 8 x 2.64/0.15 um, latch pfets 7 x 0.945/0.15 um, tail 2 x 1.00/0.15 um), which held every band over 500 samples, by 3.54 mV at least (tt, 1.8 V, 27 C), and sa_resolution by 0.326 ns. Its sign-off figures on the extracted cell were -12.87 to 10.82 mV (sf, 1.62 V, 125 C) and 0.82 ns. The loop proposed it.
 - The screen's worst corner of sa_offset for trial 26 was ss, 1.62 V, 125 C and the 500-sample worst sf, 1.62 V, 125 C, whose guard margins differ by 0.48 mV; for sa_resolution both were ss, 1.62 V, 125 C.
@@ -130,31 +130,31 @@ hand-sized   16.11        54.14          38.58 mV       955.7 mV
 trial 26     14.89        55.72          39.90 mV       1029.7 mV
 ============ ============ ============== ============== ================
 
-The high-line low is the least over 20 samples of the lowest that BLB falls to within the bench's 0.3 ns after SAE; with the proposal the high line falls 74 mV less; the cause was not run down. With the drawn trial 34 the same bench gave 1076.2 mV at least and a swing of 46.2 mV mean minus 3 sigma (section 6).
+The high-line low is the least over 20 samples of the lowest that BLB falls to within the bench's 0.3 ns after SAE; with the proposal the high line falls 74 mV less; the cause was not run down. With trial 34 drawn, the same bench gave 1076.2 mV at least and a swing of 46.2 mV mean minus 3 sigma (section 6).
 
-The proposal was applied to a scratch copy of commit f82fe0e (`padra apply proposals/sense_amp.toml`, `make all`, `.venv/bin/python3 tests/faults/write_patches.py`) and `signoff run signoff/sram.toml -j 6` was run there on six cores in 4 min 17 s. It gave SIGNOFF OPEN with the same open items as the drawn cell: sa_offset -12.87 to 10.82 mV (sf, 1.62 V, 125 C), sa_resolution 0.825 ns, bitline_swing 39.9 mV at ss, 1.62 V, 125 C and an area of 181.44 um2. The input patch, 1.975 to 1.775 um, was not caught there either (27.85 mV at sf, 1.98 V, 125 C). The copy was not committed; drawing the proposal is the open item padra:sizing:optimiser.
+The proposal was first applied to a scratch copy of commit f82fe0e, where `signoff run signoff/sram.toml -j 6` gave SIGNOFF OPEN with the same open items as trial 34 in 4 min 17 s on six cores. It was then applied to the project (`padra apply proposals/sense_amp.toml`, `make all`, `.venv/bin/python3 tests/faults/write_patches.py`), and the sized cell of this datasheet is trial 26. Its sign-off figures are those of section 5.1.
 
 The screen's Monte Carlo margin is read from 40 samples, whose mean plus 3 sigma spreads by about 0.37 sigma, 2.5 mV for this cell, so a margin of 3 mV does not hold a trial inside the band over 500 samples. The 1.5 sigma band is sized for the 20-sample spread of the sign-off's own estimate and is not a guard against the screen's. A verification of all eight corners took about an hour on 2 workers, so each refused candidate cost about as much as 30 trials of the study (117 s a trial on average). The loop's verification now runs the screen corners first and each corner as a batch of its own, and stops at the first corner that misses a band (tests/test_size_sense.py); the engine fixes each draw by seed, corner and sample, so the figures do not change. The run above used the earlier verification, which ran all eight corners before deciding.
 
-The drawn cell meets both rows after extraction with room (section 5.1), and the engine's 500 samples of its extracted netlist hold the guard band at every corner (section 5.3); the refusal concerns the schematic, on which the loop judges. The budget of section 2.2 for the sized cell, from `.venv/bin/python3 doc/sense_amp_first_cut.py` on its schematic, is listed below.
+The budget of section 2.2 for the sized cell, from `.venv/bin/python3 doc/sense_amp_first_cut.py` on its schematic, is listed below.
 
 =========== ======= ========== ===== ======= ======= ===== ===== ========
 group       fingers W/L (um)   G     finger  device  k, tt k, ss pair, ss
 =========== ======= ========== ===== ======= ======= ===== ===== ========
-input pair  8       1.535/0.42 1.397 5.84 mV 2.07 mV 1.050 1.050 3.07 mV
-latch nfet  5       3.18/0.15  1.650 8.02 mV 3.59 mV 1.075 1.175 5.96 mV
-latch pfet  6       0.935/0.15 1.000 15.6 mV 6.38 mV 0.025 0.075 0.68 mV
+input pair  8       1.975/0.47 1.302 4.53 mV 1.60 mV 1.050 1.050 2.38 mV
+latch nfet  8       2.64/0.15  1.711 9.13 mV 3.23 mV 1.125 1.250 5.70 mV
+latch pfet  7       0.945/0.15 1.000 15.6 mV 5.88 mV 0.025 0.075 0.62 mV
 precharge   1       1.00/0.15  1.000 15.1 mV 15.1 mV 0.025 0.025 0.53 mV
 output nfet 1       2.00/0.15  1.829 11.2 mV 11.2 mV 0.000 0.000 0.00 mV
 output pfet 1       0.42/0.15  1.000 23.3 mV 23.3 mV 0.025 0.025 0.82 mV
 =========== ======= ========== ===== ======= ======= ===== ===== ========
 
-The predicted offset sigma is 6.34 mV at tt and 6.81 mV at ss, against 6.23 and 6.35 mV over 500 engine samples of the schematic (`padra characterise --workers 4`, runs/characterise_schematic.rst). The sized cell trades the hand-sized cell's twelve wide latch fingers for five narrower ones, whose sigma rises from 1.99 to 3.59 mV a device, and so spends most of the room that the hand-sized cell left under the 30 mV row.
+The predicted offset sigma is 5.75 mV at tt and 6.29 mV at ss, against SCH_TT and SCH_SS mV over 500 engine samples of the schematic (`padra characterise --workers 4`, runs/characterise_schematic.rst). Trial 34 gave 6.34 and 6.81 mV by the same budget, with five latch nfet fingers of 3.18/0.15 um (3.59 mV a device) and input fingers of 1.535/0.42 um (2.07 mV). The sized cell's eight latch fingers of 2.64/0.15 um bring the latch's share down to 3.23 mV a device, and its input pair to 1.60 mV. Both sized cells spend much of the room that the hand-sized cell's twelve wide latch fingers (1.99 mV a device) left under the 30 mV row.
 
 3. Layout
 =========
 
-layout/sense_amp.tcl draws the cell in Magic from the sizes in build/netlist/sense_amp.spice and writes build/gds/sense_amp.gds. Every finger is a gate of its own, so the extracted netlist holds the same 48 devices as the schematic. The cell is a mirror image about its vertical centre line: every shape of a BL-side net lies on the mirror image of its BLB-side partner (BL and BLB, DL and DR, XA and XB, OUT and OUTB), and TAIL, SAE, VDD and VSS are symmetric in themselves. From bottom to top it holds the rows below.
+layout/sense_amp.tcl draws the cell in Magic from the sizes in build/netlist/sense_amp.spice and writes build/gds/sense_amp.gds. Every finger is a gate of its own, so the extracted netlist holds the same 56 devices as the schematic. The cell is a mirror image about its vertical centre line: every shape of a BL-side net lies on the mirror image of its BLB-side partner (BL and BLB, DL and DR, XA and XB, OUT and OUTB), and TAIL, SAE, VDD and VSS are symmetric in themselves. From bottom to top it holds the rows below.
 
 ============== ==============================================================
 row            contents
@@ -169,19 +169,19 @@ latch p row    precharge pfets sharing the middle VDD region, latch and output p
 VDD rail       met1 over the top side of the n+ ring
 ============== ==============================================================
 
-The input pair is a cross-coupled common centroid over two rows of two-finger units (S g D g S, with TAIL as the source), so both devices' centroids lie on the centre line midway between the rows, and the mirror maps XINL onto XINR. The dummies have their gates on VSS and their diffusions on TAIL, and LVS drops them as shorted devices. BL and BLB, DL and DR, and XA and XB each cross the centre line once. At each crossing both nets use jumpers of the same length and layers with two vias each, one track apart in height. This crossing is the only departure from the mirror, and it leaves the two latch nodes' capacitances to the supplies within 15 aF of each other.
+The input pair is a cross-coupled common centroid over two rows of two-finger units (S g D g S, with TAIL as the source), so both devices' centroids lie on the centre line midway between the rows, and the mirror maps XINL onto XINR. The dummies have their gates on VSS and their diffusions on TAIL, and LVS drops them as shorted devices. BL and BLB, DL and DR, and XA and XB each cross the centre line once. At each crossing both nets use jumpers of the same length and layers with two vias each, one track apart in height. This crossing is the only departure from the mirror. On the extracted sized cell (the netlist of `signoff sim signoff/sram.toml sense`) it leaves the two latch nodes' summed capacitances to the supplies within 15 aF of each other (3.308 fF on XA, 3.322 fF on XB), while their parts differ by about 0.1 fF: XA has 1.900 fF to VDD and 1.408 fF to VSS, XB 2.012 and 1.311 fF.
 
 The ports are labelled in the top cell as listed below, and TAIL, DL, DR, XA and XB are labelled as well. The positions are those of the sized cell, from `$PYTHON_EXE doc/port_labels.py build/gds/sense_amp.gds`; the generator places them from the sizes, so they move with every resized cell.
 
 ======== ======== ==========================
 port     layer    label position (um)
 ======== ======== ==========================
-BL       met1     -4.825, 1.890
-BLB      met1     4.825, 1.890
+BL       met1     -5.400, 2.330
+BLB      met1     5.400, 2.330
 SAE      met2     0.000, -2.515
-OUT      met2     -4.020, 13.640
-OUTB     met2     4.020, 13.640
-VDD      met1     0.000, 13.485
+OUT      met2     -4.220, 13.980
+OUTB     met2     4.220, 13.980
+VDD      met1     0.000, 13.825
 VSS      met1     0.000, -2.415
 ======== ======== ==========================
 
@@ -209,36 +209,38 @@ The resolution time is measured twice, with BL at VDD and BLB 50 mV below, and w
 5.1 Sign-off
 ------------
 
-The table below gives the binding rows of the sized cell after extraction with "c" parasitics, from `signoff run signoff/sram.toml`. The offset row holds mean plus and minus 3 sigma over 20 fixed-seed mismatch samples at each of the eight corners, and the resolution row mean plus 3 sigma at ss, 1.62 V, 125 C. The hand-sized cell's figures from the same command stand beside them.
+The table below gives the binding rows of the sized cell after extraction with "c" parasitics, from `signoff run signoff/sram.toml`. The offset row holds mean plus and minus 3 sigma over 20 fixed-seed mismatch samples at each of the eight corners, and the resolution row mean plus 3 sigma at ss, 1.62 V, 125 C. The figures of trial 34, drawn before the proposal, and of the hand-sized cell from the same command stand beside them.
 
-============== =============== =================== ================== =================== ======
-row            limit           figure              worst corner       hand-sized cell     status
-============== =============== =================== ================== =================== ======
-sa_offset      -30 to 30 mV    -11.81 to 13.33 mV  sf, 1.62 V, 125 C  -13.03 to 10.68 mV  met
-sa_resolution  1 ns            0.708 ns            ss, 1.62 V, 125 C  0.665 ns            met
-============== =============== =================== ================== =================== ======
+============== =============== =================== ================== =================== =================== ======
+row            limit           figure              worst corner       trial 34            hand-sized cell     status
+============== =============== =================== ================== =================== =================== ======
+sa_offset      -30 to 30 mV    -12.87 to 10.82 mV  sf, 1.62 V, 125 C  -11.81 to 13.33 mV  -13.03 to 10.68 mV  met
+sa_resolution  1 ns            0.825 ns            ss, 1.62 V, 125 C  0.708 ns            0.665 ns            met
+============== =============== =================== ================== =================== =================== ======
 
-The worst corner of the offset is that of its larger bound, 13.33 mV at sf, 1.62 V, 125 C; the lower bound is widest at sf, 1.98 V, 125 C (-11.81 mV). The offset's mean and sigma at each corner follow, from the same run.
+The worst corner of the offset is that of its lower bound, -12.87 mV at sf, 1.62 V, 125 C, which is also the corner of the widest upper bound (10.82 mV). The offset's mean and sigma at each corner follow, from `signoff sim signoff/sram.toml sense -j 4`, which runs the same bench with the same samples as the sign-off.
 
 =================== ========= =========
 corner              mean (mV) sigma (mV)
 =================== ========= =========
-tt, 1.80 V, 27 C    0.88      4.11
-ss, 1.62 V, 125 C   0.93      4.08
-ff, 1.98 V, -40 C   0.75      4.02
-sf, 1.62 V, 125 C   0.85      4.16
-sf, 1.98 V, 125 C   0.72      4.18
-sf, 1.62 V, -40 C   0.95      4.08
-fs, 1.62 V, 125 C   0.82      3.91
-fs, 1.62 V, -40 C   0.85      3.91
+tt, 1.80 V, 27 C    -0.97     3.91
+ss, 1.62 V, 125 C   -1.00     3.86
+ff, 1.98 V, -40 C   -0.90     3.67
+sf, 1.62 V, 125 C   -1.03     3.95
+sf, 1.98 V, 125 C   -1.10     3.91
+sf, 1.62 V, -40 C   -0.88     3.69
+fs, 1.62 V, 125 C   -0.95     3.74
+fs, 1.62 V, -40 C   -0.82     3.64
 =================== ========= =========
 
-The planted fault that shrinks the eight fingers of XINL from 1.535 to 1.380 um is not caught by sa_offset in the same run: mean plus 3 sigma reaches 28.33 mV at sf, 1.98 V, 125 C, inside the 30 mV row. On the hand-sized cell the same patch, 2.00 to 1.80 um, reached 47.1 mV. The miss stands in signoff/pending (sram:faults:shrink_sense_input) with its figure, and the cell was not resized for it. The layout measures 9.770 x 16.275 um, 159.01 um2 (figure sense_amp.area_um2), against 14.36 x 18.085 um, 259.7 um2, for the hand-sized cell. No row of the specification limits it.
+The resolution time rose from trial 34's 0.708 ns to 0.825 ns, as the larger common-mode capacitance of section 2.4 predicts; over the 20 samples its mean is 0.783 ns and its sigma 0.014 ns. The row holds 0.175 ns of room.
+
+The planted fault that shrinks the eight fingers of XINL from 1.975 to 1.775 um is not caught by sa_offset in the same run: mean plus 3 sigma reaches 27.85 mV at sf, 1.98 V, 125 C, inside the 30 mV row. On trial 34 the same patch, 1.535 to 1.380 um, reached 28.33 mV, and on the hand-sized cell, 2.00 to 1.80 um, 47.1 mV. The miss stands in signoff/pending (sram:faults:shrink_sense_input) with its figure, and the cell was not resized for it. The layout measures 10.920 x 16.615 um, 181.44 um2 (figure sense_amp.area_um2), against 9.770 x 16.275 um, 159.01 um2, for trial 34 and 14.36 x 18.085 um, 259.7 um2, for the hand-sized cell. No row of the specification limits it.
 
 5.2 Schematic and extracted offset
 ----------------------------------
 
-Each finger is an instance of its own in the schematic as well as in the extracted netlist, so both draw mismatch for the same 48 devices. The table below compares the offset of the sized cell at ss, 1.62 V, 125 C over 300 fixed-seed samples, from `signoff sim signoff/sram.toml sense --samples 300 --corner ss_1v62_125`, with and without `--schematic`.
+Each finger is an instance of its own in the schematic as well as in the extracted netlist, so both draw mismatch for the same 56 devices. The table below compares the offset of the sized cell at ss, 1.62 V, 125 C over 300 fixed-seed samples, from `signoff sim signoff/sram.toml sense --samples 300 --corner ss_1v62_125`, with and without `--schematic`.
 
 ============================ ========= ========== ================
 netlist                      mean (mV) sigma (mV) mean +- 3 sigma
@@ -272,18 +274,18 @@ Each comparison below is run by tests/test_sense_second_methods.py (`make test`)
 comparison                         bench                  second method    tolerance
 ================================== ====================== ================ ===========
 BL input gates 20 mV low, tt       +20.00 mV              +20 mV           0.6 mV
-BLB input gates 20 mV low, tt      -20.00 mV              -20 mV           0.6 mV
+BLB input gates 20 mV low, tt      -19.50 mV              -20 mV           0.6 mV
 delvto +20 mV on XINL1-8, tt       +21.00 mV              +20 mV           10 %
 delvto +20 mV on XINR1-8, tt       -20.50 mV              -20 mV           10 %
-resolution, 50 mV, ss              0.515 ns               0.396 ns (hand)  35 %
-regeneration slope, ss             47.0 ps                47.5 ps (C/g)    25 %
+resolution, 50 mV, ss              0.615 ns               0.466 ns (hand)  35 %
+regeneration slope, ss             54.3 ps                52.1 ps (C/g)    25 %
 ================================== ====================== ================ ===========
 
-A gate shift is made by a source in series with the gates of one input device in a copy of the cell, and it reappears within the 0.5 mV resolution of the search.
+A gate shift is made by a source in series with the gates of one input device in a copy of the cell, and it reappears within the 0.5 mV resolution of the search. Trial 34 of the loop, drawn before the proposal, gave +20.00 and -20.00 mV for the gate shifts and the same delvto figures as the sized cell.
 
-The delvto imbalance meets its 10 % tolerance on the sized cell. On the hand-sized cell it gave +23.00 and -22.50 mV, 13 to 15 % over, and was a listed miss (an expected failure in the test) until this cell replaced it. The kit's model turns a threshold shift into a larger current change than the same gate shift. A single input finger of the hand-sized cell at 1.775 V of gate voltage gives 1.28 to 1.82 times the current change for delvto as for the gate, depending on its drain voltage (`ngspice -b doc/sense_amp_delvto.spice`), because its mobility falls with the vertical field, which the model takes from the gate overdrive plus twice the threshold. The sized cell's input pair is narrower and shorter and its tail weaker, so its input devices leave their linear region sooner; that this shrinks the difference is a likely cause, which was not tested.
+The delvto imbalance meets its 10 % tolerance on the sized cell. On the hand-sized cell it gave +23.00 and -22.50 mV, 13 to 15 % over, and was a listed miss (an expected failure in the test) until this cell replaced it. The kit's model turns a threshold shift into a larger current change than the same gate shift. A single input finger of the hand-sized cell at 1.775 V of gate voltage gives 1.28 to 1.82 times the current change for delvto as for the gate, depending on its drain voltage (`ngspice -b doc/sense_amp_delvto.spice`), because its mobility falls with the vertical field, which the model takes from the gate overdrive plus twice the threshold. The sized cell's input fingers are about the hand-sized cell's (1.975/0.47 against 2.00/0.50 um) but its tail is weaker (two fingers against six), so its input devices leave their linear region sooner; that this shrinks the difference is a likely cause, which was not tested.
 
-The hand estimate of the resolution time reads 23 % short (27 % on the hand-sized cell, 0.366 against 0.501 ns). It leaves out the SAE edge, the kickback of the latch nodes above VDD when SAE rises, and the time that the common mode spends near V_m. The slope of the resolution time against the logarithm of the input (50 and 5 mV) gives the regeneration time constant of the transient, 47.0 ps, against 47.5 ps from C_d / g at V_m (62.8 against 67.8 ps on the hand-sized cell).
+The hand estimate of the resolution time reads 24 % short (23 % on trial 34, 0.396 against 0.515 ns, and 27 % on the hand-sized cell, 0.366 against 0.501 ns). It leaves out the SAE edge, the kickback of the latch nodes above VDD when SAE rises, and the time that the common mode spends near V_m. The slope of the resolution time against the logarithm of the input (50 and 5 mV) gives the regeneration time constant of the transient, 54.3 ps, against 52.1 ps from C_d / g at V_m (47.0 against 47.5 ps on trial 34 and 62.8 against 67.8 ps on the hand-sized cell).
 
 5.5 CACE datasheet
 ------------------
@@ -316,13 +318,13 @@ delay     mean - 3 sigma sigma     needed      status
 
 The bit cell drawn before the sizing loop (pass gates 0.42/0.15 um) needed 50 ps by the same rule (40 ps gave 38.6 mV against 39.5 mV needed).
 
-The table above holds the hand-sized amplifier. The sized amplifier loads each bit line less (the column's capacitance on the schematic at tt, 1.8 V, 27 C falls from 18.83 to 13.90 fF, from `.venv/bin/python3 -m pytest -s tests/test_bitline.py`, datasheet of sram_cell, section 5.5), so the rule was run again on its extracted cell with the same command, the delay set to 30 and to 40 ps in a copy of the symbol.
+The table above holds the hand-sized amplifier. The sized amplifier loads each bit line less (the column's capacitance on the schematic at tt, 1.8 V, 27 C falls from 18.83 to 17.63 fF, from `.venv/bin/python3 -m pytest -s tests/test_bitline.py`, datasheet of sram_cell, section 5.5), so the rule was run again on its extracted cell with the same command and the delay set to 30 ps in a copy of the symbol. The 40 ps row is the ss corner of `signoff sim signoff/sram.toml bitline --samples 20 -j 2`, the row's two corners with the symbol as committed. Trial 34 of the loop, drawn before the proposal, gave the figures in the last two columns (13.90 fF on the schematic).
 
-========= ============== ========= =========== ======
-delay     mean - 3 sigma sigma     needed      status
-========= ============== ========= =========== ======
-30 ps     32.1 mV        4.51 mV   34.9 mV     short
-40 ps     46.2 mV        6.10 mV   36.6 mV     met
-========= ============== ========= =========== ======
+========= ============== ========= =========== ====== ==================== ==============
+delay     mean - 3 sigma sigma     needed      status trial 34, mean - 3 s trial 34, needed
+========= ============== ========= =========== ====== ==================== ==============
+30 ps     27.7 mV        3.90 mV   34.2 mV     short  32.1 mV              34.9 mV
+40 ps     39.9 mV        5.27 mV   35.7 mV     met    46.2 mV              36.6 mV
+========= ============== ========= =========== ====== ==================== ==============
 
 The delay therefore stays at 40 ps with the sized amplifier. The WL and SAE edges of the bench are 20 ps. A slower word line in the array would need a longer delay.

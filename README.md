@@ -2,7 +2,7 @@
 
 Padra (Parametric Aging-Derated Read Analysis) sizes 6T SRAM bit cells and the latch-type sense amplifier beside them on the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8), over 1.62 to 1.98 V and -40 to 125 C, with Monte Carlo mismatch and a pull-up NBTI term. Every proposal is proved on a drawn cell that passes DRC, LVS and the specification after extraction.
 
-This release holds the bit cell `sram_cell` and the sense amplifier `sense_amp` (their schematics, Magic layout generators, benches and measurement code) and the tool's Monte Carlo engine with the commands `padra characterise`, `padra contributions`, `padra size --first-cut` and `padra apply`. It also holds the stated NBTI model of the pull-ups with its generator and the aged read bench of the stretch row read_snm_aged (doc/aging.rst), the bit-line bench of the stretch row bitline_swing with the one WL-to-SAE delay (xschem/sense_timing.sym), the crossing study (runs/crossings.rst), and the CACE datasheets of both cells (cace/) with the datasheets that `make datasheet` writes from them (doc/datasheet_sram_cell.md, doc/datasheet_sense_amp.md). It sizes the bit cell with its sizing loop (runs/size.rst). The sense amplifier's loop proposed its trial 26 (runs/size_sense_amp.rst, proposals/sense_amp.toml), which is not drawn yet: the drawn amplifier holds trial 34 of the same study, which the loop's 500-sample verification refused (doc/sense_amp.rst, section 2.5). The array is an open item in signoff/pending.
+This release holds the bit cell `sram_cell` and the sense amplifier `sense_amp` (their schematics, Magic layout generators, benches and measurement code) and the tool's Monte Carlo engine with the commands `padra characterise`, `padra contributions`, `padra size --first-cut` and `padra apply`. It also holds the stated NBTI model of the pull-ups with its generator and the aged read bench of the stretch row read_snm_aged (doc/aging.rst), the bit-line bench of the stretch row bitline_swing with the one WL-to-SAE delay (xschem/sense_timing.sym), the crossing study (runs/crossings.rst), and the CACE datasheets of both cells (cace/) with the datasheets that `make datasheet` writes from them (doc/datasheet_sram_cell.md, doc/datasheet_sense_amp.md). It sizes the bit cell with its sizing loop (runs/size.rst). It sizes the sense amplifier with the same loop, and the drawn amplifier holds the loop's proposal (runs/size_sense_amp.rst, proposals/sense_amp.toml, doc/sense_amp.rst, section 2.5). The array is an open item in signoff/pending.
 
 ## 1. Required tools
 
@@ -41,7 +41,7 @@ Other targets are `make netlists`, `make layouts`, `make benches`, `make datashe
 
 `.venv/bin/padra contributions` estimates the sigma of every row of both cells from per-device sensitivities. It runs each group of fingers that share their four nets once with its threshold raised and once lowered by its finger sigma, and adds the contributions as a root sum of squares. It prints every group's sensitivity, contribution and share of the variance for each row at each of its corners, takes `--extracted` as `padra characterise` does, and with `--monte-carlo N` sets the engine's N-sample sigma beside the linear one at each row's worst corner. It writes runs/contributions.rst (extracted) or runs/contributions_schematic.rst, and doc/engine.rst, section 7, describes it.
 
-`.venv/bin/padra size signoff/sram.limits.toml --first-cut` proposes device sizes of both cells from the ratio equations (doc/ratios.rst) and writes proposals/first_cut.toml (doc/proposal.rst). Without `--first-cut`, `padra size signoff/sram.limits.toml` runs the sizing loop of the bit cell (padra.optimise: Optuna's TPE sampler over batch ngspice, area from the GDS that the layout generator writes, a 1.5 sigma guard band). Each trial is screened without mismatch at every corner and then by its mismatch contributions, and only a trial that the contributions place inside every band is measured with Monte Carlo. The loop verifies the best trial with 500 samples and with `signoff sim` on its extracted layout, and writes proposals/sram.toml and runs/size.rst. It reports the aged read SNM of the proposal, and `--aged` refuses a proposal that misses its band. `--cell sense_amp` sizes the sense amplifier instead (finger counts and sizes of its input pair, latch and tail) and writes proposals/sense_amp.toml and runs/size_sense_amp.rst, with the bit-line swing, the high bit line's low after SAE and the input capacitance of the drawn and the proposed amplifier. The drawn bit cell holds the sizes of proposals/sram.toml; the drawn amplifier holds trial 34 of its loop's study until the loop's proposal, trial 26, is applied and redrawn. `.venv/bin/padra apply PROPOSAL` writes a proposal's sizes into the schematics, after which `make all` rebuilds the netlists and layouts and `.venv/bin/python3 tests/faults/write_patches.py` writes the planted fault patches for the new schematics (the test suite fails on a stale patch). A proposal reaches the drawn cells only when it is applied and committed. While designing, `signoff sim signoff/sram.toml bitcell --schematic` (or `sense`) runs one bench alone, and `signoff extract signoff/sram.toml sram_cell` (or `sense_amp`) extracts one layout in seconds.
+`.venv/bin/padra size signoff/sram.limits.toml --first-cut` proposes device sizes of both cells from the ratio equations (doc/ratios.rst) and writes proposals/first_cut.toml (doc/proposal.rst). Without `--first-cut`, `padra size signoff/sram.limits.toml` runs the sizing loop of the bit cell (padra.optimise: Optuna's TPE sampler over batch ngspice, area from the GDS that the layout generator writes, a 1.5 sigma guard band). Each trial is screened without mismatch at every corner and then by its mismatch contributions, and only a trial that the contributions place inside every band is measured with Monte Carlo. The loop verifies the best trial with 500 samples and with `signoff sim` on its extracted layout, and writes proposals/sram.toml and runs/size.rst. It reports the aged read SNM of the proposal, and `--aged` refuses a proposal that misses its band. `--cell sense_amp` sizes the sense amplifier instead (finger counts and sizes of its input pair, latch and tail) and writes proposals/sense_amp.toml and runs/size_sense_amp.rst, with the bit-line swing, the high bit line's low after SAE and the input capacitance of the drawn and the proposed amplifier. The drawn bit cell holds the sizes of proposals/sram.toml and the drawn amplifier those of proposals/sense_amp.toml. `.venv/bin/padra apply PROPOSAL` writes a proposal's sizes into the schematics, after which `make all` rebuilds the netlists and layouts and `.venv/bin/python3 tests/faults/write_patches.py` writes the planted fault patches for the new schematics (the test suite fails on a stale patch). A proposal reaches the drawn cells only when it is applied and committed. While designing, `signoff sim signoff/sram.toml bitcell --schematic` (or `sense`) runs one bench alone, and `signoff extract signoff/sram.toml sram_cell` (or `sense_amp`) extracts one layout in seconds.
 
 ## 3. Repository
 
