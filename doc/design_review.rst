@@ -40,7 +40,7 @@ The findings below are those of the document "Design review of the plan", with t
      - CI did not fit 60 minutes on 2 cores.
      - high
      - One deck per cell, the array trimmed in CI, and the budget recounted.
-     - The whole CI run on 2 cores in runs/ci_2core.rst, for the bit cell and the sense amplifier: 1041 s of the 60 minutes on commit 0f1ce18, with the sense amplifier at trial 34 of its loop (912 s on commit b2b84a3 with the hand-sized one). The array and its pattern bench are not built yet.
+     - The whole CI run on 2 cores in runs/ci_2core.rst, for the bit cell and the sense amplifier: 1379 s of the 60 minutes on commit 6329263, with the sense amplifier at trial 26 of its loop, the loop's proposal, while a 500-sample engine run used four further cores (1041 s on commit 0f1ce18 with trial 34, and 912 s on commit b2b84a3 with the hand-sized amplifier). The array and its pattern bench are not built yet.
    * - 6
      - A 1 sigma guard band does not survive the spread of the 20-sample estimate of mean minus 3 sigma.
      - medium
@@ -60,7 +60,7 @@ The findings below are those of the document "Design review of the plan", with t
      - After extraction each finger draws its own mismatch with a larger nfet G, so the sense offset can double after layout.
      - high
      - Draws per finger, fingers of at least 0.42 um, offset sized on the drawn fingers.
-     - The sense amplifier's schematic has one instance per drawn finger, and its first cut uses the kit's law per finger (datasheet of sense_amp, section 2). sa_offset is met after extraction in the sign-off run, and the datasheet gives the offset sigma of the extracted cell beside the schematic's over 300 samples. padra.engine draws every extracted finger on its own with its own width. For the sized amplifier, over 500 samples at ss, 1.62 V, 125 C, it gives an offset sigma of 4.74 mV on the extracted netlist and 6.35 mV on the schematic, against 4.57 and 6.30 mV from the kit's own draws over 300 samples (datasheet of sense_amp, section 5.2). The extracted sigma is the lower one, so the finding's doubling after layout was not seen in either cell.
+     - The sense amplifier's schematic has one instance per drawn finger, and its first cut uses the kit's law per finger (datasheet of sense_amp, section 2). sa_offset is met after extraction in the sign-off run, and the datasheet gives the offset sigma of the extracted cell beside the schematic's over 300 samples. padra.engine draws every extracted finger on its own with its own width. For the sized amplifier, over 500 samples at ss, 1.62 V, 125 C, it gives an offset sigma of 4.34 mV on the extracted netlist and 5.74 mV on the schematic, against 4.20 and 5.85 mV from the kit's own draws over 300 samples (datasheet of sense_amp, section 5.2). The extracted sigma is the lower one, so the finding's doubling after layout was seen in none of the three amplifiers drawn so far (the hand-sized one, trial 34 and trial 26 of the loop).
    * - 10
      - ngspice's reset wipes delvto set by alter, so a bisection by alterparam and reset would run without mismatch.
      - high

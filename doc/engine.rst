@@ -124,26 +124,26 @@ option                  effect
 7.3 Results
 -----------
 
-`padra contributions --extracted --monte-carlo 500 --workers 2` (runs/contributions.rst) set the linear sigma of each row at its worst corner beside 500 engine samples of the same extracted netlist and corner, with the ngspice CPU of both methods from the same run. The table below gives them, for the sized bit cell and the sized sense amplifier. The Monte Carlo samples use the run seed of runs/characterise_extracted.rst, so they repeat its figures.
+`padra contributions --extracted --monte-carlo 500 --workers 2` (runs/contributions.rst) set the linear sigma of each row at its worst corner beside 500 engine samples of the same extracted netlist and corner, with the ngspice CPU of both methods from the same run. The table below gives them, for the sized bit cell and the sized sense amplifier (trial 26 of its loop). The Monte Carlo samples use the run seed of runs/characterise_extracted.rst, so they repeat its figures. The run shared the machine with three others, so its CPU figures are larger than on an idle machine.
 
 ============== ============= ============ ============= ========== ============ =============
 row            worst corner  linear sigma Monte Carlo   difference linear CPU   Monte Carlo
                                           sigma                                 CPU
 ============== ============= ============ ============= ========== ============ =============
-hold_snm       sf_1v62_m40   16.84 mV     16.67 mV      +1.0 %     5 s          199 s
-read_snm       sf_1v62_125   19.64 mV     19.05 mV      +3.1 %     5 s          187 s
-write_margin   fs_1v62_125   43.67 mV     43.21 mV      +1.1 %     5 s          204 s
-sa_offset      sf_1v98_125   4.999 mV     4.980 mV      +0.4 %     68 s         1039 s
-sa_resolution  ss_1v62_125   0.011 ns     0.011 ns      +1.0 %     58 s         1027 s
+hold_snm       sf_1v62_m40   16.84 mV     16.67 mV      +1.0 %     6 s          229 s
+read_snm       sf_1v62_125   19.64 mV     19.05 mV      +3.1 %     6 s          217 s
+write_margin   fs_1v62_125   43.67 mV     43.21 mV      +1.1 %     8 s          208 s
+sa_offset      sf_1v62_125   4.414 mV     4.346 mV      +1.6 %     69 s         1189 s
+sa_resolution  ss_1v62_125   0.013 ns     0.013 ns      +0.5 %     71 s         1232 s
 ============== ============= ============ ============= ========== ============ =============
 
-Every row lies within 10 % of its Monte Carlo sigma. For the bit-cell rows and sa_resolution the linear method found the same worst corner as runs/characterise_extracted.rst. For sa_offset it found sf, 1.98 V, 125 C (linear margin 14.25 mV), while the 500 samples of runs/characterise_extracted.rst put the least margin at sf, 1.62 V, 125 C (14.37 mV, against 14.69 mV at sf, 1.98 V, 125 C). The two corners' margins differ by 0.21 mV in the linear method and 0.33 mV in the samples, less than the standard error of a 500-sample mean plus 3 sigma (about 0.5 mV), so neither method can rank them. On the hand-sized amplifier, before the sizing loop, both methods had named sf, 1.98 V, 125 C (linear 3.926 mV against 4.019 mV over 500 samples, -2.3 %).
+Every row lies within 10 % of its Monte Carlo sigma. For the bit-cell rows and sa_resolution the linear method found the same worst corner as runs/characterise_extracted.rst. For sa_offset it found sf, 1.62 V, 125 C (linear margin 16.51 mV, against 16.65 mV at sf, 1.98 V, 125 C), while the 500 samples of runs/characterise_extracted.rst put the least margin at sf, 1.98 V, 125 C (16.16 mV, against 16.94 mV at sf, 1.62 V, 125 C). The linear method holds the two corners 0.14 mV apart, well inside the standard error of a 500-sample mean plus 3 sigma (about 0.46 mV), so it cannot rank them; the samples hold them 0.77 mV apart. On trial 34 of the loop, drawn before the proposal, the linear method had named sf, 1.98 V, 125 C and the samples sf, 1.62 V, 125 C, 0.21 and 0.33 mV apart; on the hand-sized amplifier both had named sf, 1.98 V, 125 C (linear 3.926 mV against 4.019 mV over 500 samples, -2.3 %).
 
-On the schematic cells (`padra contributions --workers 4`, runs/contributions_schematic.rst) the linear sigmas lie within 7 % of the 500-sample sigmas of runs/characterise_schematic.rst at the same corners: 16.85 against 17.15 mV (hold SNM, sf, 1.62 V, -40 C), 19.70 against 21.05 mV (read SNM, sf, 1.62 V, 125 C), 43.71 against 45.26 mV (write margin, fs, 1.62 V, 125 C) and 6.54 against 6.35 mV (offset, ss, 1.62 V, 125 C). Over all eight corners the schematic offset's linear sigma lies within 6.4 % of the Monte Carlo sigma (-5.2 % at fs, 1.62 V, -40 C to +6.4 % at sf, 1.98 V, 125 C).
+On the schematic cells (`padra contributions --workers 2`, runs/contributions_schematic.rst) the linear sigmas lie within 7 % of the 500-sample sigmas of runs/characterise_schematic.rst at the same corners: 16.85 against 17.15 mV (hold SNM, sf, 1.62 V, -40 C), 19.70 against 21.05 mV (read SNM, sf, 1.62 V, 125 C), 43.71 against 45.26 mV (write margin, fs, 1.62 V, 125 C) and 5.84 against 5.74 mV (offset of the sized amplifier, ss, 1.62 V, 125 C). Over all eight corners the schematic offset's linear sigma lies within 7.0 % of the Monte Carlo sigma (-0.9 % at fs, 1.62 V, -40 C to +7.0 % at sf, 1.98 V, 125 C). On trial 34 it had lain within 6.4 %, with 6.54 against 6.35 mV at ss, 1.62 V, 125 C.
 
 The linear CPU of a row is that of its corner's contribution runs, which serve every row of the bench at once. A corner costs 13 runs of the bit-cell bench and 29 of the sense bench, against hundreds of samples.
 
-The write margin is set by the pass gate on the BL side, which holds 82 to 93 % of its variance at every corner. The read SNM is shared by the pull-down and the pass gate of the low node and the pull-down of the high node. The sized amplifier's offset is set by the latch nfets and the input pair, which together hold 99 % of its variance after extraction (latch nfets 60 %, input pair 39 %, sf, 1.98 V, 125 C) and on the schematic (76 % and 23 %, ss, 1.62 V, 125 C). The latch nfets' sensitivity is lower in the extracted cell (0.75 to 0.78 against 1.12 on the schematic, from the printed tables of both runs at those corners), which is why the extracted offset spreads less. On the hand-sized amplifier the two groups held 93 % after extraction and 89 % on the schematic.
+The write margin is set by the pass gate on the BL side, which holds 82 to 93 % of its variance at every corner. The read SNM is shared by the pull-down and the pass gate of the low node and the pull-down of the high node. The sized amplifier's offset is set by the latch nfets and the input pair, which together hold 99 % of its variance after extraction (latch nfets 70 %, input pair 29 %, sf, 1.62 V, 125 C) and 98 % on the schematic (81 % and 17 %, ss, 1.62 V, 125 C). The latch nfets' sensitivity is lower in the extracted cell (0.79 to 0.82 against 1.15 on the schematic, from the printed tables of both runs at those corners), which is why the extracted offset spreads less. On trial 34, drawn before the proposal, the two groups held 99 % on both netlists (60 % and 39 % after extraction, 76 % and 23 % on the schematic), and on the hand-sized amplifier 93 % after extraction and 89 % on the schematic. The sized amplifier's resolution time spreads mostly through the output pfet of the slower side and the tail, which hold 50 % and 40 % of its variance at ss, 1.62 V, 125 C after extraction.
 
 7.4 Tests
 ---------
@@ -196,7 +196,7 @@ an odd input finger count, a garbled value                  refused
 a trial whose linear margin is 0.01 inside the band         Monte Carlo at its screen corners, judged by it
 a trial whose linear margin is 0.01 outside the band        judged by the contributions, no Monte Carlo run
 a later trial                                               screened at the first trial's corners
-two corners (0.1 mV, 4.3 mV and 0.4 mV, 3.6 mV), both orders the first
+two corners, mean and sigma 0.1, 4.3 mV and 0.4, 3.6 mV     the first picked, given in both orders
 a layout generator that writes no GDS                       a failed trial, never best
 mirrored runs                                               offset sign flipped, polarities swapped
 a cell without its mirror image, or of unequal mirror       refused

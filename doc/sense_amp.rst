@@ -149,7 +149,7 @@ output nfet 1       2.00/0.15  1.829 11.2 mV 11.2 mV 0.000 0.000 0.00 mV
 output pfet 1       0.42/0.15  1.000 23.3 mV 23.3 mV 0.025 0.025 0.82 mV
 =========== ======= ========== ===== ======= ======= ===== ===== ========
 
-The predicted offset sigma is 5.75 mV at tt and 6.29 mV at ss, against SCH_TT and SCH_SS mV over 500 engine samples of the schematic (`padra characterise --workers 4`, runs/characterise_schematic.rst). Trial 34 gave 6.34 and 6.81 mV by the same budget, with five latch nfet fingers of 3.18/0.15 um (3.59 mV a device) and input fingers of 1.535/0.42 um (2.07 mV). The sized cell's eight latch fingers of 2.64/0.15 um bring the latch's share down to 3.23 mV a device, and its input pair to 1.60 mV. Both sized cells spend much of the room that the hand-sized cell's twelve wide latch fingers (1.99 mV a device) left under the 30 mV row.
+The predicted offset sigma is 5.75 mV at tt and 6.29 mV at ss, against 5.22 and 5.74 mV over 500 engine samples of the schematic (`padra characterise --workers 4`, runs/characterise_schematic.rst). Trial 34 gave 6.34 and 6.81 mV by the same budget, with five latch nfet fingers of 3.18/0.15 um (3.59 mV a device) and input fingers of 1.535/0.42 um (2.07 mV). The sized cell's eight latch fingers of 2.64/0.15 um bring the latch's share down to 3.23 mV a device, and its input pair to 1.60 mV. Both sized cells spend much of the room that the hand-sized cell's twelve wide latch fingers (1.99 mV a device) left under the 30 mV row.
 
 3. Layout
 =========
@@ -187,7 +187,7 @@ VSS      met1     0.000, -2.415
 
 The generator reads each group's finger count and size from the netlist. It stops with an error, and writes no GDS, on a missing netlist or group, a size it cannot read, a size off the 5 nm grid or under 0.42 um wide, unequal sizes within a group, unequal finger counts between the two sides, or any Magic DRC error. The two input devices may differ in width, as under the planted fault, and their shared diffusion then steps clear of the narrower gates. The kit's SRAM macro library holds a cell of the same name, so the generator empties Magic's search path before it creates the cell, and the cell is always drawn afresh.
 
-A first layout placed the input pair in one row in the order A B B A A B B A. That order is a common centroid, but the cell's mirror maps it onto itself rather than onto the other device, so BL and BLB, and DL and DR, were wired differently. With no mismatch it had an offset of -8.25 mV after extraction with "c" parasitics and -36.75 mV with "rc" (tt, 1.8 V, 27 C), against -0.25 mV on the schematic. Shorting each net's extracted resistors in turn located the offset in the BL and BLB gate wiring, the XA and XB wiring and TAIL. The two-row layout gives -0.25 mV with "c" and +0.25 mV with "rc" at tt and at ss, 1.62 V, 125 C, which is within the 0.5 mV step of the offset search.
+A first layout placed the input pair in one row in the order A B B A A B B A. That order is a common centroid, but the cell's mirror maps it onto itself rather than onto the other device, so BL and BLB, and DL and DR, were wired differently. With no mismatch it had an offset of -8.25 mV after extraction with "c" parasitics and -36.75 mV with "rc" (tt, 1.8 V, 27 C), against -0.25 mV on the schematic. Shorting each net's extracted resistors in turn located the offset in the BL and BLB gate wiring, the XA and XB wiring and TAIL. On the hand-sized cell the two-row layout gave -0.25 mV with "c" and +0.25 mV with "rc" at tt and at ss, 1.62 V, 125 C, which is within the 0.5 mV step of the offset search. On the sized cell it gives -0.25 mV with "c" at all eight corners, against +0.25 or -0.25 mV on the schematic (doc/datasheet_sense_amp.md, section 3); the "rc" netlist was not run without mismatch.
 
 3.1 Parasitics in the sign-off
 ------------------------------
@@ -233,37 +233,37 @@ fs, 1.62 V, 125 C   -0.95     3.74
 fs, 1.62 V, -40 C   -0.82     3.64
 =================== ========= =========
 
-The resolution time rose from trial 34's 0.708 ns to 0.825 ns, as the larger common-mode capacitance of section 2.4 predicts; over the 20 samples its mean is 0.783 ns and its sigma 0.014 ns. The row holds 0.175 ns of room.
+The resolution time rose from trial 34's 0.708 ns to 0.825 ns, as the larger common-mode capacitance of section 2.4 predicts; over the 20 samples its mean is 0.783 ns and its sigma 0.014 ns. The row holds 0.175 ns of room. On the schematic the engine's 500 samples give 0.657 ns (runs/characterise_schematic.rst), so extraction adds about 0.17 ns, which the loop's schematic screen does not see (section 2.5).
 
 The planted fault that shrinks the eight fingers of XINL from 1.975 to 1.775 um is not caught by sa_offset in the same run: mean plus 3 sigma reaches 27.85 mV at sf, 1.98 V, 125 C, inside the 30 mV row. On trial 34 the same patch, 1.535 to 1.380 um, reached 28.33 mV, and on the hand-sized cell, 2.00 to 1.80 um, 47.1 mV. The miss stands in signoff/pending (sram:faults:shrink_sense_input) with its figure, and the cell was not resized for it. The layout measures 10.920 x 16.615 um, 181.44 um2 (figure sense_amp.area_um2), against 9.770 x 16.275 um, 159.01 um2, for trial 34 and 14.36 x 18.085 um, 259.7 um2, for the hand-sized cell. No row of the specification limits it.
 
 5.2 Schematic and extracted offset
 ----------------------------------
 
-Each finger is an instance of its own in the schematic as well as in the extracted netlist, so both draw mismatch for the same 56 devices. The table below compares the offset of the sized cell at ss, 1.62 V, 125 C over 300 fixed-seed samples, from `signoff sim signoff/sram.toml sense --samples 300 --corner ss_1v62_125`, with and without `--schematic`.
+Each finger is an instance of its own in the schematic as well as in the extracted netlist, so both draw mismatch for the same 56 devices. The table below compares the offset of the sized cell at ss, 1.62 V, 125 C over 300 fixed-seed samples, from `signoff sim signoff/sram.toml sense --samples 300 --corner ss_1v62_125 -j 2`, with and without `--schematic`.
 
 ============================ ========= ========== ================
 netlist                      mean (mV) sigma (mV) mean +- 3 sigma
 ============================ ========= ========== ================
-schematic                    0.14      6.30       -18.76 to 19.04
-extracted, "c" parasitics    -0.04     4.57       -13.76 to 13.68
+schematic                    0.23      5.85       -17.31 to 17.77
+extracted, "c" parasitics    -0.85     4.20       -13.46 to 11.75
 ============================ ========= ========== ================
 
-padra.engine drew the same devices from the kit's law, each finger on its own, with 500 samples at each corner (`padra characterise --workers 4` for the schematic, runs/characterise_schematic.rst, and `padra characterise --extracted --workers 4` as in runs/characterise_extracted.rst). Its figures at the same corner are listed below. They agree with the kit's own draws within 4 % in sigma on both netlists (0.7 % on the schematic, 3.7 % extracted), which is within the standard error of a 300-sample sigma (4 %) and a 500-sample one (3 %) combined.
+padra.engine drew the same devices from the kit's law, each finger on its own, with 500 samples at each corner (`padra characterise --workers 4` for the schematic, runs/characterise_schematic.rst, and `padra characterise --extracted --workers 4` as in runs/characterise_extracted.rst). Its figures at the same corner are listed below. They agree with the kit's own draws within 3.2 % in sigma on both netlists (1.9 % on the schematic, 3.2 % extracted), within the standard error of a 300-sample sigma (4 %) and a 500-sample one (3 %) combined, 5 %.
 
 ============================ ========= ========== ================
 netlist, engine              mean (mV) sigma (mV) mean +- 3 sigma
 ============================ ========= ========== ================
-schematic                    0.34      6.35       -18.70 to 19.37
-extracted, "c" parasitics    -0.59     4.74       -14.82 to 13.63
+schematic                    0.36      5.74       -16.86 to 17.58
+extracted, "c" parasitics    -0.15     4.34       -13.16 to 12.86
 ============================ ========= ========== ================
 
-The engine gives the extracted cell a lower sigma than the schematic at every one of the eight corners, by 12 to 25 %. At ss, 1.62 V, 125 C the kit's draws give 27 % lower and the engine's 25 % lower, more than four times the standard error of the difference of two 300-sample estimates (6 %). The schematic gives its devices no source and drain areas, while the extracted fingers carry their junction areas and the wiring capacitance. That these slow the latch nodes' common-mode fall and so give the input pair longer to act is a likely cause, which was not tested here. The sizing loop judges its trials on the schematic, so the sized cell's offset is set by the schematic's larger sigma and its extracted offset keeps the difference as extra margin. On the hand-sized cell the same runs gave a sigma of 4.93 mV on the schematic and 4.06 mV extracted with the kit's draws, and 5.16 and 3.95 mV with the engine's. Extraction with "rc" parasitics is reported in runs/sense_amp_rc.rst: it moves the sized cell's offset sigma by at most 0.22 mV and adds 0.076 ns to the resolution time.
+The engine gives the extracted cell a lower sigma than the schematic at every one of the eight corners, by 11 to 29 %. At ss, 1.62 V, 125 C the kit's draws give 28 % lower and the engine's 24 % lower, more than four times the standard error of the difference of two 300-sample estimates (6 %). The schematic gives its devices no source and drain areas, while the extracted fingers carry their junction areas and the wiring capacitance. That these slow the latch nodes' common-mode fall and so give the input pair longer to act is a likely cause, which was not tested here; the contributions of doc/engine.rst, section 7.3, place the change in the latch nfets, whose sensitivity is 1.15 on the schematic at ss, 1.62 V, 125 C and 0.79 to 0.82 after extraction at sf, 1.62 V, 125 C, the corners whose tables the two runs print. The sizing loop judges its trials on the schematic, so the sized cell's offset is set by the schematic's larger sigma and its extracted offset keeps the difference as extra margin. On trial 34 the same runs gave a sigma of 6.30 mV on the schematic and 4.57 mV extracted with the kit's draws, and 6.35 and 4.74 mV with the engine's; on the hand-sized cell 4.93 and 4.06 mV, and 5.16 and 3.95 mV. Extraction with "rc" parasitics is reported in runs/sense_amp_rc.rst: it raises the sized cell's offset sigma by 0.11 to 0.41 mV and adds 0.075 ns to the resolution time.
 
 5.3 Characterisation with the engine
 ------------------------------------
 
-With 500 samples at each corner on the extracted sized cell (`padra characterise --extracted --workers 4 --signoff-values ...`, runs/characterise_extracted.rst), the offset's mean minus and plus 3 sigma is -15.63 to 14.15 mV at its worst corner (sf, 1.62 V, 125 C), and the resolution's mean plus 3 sigma is 0.706 ns at ss, 1.62 V, 125 C. The sign-off's worst corner for the offset is the same one. The engine's offset sigma is 4.36 to 4.98 mV over the eight corners, against 3.91 to 4.18 mV in the sign-off's 20 samples. The engine's mean offset is -0.30 to -0.74 mV and the sign-off's +0.72 to +0.95 mV; the sign-off draws the same 20 samples at every corner, so its means move together, and each lies about 1.4 standard errors of a 20-sample mean from the engine's. Every sign-off bound lies within 1.48 spreads of the engine's (the report's own test of agreement), its lower bounds all on the narrow side.
+With 500 samples at each corner on the extracted sized cell (`padra characterise --extracted --workers 4 --signoff-values ...`, runs/characterise_extracted.rst), the offset's mean minus and plus 3 sigma is -13.84 to 12.93 mV at its worst corner (sf, 1.98 V, 125 C), and the resolution's mean plus 3 sigma is 0.821 ns at ss, 1.62 V, 125 C. The sign-off's worst corner for the offset is sf, 1.62 V, 125 C, where the engine gives -13.07 to 13.01 mV; the two corners' margins differ by 0.05 mV in the sign-off, which cannot rank them, and by 0.77 mV in the engine, about 1.7 standard errors of a 500-sample bound (0.46 mV). The engine's offset sigma is 3.83 to 4.46 mV over the eight corners, against 3.64 to 3.95 mV in the sign-off's 20 samples. The engine's mean offset is -0.03 to -0.45 mV and the sign-off's -0.82 to -1.10 mV; the sign-off draws the same 20 samples at every corner, so its means move together, and each lies 0.5 to 1.0 standard errors of a 20-sample mean from the engine's. Every sign-off bound lies within 0.96 spreads of the engine's (the report's own test of agreement), and each of its upper bounds on the narrow side. On trial 34, drawn before the proposal, the engine gave -15.63 to 14.15 mV at sf, 1.62 V, 125 C and 0.706 ns. The wall time that the report gives (2800 s for the amplifier) was taken while three other runs shared the machine's eight cores; its CPU time, 10774 s, is the figure to compare.
 
 5.4 Second methods
 ------------------
@@ -295,11 +295,11 @@ The rows of the sense amplifier are also written as a CACE datasheet, cace/sense
 ============= ============ ================== ================= ================== =================
 row           limit        datasheet          worst corner      sign-off           worst corner
 ============= ============ ================== ================= ================== =================
-sa_offset     -30 to 30 mV -14.00 to 15.10 mV sf, 1.98 V, 125 C -11.81 to 13.33 mV sf, 1.62 V, 125 C
-sa_resolution 1 ns         0.71 ns            ss, 1.62 V, 125 C 0.708 ns           ss, 1.62 V, 125 C
+sa_offset     -30 to 30 mV -12.52 to 10.32 mV sf, 1.98 V, 125 C -12.87 to 10.82 mV sf, 1.62 V, 125 C
+sa_resolution 1 ns         0.83 ns            ss, 1.62 V, 125 C 0.825 ns           ss, 1.62 V, 125 C
 ============= ============ ================== ================= ================== =================
 
-The datasheet's extracted offset sigma is 4.24 to 4.85 mV at the eight corners, against 3.91 to 4.18 mV in the sign-off, and its schematic sigma is 6.02 to 7.13 mV. Each is a 20-sample estimate, whose sigma spreads by about 16 %, so the two extracted ranges overlap within one spread. Both give the extracted cell the lower sigma, as the 300-sample runs of section 5.2 do. On the hand-sized cell the datasheet gave -8.72 to 7.17 mV extracted, with a sigma of 2.4 to 2.7 mV against the sign-off's 3.4 to 4.0 mV; a probe then (not committed) ran the same templates through plain ngspice at tt with 80 samples (seeds 10001 to 10080) and gave 3.27 mV extracted and 4.42 mV on the schematic, against the engine's 3.91 and 4.52 mV. The probe was not repeated on the sized cell. At tt, 1.8 V, 27 C without mismatch, the offset equals that of `signoff sim signoff/sram.toml sense --corner tt_1v80_27 --samples 0` on both netlists (-0.25 mV), inside the 2 mV that make datasheet requires.
+The datasheet's worst corner is that of its lower bound, -12.52 mV, which sf, 1.62 V, 125 C and sf, 1.98 V, 125 C share to the printed 0.01 mV; its widest upper bound is 10.45 mV at ss, 1.62 V, 125 C. The datasheet's extracted offset sigma is 3.44 to 3.82 mV at the eight corners, against 3.64 to 3.95 mV in the sign-off, and its schematic sigma is 5.18 to 6.29 mV. Each is a 20-sample estimate, whose sigma spreads by about 16 %, so the two extracted ranges agree within one spread. Both give the extracted cell the lower sigma, as the 300-sample runs of section 5.2 do. On trial 34 of the loop, drawn before the proposal, the datasheet gave -14.00 to 15.10 mV extracted and 0.71 ns. On the hand-sized cell it gave -8.72 to 7.17 mV extracted, with a sigma of 2.4 to 2.7 mV against the sign-off's 3.4 to 4.0 mV; a probe then (not committed) ran the same templates through plain ngspice at tt with 80 samples (seeds 10001 to 10080) and gave 3.27 mV extracted and 4.42 mV on the schematic, against the engine's 3.91 and 4.52 mV. The probe was not repeated on either sized cell. At tt, 1.8 V, 27 C without mismatch, the offset equals that of `signoff sim signoff/sram.toml sense --corner tt_1v80_27 --samples 0` on both netlists (0.25 mV on the schematic, -0.25 mV extracted), inside the 2 mV that make datasheet requires.
 
 6. Sense-enable timing
 ======================

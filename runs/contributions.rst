@@ -8,7 +8,7 @@ The rows read_snm_aged, bitline_swing, array_pattern are on benches that padra's
 1. sram_cell
 ------------
 
-Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 45 s of ngspice CPU over 8 corners (0.43 s a run, model loads and each worker's repeated first run included) and 25 s of wall time.
+Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 56 s of ngspice CPU over 8 corners (0.54 s a run, model loads and each worker's repeated first run included) and 33 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
@@ -108,93 +108,93 @@ The table below sets the linear sigma of each row at its worst corner beside the
 ============  ===========  ============  =================  ==============  =====  ============  =================  ==============  ===================
 row           corner       linear sigma  Monte Carlo sigma  difference (%)  agree  linear bound  Monte Carlo bound  linear CPU (s)  Monte Carlo CPU (s)
 ============  ===========  ============  =================  ==============  =====  ============  =================  ==============  ===================
-hold_snm      sf_1v62_m40  16.837        16.671             +1.0            yes    512.809       512.901            5               199
-read_snm      sf_1v62_125  19.638        19.053             +3.1            yes    201.538       201.457            5               187
-write_margin  fs_1v62_125  43.666        43.205             +1.1            yes    275.696       276.427            5               204
+hold_snm      sf_1v62_m40  16.837        16.671             +1.0            yes    512.809       512.901            6               229
+read_snm      sf_1v62_125  19.638        19.053             +3.1            yes    201.538       201.457            6               217
+write_margin  fs_1v62_125  43.666        43.205             +1.1            yes    275.696       276.427            8               208
 ============  ===========  ============  =================  ==============  =====  ============  =================  ==============  ===================
 
 2. sense_amp
 ------------
 
-Netlist sense_amp.spice holds 48 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 541 s of ngspice CPU over 8 corners (2.33 s a run, model loads and each worker's repeated first run included) and 282 s of wall time.
+Netlist sense_amp.spice holds 56 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 627 s of ngspice CPU over 8 corners (2.70 s a run, model loads and each worker's repeated first run included) and 337 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
 =============  ===========  ===========  ============  =================  =========  ======  ==========  =============================
 row            corner       linear mean  linear sigma  bound              limit      margin  status      largest share
 =============  ===========  ===========  ============  =================  =========  ======  ==========  =============================
-sa_offset      tt_1v80_27   -0.250       4.839         -14.768 to 14.268  -30 to 30  15.232  met         X10 +4 (28 %)
-sa_offset      ss_1v62_125  -0.250       4.918         -15.005 to 14.505  -30 to 30  14.995  met         X10 +4 (32 %)
-sa_offset      ff_1v98_m40  -0.750       4.576         -14.477 to 12.977  -30 to 30  15.523  met         X10 +4 (26 %)
-sa_offset      sf_1v62_125  -0.250       5.094         -15.533 to 15.033  -30 to 30  14.467  met         X10 +4 (30 %)
-sa_offset      sf_1v98_125  -0.750       4.999         -15.746 to 14.246  -30 to 30  14.254  met, worst  X18 +4 (31 %)
-sa_offset      sf_1v62_m40  -0.250       4.652         -14.205 to 13.705  -30 to 30  15.795  met         X10 +4 (31 %)
-sa_offset      fs_1v62_125  -0.250       4.562         -13.936 to 13.436  -30 to 30  16.064  met         X18 +4 (29 %)
-sa_offset      fs_1v62_m40  -0.250       4.359         -13.327 to 12.827  -30 to 30  16.673  met         X10 +4 (26 %)
-sa_resolution  ss_1v62_125  0.672        0.011         0.706              1          0.294   met, worst  resolution_blb_ns: X37 (54 %)
+sa_offset      tt_1v80_27   -0.250       4.181         -12.792 to 12.292  -30 to 30  17.208  met         X30 +7 (35 %)
+sa_offset      ss_1v62_125  -0.250       4.342         -13.276 to 12.776  -30 to 30  16.724  met         X26 +7 (35 %)
+sa_offset      ff_1v98_m40  -0.250       3.876         -11.878 to 11.378  -30 to 30  18.122  met         X26 +7 (33 %)
+sa_offset      sf_1v62_125  -0.250       4.414         -13.492 to 12.992  -30 to 30  16.508  met, worst  X30 +7 (36 %)
+sa_offset      sf_1v98_125  -0.250       4.367         -13.350 to 12.850  -30 to 30  16.650  met         X26 +7 (34 %)
+sa_offset      sf_1v62_m40  -0.250       4.005         -12.265 to 11.765  -30 to 30  17.735  met         X26 +7 (36 %)
+sa_offset      fs_1v62_125  -0.250       4.111         -12.584 to 12.084  -30 to 30  17.416  met         X26 +7 (34 %)
+sa_offset      fs_1v62_m40  -0.250       3.801         -11.652 to 11.152  -30 to 30  18.348  met         X26 +7 (34 %)
+sa_resolution  ss_1v62_125  0.781        0.013         0.822              1          0.178   met, worst  resolution_blb_ns: X25 (50 %)
 =============  ===========  ===========  ============  =================  =========  ======  ==========  =============================
 
-Row sa_offset at sf_1v98_125: nominal -0.750, linear sigma 4.999.
+Row sa_offset at sf_1v62_125: nominal -0.250, linear sigma 4.414.
 
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-X18 +4  nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               +0.7793     +2.795        31.3       0.04
-X10 +4  nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               -0.7482     -2.683        28.8       -0.00
-X2 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               -1.07       -2.21         19.5       0.04
-X14 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               +1.07       +2.21         19.5       0.04
-X17     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.3        1.00
-X33     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.3        1.00
-X1 +5   pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              -0.03198    -0.2041       0.2        0.00
-X4 +5   pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              +0.03198    +0.2041       0.2        0.00
-X0      pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0          +0            0.0        -
-X3 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               +0          +0            0.0        -
-X6      nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0          +0            0.0        -
-X22     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +0          +0            0.0        -
-X28 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0          +0            0.0        -
-X37     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              +0          +0            0.0        -
+X30 +7  nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +0.8217     +2.652        36.1       -0.00
+X26 +7  nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -0.7944     -2.563        33.7       -0.03
+X0 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -1.048      -1.679        14.5       -0.05
+X10 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +1.048      +1.679        14.5       -0.05
+X2 +6   pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.04822    -0.2835       0.4        -0.33
+X18     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.3        -1.00
+X41     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.3        -1.00
+X5 +6   pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +0.03215    +0.189        0.2        0.00
+X19 +1  nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               +0          +0            0.0        -
+X22 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0          +0            0.0        -
+X23     pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0          +0            0.0        -
+X25     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              +0          +0            0.0        -
+X34     nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0          +0            0.0        -
+X35     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +0          +0            0.0        -
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
-Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.665, linear sigma 0.013.
-
-======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
-======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-X0      pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.00042    -0.009799     54.8       0.03
-X28 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005207  +0.007516     32.2       0.03
-X18 +4  nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               +0.0008977  +0.00322      5.9        0.08
-X2 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               -0.001088   -0.002246     2.9        0.07
-X10 +4  nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               -0.0005364  -0.001924     2.1        0.07
-X14 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               +0.0009139  +0.001887     2.0        0.08
-X1 +5   pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              -4.706e-05  -0.0003004    0.1        -0.01
-X22     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -1.523e-05  -0.0001707    0.0        0.04
-X17     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.082e-05  -0.0001636    0.0        0.02
-X33     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +7.001e-06  +0.0001059    0.0        0.05
-X37     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -7.757e-07  -1.81e-05     0.0        -0.06
-X6      nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +8.614e-07  +9.655e-06    0.0        0.02
-X4 +5   pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              +1.063e-06  +6.784e-06    0.0        1.13
-X3 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -1.915e-07  -7.91e-07     0.0        0.02
-======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-
-Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.666, linear sigma 0.013.
+Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.774, linear sigma 0.015.
 
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-X37     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0004199  -0.009796     54.5       0.03
-X28 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005205  +0.007513     32.0       0.03
-X10 +4  nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               +0.0009147  +0.003281     6.1        0.09
-X14 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               -0.00111    -0.002292     3.0        0.08
-X18 +4  nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               -0.0005502  -0.001973     2.2        0.07
-X2 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               +0.0009353  +0.001932     2.1        0.09
-X4 +5   pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              -4.779e-05  -0.0003051    0.1        -0.01
-X6      nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -1.538e-05  -0.0001724    0.0        0.04
-X33     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.066e-05  -0.0001611    0.0        0.02
-X17     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +7.334e-06  +0.0001109    0.0        0.02
-X0      pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -7.924e-07  -1.849e-05    0.0        -0.06
-X22     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +8.798e-07  +9.861e-06    0.0        0.02
-X1 +5   pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              +1.273e-06  +8.127e-06    0.0        0.61
-X3 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -1.913e-07  -7.9e-07      0.0        0.02
+X23     pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0004613  -0.01076      50.1       0.03
+X22 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.000665   +0.009599     39.8       0.03
+X30 +7  nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +0.00109    +0.003518     5.4        0.10
+X26 +7  nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -0.0006294  -0.002031     1.8        0.08
+X0 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -0.001252   -0.002007     1.7        0.06
+X10 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +0.0009787  +0.001569     1.1        0.07
+X2 +6   pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -7.525e-05  -0.0004424    0.1        -0.00
+X35     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -2.196e-05  -0.0002461    0.0        0.03
+X18     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.107e-05  -0.0001674    0.0        0.04
+X41     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +6.899e-06  +0.0001043    0.0        0.03
+X25     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -8.351e-07  -1.948e-05    0.0        -0.06
+X5 +6   pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +2.897e-06  +1.703e-05    0.0        0.75
+X34     nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +8.885e-07  +9.959e-06    0.0        0.02
+X19 +1  nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.203e-07  -7.063e-07    0.0        0.01
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+
+Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.775, linear sigma 0.015.
+
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+X25     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0004608  -0.01075      49.8       0.03
+X22 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0006652  +0.009602     39.8       0.03
+X26 +7  nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               +0.001107   +0.003574     5.5        0.10
+X30 +7  nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               -0.0006415  -0.00207      1.8        0.08
+X10 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               -0.001274   -0.002042     1.8        0.06
+X0 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               +0.0009971  +0.001598     1.1        0.07
+X5 +6   pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              -7.627e-05  -0.0004484    0.1        -0.03
+X34     nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -2.208e-05  -0.0002475    0.0        0.03
+X41     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.125e-05  -0.0001701    0.0        -0.03
+X18     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +6.588e-06  +9.962e-05    0.0        -0.04
+X23     pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -8.501e-07  -1.983e-05    0.0        -0.06
+X2 +6   pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              +2.913e-06  +1.713e-05    0.0        0.16
+X35     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +9.041e-07  +1.013e-05    0.0        0.02
+X19 +1  nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.216e-07  -7.105e-07    0.0        0.02
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
 The table below sets the linear sigma of each row at its worst corner beside the sigma of 500 samples of padra.engine (seed 10001) on the same netlist and corner. The linear CPU is that of the corner's contribution runs, which serve every row of the bench at once. The two agree when the sigmas differ by at most 10 %.
@@ -202,6 +202,6 @@ The table below sets the linear sigma of each row at its worst corner beside the
 =============  ===========  ============  =================  ==============  =====  =================  =================  ==============  ===================
 row            corner       linear sigma  Monte Carlo sigma  difference (%)  agree  linear bound       Monte Carlo bound  linear CPU (s)  Monte Carlo CPU (s)
 =============  ===========  ============  =================  ==============  =====  =================  =================  ==============  ===================
-sa_offset      sf_1v98_125  4.999         4.980              +0.4            yes    -15.746 to 14.246  -15.309 to 14.573  68              1039
-sa_resolution  ss_1v62_125  0.011         0.011              +1.0            yes    0.706              0.706              58              1027
+sa_offset      sf_1v62_125  4.414         4.346              +1.6            yes    -13.492 to 12.992  -13.065 to 13.009  69              1189
+sa_resolution  ss_1v62_125  0.013         0.013              +0.5            yes    0.822              0.821              71              1232
 =============  ===========  ============  =================  ==============  =====  =================  =================  ==============  ===================

@@ -1,14 +1,14 @@
 Mismatch contributions of the schematic cells
 =============================================
 
-Made by ``padra contributions --workers 4`` with 4 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
+Made by ``padra contributions --workers 2`` with 2 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
 
 The rows read_snm_aged, bitline_swing, array_pattern are on benches that padra's engine does not run, so they are not estimated.
 
 1. sram_cell
 ------------
 
-Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 44 s of ngspice CPU over 8 corners (0.42 s a run, model loads and each worker's repeated first run included) and 14 s of wall time.
+Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 56 s of ngspice CPU over 8 corners (0.54 s a run, model loads and each worker's repeated first run included) and 32 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
@@ -106,83 +106,83 @@ XPD1   nfet_01v8  g QB, d/s Q/VSS, b VSS   1        33.37              -0.000613
 2. sense_amp
 ------------
 
-Netlist sense_amp.spice holds 48 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 477 s of ngspice CPU over 8 corners (2.06 s a run, model loads and each worker's repeated first run included) and 125 s of wall time.
+Netlist sense_amp.spice holds 56 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 664 s of ngspice CPU over 8 corners (2.86 s a run, model loads and each worker's repeated first run included) and 350 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
-=============  ===========  ===========  ============  =================  =========  ======  ==========  ==============================
+=============  ===========  ===========  ============  =================  =========  ======  ==========  ============================
 row            corner       linear mean  linear sigma  bound              limit      margin  status      largest share
-=============  ===========  ===========  ============  =================  =========  ======  ==========  ==============================
-sa_offset      tt_1v80_27   -0.250       6.117         -18.601 to 18.101  -30 to 30  11.399  met         XNL1 +4 (36 %)
-sa_offset      ss_1v62_125  -0.250       6.541         -19.874 to 19.374  -30 to 30  10.126  met, worst  XNL1 +4 (38 %)
-sa_offset      ff_1v98_m40  0.250        5.590         -16.520 to 17.020  -30 to 30  12.980  met         XNL1 +4 (34 %)
-sa_offset      sf_1v62_125  0.250        6.131         -18.142 to 18.642  -30 to 30  11.358  met         XNL1 +4 (36 %)
-sa_offset      sf_1v98_125  -0.250       5.997         -18.240 to 17.740  -30 to 30  11.760  met         XNL1 +4 (36 %)
-sa_offset      sf_1v62_m40  -0.250       5.853         -17.810 to 17.310  -30 to 30  12.190  met         XNL1 +4 (37 %)
-sa_offset      fs_1v62_125  0.250        6.068         -17.955 to 18.455  -30 to 30  11.545  met         XNL1 +4 (35 %)
-sa_offset      fs_1v62_m40  -0.250       5.458         -16.625 to 16.125  -30 to 30  13.375  met         XNL1 +4 (33 %)
-sa_resolution  ss_1v62_125  0.522        0.009         0.549              1          0.451   met, worst  resolution_blb_ns: XOBP (44 %)
-=============  ===========  ===========  ============  =================  =========  ======  ==========  ==============================
+=============  ===========  ===========  ============  =================  =========  ======  ==========  ============================
+sa_offset      tt_1v80_27   0.250        5.353         -15.810 to 16.310  -30 to 30  13.690  met         XNL1 +7 (39 %)
+sa_offset      ss_1v62_125  -0.250       5.836         -17.757 to 17.257  -30 to 30  12.243  met, worst  XNL1 +7 (40 %)
+sa_offset      ff_1v98_m40  -0.250       4.912         -14.986 to 14.486  -30 to 30  15.014  met         XNL1 +7 (37 %)
+sa_offset      sf_1v62_125  -0.250       5.501         -16.752 to 16.252  -30 to 30  13.248  met         XNL1 +7 (39 %)
+sa_offset      sf_1v98_125  -0.250       5.361         -16.333 to 15.833  -30 to 30  13.667  met         XNL1 +7 (39 %)
+sa_offset      sf_1v62_m40  -0.250       5.130         -15.639 to 15.139  -30 to 30  14.361  met         XNL1 +7 (38 %)
+sa_offset      fs_1v62_125  0.250        5.479         -16.188 to 16.688  -30 to 30  13.312  met         XNL1 +7 (38 %)
+sa_offset      fs_1v62_m40  -0.250       5.133         -15.649 to 15.149  -30 to 30  14.351  met         XNL1 +7 (38 %)
+sa_resolution  ss_1v62_125  0.622        0.011         0.655              1          0.345   met, worst  resolution_bl_ns: XOP (40 %)
+=============  ===========  ===========  ============  =================  =========  ======  ==========  ============================
 
-Row sa_offset at ss_1v62_125: nominal -0.250, linear sigma 6.541.
-
-=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
-=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-XNL1 +4    nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               +1.122      +4.025        37.9       0.06
-XNR1 +4    nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               -1.122      -4.025        37.9       -0.00
-XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               +1.07       +2.21         11.4       0.04
-XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               -1.07       -2.21         11.4       0.04
-XPL1 +5    pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              +0.04796    +0.3062       0.2        0.33
-XPR1 +5    pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              -0.04796    -0.3062       0.2        0.33
-XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.1        1.00
-XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.1        1.00
-XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -0.02231    -0.25         0.1        1.00
-XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0.01072    +0.25         0.1        1.00
-XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0.02231    +0.25         0.1        1.00
-XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.01072    -0.25         0.1        1.00
-XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.01225    +0.1768       0.1        1.00
-XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -0.0428     -0.1768       0.1        1.00
-=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-
-Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.516, linear sigma 0.011.
+Row sa_offset at ss_1v62_125: nominal -0.250, linear sigma 5.836.
 
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0003082  -0.00719      44.2       0.03
-XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0004167  +0.006014     30.9       0.01
-XNL1 +4    nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               +0.001108   +0.003974     13.5       0.11
-XNR1 +4    nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               -0.0007023  -0.002519     5.4        0.10
-XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               -0.0009648  -0.001992     3.4        0.07
-XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               +0.0007641  +0.001578     2.1        0.08
-XPR1 +5    pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              -7.465e-05  -0.0004765    0.2        -0.00
-XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.919e-05  -0.0002902    0.1        -0.00
-XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -2.124e-05  -0.0002381    0.0        0.02
-XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +1.234e-05  +0.0001866    0.0        -0.01
-XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -1.997e-06  -4.658e-05    0.0        -0.05
-XPL1 +5    pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              +6.809e-06  +4.346e-05    0.0        0.29
-XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +2.034e-06  +2.28e-05     0.0        0.02
-XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -2.25e-07   -9.291e-07    0.0        0.13
+XNL1 +7    nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +1.15       +3.712        40.5       0.05
+XNR1 +7    nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -1.15       -3.712        40.5       -0.00
+XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +1.048      +1.679        8.3        0.05
+XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -1.048      -1.679        8.3        0.05
+XPL1 +6    pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +0.08037    +0.4725       0.7        0.20
+XPR1 +6    pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.08037    -0.4725       0.7        0.20
+XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.2        1.00
+XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.2        1.00
+XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -0.02231    -0.25         0.2        1.00
+XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0.01072    +0.25         0.2        1.00
+XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0.02231    +0.25         0.2        1.00
+XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.01072    -0.25         0.2        1.00
+XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -0.05514    -0.1768       0.1        1.00
+XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0          +0            0.0        -
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
-Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.516, linear sigma 0.011.
+Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.616, linear sigma 0.013.
 
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0003082  -0.00719      44.2       0.03
-XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0004167  +0.006014     30.9       0.01
-XNR1 +4    nfet_01v8  g XA, d/s DR/XB, b VSS       5        8.02               +0.001108   +0.003974     13.5       0.11
-XNL1 +4    nfet_01v8  g XB, d/s DL/XA, b VSS       5        8.02               -0.0007023  -0.002519     5.4        0.10
-XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        5.84               -0.0009648  -0.001992     3.4        0.07
-XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        5.84               +0.0007641  +0.001578     2.1        0.08
-XPL1 +5    pfet_01v8  g XB, d/s VDD/XA, b VDD      6        15.64              -7.465e-05  -0.0004765    0.2        -0.00
-XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.919e-05  -0.0002902    0.1        -0.00
-XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -2.124e-05  -0.0002381    0.0        0.02
-XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +1.234e-05  +0.0001867    0.0        -0.01
-XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -1.997e-06  -4.658e-05    0.0        -0.05
-XPR1 +5    pfet_01v8  g XA, d/s VDD/XB, b VDD      6        15.64              +6.812e-06  +4.348e-05    0.0        0.29
-XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +2.034e-06  +2.28e-05     0.0        0.02
-XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        5.84               -2.227e-07  -9.2e-07      0.0        -0.01
+XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0003409  -0.007953     39.7       0.03
+XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005489  +0.007922     39.4       0.02
+XNL1 +7    nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +0.001373   +0.00443      12.3       0.13
+XNR1 +7    nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -0.000854   -0.002756     4.8        0.12
+XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -0.001147   -0.001839     2.1        0.05
+XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +0.0008481  +0.001359     1.2        0.07
+XPR1 +6    pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.000115   -0.0006759    0.3        -0.00
+XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -2.779e-05  -0.0003114    0.1        0.02
+XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.935e-05  -0.0002926    0.1        0.01
+XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +1.169e-05  +0.0001768    0.0        0.01
+XPL1 +6    pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +1.541e-05  +9.061e-05    0.0        0.18
+XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -1.962e-06  -4.577e-05    0.0        -0.02
+XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +1.986e-06  +2.226e-05    0.0        0.02
+XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.528e-07  -8.105e-07    0.0        0.06
+=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
+
+Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.616, linear sigma 0.013.
+
+=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
+group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
+=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
+XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0003409  -0.007953     39.7       0.03
+XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005489  +0.007922     39.4       0.02
+XNR1 +7    nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               +0.001373   +0.00443      12.3       0.13
+XNL1 +7    nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               -0.000854   -0.002756     4.8        0.12
+XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               -0.001147   -0.001839     2.1        0.05
+XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               +0.0008481  +0.001359     1.2        0.07
+XPL1 +6    pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              -0.000115   -0.0006758    0.3        -0.00
+XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -2.779e-05  -0.0003114    0.1        0.02
+XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.935e-05  -0.0002926    0.1        0.01
+XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +1.169e-05  +0.0001768    0.0        0.01
+XPR1 +6    pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              +1.541e-05  +9.062e-05    0.0        0.19
+XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -1.962e-06  -4.577e-05    0.0        -0.02
+XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +1.986e-06  +2.226e-05    0.0        0.02
+XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.567e-07  -8.23e-07     0.0        0.06
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
