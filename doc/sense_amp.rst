@@ -235,7 +235,7 @@ fs, 1.62 V, -40 C   -0.82     3.64
 
 The resolution time rose from trial 34's 0.708 ns to 0.825 ns, as the larger common-mode capacitance of section 2.4 predicts; over the 20 samples its mean is 0.783 ns and its sigma 0.014 ns. The row holds 0.175 ns of room. On the schematic the engine's 500 samples give 0.657 ns (runs/characterise_schematic.rst), so extraction adds about 0.17 ns, which the loop's schematic screen does not see (section 2.5).
 
-The planted fault that shrinks the eight fingers of XINL from 1.975 to 1.775 um is not caught by sa_offset in the same run: mean plus 3 sigma reaches 27.85 mV at sf, 1.98 V, 125 C, inside the 30 mV row. On trial 34 the same patch, 1.535 to 1.380 um, reached 28.33 mV, and on the hand-sized cell, 2.00 to 1.80 um, 47.1 mV. The miss stands in signoff/pending (sram:faults:shrink_sense_input) with its figure, and the cell was not resized for it. The layout measures 10.920 x 16.615 um, 181.44 um2 (figure sense_amp.area_um2), against 9.770 x 16.275 um, 159.01 um2, for trial 34 and 14.36 x 18.085 um, 259.7 um2, for the hand-sized cell. No row of the specification limits it.
+The planted fault that shrinks the eight fingers of XINL from 1.975 to 1.780 um is not caught by sa_offset in the same run: mean plus 3 sigma reaches 27.85 mV at sf, 1.98 V, 125 C, inside the 30 mV row. On trial 34 the same patch, 1.535 to 1.380 um, reached 28.33 mV, and on the hand-sized cell, 2.00 to 1.80 um, 47.1 mV. The miss stands in signoff/pending (sram:faults:shrink_sense_input) with its figure, and the cell was not resized for it. The layout measures 10.920 x 16.615 um, 181.44 um2 (figure sense_amp.area_um2), against 9.770 x 16.275 um, 159.01 um2, for trial 34 and 14.36 x 18.085 um, 259.7 um2, for the hand-sized cell. No row of the specification limits it.
 
 5.2 Schematic and extracted offset
 ----------------------------------

@@ -532,8 +532,7 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
     for candidate in optimise.best_trials(trials):
         print(f"padra size: signoff sim of trial {candidate.number}", file=progress, flush=True)
         sized = proposal_of(problem, candidate, None, command)
-        # a corner that screens two rows is named once
-        screened = list(dict.fromkeys(corner for found in candidate.summaries.values() for corner in found))
+        screened = [corner for found in candidate.summaries.values() for corner in found]
         bounds = signoff_check(root, sized, problem.rows, folder / "copy", first=screened)
         missed = signoff_missed(problem.rows, bounds)
         if missed:

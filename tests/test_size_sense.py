@@ -556,6 +556,14 @@ def test_a_met_candidate_runs_every_corner(tmp_path, monkeypatch):
     assert sizing.signoff_missed(rows, bounds) == ""
 
 
+def test_a_corner_that_screens_two_rows_is_checked_once(tmp_path, monkeypatch):
+    rows, copy = fake_check(tmp_path, monkeypatch, {
+        "ss_1v62_125": {"status": 0, "values": {"sa_offset": [-10, 10], "sa_resolution": [0.6, 0.7]}},
+        "tt_1v80_27": {"status": 0, "values": {"sa_offset": [-10, 10]}}})
+    sizing.signoff_check(tmp_path, None, rows, tmp_path / "unused", first=["ss_1v62_125", "ss_1v62_125"])
+    assert (copy / "calls.txt").read_text().split() == ["ss_1v62_125", "tt_1v80_27"]
+
+
 @pytest.mark.parametrize("status, values", [(1, {}), (2, {"sa_offset": [-10, 10], "sa_resolution": [0.6, 0.7]})])
 def test_a_sign_off_that_ends_without_figures_or_in_error_fails(tmp_path, monkeypatch, status, values):
     rows, _ = fake_check(tmp_path, monkeypatch, {"ss_1v62_125": {"status": status, "values": values},
