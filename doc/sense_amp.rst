@@ -169,7 +169,7 @@ latch p row    precharge pfets sharing the middle VDD region, latch and output p
 VDD rail       met1 over the top side of the n+ ring
 ============== ==============================================================
 
-The input pair is a cross-coupled common centroid over two rows of two-finger units (S g D g S, with TAIL as the source), so both devices' centroids lie on the centre line midway between the rows, and the mirror maps XINL onto XINR. The dummies have their gates on VSS and their diffusions on TAIL, and LVS drops them as shorted devices. BL and BLB, DL and DR, and XA and XB each cross the centre line once. At each crossing both nets use jumpers of the same length and layers with two vias each, one track apart in height. This crossing is the only departure from the mirror. On the extracted sized cell (the netlist of `signoff sim signoff/sram.toml sense`) it leaves the two latch nodes' summed capacitances to the supplies within 15 aF of each other (3.308 fF on XA, 3.322 fF on XB), while their parts differ by about 0.1 fF: XA has 1.900 fF to VDD and 1.408 fF to VSS, XB 2.012 and 1.311 fF.
+The input pair is a cross-coupled common centroid over two rows of two-finger units (S g D g S, with TAIL as the source), so both devices' centroids lie on the centre line midway between the rows, and the mirror maps XINL onto XINR. The dummies have their gates on VSS and their diffusions on TAIL, and LVS drops them as shorted devices. BL and BLB, DL and DR, and XA and XB each cross the centre line once. At each crossing both nets use jumpers of the same length and layers with two vias each, one track apart in height. This crossing is the only departure from the mirror. On the extracted sized cell it leaves the two latch nodes' summed capacitances to the supplies within 15 aF of each other (3.308 fF on XA, 3.322 fF on XB), while their parts differ by about 0.1 fF: XA has 1.900 fF to VDD and 1.408 fF to VSS, XB 2.012 and 1.311 fF. These are the sums of the capacitors between each node and each supply in the netlist that `signoff sim signoff/sram.toml sense` extracts (build/signoff/sram.sim.sense/netlists/sense_amp.spice), added up line by line; no script for them is committed.
 
 The ports are labelled in the top cell as listed below, and TAIL, DL, DR, XA and XB are labelled as well. The positions are those of the sized cell, from `$PYTHON_EXE doc/port_labels.py build/gds/sense_amp.gds`; the generator places them from the sizes, so they move with every resized cell.
 
