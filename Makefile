@@ -13,8 +13,10 @@ export PDK_ROOT PDK
 # The bench post scripts call python3, which must be the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CELLS   := sram_cell sense_amp
-BENCHES := bitcell sense bitline
+ARRAYS  := sram_array sram_array_16x16
+SHEETS  := sram_cell sense_amp
+CELLS   := $(SHEETS) $(ARRAYS)
+BENCHES := bitcell sense bitline pattern
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
@@ -71,6 +73,17 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/netlist/%.spice
 	    || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.magic.log; exit 1; }
 
+# The arrays tile the bit cell from the .mag that its generator leaves
+$(ARRAYS:%=build/gds/%.gds): build/gds/%.gds: layout/sram_array.tcl layout/common.tcl \
+                                              build/netlist/%.spice build/gds/sram_cell.gds
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	cd build/layout && LAYOUT_CELL=$* LAYOUT_NETLIST=../netlist/$*.spice LAYOUT_GDS=../gds/$*.gds \
+	    $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	    ../../layout/sram_array.tcl < /dev/null > $*.magic.log 2>&1 \
+	    || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.magic.log; exit 1; }
+
 # -----------------------------------------------------------------------------
 # Bench decks
 # -----------------------------------------------------------------------------
@@ -91,6 +104,12 @@ build/benches/bitline.spice: xschem/tb_bitline.sch xschem/sram_cell.sym xschem/s
 	$(XSCHEM_RUN) --tcl "set lvs_netlist 0" -o ../build/benches -N bitline.spice tb_bitline.sch
 	@test -s $@
 
+build/benches/pattern.spice: xschem/tb_pattern.sch xschem/sram_array.sym xschem/sense_amp.sym \
+                             xschem/sense_timing.sym xschem/xschemrc | xschem-home
+	@mkdir -p build/benches
+	$(XSCHEM_RUN) --tcl "set lvs_netlist 0" -o ../build/benches -N pattern.spice tb_pattern.sch
+	@test -s $@
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
@@ -108,8 +127,8 @@ signoff: $(VENV)/done all
 JOBS ?= 2
 
 datasheet: $(VENV)/datasheet.done all
-	signoff extract signoff/sram.toml $(CELLS) --to build/extracted
-	$(PYTHON) -m padra.datasheet --jobs $(JOBS) $(CELLS:%=cace/%.yaml)
+	signoff extract signoff/sram.toml $(SHEETS) --to build/extracted
+	$(PYTHON) -m padra.datasheet --jobs $(JOBS) $(SHEETS:%=cace/%.yaml)
 
 clean:
 	rm -rf build spec $(VENV)

@@ -95,7 +95,7 @@ The findings below are those of the document "Design review of the plan", with t
      - When SAE fires, the amplifier's input pair kicks both bit lines down, and with the word line still high BLB fell to 0.83 V at ss, 1.62 V, 125 C.
      - low
      - The pattern bench lowers the word line as SAE rises, and the amplifier's loop reports the proposal's bit-line swing and kick.
-     - The bit-line bench now prints high_low_mv, the lowest that BLB falls to after SAE rises, within the bench's 0.3 ns after SAE (padra.measure, tests/test_size_sense.py). With the drawn amplifier, trial 26 of its loop, it lay between 1029.7 and 1039.6 mV over 20 samples at ss, 1.62 V, 125 C (`signoff sim signoff/sram.toml bitline --samples 20 -j 2`), and with trial 34, drawn before it, between 1076.2 and 1091.1 mV; with the hand-sized amplifier the bit-line runs of doc/sram_cell.rst, section 5.1, had seen BLB at 0.960 V 0.3 ns after SAE, and the cell held Q. runs/size_sense_amp.rst sets the loop's proposal, trial 26, beside the hand-sized amplifier at the same corner: BLB's least low was 1029.7 against 955.7 mV, with input capacitances of 14.89 and 16.11 fF and swings of 39.90 and 38.58 mV mean minus 3 sigma. The pattern bench, which lowers the word line as SAE rises, is open with sram:spec:array_pattern.
+     - The bit-line bench now prints high_low_mv, the lowest that BLB falls to after SAE rises, within the bench's 0.3 ns after SAE (padra.measure, tests/test_size_sense.py). With the drawn amplifier, trial 26 of its loop, it lay between 1029.7 and 1039.6 mV over 20 samples at ss, 1.62 V, 125 C (`signoff sim signoff/sram.toml bitline --samples 20 -j 2`), and with trial 34, drawn before it, between 1076.2 and 1091.1 mV; with the hand-sized amplifier the bit-line runs of doc/sram_cell.rst, section 5.1, had seen BLB at 0.960 V 0.3 ns after SAE, and the cell held Q. runs/size_sense_amp.rst sets the loop's proposal, trial 26, beside the hand-sized amplifier at the same corner: BLB's least low was 1029.7 against 955.7 mV, with input capacitances of 14.89 and 16.11 fF and swings of 39.90 and 38.58 mV mean minus 3 sigma. The pattern bench lowers the word line as SAE rises and reads all 64 bits right on the extracted 16 x 2 array at tt, ss and ff (doc/sram_array.rst, section 5).
 
 2. Cases from the second review
 ===============================
@@ -119,15 +119,46 @@ A second reading of the plan gave four further cases. None of them was simulated
    * - B
      - The bit-line and pattern benches each choose their own sense-enable time, so the swing row and the pattern row can both pass at timings that disagree.
      - medium
-     - One WL-to-SAE delay, 40 ps, long enough to meet the swing row at ss with a stated guard, is written once in xschem/sense_timing.sym and quoted in the sense amplifier's datasheet (section 6).
-     - The bit-line bench places the symbol, and tests/test_bitline.py holds the datasheet's quoted delay to it and checks that the bench deck carries the one parameter. The pattern bench is not built yet (sram:spec:array_pattern) and must place the same symbol.
+     - One WL-to-SAE delay, 60 ps, long enough to meet the swing row at ss with a stated guard and to read right after the amplifier sat unfired, is written once in xschem/sense_timing.sym and quoted in the sense amplifier's datasheet (section 6).
+     - The bit-line bench and the pattern bench place the symbol. tests/test_bitline.py holds the datasheet's quoted delay to it and checks that the bench deck carries the one parameter, and tests/test_pattern.py checks that the pattern bench's waveforms stay in order at that delay.
    * - C
      - A 16x2 array holds only one of the two column seams of a mirrored array, and the full array gets no DRC or LVS.
      - medium
      - The full 16x16 array is a cell of its own for DRC and LVS, and the trimmed array serves the pattern bench.
-     - None yet (padra:cell:sram_array).
+     - sram_array_16x16 passes DRC, LVS with sizes and extraction in `signoff run signoff/sram.toml`. Its first draft, with a 20 nm gap at the bit-line seam, passed Magic's DRC as sram_array and failed it as sram_array_16x16, because the two columns' n-wells stood 0.95 um apart against 1.27 um; the gap is now 0.34 um (doc/sram_array.rst, section 3).
    * - D
      - Ageing both pull-ups at once hides the worst case, a cell that holds one value and stresses one pull-up only.
      - medium
      - Each sample ages XPU1 alone, XPU2 alone and both, and the lowest read SNM is printed.
      - tests/test_aged_read.py checks that the printed figure is the lowest of the three cases, with unequal cases in every order. In 44 of the 60 runs of `signoff sim signoff/sram.toml aged_read` one pull-up aged alone gave a lower read SNM than both aged (counted from the runs' command logs).
+
+3. Findings while building the array
+=====================================
+
+The array's pattern bench found three faults of the column that no bench before it could show. Each was run down on the extracted array and amplifiers, and the design was changed or the fault is held open as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - E
+     - After a decision the amplifier's low latch node needs 3.48 ns at ss, 1.62 V, 125 C to come back within 20 mV of vdd through the latch's 1 um precharge pfet. A read cycle with 1 ns of precharge read 32 of 64 bits wrong at every corner.
+     - high
+     - A read's precharge phase lasts 4 ns, so that SAE stays low at least 4.11 ns before every read. The amplifier was not changed; its reset is not a row of the specification.
+     - `.venv/bin/python3 doc/sense_reset.py` (reset times at tt, ss and ff), tests/test_pattern.py (SAE low for at least padra.pattern's 4.0 ns before every read), and the row array_pattern.
+   * - F
+     - With the word line down as SAE rises, the amplifier's input pair kicks both floating bit lines down, and any difference between the two lines' capacitance turns part of the kick into a differential error. The first read after the amplifier sat unfired for 30 ns came out wrong at ss with up to 33.7 mV of swing (30 ps delay), while the other reads came out right with 19.6 mV.
+     - high
+     - The WL-to-SAE delay rose from 40 to 60 ps by a rule that adds this read to the swing rule (doc/sense_amp.rst, section 6).
+     - `.venv/bin/python3 doc/pattern_delay.py` at ss, and the row array_pattern at tt, ss and ff. The kick's spread under mismatch was not measured.
+   * - G
+     - Supply straps 0.1 um from the outer bit lines load the outer BL about 4.5 fF more than its BLB, and with finding F the first reads then fail up to 46 ps at ss, against 30 ps with the straps 0.6 um off.
+     - medium
+     - The straps stand 0.6 um off the outer bit lines.
+     - `.venv/bin/python3 doc/pattern_delay.py --jobs 5 30 35 40 46 48` on a copy with the straps 0.1 um off (errors from 30 to 46 ps, none at 48 ps) and on the drawn array (doc/sense_amp.rst, section 6), and the row array_pattern.
+

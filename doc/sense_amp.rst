@@ -121,7 +121,7 @@ The amplifier is the second problem of padra.optimise (`padra size signoff/sram.
 - The loop then refused trial 9 (sa_offset) and trial 30 (sa_resolution) by signoff sim, and verified trial 26 (181.44 um2: input pair 8 x 1.975/0.47 um, latch nfets 8 x 2.64/0.15 um, latch pfets 7 x 0.945/0.15 um, tail 2 x 1.00/0.15 um), which held every band over 500 samples, by 3.54 mV at least (tt, 1.8 V, 27 C), and sa_resolution by 0.326 ns. Its sign-off figures on the extracted cell were -12.87 to 10.82 mV (sf, 1.62 V, 125 C) and 0.82 ns. The loop proposed it.
 - The screen's worst corner of sa_offset for trial 26 was ss, 1.62 V, 125 C and the 500-sample worst sf, 1.62 V, 125 C, whose guard margins differ by 0.48 mV; for sa_resolution both were ss, 1.62 V, 125 C.
 
-The report's bit-line table, from `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20` on extracted copies and padra.loading on the schematic, sets the proposal beside the amplifier drawn when the loop ran, the hand-sized one:
+The report's bit-line table, from `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20` on extracted copies with the WL-to-SAE delay then at 40 ps (section 6 gives the present 60 ps) and padra.loading on the schematic, sets the proposal beside the amplifier drawn when the loop ran, the hand-sized one:
 
 ============ ============ ============== ============== ================
 amplifier    input C (fF) swing mean, mV mean - 3 sigma high-line low
@@ -304,27 +304,32 @@ The datasheet's worst corner is that of its lower bound, -12.52 mV, which sf, 1.
 6. Sense-enable timing
 ======================
 
-The array fires SAE a fixed time after its word line. The WL-to-SAE delay is 40 ps, from WL at half swing to SAE at half swing. It is written once, in xschem/sense_timing.sym, which the bit-line bench places and the array's pattern bench will place, and tests/test_bitline.py holds this section to it.
+The array fires SAE a fixed time after its word line. The WL-to-SAE delay is 60 ps, from WL at half swing to SAE at half swing. It is written once, in xschem/sense_timing.sym, which the bit-line bench and the array's pattern bench place, and tests/test_bitline.py holds this section to it. The WL and SAE edges of both benches are 20 ps, so a slower word line in a macro would need a longer delay.
 
-The delay is the shortest multiple of 10 ps at which the swing of a 16-cell column at ss, 1.62 V, 125 C clears the 30 mV row of bitline_swing by two spreads of its own 20-sample estimate (0.54 sigma each), which is the guard. The runs below used `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20` on the extracted cells of the sized bit cell (runs/size.rst), with the delay in the symbol set for each run.
+The delay is the shortest multiple of 10 ps that meets two rules at ss, 1.62 V, 125 C.
+
+1. Swing. The swing of a 16-cell column at SAE clears the 30 mV row of bitline_swing by two spreads of its own 20-sample estimate (0.54 sigma each).
+2. Read after idle. In the pattern bench on the extracted array (doc/sram_array.rst) the word line falls as SAE rises, so both bit lines float while the amplifier decides, and its input pair kicks them down by several hundred mV (doc/sram_array.rst, section 4). Any difference between the two lines' capacitance, on the column or on the amplifier's inputs, turns part of that common kick into a differential one. The kick is largest when the amplifier has sat unfired long enough for its tail and input-pair nodes to settle, as before the first read that follows the sixteen writes of each half of the pattern. Each of those two reads must see a swing that exceeds its swing at the shortest delay at which every read comes out right by the root sum of squares of the sign-off's 3 sigma offset bound (12.87 mV, runs/ci_2core.rst) and three sigmas of the swing at the delay under test.
+
+The swing rule used `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20 -j 6` on the extracted cells, with the delay in the symbol set for each run. The needed figure is 30 mV plus 1.08 sigma.
 
 ========= ============== ========= =========== ======
 delay     mean - 3 sigma sigma     needed      status
 ========= ============== ========= =========== ======
-30 ps     26.7 mV        3.9 mV    34.2 mV     short
-40 ps     38.6 mV        5.2 mV    35.6 mV     met
-50 ps     50.4 mV        6.5 mV    37.0 mV     met
+50 ps     52.1 mV        6.62 mV   37.1 mV     met
+60 ps     64.2 mV        7.99 mV   38.6 mV     met
+70 ps     76.4 mV        9.36 mV   40.1 mV     met
 ========= ============== ========= =========== ======
 
-The bit cell drawn before the sizing loop (pass gates 0.42/0.15 um) needed 50 ps by the same rule (40 ps gave 38.6 mV against 39.5 mV needed).
+The read-after-idle rule used `.venv/bin/python3 doc/pattern_delay.py --jobs 6 DELAY ...` on the extracted array and amplifiers, which prints the errors and the swing of every read toward its expected value at SAE's half swing. Columns 0 and 1 of each first read are given, and the least swing of the other 30 reads, which follow a read 4.1 ns earlier.
 
-The table above holds the hand-sized amplifier. The sized amplifier loads each bit line less (the column's capacitance on the schematic at tt, 1.8 V, 27 C falls from 18.83 to 17.63 fF, from `.venv/bin/python3 -m pytest -s tests/test_bitline.py`, datasheet of sram_cell, section 5.5), so the rule was run again on its extracted cell with the same command and the delay set to 30 ps in a copy of the symbol. The 40 ps row is the ss corner of `signoff sim signoff/sram.toml bitline --samples 20 -j 2`, the row's two corners with the symbol as committed. Trial 34 of the loop, drawn before the proposal, gave the figures in the last two columns (13.90 fF on the schematic).
+========= ====== ============================ ============================ ===========
+delay     errors first read after the writes  first read after the inverse other reads
+========= ====== ============================ ============================ ===========
+30 ps     2      26.1, 33.7 mV                30.0, 23.2 mV                19.6 mV
+35 ps     0      33.9, 40.9 mV                36.2, 30.1 mV                25.7 mV
+50 ps     0      57.1, 61.8 mV                55.4, 51.0 mV                43.1 mV
+60 ps     0      72.6, 75.9 mV                68.3, 64.9 mV                54.7 mV
+========= ====== ============================ ============================ ===========
 
-========= ============== ========= =========== ====== ==================== ==============
-delay     mean - 3 sigma sigma     needed      status trial 34, mean - 3 s trial 34, needed
-========= ============== ========= =========== ====== ==================== ==============
-30 ps     27.7 mV        3.90 mV   34.2 mV     short  32.1 mV              34.9 mV
-40 ps     39.9 mV        5.27 mV   35.7 mV     met    46.2 mV              36.6 mV
-========= ============== ========= =========== ====== ==================== ==============
-
-The delay therefore stays at 40 ps with the sized amplifier. The WL and SAE edges of the bench are 20 ps. A slower word line in the array would need a longer delay.
+Every read comes out right from 35 ps. At 50 ps the least gain over the 35 ps swings is 19.2 mV against a needed 23.7 mV (sigma 6.62 mV), and at 60 ps it is 32.1 mV against 27.2 mV (sigma 7.99 mV), so the delay is 60 ps. At 30 ps the reads that follow other reads still come out right with 19.6 mV, while the two first reads fail, so the amplifier's unfired state costs more than 10 mV of swing. The rule holds the systematic kick only. The kick's own spread under mismatch was not measured, and the threshold moves with the layout. The same command on a copy of the array with its supply straps 0.1 um from the outer bit lines, which load the outer BL about 4.5 fF more than its BLB, failed the first reads up to 46 ps and read every bit right from 48 ps.

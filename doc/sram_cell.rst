@@ -123,7 +123,7 @@ The figures are those of the sized cell. The planted fault that shrinks XPD1 fro
 
 1. With XPD1 at 0.42 um the read SNM stays at 144.1 mV at sf, 1.98 V, 125 C (`signoff sim signoff/sram.toml bitcell --corner sf_1v98_125 --samples 20` on a patched copy), above the 60 mV row. The sized cell's 0.175 um pass gates keep the cell ratio high enough.
 2. A narrower pull-down has no model. A one-device deck with an nfet_01v8 of 0.36/0.15 um, loading the section tt or sf of libs.tech/combined/sky130.lib.spice and run with `ngspice -b`, stops at both with "could not find a valid modelname", and a run that crashes catches nothing.
-3. The bit-line bench with the patched extracted cell, at ss, 1.62 V, 125 C, beside the unpatched one, is given in the table below (`signoff sim signoff/sram.toml bitline --corner ss_1v62_125`, 20 samples, on a patched and an unpatched copy). These runs were made before the sense amplifier's sizing loop, with the hand-sized amplifier as the column's load, and were not repeated with the sized one, whose lighter load raises the swing (doc/sense_amp.rst, section 6). The bench ends 0.3 ns after SAE, before the amplifier resolves at this corner, so the read's outcome and Q were taken from copies of each sample's run deck with the stop time 2.3 ns after SAE and OUT, OUTB, Q and QB of cell 0 written out. Each copy gave the sign-off's swing to 0.001 mV.
+3. The bit-line bench with the patched extracted cell, at ss, 1.62 V, 125 C, beside the unpatched one, is given in the table below (`signoff sim signoff/sram.toml bitline --corner ss_1v62_125`, 20 samples, on a patched and an unpatched copy). These runs were made before the sense amplifier's sizing loop, with the hand-sized amplifier as the column's load and the WL-to-SAE delay at 40 ps, and were not repeated with the sized amplifier or the present 60 ps delay (doc/sense_amp.rst, section 6), both of which raise the swing. The bench ends 0.3 ns after SAE, before the amplifier resolves at this corner, so the read's outcome and Q were taken from copies of each sample's run deck with the stop time 2.3 ns after SAE and OUT, OUTB, Q and QB of cell 0 written out. Each copy gave the sign-off's swing to 0.001 mV.
 
 ==================================== ================ ================
 figure                               unpatched        patched
@@ -196,15 +196,15 @@ Against the 500-sample figure of the sizing loop's verification on the schematic
 5.5 Bit-line swing
 ------------------
 
-The bit-line bench (xschem/tb_bitline.sch, written by xschem/tb_bitline_sch.py) holds a column of 16 bit cells on BL and BLB with the sense amplifier as their input load, precharged to vdd by three bench pfets of 1.00/0.15 um. Cell 0 holds Q low and reads onto BL. The other 15 hold the opposite value, so their pass-gate leakage pulls BLB down against the read. The word line rises at 1.1 ns with a 20 ps edge, and SAE follows after the WL-to-SAE delay of doc/sense_amp.rst, section 6 (40 ps). padra.measure prints swing_mv, BLB minus BL at SAE's 50 % point, for the stretch row bitline_swing. With the extracted cells, the column's load is the cells' extracted wiring, their junctions and the sense amplifier's inputs.
+The bit-line bench (xschem/tb_bitline.sch, written by xschem/tb_bitline_sch.py) holds a column of 16 bit cells on BL and BLB with the sense amplifier as their input load, precharged to vdd by three bench pfets of 1.00/0.15 um. Cell 0 holds Q low and reads onto BL. The other 15 hold the opposite value, so their pass-gate leakage pulls BLB down against the read. The word line rises at 1.1 ns with a 20 ps edge, and SAE follows after the WL-to-SAE delay of doc/sense_amp.rst, section 6 (60 ps). padra.measure prints swing_mv, BLB minus BL at SAE's 50 % point, for the stretch row bitline_swing. With the extracted cells, the column's load is the cells' extracted wiring, their junctions and the sense amplifier's inputs.
 
-The table below gives the row with the sized sense amplifier (trial 26 of its loop) as the column's load, from `signoff sim signoff/sram.toml bitline --samples 20 -j 2`, beside the figures from the same command with trial 34 of the loop, drawn before it, and with the hand-sized amplifier, before the amplifier's loop.
+The table below gives the row with the drawn sense amplifier as the column's load, from `signoff sim signoff/sram.toml bitline --samples 20 -j 6`.
 
-=============== ======== =============== =========== ====== ===================== =====================
-corner          limit    mean - 3 sigma  sigma       status trial 34              hand-sized amplifier
-=============== ======== =============== =========== ====== ===================== =====================
-tt_1v80_27      30 mV    92.3 mV         8.98 mV     met    106.0 mV, sigma 10.3  89.2 mV, sigma 8.8
-ss_1v62_125     30 mV    39.9 mV         5.27 mV     met    46.2 mV, sigma 6.1    38.6 mV, sigma 5.2
-=============== ======== =============== =========== ====== ===================== =====================
+=============== ======== =============== =========== ======
+corner          limit    mean - 3 sigma  sigma       status
+=============== ======== =============== =========== ======
+tt_1v80_27      30 mV    146.4 mV        13.4 mV     met
+ss_1v62_125     30 mV    64.2 mV         7.99 mV     met
+=============== ======== =============== =========== ======
 
-tests/test_bitline.py compares the bench's swing once at tt, 1.8 V, 27 C on the schematic cells with two estimates (`.venv/bin/python3 -m pytest -s tests/test_bitline.py`). The first is I t / C, from the read current of one cell with both bit lines held at vdd (121.3 uA) and the column's capacitance, measured by drawing a constant 100 uA from BL over the same fall (17.63 fF with the sized amplifier). It gives 275.1 mV against the bench's 216.8 mV, 27 % high. The gap comes from the two edges: the pass gate is still turning on during the WL edge, and the SAE edge kicks both bit lines before the sample. The second estimate takes the charge that one cell draws from its held bit lines, BL less BLB, under the bench's own word line and up to SAE at half swing (4.264 fC), over the same capacitance, which leaves out only the SAE kick and the fall of the bit line. It gives 241.9 mV, 12 % high, and the test holds it to 25 %, which catches a factor of 2. I t / C is held to 25 % and to 15 %, and misses both; both stay in the test as listed misses (expected failures). With trial 34 of the amplifier's loop the column had 13.90 fF and the two estimates read 28 % and 12 % high (349.0 and 306.8 against 273.4 mV); with the hand-sized amplifier it had 18.83 fF and they read 24 % and 9 % high (257.6 and 226.5 against 207.4 mV), so I t / C met its 25 % then. That a lighter column's faster fall leaves the edges a larger share is a likely cause of the change, which was not tested; the sized amplifier's column lies between the two in capacitance and in the gap. With the first drawn sizes and a 50 ps delay I t / C was 20 % high (360.0 against 301.0 mV). The same test holds the bench's read current (read_ua, 121.27 uA) to the operating point's (121.25 uA) within 2 %.
+tests/test_bitline.py compares the bench's swing once at tt, 1.8 V, 27 C on the schematic cells with two estimates (`.venv/bin/python3 -m pytest -s tests/test_bitline.py`). The first is I t / C, from the read current of one cell with both bit lines held at vdd (121.3 uA) and the column's capacitance, measured by drawing a constant 100 uA from BL over the same fall (17.71 fF). It gives 410.8 mV against the bench's 338.0 mV, 22 % high. The gap comes from the two edges: the pass gate is still turning on during the WL edge, and the SAE edge kicks both bit lines before the sample. The second estimate takes the charge that one cell draws from its held bit lines, BL less BLB, under the bench's own word line and up to SAE at half swing (6.709 fC), over the same capacitance, which leaves out only the SAE kick and the fall of the bit line. It gives 378.8 mV, 12 % high. The test holds both estimates to 25 %, which catches a factor of 2, and I t / C also to 15 %, which it misses; that case stays in the test as a listed miss (expected failure). The same test holds the bench's read current (read_ua, 121.27 uA) to the operating point's (121.25 uA) within 2 %.

@@ -33,9 +33,8 @@ proc nanometres {device key text} {
     return $rounded
 }
 
-# Every device line of one subckt as {name model width length}, one finger
-# each, with sizes in nanometres.
-proc subckt_devices {path cell} {
+# Every element line of one subckt, continuations joined, as a list of words
+proc subckt_lines {path cell} {
     if {![file readable $path]} {
         fail "netlist $path not found"
     }
@@ -43,9 +42,9 @@ proc subckt_devices {path cell} {
     set text [string map {"\n+" " "} [read $handle]]
     close $handle
 
-    set inside  0
-    set found   0
-    set devices {}
+    set inside 0
+    set found  0
+    set lines  {}
     foreach line [split $text "\n"] {
         set words [regexp -all -inline {\S+} $line]
         set first [string toupper [lindex $words 0]]
@@ -55,29 +54,50 @@ proc subckt_devices {path cell} {
         } elseif {$first eq ".ENDS"} {
             set inside 0
         } elseif {$inside && [regexp {^[XM]} $first]} {
-            set parameters [dict create nf 1 m 1]
-            foreach word [lrange $words 6 end] {
-                if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
-                    dict set parameters [string tolower $key] $value
-                }
-            }
-            foreach key {w l} {
-                if {![dict exists $parameters $key]} {
-                    fail "$first: no [string toupper $key] on its line"
-                }
-            }
-            if {[dict get $parameters nf] != 1 || [dict get $parameters m] != 1} {
-                fail "$first: one finger (nf=1 m=1) is drawn per instance"
-            }
-            lappend devices [list $first [lindex $words 5] \
-                [nanometres $first W [dict get $parameters w]] \
-                [nanometres $first L [dict get $parameters l]]]
+            lappend lines $words
         }
     }
     if {!$found} {
         fail "no .subckt $cell in $path"
     }
-    return $devices
+    return $lines
+}
+
+# A device line as {name model width length}, one finger, sizes in nanometres
+proc device_size {words} {
+    set name [string toupper [lindex $words 0]]
+    set parameters [dict create nf 1 m 1]
+    foreach word [lrange $words 6 end] {
+        if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+            dict set parameters [string tolower $key] $value
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $parameters $key]} {
+            fail "$name: no [string toupper $key] on its line"
+        }
+    }
+    if {[dict get $parameters nf] != 1 || [dict get $parameters m] != 1} {
+        fail "$name: one finger (nf=1 m=1) is drawn per instance"
+    }
+    return [list $name [lindex $words 5] \
+        [nanometres $name W [dict get $parameters w]] \
+        [nanometres $name L [dict get $parameters l]]]
+}
+
+# Every device line of one subckt as {name model width length}
+proc subckt_devices {path cell} {
+    return [lmap words [subckt_lines $path $cell] {device_size $words}]
+}
+
+# The narrowest finger and shortest gate that the kit models, in nanometres
+proc check_size {name width length} {
+    if {$width < 420} {
+        fail "$name: W=[expr {$width / 1000.0}] is under the 0.42 um finger width"
+    }
+    if {$length < 150} {
+        fail "$name: L=[expr {$length / 1000.0}] is under 0.15 um"
+    }
 }
 
 proc snap {value} {
@@ -140,6 +160,9 @@ proc write_checked {width height} {
     }
 
     gds write $::gds_path
+
+    # The array generator places the bit cell from its .mag in the build folder
+    save $::cell
     puts "$::cell.tcl: wrote $::gds_path, [expr {$width / 1000.0}] x [expr {$height / 1000.0}] um"
     quit -noprompt
 }

@@ -50,12 +50,7 @@ foreach group [dict keys $groups] {
                 $first W=[expr {$W($group) / 1000.0}] L=[expr {$L($group) / 1000.0}]; a group has one size"
         }
     }
-    if {$W($group) < 420} {
-        fail "$group: W=[expr {$W($group) / 1000.0}] is under the 0.42 um finger width"
-    }
-    if {$L($group) < 150} {
-        fail "$group: L=[expr {$L($group) / 1000.0}] is under 0.15 um"
-    }
+    check_size $group $W($group) $L($group)
     set count($group) [llength [dict get $fingers $group]]
 }
 

@@ -29,12 +29,7 @@ set sizes [read_sizes $netlist_path $cell {XPG1 XPD1 XPU1 XPG2 XPD2 XPU2}]
 foreach {name device} {pg1 XPG1 pd1 XPD1 pu1 XPU1 pg2 XPG2 pd2 XPD2 pu2 XPU2} {
     set W($name) [dict get $sizes $device w]
     set L($name) [dict get $sizes $device l]
-    if {$W($name) < 420} {
-        fail "$device: W=[expr {$W($name) / 1000.0}] is under the 0.42 um finger width"
-    }
-    if {$L($name) < 150} {
-        fail "$device: L=[expr {$L($name) / 1000.0}] is under 0.15 um"
-    }
+    check_size $device $W($name) $L($name)
 }
 
 # -----------------------------------------------------------------------------

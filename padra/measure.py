@@ -414,11 +414,124 @@ def bitline(folder):
             "high_low_mv": 1000 * bitline_low(data[:, 0], data[:, 2], data[:, 3], data[:, 4])}
 
 
+# -----------------------------------------------------------------------------
+# Array pattern
+# -----------------------------------------------------------------------------
+
+def falling_crossings(time, trace, level):
+    return [moment for moment, up in level_crossings(time, trace, level) if not up]
+
+
+def read_bit(out, outb, supply):
+    """1 or 0 for a resolved pair of outputs, None for an undecided or unresolved one."""
+    high, low = RESOLVED_FRACTION * supply, (1 - RESOLVED_FRACTION) * supply
+    if out >= high and outb <= low:
+        return 1
+    if outb >= high and out <= low:
+        return 0
+    return None
+
+
+def pattern_errors(time, enable, outputs, supply, expected, windows=None):
+    """Bits read wrong, with OUT and OUTB of every column sampled as SAE falls.
+
+    outputs is a list of (OUT, OUTB) traces, one pair per column; expected
+    is the word of each read in order. A sample is taken where SAE falls
+    through 90 % of vdd, and an output pair that is not resolved there counts
+    as wrong. A count of samples other than the count of reads is an error,
+    and so is a sample outside its read's (start, end) in windows, if given.
+    """
+    time, enable, supply = (np.asarray(trace, dtype=float) for trace in (time, enable, supply))
+    outputs = [tuple(np.asarray(trace, dtype=float) for trace in pair) for pair in outputs]
+    if len(time) < 3 or any(len(trace) != len(time) for trace in [enable, supply, *[t for pair in outputs for t in pair]]):
+        raise MeasureError("pattern: traces of unequal or short length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("pattern: time does not rise")
+    if not expected:
+        raise MeasureError("pattern: no read expected")
+    if any(len(word) != len(outputs) for word in expected):
+        raise MeasureError(f"pattern: expected words do not have {len(outputs)} bits")
+    vdd = float(supply[-1])
+    samples = falling_crossings(time, enable, RESOLVED_FRACTION * vdd)
+    if len(samples) != len(expected):
+        raise MeasureError(f"pattern: {len(samples)} SAE samples for {len(expected)} reads")
+    if windows is not None:
+        if len(windows) != len(expected):
+            raise MeasureError(f"pattern: {len(windows)} read windows for {len(expected)} reads")
+        for index, (moment, (start, end)) in enumerate(zip(samples, windows)):
+            if not start <= moment <= end:
+                raise MeasureError(f"pattern: sample {index} at {moment:.4e} s lies outside its read, "
+                                   f"{start:.4e} to {end:.4e} s")
+    errors = 0
+    for moment, word in zip(samples, expected):
+        level = float(np.interp(moment, time, supply))
+        for (out, outb), bit in zip(outputs, word):
+            read = read_bit(float(np.interp(moment, time, out)), float(np.interp(moment, time, outb)), level)
+            errors += int(read != bit)
+    return errors
+
+
+def precharge_levels(time, precharge_bar, lines, supply, windows=None):
+    """Largest distance of a bit line from vdd, and largest BL-BLB difference, in volts.
+
+    Both are taken as each precharge phase ends, where PRE_B starts to rise
+    through 10 % of vdd. lines is a list of (BL, BLB) traces, one pair per
+    column. With windows, a list of (start, end), only the phases that end
+    inside one of them count.
+    """
+    time, precharge_bar, supply = (np.asarray(trace, dtype=float) for trace in (time, precharge_bar, supply))
+    vdd = float(supply[-1])
+    ends = [moment for moment, up in level_crossings(time, precharge_bar, (1 - RESOLVED_FRACTION) * vdd) if up]
+    if windows is not None:
+        ends = [moment for moment in ends if any(start <= moment <= end for start, end in windows)]
+    if not ends:
+        raise MeasureError("pattern: PRE_B never rises" if windows is None
+                           else "pattern: no precharge phase ends inside the given windows")
+    distance, difference = 0.0, 0.0
+    for moment in ends:
+        level = float(np.interp(moment, time, supply))
+        for bl, blb in lines:
+            at_bl, at_blb = float(np.interp(moment, time, bl)), float(np.interp(moment, time, blb))
+            distance = max(distance, abs(at_bl - level), abs(at_blb - level))
+            difference = max(difference, abs(at_bl - at_blb))
+    return distance, difference
+
+
+def pattern_bench(folder, expected=None):
+    """Figures of the pattern bench from pattern.txt in folder.
+
+    expected defaults to the reads of padra.pattern.operations(), and then
+    read_precharge_mv and read_equalise_mv repeat the precharge figures over
+    the phases that precede a read. The file holds SAE, PRE_B, OUT and OUTB
+    of each column, BL and BLB of each column, and VDD.
+    """
+    from padra import pattern
+    columns = pattern.COLUMNS
+    windows = sequence = None
+    if expected is None:
+        sequence = pattern.operations()
+        expected, windows = pattern.expected_reads(sequence), pattern.read_windows(sequence)
+    data = read_columns(Path(folder) / "pattern.txt", 3 + 4 * columns)
+    time, enable, precharge_bar, supply = data[:, 0], data[:, 1], data[:, 2], data[:, -1]
+    outputs = [(data[:, 3 + 2 * c], data[:, 4 + 2 * c]) for c in range(columns)]
+    lines = [(data[:, 3 + 2 * columns + 2 * c], data[:, 4 + 2 * columns + 2 * c]) for c in range(columns)]
+    distance, difference = precharge_levels(time, precharge_bar, lines, supply)
+    figures = {"errors": pattern_errors(time, enable, outputs, supply, expected, windows),
+               "reads": len(expected) * columns,
+               "precharge_mv": 1000 * distance,
+               "equalise_mv": 1000 * difference}
+    if sequence is not None:
+        phases = [(operation.start, operation.access) for operation in sequence if operation.kind == "read"]
+        distance, difference = precharge_levels(time, precharge_bar, lines, supply, phases)
+        figures.update(read_precharge_mv=1000 * distance, read_equalise_mv=1000 * difference)
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"bitcell": bitcell, "sense": sense, "bitline": bitline}
+    benches = {"bitcell": bitcell, "sense": sense, "bitline": bitline, "pattern": pattern_bench}
     if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m padra.measure bitcell|sense|bitline", file=sys.stderr)
+        print("usage: python3 -m padra.measure bitcell|sense|bitline|pattern", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -427,7 +540,7 @@ def main(argv=None):
         print(f"padra.measure: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     return 0
 
 

@@ -207,16 +207,14 @@ def hand_estimate(bench_swing, tmp_path_factory):
     return estimate, swing, read
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the sized amplifier I t / C reads 28 % above the "
-                                       "bench's swing at tt (349.0 against 273.4 mV); the WL and SAE edges "
-                                       "take part of the 40 ps window")
 def test_swing_against_read_current_and_capacitance(hand_estimate):
     estimate, swing, _ = hand_estimate
     assert abs(estimate - swing) <= HAND_TOLERANCE * swing
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: I t / C reads 28 % above the bench's swing at tt, because "
-                                       "the WL and SAE edges take part of the 40 ps window")
+@pytest.mark.xfail(strict=True, reason="listed miss: I t / C reads 22 % above the bench's swing at tt (410.8 "
+                                       "against 338.0 mV), because the WL and SAE edges take part of the "
+                                       "60 ps window")
 def test_swing_against_read_current_and_capacitance_within_15_percent(hand_estimate):
     estimate, swing, _ = hand_estimate
     assert abs(estimate - swing) <= TIGHT_TOLERANCE * swing

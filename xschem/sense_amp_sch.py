@@ -5,6 +5,8 @@
 import sys
 from pathlib import Path
 
+from sheet import Sheet
+
 # -----------------------------------------------------------------------------
 # Device table
 # -----------------------------------------------------------------------------
@@ -38,41 +40,16 @@ PINS = [("BL", "ipin"), ("BLB", "ipin"), ("SAE", "ipin"), ("OUT", "opin"), ("OUT
 # -----------------------------------------------------------------------------
 # Devices sit on a grid with a net label on every terminal, eight to a row.
 
-def size(value):
-    """W or L in um: two decimals, or three when the 5 nm grid needs them."""
-    return f"{value:.2f}" if abs(100 * value - round(100 * value)) < 1e-6 else f"{value:.3f}"
-
-
 def schematic():
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             "T {Written by sense_amp_sch.py from its device table} -200 -2500 0 0 0.4 0.4 {}"]
-    labels = 0
-
-    def label(x, y, rotation, net):
-        nonlocal labels
-        labels += 1
-        lines.append(f"C {{devices/lab_pin.sym}} {x} {y} {rotation} 0 "
-                     f"{{name=l{labels} sig_type=std_logic lab={net}}}")
-
+    sheet = Sheet("Written by sense_amp_sch.py from its device table", -200, -2500)
     for i, (name, kind, drain, gate, source, body, width, length) in enumerate(DEVICES):
-        x = 200 + 300 * (i % 8)
-        y = -200 - 200 * (i // 8)
-        symbol = "nfet_01v8" if kind == "n" else "pfet_01v8"
-        lines.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name}\nW={size(width)}\nL={size(length)}\n"
-                     f"nf=1\nmult=1\nmodel={symbol}\nspiceprefix=X\n}}")
-
-        # The pfet symbol has its source at the top
-        top, bottom = (drain, source) if kind == "n" else (source, drain)
-        label(x + 20, y - 30, 2, top)
-        label(x - 20, y, 0, gate)
-        label(x + 20, y + 30, 2, bottom)
-        label(x + 20, y, 2, body)
+        sheet.fet(name, kind, 200 + 300 * (i % 8), -200 - 200 * (i // 8), width, length, drain, gate, source, body)
 
     for k, (net, kind) in enumerate(PINS):
         y = -2400 + 20 * k
-        lines.append(f"C {{devices/{kind}.sym}} -200 {y} 0 0 {{name=p{k + 1} lab={net}}}")
-        label(-200, y, 0 if kind == "opin" else 2, net)
-    return "\n".join(lines) + "\n"
+        sheet.add(f"C {{devices/{kind}.sym}} -200 {y} 0 0 {{name=p{k + 1} lab={net}}}")
+        sheet.label(-200, y, 0 if kind == "opin" else 2, net)
+    return sheet.text()
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ K {type=netlist_commands
 template="name=timing only_toplevel=false"
 format="
 * WL-to-SAE delay of the array, WL at half swing to SAE at half swing
-.param t_wl_sae=40p
+.param t_wl_sae=60p
 "}
 V {}
 S {}
