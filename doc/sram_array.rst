@@ -64,11 +64,11 @@ rows, n-well sides                0.11 um the pull-up gates' poly ends, 0.05 um 
 rows, word-line sides             0.17 um the word-line contact pads, 0.02 um inside each cell, must be 0.21 um apart
 ================================= ======= ===============================================================
 
-Only sram_array_16x16 holds the bit-line seam, and the first draft of the generator, with a 20 nm gap there, passed Magic's DRC on sram_array and failed it on sram_array_16x16 for n-well spacing. The generator paints the word-line and supply rails across every row and the bit lines down every column, over the gaps, and fills the n-well across the gaps of the n-well rows. The implant gaps at the seams are closed by Magic's own GDS output.
+Only sram_array_16x16 holds the bit-line seam, and the first draft of the generator, with a 20 nm gap there, passed Magic's DRC on sram_array and failed it on sram_array_16x16 for n-well spacing. The generator paints the word-line and supply rails across every row and the bit lines down every column, over the gaps, and fills the n-well across the gaps of the n-well rows. The implant gaps at the seams are left to Magic's GDS output, and the kit's KLayout deck finds no implant error there.
 
 The precharge row lies 0.1 um above the top row, in one n-well with an n-tap strip under its VDD rail. In each column the precharge pfets share one horizontal diffusion (BL contact, gate, VDD contacts, gate, BLB contact) and the equaliser has its own, with its gate in the middle. A poly bar joins every gate to the PRE_B rail, with a contact in each column. The bit-line contacts of both diffusions sit under the metal 2 bit lines, on via stacks. VSS and VDD straps in metal 2 stand 0.6 um off the outer bit lines, on the left and the right, on a via at every rail. Straps 0.1 um off loaded the outer BL about 4.5 fF more than its BLB in the extracted netlist, and an unequal load turns the amplifier's kick into a differential error (doc/sense_amp.rst, section 6). Every port is labelled on metal in the top cell: the word lines and PRE_B on metal 1 at the left, the bit lines on metal 2 in the bottom row, VDD and VSS on their straps.
 
-The figures below come from `signoff run signoff/sram.toml --only drc,lvs,pex -v`.
+The figures below come from `signoff run signoff/sram.toml --only drc,lvs,pex -v`, and each box from the last line of the generator's log in build/layout.
 
 ================ ================ ========== ============ ======= =============
 cell             box              area       wiring       devices ports
@@ -86,18 +86,18 @@ xschem/tb_pattern.sch, written by xschem/tb_pattern_sch.py from padra.pattern, p
 
 The bench writes a checkerboard into every row (bit (r, c) is 1, Q high, where r + c is even) and reads every row, then writes and reads the inverse, 64 bits read in all. Each cycle starts with its precharge phase. The table below gives one cycle of each kind, from the end of its precharge phase; every edge is 20 ps.
 
-====================================== ============== ==============
-event                                  write          read
-====================================== ============== ==============
-precharge phase, PRE_B low             1.0 ns         4.0 ns
-data switch closes                     50 ps          none
-word line starts to rise               100 ps         50 ps
-SAE at half swing                      none           t_wl_sae after WL at half swing
-word line starts to fall               620 ps         as SAE starts to rise
-data switch starts to open             670 ps         none
-OUT and OUTB sampled, SAE starts to fall none         1.60 ns
-end of cycle                           0.74 ns        1.68 ns
-====================================== ============== ==============
+========================================== ======= ================================
+event                                      write   read
+========================================== ======= ================================
+precharge phase, PRE_B low                 1.0 ns  4.0 ns
+data switch closes                         50 ps   none
+word line starts to rise                   100 ps  50 ps
+SAE at half swing                          none    t_wl_sae after WL at half swing
+word line starts to fall                   620 ps  as SAE starts to rise
+data switch starts to open                 670 ps  none
+OUT and OUTB sampled, SAE starts to fall   none    1.60 ns
+end of cycle                               0.74 ns 1.68 ns
+========================================== ======= ================================
 
 The word line falls as SAE rises, because the amplifier's input pair kicks both bit lines down when it fires, and a cell whose word line stayed high would see that kick. With the word line high, the line that a read leaves high falls to between 1028 and 1038 mV at ss, 1.62 V, 125 C within 0.3 ns of SAE (high_low_mv of `signoff sim signoff/sram.toml bitline --samples 20 -j 6`). A read's precharge phase is the longer one because the amplifier must sit with SAE low before it fires again: after a decision, its low latch node takes 2.61 ns at ss, 1.62 V, 125 C to come back to 90 % of vdd through the latch's 1 um precharge pfet, and 3.48 ns to within 20 mV of vdd (`.venv/bin/python3 doc/sense_reset.py` on the extracted amplifier; 2.75 ns at tt and 2.47 ns at ff to within 20 mV). The bench keeps SAE low for at least 4.11 ns before every read, and tests/test_pattern.py holds that to the 4.0 ns of padra.pattern. A first draft of the bench with 1 ns for every precharge phase, with 0.84 um precharge pfets and a 40 ps delay, read 32 of 64 bits wrong on the extracted array at every corner, each read repeating the decision of the read before it. The whole pattern lasts 237.44 ns.
 
@@ -116,7 +116,7 @@ ss_1v62_125     0      78.5 mV      3.14 mV     8.14 mV           0.44 mV
 ff_1v98_m40     0      66.4 mV      3.22 mV     7.64 mV           0.58 mV
 =============== ====== ============ =========== ================= ================
 
-Before every read both bit lines lie within 8.2 mV of vdd and within 0.6 mV of each other. The larger precharge_mv comes from the 1 ns phases that precede a write: when SAE falls, the amplifier's latch and input-pair nodes charge back up and the input pair's gate capacitance lifts the floating bit lines above vdd faster than the precharge pfets pull them back. A write then drives one line to 0 V, so the lift costs nothing there.
+Before every read both bit lines lie within 8.2 mV of vdd and within 0.6 mV of each other. The larger precharge_mv therefore comes from the 1 ns phases that precede a write. It fits the lift that the amplifier gives both bit lines through its input pair's gate capacitance while its latch and input-pair nodes charge back up after SAE falls, which the precharge pfets take longer than 1 ns to pull back. A write then drives one line to 0 V, so the lift costs nothing there.
 
 6. Open items
 =============

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import ast
+import os
 import re
 import subprocess
 import sys
@@ -225,13 +226,18 @@ def edited_table(source, path, devices, sizes):
 
 
 def generated(source, path):
-    """The sense amplifier schematic that the generator source writes."""
+    """The sense amplifier schematic that the generator source writes.
+
+    The generator runs from a scratch folder, with its own folder on the
+    module path for the modules that it imports there.
+    """
     with tempfile.TemporaryDirectory(prefix="padra-apply-") as folder:
         script, written = Path(folder) / GENERATOR.name, Path(folder) / SENSE_SCHEMATIC.name
         script.write_bytes(source.encode())
+        search = os.pathsep.join(filter(None, [str(Path(path).resolve().parent), os.environ.get("PYTHONPATH")]))
         try:
             run = subprocess.run([sys.executable, str(script), str(written)], capture_output=True, text=True,
-                                 timeout=120)
+                                 timeout=120, env=dict(os.environ, PYTHONPATH=search))
         except subprocess.TimeoutExpired:
             raise ApplyError(f"{path}: generator ran over 120 s")
         if run.returncode != 0 or not written.is_file():
