@@ -40,7 +40,7 @@ The findings below are those of the document "Design review of the plan", with t
      - CI did not fit 60 minutes on 2 cores.
      - high
      - One deck per cell, the array trimmed in CI, and the budget recounted.
-     - The whole CI run on 2 cores in runs/ci_2core.rst, for the bit cell and the sense amplifier: 1334 s of the 60 minutes on commit 0cfec79, with the sense amplifier at trial 26 of its loop, the loop's proposal (1041 s on commit 0f1ce18 with trial 34, and 912 s on commit b2b84a3 with the hand-sized amplifier). The array and its pattern bench are not built yet.
+     - The whole CI run on 2 cores in runs/ci_2core.rst, with the bit cell, the sense amplifier, both arrays and the pattern bench at three corners: 1225 s of the 60 minutes on commit 9f75d9f. The pattern bench takes 57 s of ngspice CPU a corner (doc/sram_array.rst, section 5).
    * - 6
      - A 1 sigma guard band does not survive the spread of the 20-sample estimate of mean minus 3 sigma.
      - medium

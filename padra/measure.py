@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from padra import pattern
+
 
 class MeasureError(Exception):
     pass
@@ -443,7 +445,8 @@ def pattern_errors(time, enable, outputs, supply, expected, windows=None):
     """
     time, enable, supply = (np.asarray(trace, dtype=float) for trace in (time, enable, supply))
     outputs = [tuple(np.asarray(trace, dtype=float) for trace in pair) for pair in outputs]
-    if len(time) < 3 or any(len(trace) != len(time) for trace in [enable, supply, *[t for pair in outputs for t in pair]]):
+    traces = [enable, supply] + [trace for pair in outputs for trace in pair]
+    if len(time) < 3 or any(len(trace) != len(time) for trace in traces):
         raise MeasureError("pattern: traces of unequal or short length")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("pattern: time does not rise")
@@ -505,7 +508,6 @@ def pattern_bench(folder, expected=None):
     the phases that precede a read. The file holds SAE, PRE_B, OUT and OUTB
     of each column, BL and BLB of each column, and VDD.
     """
-    from padra import pattern
     columns = pattern.COLUMNS
     windows = sequence = None
     if expected is None:
