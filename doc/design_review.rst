@@ -40,7 +40,7 @@ The findings below are those of the document "Design review of the plan", with t
      - CI did not fit 60 minutes on 2 cores.
      - high
      - One deck per cell, the array trimmed in CI, and the budget recounted.
-     - The whole CI run on 2 cores in runs/ci_2core.rst, with the bit cell, the sense amplifier, both arrays and the pattern bench at three corners: 1225 s of the 60 minutes on commit 9f75d9f. The pattern bench takes 57 s of ngspice CPU a corner (doc/sram_array.rst, section 5).
+     - The whole CI run on 2 cores in runs/ci_2core.rst, with the bit cell, the sense amplifier, both arrays and the pattern bench at three corners: 1258 s of the 60 minutes on commit 39d2b3f. The pattern bench takes 57 s of ngspice CPU a corner (doc/sram_array.rst, section 5).
    * - 6
      - A 1 sigma guard band does not survive the spread of the 20-sample estimate of mean minus 3 sigma.
      - medium

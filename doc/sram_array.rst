@@ -116,7 +116,7 @@ ss_1v62_125     0      78.5 mV      3.14 mV     8.14 mV           0.44 mV
 ff_1v98_m40     0      66.4 mV      3.22 mV     7.64 mV           0.58 mV
 =============== ====== ============ =========== ================= ================
 
-The CI run of `signoff run signoff/sram.toml` on commit 9f75d9f gave the same 0 errors at all three corners (runs/ci_2core.rst). Before every read both bit lines lie within 8.2 mV of vdd and within 0.6 mV of each other. The larger precharge_mv therefore comes from the 1 ns phases that precede a write. It fits the lift that the amplifier gives both bit lines through its input pair's gate capacitance while its latch and input-pair nodes charge back up after SAE falls, which the precharge pfets take longer than 1 ns to pull back. A write then drives one line to 0 V, so the lift costs nothing there.
+The CI run of `signoff run signoff/sram.toml` on commit 39d2b3f gave the same 0 errors at all three corners (runs/ci_2core.rst). Before every read both bit lines lie within 8.2 mV of vdd and within 0.6 mV of each other. The larger precharge_mv therefore comes from the 1 ns phases that precede a write. It fits the lift that the amplifier gives both bit lines through its input pair's gate capacitance while its latch and input-pair nodes charge back up after SAE falls, which the precharge pfets take longer than 1 ns to pull back. A write then drives one line to 0 V, so the lift costs nothing there.
 
 6. Open items
 =============
