@@ -133,8 +133,6 @@ foreach name {WL VDD VSS} {
 
 # n-well extent of the bit cell, which mirrored rows join across their gap
 select clear
-load sram_cell
-select top cell
 box values [expr {$cell_left / 5}] [expr {$cell_bottom / 5}] [expr {$cell_right / 5}] [expr {$cell_top / 5}]
 select area nwell
 lassign [lmap value [select bbox] {expr {5 * $value}}] nwell_left - nwell_right nwell_top_cell
