@@ -70,12 +70,14 @@ def read_lines(bench):
     return [line for line in lines if line.strip()]
 
 
-def case_lines(bench, devices, shifts):
+def case_lines(bench, devices, shifts, prefix=""):
     """Control lines that measure the read butterfly once for each aging case.
 
     Each pull-up's delvto is read back once, every case alters it to that
     value plus the case's change, and the last line restores it; nothing
-    resets.
+    resets. prefix starts the name of every file the cases write and every
+    line of applied.txt, so that one deck can hold the cases of several
+    stress times.
     """
     parameter = {role: f"@m.{path}.msky130_fd_pr__pfet_01v8[delvto]" for role, path in devices.items()}
     lines = ["let vmax  = vdd_cs + 0.05", "let vstep = 0.002"]
@@ -86,10 +88,10 @@ def case_lines(bench, devices, shifts):
         for role in PULL_UPS:
             change = aging.pfet_delvto(shifts[role]) if role in aged else 0.0
             lines.append(f"alter {parameter[role]} = fresh_{role.lower()} + {change:.9e}")
-        lines += [line.replace("wrdata read_", f"wrdata {case}_read_") for line in read_lines(bench)]
+        lines += [line.replace("wrdata read_", f"wrdata {prefix}{case}_read_") for line in read_lines(bench)]
         for role in PULL_UPS:
             lines += [f"let applied = {parameter[role]} - fresh_{role.lower()}",
-                      f'echo "{case} {role} $&applied" >> applied.txt']
+                      f'echo "{prefix}{case} {role} $&applied" >> applied.txt']
     return lines + [f"alter {parameter[role]} = fresh_{role.lower()}" for role in PULL_UPS]
 
 
@@ -131,12 +133,12 @@ def figures(folder):
     return {"read_snm_mv": lowest_snm(folder)[0]}
 
 
-def lowest_snm(folder):
+def lowest_snm(folder, prefix=""):
     """Lowest read SNM in mV over the three cases, and each case's."""
     figures = {}
     for case, _ in CASES:
-        q_forced = measure.read_columns(folder / f"{case}_read_q.txt", 1)
-        qb_forced = measure.read_columns(folder / f"{case}_read_qb.txt", 1)
+        q_forced = measure.read_columns(folder / f"{prefix}{case}_read_q.txt", 1)
+        qb_forced = measure.read_columns(folder / f"{prefix}{case}_read_qb.txt", 1)
         figures[case] = 1000 * measure.butterfly_snm(q_forced, qb_forced)[0]
     return min(figures.values()), figures
 

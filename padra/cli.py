@@ -3,12 +3,14 @@
 # =============================================================================
 
 import argparse
+import math
 import os
 import shlex
 import sys
 from dataclasses import replace
 from pathlib import Path
 
+from padra import age as ages
 from padra import characterise as chz
 from padra import aged_read, aging, devices, engine, first_cut, kit, loading, measure, optimise, ratios, schematic, sizing, spec
 from padra import contributions as con
@@ -252,6 +254,109 @@ def monte_carlo_section(arguments, bench, target, netlist, rows, corners, worst,
                             "linear bound", "Monte Carlo bound", "linear CPU (s)", "Monte Carlo CPU (s)"], lines)]
 
 # -----------------------------------------------------------------------------
+# padra age
+# -----------------------------------------------------------------------------
+
+def age(arguments, command):
+    root = Path.cwd()
+    model = aging.read_model(arguments.model)
+    times = ages.parse_times(arguments.times)
+    linear_time = arguments.linear_time if arguments.linear_time is not None else model.reference_time_s
+    if linear_time not in times or linear_time == 0:
+        raise ages.AgeError(f"the second method's stress time {linear_time:g} s is not one of the stress times")
+    aged_rows = [row for row in spec.read_rows(arguments.datasheet) if row.bench == "aged_read"]
+    if len(aged_rows) != 1:
+        raise ages.AgeError(f"{arguments.datasheet}: {len(aged_rows)} rows on the aged_read bench, one needed")
+    names = arguments.corners.split(",") if arguments.corners else list(aged_rows[0].corners)
+    known = {corner.name: corner for corner in spec.read_corners(arguments.datasheet)}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ages.AgeError(f"unknown corners {', '.join(unknown)}")
+    corners = [known[name] for name in names]
+    view = "schematic" if arguments.schematic else "extracted"
+    target = chz.targets(arguments.config, ["sram_cell"], not arguments.schematic, root)[0]
+    bench = engine.read_bench(target.deck, target.bench)
+    netlist = target.netlist.read_text()
+    folder = root / "build" / "padra" / "age" / view
+
+    points, result = ages.run(bench, target.cell, netlist, corners, model, times, arguments.samples,
+                              folder / "samples", arguments.seed, arguments.workers,
+                              chz.Progress("padra: sram_cell aged over stress time"))
+    groups, figures, linear_cpu, linear_wall = con.run(
+        bench, target.cell, netlist, corners, folder / "contributions", arguments.workers,
+        progress=chz.Progress("padra: sram_cell contributions"))
+
+    model_name = Path(arguments.model).name
+    shift_lines = [[ages.time_text(time), f"{1000 * model.mean(time):.2f}", f"{1000 * model.sigma(time):.2f}",
+                    f"{model.trap_count(time):.2f}", "extrapolated" if time > model.reference_time_s else "within"]
+                   for time in times if time > 0]
+    title = f"Read SNM against NBTI stress time, {view} bit cell"
+    report = [title, "=" * len(title), "",
+              f"Made by ``{command}``, with {arguments.samples} samples at each corner and stress time, run seed "
+              f"{arguments.seed} and {arguments.workers} workers, on {target.netlist.name} "
+              f"({'from signoff extract' if view == 'extracted' else 'the schematic netlist'}). "
+              "Each sample takes one mismatch draw of padra.engine, and each pull-up one path of traps drawn "
+              "by padra.aging on a stream of its own, so a sample keeps its draws at every stress time and "
+              "its shifts only grow with time. At each time the sample's read SNM is the lowest of XPU1 aged "
+              "alone, XPU2 aged alone and both aged; stress time 0 is the fresh cell.", "",
+              f"The pull-ups were aged by the model of {model_name}: {model.scenario}. The table below gives "
+              f"its shift at each stress time. Its source measured up to {model.reference_time_s:g} s "
+              f"({model.source.title}, Fig. {model.source.figure}), so later times extrapolate both power laws.",
+              "", *chz.rst_table(["stress time (s)", "mean shift (mV)", "sigma of shift (mV)", "expected traps",
+                                  "against the source's times"], shift_lines),
+              "1. Read SNM at each stress time", "--------------------------------", "",
+              "The table below gives the read SNM of each corner at each stress time, and the aged-to-fresh "
+              "ratio of its mean minus 3 sigma.", "",
+              *ages.point_table(names, points),
+              "2. Worst corner of the ratio", "----------------------------", "",
+              "The table below names the corner of least aged-to-fresh ratio at each stress time after 0.", "",
+              *ages.worst_table(names, points)]
+
+    lines = []
+    for corner in corners:
+        sensitivities, lesser = ages.pull_up_sensitivities(groups, engine.cell_devices(netlist, target.cell),
+                                                           aged_read.pull_ups(netlist, target.cell),
+                                                           figures[corner.name])
+        found = {item.time: item for item in points[corner.name]}
+        fresh, aged = found[0.0], found[linear_time]
+        shift_sigma = model.sigma(linear_time)
+        values = sensitivities[lesser]
+        linear = ages.linear_sigma(fresh.sigma, list(values.values()), shift_sigma)
+        excess_linear = ages.linear_sigma(0.0, list(values.values()), shift_sigma)
+        excess_sampled = math.sqrt(max(aged.sigma ** 2 - fresh.sigma ** 2, 0.0))
+        # Aging moves a pull-up's delvto by minus its shift
+        change_linear = -sum(values.values()) * model.mean(linear_time)
+        lines.append([corner.name, lesser, *(f"{values[role] / 1000:+.4f}" for role in aged_read.PULL_UPS),
+                      f"{change_linear:+.3f}", f"{aged.mean - fresh.mean:+.3f}",
+                      f"{fresh.sigma:.3f}", f"{linear:.3f}", f"{aged.sigma:.3f}",
+                      f"{excess_linear:.3f}", f"{excess_sampled:.3f}", f"{aged.change_sigma:.3f}"])
+    report += ["3. Second method: the aged sigma from the pull-ups' sensitivities",
+               "------------------------------------------------------------------", "",
+               f"At {linear_time:g} s the shift's sigma is {1000 * model.sigma(linear_time):.2f} mV. The "
+               "sensitivity S of each pull-up comes from the contribution runs of padra.contributions on the "
+               "same netlist and corner (the figure's change per volt of delvto, one sigma of the kit's law up "
+               "and down), taken on the lobe of lesser nominal read SNM. The linear aged sigma is "
+               "sqrt(sigma_fresh^2 + sum of S^2 sigma_shift^2) with the fresh sigma of the samples above; the "
+               "aging's own part, sqrt(sum of S^2 sigma_shift^2), is set beside two sampled figures: "
+               "sqrt(sigma_aged^2 - sigma_fresh^2), and the sigma of each sample's change from its fresh "
+               "read SNM. The mean's change is set beside -(sum of S) times the mean shift, "
+               f"{1000 * model.mean(linear_time):.2f} mV; every figure is in mV.", "",
+               *chz.rst_table(["corner", "lobe", "S of XPU1 (per mV)", "S of XPU2 (per mV)", "mean change, linear",
+                               "mean change, sampled", "fresh sigma",
+                               "linear aged sigma", "sampled aged sigma", "aging part, linear",
+                               "aging part, sampled", "sigma of the change, sampled"], lines),
+               "4. Cost", "-------", "",
+               f"The aged samples took {sum(result.cpu.values()):.0f} s of ngspice CPU and {result.wall:.0f} s of "
+               f"wall time; the contribution runs {sum(linear_cpu.values()):.0f} s of CPU and {linear_wall:.0f} s "
+               "of wall time."]
+    if arguments.plot:
+        ages.plot(arguments.plot, names, points, model_name)
+        report += ["", f"The plot {Path(arguments.plot).name} shows the mean and mean minus 3 sigma and the ratio "
+                       "against stress time, from the same run."]
+    print("\n".join(report))
+    return write_report(report, arguments.report)
+
+# -----------------------------------------------------------------------------
 # padra size and padra apply
 # -----------------------------------------------------------------------------
 
@@ -363,6 +468,23 @@ def parser():
     linear.add_argument("--report", help="report path (default runs/contributions.rst, "
                                          "or runs/contributions_schematic.rst)")
 
+    aged = commands.add_parser("age", help="read SNM against NBTI stress time")
+    aged.add_argument("datasheet", nargs="?", default="signoff/sram.limits.toml",
+                      help="specification whose aged_read row names the corners (default signoff/sram.limits.toml)")
+    aged.add_argument("--model", default=str(aging.DEFAULT_MODEL), help="NBTI model file")
+    aged.add_argument("--times", default=",".join(f"{time:g}" for time in ages.DEFAULT_TIMES),
+                      help="comma-separated stress times in s; 0, the fresh cell, is always run")
+    aged.add_argument("--samples", type=int, default=500)
+    aged.add_argument("--corners", help="comma-separated corner names (default the aged_read row's)")
+    aged.add_argument("--schematic", action="store_true", help="the schematic cell, not the extracted drawn cell")
+    aged.add_argument("--linear-time", type=float,
+                      help="stress time of the second method (default the model's reference time)")
+    aged.add_argument("--workers", type=int, default=max(1, min(8, (os.cpu_count() or 2) - 1)))
+    aged.add_argument("--seed", type=int, default=10001)
+    aged.add_argument("--config", default="signoff/sram.toml", help="sign-off configuration naming the benches")
+    aged.add_argument("--report", default="runs/age.rst")
+    aged.add_argument("--plot", default="runs/age.png", help="plot path, or '' for none")
+
     applying = commands.add_parser("apply", help="write a proposal's sizes into the schematics")
     applying.add_argument("proposal")
     return top
@@ -379,12 +501,17 @@ def main(argv=None):
                                                  or arguments.workers < 1):
         print("padra: --monte-carlo takes 0 or at least 2 samples, and at least 1 worker is needed", file=sys.stderr)
         return 2
-    run = {"characterise": characterise, "size": size, "apply": apply, "contributions": contributions}[arguments.command]
+    if arguments.command == "age" and (arguments.samples < 2 or arguments.workers < 1):
+        print("padra: at least 2 samples and 1 worker", file=sys.stderr)
+        return 2
+    run = {"characterise": characterise, "size": size, "apply": apply, "contributions": contributions,
+           "age": age}[arguments.command]
     try:
         return run(arguments, command)
     except (chz.CharacteriseError, engine.EngineError, spec.SpecError, kit.KitError, measure.MeasureError,
             devices.DeviceError, ratios.RatioError, ProposalError, schematic.ApplyError, aging.AgingError,
-            aged_read.AgedReadError, optimise.OptimiseError, con.ContributionError, loading.LoadingError) as error:
+            aged_read.AgedReadError, optimise.OptimiseError, con.ContributionError, loading.LoadingError,
+            ages.AgeError) as error:
         print(f"padra: {error}", file=sys.stderr)
         return 1
 
