@@ -75,7 +75,7 @@ The study's shift moves the read SNM by a few mV only. The read SNM of this cell
 
 `padra age` (padra.age) runs the aged read butterfly in padra.engine's samples for a list of stress times, 100 s to 1e8 s by default with one point a decade and 600 s, the middle time of the reference study's Fig. 15. Stress time 0, the fresh cell, is always run, and the ratio of each time's mean minus 3 sigma to the fresh one is the aged-to-fresh ratio. Each sample takes one mismatch draw of the engine and one path of traps for each pull-up, on the aging stream of section 2, and every stress time runs in the same ngspice sample: a sample keeps its mismatch at every time, its shifts only grow with time, and at each time it takes the lowest read SNM of XPU1 aged alone, XPU2 aged alone and both aged, as the aged read bench of section 3 does. At stress time 0 the deck alters each delvto by zero, and tests/test_age.py checks that the figures of 3 samples then equal, bit for bit, those of the bit-cell bench on the same draws.
 
-`padra age --workers 6` ran 500 samples on the extracted cell (netlist from `signoff extract`) at the three corners of read_snm_aged, which are the read row's two worst corners at 125 C and tt, and wrote runs/age.rst and the plot runs/age.png. It took 6941 s of ngspice CPU and 1231 s of wall time. The ratio at the worst corner, sf, 1.62 V, 125 C at every time, is given below.
+`padra age --workers 6` ran 500 samples on the extracted cell (netlist from `signoff extract`) at the three corners of read_snm_aged, which are the read row's two worst corners (sf at 125 C, 1.62 and 1.98 V) and tt, and wrote runs/age.rst and the plot runs/age.png. It took 7317 s of ngspice CPU and 1310 s of wall time on six cores while the CI job ran on two others. The ratio at the worst corner, sf, 1.62 V, 125 C at every time, is given below.
 
 =================  ================  ==================  ====================
 stress time (s)    mean shift (mV)   aged / fresh        mean - 3 sigma (mV)

@@ -90,28 +90,13 @@ def control_lines(bench, devices, model, times, seed, sample):
     return lines
 
 
-def read_changes(path):
-    """{key role: value} of an applied.txt or expected.txt."""
-    if not path.is_file():
-        raise AgeError(f"{path}: missing")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        try:
-            if len(words) != 3 or words[1] not in aged_read.PULL_UPS:
-                raise ValueError
-            value = float(words[2])
-        except ValueError:
-            raise AgeError(f"{path}:{number}: unparsed line {line!r}")
-        if not math.isfinite(value) or (words[0], words[1]) in found:
-            raise AgeError(f"{path}:{number}: bad entry {line!r}")
-        found[(words[0], words[1])] = value
-    return found
-
-
 def check_changes(folder):
     """Every delvto change that the deck read back must be the one it was to apply."""
-    applied, expected = read_changes(folder / "applied.txt"), read_changes(folder / "expected.txt")
+    try:
+        applied = aged_read.read_changes(folder / "applied.txt")
+        expected = aged_read.read_changes(folder / "expected.txt")
+    except aged_read.AgedReadError as error:
+        raise AgeError(str(error))
     if set(applied) != set(expected):
         raise AgeError(f"{folder}: changes applied for {sorted(set(applied) ^ set(expected))[:3]} "
                        "do not match those written")
@@ -275,7 +260,7 @@ def plot(path, corners, points, model_name):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 7), sharex=True)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for corner in corners:
         found = [item for item in points[corner] if item.time > 0]
         times = [item.time for item in found]
@@ -287,12 +272,12 @@ def plot(path, corners, points, model_name):
     upper.set_ylabel("read SNM (mV)")
     upper.set_title(f"Read SNM against NBTI stress time ({model_name}, a scenario on SKY130)", fontsize=9)
     upper.legend(fontsize=7)
-    upper.grid(True, which="both", alpha=0.3)
+    upper.grid(True, alpha=0.3)
     lower.set_xlabel("stress time (s)")
     lower.set_ylabel("aged / fresh, mean - 3 sigma")
     lower.legend(fontsize=7)
-    lower.grid(True, which="both", alpha=0.3)
+    lower.grid(True, alpha=0.3)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100, metadata={"Software": None})
+    figure.savefig(path, dpi=80, metadata={"Software": None})
     plt.close(figure)

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -105,9 +106,8 @@ def deck(header, netlist, bench, devices, shifts):
 # Figures
 # -----------------------------------------------------------------------------
 
-def check_applied(folder, shifts):
-    """Each case's delvto change read back from the deck must be the one written."""
-    path = folder / "applied.txt"
+def read_changes(path):
+    """{(case, role): delvto change} of the lines 'case role value' of an applied.txt."""
     if not path.is_file():
         raise AgedReadError(f"{path}: missing")
     seen = {}
@@ -119,7 +119,16 @@ def check_applied(folder, shifts):
                 raise ValueError
         except (ValueError, IndexError):
             raise AgedReadError(f"{path}:{number}: unparsed line {line!r}")
+        if not math.isfinite(value) or (case, role) in seen:
+            raise AgedReadError(f"{path}:{number}: bad entry {line!r}")
         seen[(case, role)] = value
+    return seen
+
+
+def check_applied(folder, shifts):
+    """Each case's delvto change read back from the deck must be the one written."""
+    path = folder / "applied.txt"
+    seen = read_changes(path)
     for case, aged in CASES:
         for role in PULL_UPS:
             expected = aging.pfet_delvto(shifts[role]) if role in aged else 0.0

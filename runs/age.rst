@@ -58,12 +58,11 @@ sf_1v98_125  1e8              203.351    24.812      128.914              0.5976
 2. Worst corner of the ratio
 ----------------------------
 
-The table below names the corner of least aged-to-fresh ratio at each stress time.
+The table below names the corner of least aged-to-fresh ratio at each stress time after 0.
 
 ===============  ============  ============  =========================
 stress time (s)  worst corner  aged / fresh  mean - 3 sigma there (mV)
 ===============  ============  ============  =========================
-0 (fresh)        tt_1v80_27    1.0000        301.707
 1e2              sf_1v62_125   0.9911        199.673
 6e2              sf_1v62_125   0.9856        198.565
 1e3              sf_1v62_125   0.9825        197.935
@@ -90,6 +89,6 @@ sf_1v98_125  read_snm_q_mv   +0.1037             -0.0023             -4.278     
 4. Cost
 -------
 
-The aged samples took 6941 s of ngspice CPU and 1231 s of wall time; the contribution runs 29 s of CPU and 7 s of wall time.
+The aged samples took 7317 s of ngspice CPU and 1310 s of wall time; the contribution runs 36 s of CPU and 8 s of wall time.
 
 The plot age.png shows the mean and mean minus 3 sigma and the ratio against stress time, from the same run.
