@@ -221,6 +221,29 @@ def pull_up_sensitivities(groups, devices, pull_ups, figures):
     lesser = min(LOBES, key=lambda lobe: forms[lobe].nominal)
     return sensitivities, lesser
 
+@dataclass(frozen=True)
+class SecondMethod:
+    lobe: str
+    sensitivities: dict
+    mean_change: float
+    sigma: float
+    aging_part: float
+
+
+def second_method(sensitivities, lobe, fresh_sigma, model, time):
+    """The aged mean change and sigma at time from the pull-ups' sensitivities S of one lobe, in mV.
+
+    Aging moves each pull-up's delvto by minus its shift, so the mean moves
+    by -(sum of S) times the mean shift.
+    """
+    values = dict(sensitivities[lobe])
+    if set(values) != set(aged_read.PULL_UPS):
+        raise AgeError(f"lobe {lobe}: sensitivities of {sorted(values)}, not of {sorted(aged_read.PULL_UPS)}")
+    shift_sigma = model.sigma(time)
+    return SecondMethod(lobe, values, -sum(values.values()) * model.mean(time),
+                        linear_sigma(fresh_sigma, list(values.values()), shift_sigma),
+                        linear_sigma(0.0, list(values.values()), shift_sigma))
+
 # -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------

@@ -267,12 +267,9 @@ def age(arguments, command):
     aged_rows = [row for row in spec.read_rows(arguments.datasheet) if row.bench == "aged_read"]
     if len(aged_rows) != 1:
         raise ages.AgeError(f"{arguments.datasheet}: {len(aged_rows)} rows on the aged_read bench, one needed")
-    names = arguments.corners.split(",") if arguments.corners else list(aged_rows[0].corners)
-    known = {corner.name: corner for corner in spec.read_corners(arguments.datasheet)}
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        raise ages.AgeError(f"unknown corners {', '.join(unknown)}")
-    corners = [known[name] for name in names]
+    corners = selected_corners(argparse.Namespace(**{**vars(arguments),
+                                                     "corners": arguments.corners or ",".join(aged_rows[0].corners)}))
+    names = [corner.name for corner in corners]
     view = "schematic" if arguments.schematic else "extracted"
     target = chz.targets(arguments.config, ["sram_cell"], not arguments.schematic, root)[0]
     bench = engine.read_bench(target.deck, target.bench)
@@ -313,23 +310,18 @@ def age(arguments, command):
               *ages.worst_table(names, points)]
 
     lines = []
+    devices, pull_ups = engine.cell_devices(netlist, target.cell), aged_read.pull_ups(netlist, target.cell)
     for corner in corners:
-        sensitivities, lesser = ages.pull_up_sensitivities(groups, engine.cell_devices(netlist, target.cell),
-                                                           aged_read.pull_ups(netlist, target.cell),
-                                                           figures[corner.name])
+        sensitivities, lesser = ages.pull_up_sensitivities(groups, devices, pull_ups, figures[corner.name])
         found = {item.time: item for item in points[corner.name]}
         fresh, aged = found[0.0], found[linear_time]
-        shift_sigma = model.sigma(linear_time)
-        values = sensitivities[lesser]
-        linear = ages.linear_sigma(fresh.sigma, list(values.values()), shift_sigma)
-        excess_linear = ages.linear_sigma(0.0, list(values.values()), shift_sigma)
+        linear = ages.second_method(sensitivities, lesser, fresh.sigma, model, linear_time)
         excess_sampled = math.sqrt(max(aged.sigma ** 2 - fresh.sigma ** 2, 0.0))
-        # Aging moves a pull-up's delvto by minus its shift
-        change_linear = -sum(values.values()) * model.mean(linear_time)
-        lines.append([corner.name, lesser, *(f"{values[role] / 1000:+.4f}" for role in aged_read.PULL_UPS),
-                      f"{change_linear:+.3f}", f"{aged.mean - fresh.mean:+.3f}",
-                      f"{fresh.sigma:.3f}", f"{linear:.3f}", f"{aged.sigma:.3f}",
-                      f"{excess_linear:.3f}", f"{excess_sampled:.3f}", f"{aged.change_sigma:.3f}"])
+        lines.append([corner.name, lesser,
+                      *(f"{linear.sensitivities[role] / 1000:+.4f}" for role in aged_read.PULL_UPS),
+                      f"{linear.mean_change:+.3f}", f"{aged.mean - fresh.mean:+.3f}",
+                      f"{fresh.sigma:.3f}", f"{linear.sigma:.3f}", f"{aged.sigma:.3f}",
+                      f"{linear.aging_part:.3f}", f"{excess_sampled:.3f}", f"{aged.change_sigma:.3f}"])
     report += ["3. Second method: the aged sigma from the pull-ups' sensitivities",
                "------------------------------------------------------------------", "",
                f"At {linear_time:g} s the shift's sigma is {1000 * model.sigma(linear_time):.2f} mV. The "

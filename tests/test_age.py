@@ -122,6 +122,21 @@ def test_linear_sigma_of_bad_input_fails(fresh, values, shift, message):
         age.linear_sigma(fresh, values, shift)
 
 
+def test_second_method_by_hand():
+    model = aging.read_model()
+    # 42.2 mV mean and 21.2 mV sigma of shift at 10,000 s; S in mV per V of delvto
+    found = age.second_method({"read_snm_q_mv": {"XPU1": 100.0, "XPU2": -1.0}}, "read_snm_q_mv", 3.0, model, 1e4)
+    # A pull-up whose stronger drive (positive delvto) raises the SNM loses SNM as it ages
+    assert found.mean_change == pytest.approx(-99.0 * 0.0422)
+    assert found.aging_part == pytest.approx(math.hypot(100 * 0.0212, 0.0212))
+    assert found.sigma == pytest.approx(math.hypot(3.0, found.aging_part))
+
+
+def test_second_method_without_both_pull_ups_fails():
+    with pytest.raises(AgeError, match="not of"):
+        age.second_method({"read_snm_q_mv": {"XPU1": 100.0}}, "read_snm_q_mv", 3.0, aging.read_model(), 1e4)
+
+
 NETLIST = """* sram_cell
 .subckt sram_cell BL BLB WL VDD VSS
 XPD1 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15
