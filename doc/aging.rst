@@ -91,7 +91,7 @@ stress time (s)    mean shift (mV)   aged / fresh        mean - 3 sigma (mV)
 1e8                462.71            0.4152              83.637
 =================  ================  ==================  ====================
 
-At 10,000 s the figures repeat those of `padra characterise --extracted` in section 4 (195.083 mV at sf, 1.62 V, 125 C and 297.808 mV at tt), because both draw the same mismatch and the same traps from seed 10001; the sign-off's own 20-sample figure at that time is 194.5 mV. Above 10,000 s the shifts extrapolate the power laws of the source beyond its Fig. 14, to a mean of 463 mV at 1e8 s, so those points say what the scenario implies, not what SKY130 pfets do.
+At 10,000 s the figures repeat those of `padra characterise --extracted` in section 4 (195.083 mV at sf, 1.62 V, 125 C and 297.808 mV at tt), because both draw the same mismatch and the same traps from seed 10001; the sign-off's own 20-sample figure at that time is 194.5 mV (`signoff run signoff/sram.toml`, section 4). Above 10,000 s the shifts extrapolate the power laws of the source beyond its Fig. 14, to a mean of 463 mV at 1e8 s, so those points say what the scenario implies, not what SKY130 pfets do.
 
 Comparison with the reference study. Fig. 15 of "A 65 nm test structure for SRAM device variability and NBTI statistics" (section 4) gives the SNM of its 65 nm 6T cell at the 3 sigma point as a fraction of the unstressed one after 100 s, 600 s and 10,000 s of stress, once with the mean shift of the pull-ups alone and once with the shift's spread added. The text of the paper held here keeps the figure's axis labels, 0.80 to 0.90, but not the heights of its bars, so the study's ratios can be read only as lying in that span: a loss of 10 to 20 % of the 3 sigma SNM within 10,000 s. Under the same stated shifts the drawn SKY130 cell loses 0.9 % at 100 s, 1.4 % at 600 s and 3.2 % at 10,000 s at its worst corner, a third of the study's least loss or less, and it reaches a ratio near 0.88 only at 1e6 s, on a shift extrapolated to 140 mV. Two causes stand out in runs/age.rst. The read SNM of this cell is set by the pull-down against the pass gate, and the aged pull-up's sensitivity is small: S = +0.123 mV per mV of delvto at sf, 1.62 V, 125 C (section 3 of the report), so the 42.2 mV mean shift moves the mean by 5.4 mV out of a fresh mean minus 3 sigma of 201.5 mV. And the shift's spread adds little to the cell's own: sigma grows from 19.05 to 19.37 mV at 10,000 s, so of the 6.4 mV that mean minus 3 sigma loses, 5.4 mV is the mean and about 1.0 mV the added spread, where the study's figure shows the spread as a visible second step. The study's devices, supply and threshold are not SKY130's, and the shifts it measured were accelerated at -2.4 V and 125 C; the comparison is of a scenario, not a prediction for this kit.
 
