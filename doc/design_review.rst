@@ -162,3 +162,43 @@ The array's pattern bench found three faults of the column that no bench before 
      - The straps stand 0.6 um off the outer bit lines.
      - `.venv/bin/python3 doc/pattern_delay.py --jobs 5 30 35 40 46 48` on a copy with the straps 0.1 um off (errors from 30 to 46 ps, none at 48 ps) and on the drawn array (doc/sense_amp.rst, section 6), and the row array_pattern.
 
+
+4. Review of the 3.3 V variant, the amplifier's extracted trials and the fault definitions
+==========================================================================================
+
+The rows below are those of the section of the same name in the document "Design review of the plan", numbered as there, each with the project's response.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - 17
+     - The sense bench searched the offset within -128 to 128 mV, and its delay runs raised an error when the amplifier decided against the 50 mV input. With every BL-side input finger at 0.42 um the offset is about 434 mV, and a run that crashes catches nothing.
+     - high
+     - The bisection spans -1024 to 1024 mV in 12 steps, with the same final step of 0.5 mV. A delay run that decides wrongly prints no time for its polarity and no resolution_ns, while the offset is still printed, and the post script exits non-zero only on a missing or garbled file (doc/sense_amp.rst, section 4). The narrowest-width fault shrink_sense_input_min is in signoff/sram.toml.
+     - tests/test_sense_measure.py measures an offset of 434.25 mV from a constructed log, keeps the offset and drops the resolution of a wrong decision, and still fails on a missing or garbled log. On the patched copy the highest offset of 20 samples at the eight corners was 507.25 mV (sf, 1.98 V, 125 C), inside the range. `signoff run signoff/sram.toml --only faults` on a copy of this tree printed offset_mv and resolution_blb_ns for every sample of shrink_sense_input_min and no resolution_ns, failed sa_offset at 524.89 mV where the clean run passed it, and counted the fault as caught (doc/sense_amp.rst, section 5.6). The faults section of the sign-off in CI runs the same entry.
+   * - 18
+     - The locked pending list held only the drc, lvs, pex and spec rows of sram_3v3, so a 3.3 V fault that is not caught would fail CI either way.
+     - high
+     - sram_3v3:faults and padra:sizing:sram_3v3 are in the locked list, and signoff/pending holds both.
+     - The lock check of every CI run, which compares signoff/pending with the locked list (runs/ci_2core.rst). The first CI run with the variant's cells is still open, held by padra:cell:sram_3v3.
+   * - 19
+     - The CI budget covered only the array, on a stale figure, and with the third 1.8 V fault, a second configuration and the pattern benches it reaches 49 to 58 minutes.
+     - medium
+     - Each part is measured before it is added, and the CI record on two cores is taken at every landing that adds a bench, a cell, a fault or a configuration.
+     - runs/ci_2core.rst, taken on this landing with the third fault: CI_FIGURES. The 3.3 V configuration's share is still open, held by padra:cell:sram_3v3.
+   * - 20
+     - The 3.3 V variant had only a 16 x 2 array, which holds one of the two column seams, so a spacing error at the other seam would pass every check.
+     - medium
+     - sram_array_3v3_16x16 is a cell of its own for DRC, LVS and extraction.
+     - None yet. The variant is not drawn, and sram_3v3:drc, sram_3v3:lvs and padra:cell:sram_3v3 in signoff/pending hold it.
+   * - 21
+     - The plan aimed for an amplifier two columns wide, while a 16 x 16 macro with 16-bit words has no column multiplexer and needs one amplifier per column. The drawn amplifier is 10.92 um wide, 4.3 bit-cell widths of 2.52 um.
+     - low
+     - The macro's plan fixes the multiplexer ratio, and the amplifier's loop then takes that pitch as a constraint.
+     - None yet. The macro has no plan, and padra:view:liberty in signoff/pending holds the macro and its views.

@@ -40,7 +40,7 @@ The output inverters are skewed towards their nfet, so that they switch at 0.68 
 2. First cut and sizing
 =======================
 
-Sections 2.1 to 2.4 tell how the hand-sized amplifier was reached, the cell that the sizing loop of section 2.5 started from as its trial 0. The figures of sections 2.2 and 2.3 are those of the hand-sized cell (fingers 8 of 2.00/0.50 um at the input, 12 of 4.00/0.15 um in the latch nfets, 8 of 1.00/0.15 um in the latch pfets and 6 in the tail, 259.7 um2), except where a figure names the sized cell. Section 2.4 gives the sized cell's figures.
+The sizes of the input pair, the latch and the tail were chosen by the sizing loop of section 2.5, which started from a hand-sized amplifier as its trial 0 (fingers 8 of 2.00/0.50 um at the input, 12 of 4.00/0.15 um in the latch nfets, 8 of 1.00/0.15 um in the latch pfets and 6 of 1.00/0.15 um in the tail, 259.7 um2). The figures of sections 2.2 to 2.4 are those of the sized cell. The first-cut runs of the hand-sized amplifier are kept in the run record "First-cut runs of the hand-sized sense amplifier".
 
 2.1 Mismatch law
 ----------------
@@ -50,38 +50,51 @@ The kit draws a threshold shift for every device instance, and after extraction 
 2.2 Offset budget
 -----------------
 
-The input-referred offset is the sum of each device group's threshold spread, times the group's referral factor k (the offset change per volt of threshold change), over both sides of the cell. The referral factors were taken from the sense bench itself, with every finger of one group shifted by 20 mV of delvto from its nominal value. The table below gives the budget of the drawn sizes, from `.venv/bin/python3 doc/sense_amp_first_cut.py`. The "pair" column is k * sigma * sqrt(2) for the two mirrored groups.
+The input-referred offset sigma is the root sum of squares of each device group's threshold spread times the group's referral factor k (the offset change per volt of threshold change), over both sides of the cell. The referral factors are taken from the sense bench itself, with every finger of one group shifted by 20 mV of delvto from its nominal value. The table below gives the budget of the sized cell's schematic, from `.venv/bin/python3 doc/sense_amp_first_cut.py`. The "pair" column is k * sigma * sqrt(2) for the two mirrored groups.
 
-=========== ======= ========= ===== ======= ======= ===== ===== ========
-group       fingers W/L (um)  G     finger  device  k, tt k, ss pair, ss
-=========== ======= ========= ===== ======= ======= ===== ===== ========
-input pair  8       2.00/0.50 1.285 4.31 mV 1.52 mV 1.150 1.125 2.43 mV
-latch nfet  12      4.00/0.15 1.590 6.89 mV 1.99 mV 1.425 1.475 4.15 mV
-latch pfet  8       1.00/0.15 1.000 15.1 mV 5.35 mV 0.100 0.225 1.70 mV
-precharge   1       1.00/0.15 1.000 15.1 mV 15.1 mV 0.025 0.025 0.53 mV
-output nfet 1       2.00/0.15 1.829 11.2 mV 11.2 mV 0.000 0.000 0.00 mV
-output pfet 1       0.42/0.15 1.000 23.3 mV 23.3 mV 0.025 0.025 0.82 mV
-=========== ======= ========= ===== ======= ======= ===== ===== ========
+=========== ======= ========== ===== ======= ======= ====== ===== ========
+group       fingers W/L (um)   G     finger  device  k, tt  k, ss pair, ss
+=========== ======= ========== ===== ======= ======= ====== ===== ========
+input pair  8       1.975/0.47 1.302 4.53 mV 1.60 mV 1.025  1.050 2.38 mV
+latch nfet  8       2.64/0.15  1.711 9.13 mV 3.23 mV 1.100  1.250 5.70 mV
+latch pfet  7       0.945/0.15 1.000 15.6 mV 5.88 mV 0.000  0.075 0.62 mV
+precharge   1       1.00/0.15  1.000 15.1 mV 15.1 mV 0.000  0.025 0.53 mV
+output nfet 1       2.00/0.15  1.829 11.2 mV 11.2 mV -0.025 0.000 0.00 mV
+output pfet 1       0.42/0.15  1.000 23.3 mV 23.3 mV 0.000  0.025 0.82 mV
+=========== ======= ========== ===== ======= ======= ====== ===== ========
 
-The predicted offset sigma is 4.9 mV at tt and 5.2 mV at ss. The offset is read to 0.5 mV, so a referral factor of 0.025 is the resolution of the step and may be zero. The 3-sigma limit of 30 mV leaves room for a sigma of 10 mV. The drawn sizes keep the prediction near half of that, because the row is judged on 20 samples, whose sigma estimate itself spreads by about 16 %.
+The script runs ngspice with the engine's settings (padra.engine's .spiceinit). The predicted offset sigma is 5.55 mV at tt and 6.29 mV at ss. At ss the latch nfets hold 82 % of the predicted variance and the input pair 14 %. The offset is read to 0.5 mV, so a referral factor of 0.025 is the resolution of the step and may be zero. At zero mean the 3-sigma limit of 30 mV leaves room for a sigma of 10 mV, and the 1.5 sigma guard band of the sizing loop (section 2.5) for 6.67 mV.
 
-The mismatch contributions of padra.contributions (doc/engine.rst, section 7) shift each group by its finger sigma instead of 20 mV, on the same bench. On the schematic of the hand-sized cell (`padra contributions --workers 2`, run before the sizing loop; runs/contributions_schematic.rst now holds the sized cell) they gave the sensitivities in the table below beside the referral factors. Each pair of runs of the contributions method is read to one bisection step over twice the finger sigma, which is 0.058 for the input pair and 0.036 for the latch nfets.
+The mismatch contributions of padra.contributions ("padra.engine: batch Monte Carlo engine", section 7) shift each group by plus and minus its finger sigma instead of 20 mV, on the same bench. Their report on the sized cell's schematic, "Mismatch contributions of the schematic cells" (`padra contributions --workers 2`), holds its group table at ss, 1.62 V, 125 C alone, and the table below compares the two methods at ss only. Each pair of runs of the contributions method is read to one bisection step over twice the finger sigma, which is 0.055 for the input pair and 0.027 for the latch nfets. A referral factor is read to 0.025.
 
-=========== ===== ======= ============= ===== ======= =============
-group       k, tt S, tt   difference    k, ss S, ss   difference
-=========== ===== ======= ============= ===== ======= =============
-input pair  1.150 1.102   -0.048        1.125 1.101   -0.024
-latch nfet  1.425 1.343   -0.082        1.475 1.451   -0.024
-=========== ===== ======= ============= ===== ======= =============
+=========== ===== ======= =============
+group       k, ss S, ss   difference
+=========== ===== ======= =============
+input pair  1.050 1.048   -0.002
+latch nfet  1.250 1.150   -0.100
+=========== ===== ======= =============
 
-Three of the four differences lie within that step. The latch nfets' difference at tt, 0.082, is 2.3 of their steps. The referral factor came from a one-sided shift of 20 mV and the sensitivity from plus and minus 6.89 mV, so a curvature over the larger shift can part them, but its cause was not run down. Both methods agree far better than the factor of 2 that the comparison must catch. The linear offset sigma is 4.55 mV at tt and 5.00 mV at ss, against this budget's 4.9 and 5.2 mV and the 4.52 and 5.16 mV of 500 engine samples of the hand-sized cell (`padra characterise --workers 6`, run before the sizing loop).
+The input pair's two figures agree within one step. The latch nfets' sensitivity lies 0.100 below their referral factor, 3.7 of their steps. The referral factor comes from a one-sided shift of 20 mV and the sensitivity from plus and minus 9.13 mV, so a curvature over the larger shift can part them, but its cause was not run down. Both methods agree far better than the factor of 2 that the comparison must catch. The report's linear offset sigma is 5.35 mV at tt and 5.84 mV at ss, against this budget's 5.55 and 6.29 mV and the 5.22 and 5.74 mV of 500 engine samples of the same schematic ("Characterisation of the schematic cells", `padra characterise --workers 4`). The budget thus reads 6 % above the samples at tt and 10 % above them at ss. With the latch nfets' sensitivity in place of their referral factor it gives 5.88 mV at ss, 2.4 % above the samples.
 
-2.3 From the first cut to the drawn sizes
------------------------------------------
+2.3 Operating points at the decision
+------------------------------------
 
-The first sizes assumed that the input pair dominates the offset, as in a latch whose input pair works in saturation: four input fingers of 1.50/0.30 um a side (1.90 mV from the law), two latch nfet fingers of 1.00/0.15 um, one latch pfet of 1.00/0.15 um and two tail fingers of 1.00/0.15 um. That schematic was not kept. `signoff sim signoff/sram.toml sense --schematic --samples 20` on it gave an offset sigma of 27.3 mV at tt, which fails the row.
+The table below gives the operating point of one finger of each BL-side group of the sized cell's schematic at the decision, taken as the moment when XA and XB first part by 10 mV after SAE rises. The sense bench is run without mismatch, with BL 1 mV above BLB about the offset search's common level of VDD minus 25 mV, and the figures come from `.venv/bin/python3 doc/sense_amp_decision.py`. The latch pfet's voltages are given as magnitudes. The overdrive is vgs minus vth, and a device is linear where vds is below vdsat.
 
-The referral factors explain the miss. With both bit lines near VDD the input devices have about 1.2 V of overdrive and work as switches in their linear region, while the latch nfets turn on near their threshold. A threshold shift of a latch nfet then moves the offset by 1.4 to 3 times its size, and at 1.00/0.15 um each latch finger has a sigma of 20.4 mV. Longer latch fingers raised k (2.95 at 2.00/0.50 um) faster than they lowered sigma, and a weaker tail lowered k to 1.4 but made the resolution time 1.5 ns at tt. The drawn cell therefore uses many wide, short latch fingers (twelve of 4.00/0.15 um a side), a tail of six 1.00/0.15 um fingers for speed, and eight input fingers of 2.00/0.50 um a side.
+=========== ====== ========= ======== ======== ========== ===============
+group       corner overdrive vds      vdsat    region     current, finger
+=========== ====== ========= ======== ======== ========== ===============
+input pair  tt     0.835 V   0.026 V  0.502 V  linear     21.0 uA
+input pair  ss     0.774 V   0.025 V  0.545 V  linear     11.5 uA
+latch nfet  tt     -0.035 V  0.733 V  0.059 V  saturation 9.4 uA
+latch nfet  ss     -0.026 V  0.688 V  0.075 V  saturation 6.5 uA
+latch pfet  tt     0.144 V   0.792 V  0.171 V  saturation 3.9 uA
+latch pfet  ss     0.188 V   0.700 V  0.221 V  saturation 4.7 uA
+tail        tt     1.008 V   0.208 V  0.358 V  linear     248 uA
+tail        ss     0.886 V   0.184 V  0.430 V  linear     124 uA
+=========== ====== ========= ======== ======== ========== ===============
+
+The latch nodes part 237 ps after SAE at tt, at 1.01 V, and 413 ps after SAE at ss, at 0.92 V. The input devices then carry 0.77 to 0.84 V of overdrive with 25 mV across them, so they work as switches in their linear region, in series with the sources of the latch nfets. The latch nfets sit 26 to 35 mV below their threshold, in saturation, and the latch pfets conduct. Both nfet groups refer a threshold shift to the input at about its own size, with the referral factors of section 2.2 (1.025 at tt and 1.050 at ss for the input pair, 1.100 at tt and 1.250 at ss for the latch nfets). Each group's share of the offset therefore follows its own threshold spread, which is 3.23 mV a device for the eight latch nfet fingers of 2.64/0.15 um and 1.60 mV for the eight input fingers of 1.975/0.47 um. The latch pfets refer with 0 to 0.075, and the precharge and output devices add less than 1 mV each. The tail is common to both sides, and its sensitivity is zero in the contributions report. Its two fingers work in their linear region and carry the discharge current of section 2.4.
 
 2.4 Regeneration time
 ---------------------
@@ -136,20 +149,7 @@ The proposal was first applied to a scratch copy of commit f82fe0e, where `signo
 
 The screen's Monte Carlo margin is read from 40 samples, whose mean plus 3 sigma spreads by about 0.37 sigma, 2.5 mV for this cell, so a margin of 3 mV does not hold a trial inside the band over 500 samples. The 1.5 sigma band is sized for the 20-sample spread of the sign-off's own estimate and is not a guard against the screen's. A verification of all eight corners took about an hour on 2 workers, so each refused candidate cost about as much as 30 trials of the study (117 s a trial on average). The loop's verification now runs the screen corners first and each corner as a batch of its own, and stops at the first corner that misses a band (tests/test_size_sense.py); the engine fixes each draw by seed, corner and sample, so the figures do not change. The run above used the earlier verification, which ran all eight corners before deciding.
 
-The budget of section 2.2 for the sized cell, from `.venv/bin/python3 doc/sense_amp_first_cut.py` on its schematic, is listed below.
-
-=========== ======= ========== ===== ======= ======= ===== ===== ========
-group       fingers W/L (um)   G     finger  device  k, tt k, ss pair, ss
-=========== ======= ========== ===== ======= ======= ===== ===== ========
-input pair  8       1.975/0.47 1.302 4.53 mV 1.60 mV 1.050 1.050 2.38 mV
-latch nfet  8       2.64/0.15  1.711 9.13 mV 3.23 mV 1.125 1.250 5.70 mV
-latch pfet  7       0.945/0.15 1.000 15.6 mV 5.88 mV 0.025 0.075 0.62 mV
-precharge   1       1.00/0.15  1.000 15.1 mV 15.1 mV 0.025 0.025 0.53 mV
-output nfet 1       2.00/0.15  1.829 11.2 mV 11.2 mV 0.000 0.000 0.00 mV
-output pfet 1       0.42/0.15  1.000 23.3 mV 23.3 mV 0.025 0.025 0.82 mV
-=========== ======= ========== ===== ======= ======= ===== ===== ========
-
-The predicted offset sigma is 5.75 mV at tt and 6.29 mV at ss, against 5.22 and 5.74 mV over 500 engine samples of the schematic (`padra characterise --workers 4`, runs/characterise_schematic.rst). Trial 34 gave 6.34 and 6.81 mV by the same budget, with five latch nfet fingers of 3.18/0.15 um (3.59 mV a device) and input fingers of 1.535/0.42 um (2.07 mV). The sized cell's eight latch fingers of 2.64/0.15 um bring the latch's share down to 3.23 mV a device, and its input pair to 1.60 mV. Both sized cells spend much of the room that the hand-sized cell's twelve wide latch fingers (1.99 mV a device) left under the 30 mV row.
+By the offset budget of section 2.2, trial 34 predicted 6.81 mV at ss against the sized cell's 6.29 mV (run before the script took the engine's ngspice settings, which on the sized cell move only the tt figures), with five latch nfet fingers of 3.18/0.15 um (3.59 mV a device) and input fingers of 1.535/0.42 um (2.07 mV).
 
 3. Layout
 =========
@@ -199,9 +199,28 @@ The sign-off extracts sense_amp with "c" parasitics, set by the variable sense_p
 
 The sense bench (xschem/tb_sense.sch, netlisted to build/benches/sense.spice) instantiates the cell with 5 fF on each output. SAE rises at 2 ns with 20 ps edges and stays high to the end of each 6 ns transient. The post script `python3 -m padra.measure sense` reads the bench's files and prints offset_mv and resolution_ns.
 
-The offset is found by bisection on the differential input BL minus BLB about a common level of VDD minus 25 mV. The search spans -128 to +128 mV in 9 steps, so it ends on an interval of 0.5 mV, whose midpoint is printed. Each step sets both bit-line sources by `alter` and runs a transient, and the decision is OUT against OUTB at the end. The deck never resets, because a reset would restore the parsed values and so drop any threshold shift set by `alter`. The deck writes each step's input and both outputs to sense_offset.txt, and the post script replays the search from that log. It fails on a step whose input is not the midpoint of the interval before it, on a step whose outputs have not both resolved (one above 90 % and the other below 10 % of VDD), on an interval wider than 0.5 mV, and on a boundary at either end of the range.
+The offset is found by bisection on the differential input BL minus BLB about a common level of VDD minus 25 mV. The search spans -1024 to +1024 mV in 12 steps, so it ends on an interval of 0.5 mV, whose midpoint is printed. The range holds the largest planted offset with room to spare. With every BL-side input finger at 0.42 um (tests/faults/shrink_sense_input_min.patch) the highest of the sign-off's 20 samples at the eight corners was 507.25 mV, at sf, 1.98 V, 125 C, from `signoff sim signoff/sram.toml sense -j 4` on a patched copy. Each step sets both bit-line sources by `alter` and runs a transient, and the decision is OUT against OUTB at the end. In the steps at plus and minus 512 mV one input stands up to 231 mV above VDD, which only the gates of the input pair see. The deck never resets, because a reset would restore the parsed values and so drop any threshold shift set by `alter`. The deck writes each step's input and both outputs to sense_offset.txt, and the post script replays the search from that log.
 
-The resolution time is measured twice, with BL at VDD and BLB 50 mV below, and with the inputs exchanged. It runs from SAE at VDD / 2 to the last VDD / 2 crossing of either output. The output that the input should raise must end above 90 % of VDD and the other below 10 %, and must cross VDD / 2 after SAE, or the post script fails and the run prints no figure. The larger of the two times is printed as resolution_ns, and each time is printed beside it as resolution_bl_ns (BL above BLB) and resolution_blb_ns.
+The resolution time is measured twice, with BL at VDD and BLB 50 mV below, and with the inputs exchanged. It runs from SAE at VDD / 2 to the last VDD / 2 crossing of either output. The output that the input should raise must end above 90 % of VDD and the other below 10 %, and must cross VDD / 2 after SAE. The larger of the two times is printed as resolution_ns, and each time is printed beside it as resolution_bl_ns (BL above BLB) and resolution_blb_ns.
+
+The post script tells a circuit that gives no figure from data that cannot be read. The table below lists the cases.
+
+=============================================== ============================================= =========
+case                                            printed                                       exit code
+=============================================== ============================================= =========
+a step whose outputs have not both resolved     no offset_mv, the delay figures               0
+(one above 90 % and the other below 10 % of
+VDD), or a boundary at either end of the range
+a delay run that decides against its 50 mV      offset_mv, no resolution_ns and no time for   0
+input, or whose output never crosses VDD / 2    that polarity
+after SAE
+a missing or empty file, an unparsed line, a    nothing                                       1
+step whose input is not the midpoint of the
+interval before it, an interval wider than
+0.5 mV, or traces without an SAE edge
+=============================================== ============================================= =========
+
+A figure left out is named with its reason on the script's standard error, and its row fails in the sign-off for want of a value, so a planted fault that upsets the amplifier this far is caught and not lost to a crashed run. padra.engine takes the same cases as a failed sample, because its statistics need every figure of every sample.
 
 5. Results
 ==========
@@ -235,7 +254,7 @@ fs, 1.62 V, -40 C   -0.82     3.64
 
 The resolution time rose from trial 34's 0.708 ns to 0.825 ns, as the larger common-mode capacitance of section 2.4 predicts; over the 20 samples its mean is 0.783 ns and its sigma 0.014 ns. The row holds 0.175 ns of room. On the schematic the engine's 500 samples give 0.657 ns (runs/characterise_schematic.rst), so extraction adds about 0.17 ns, which the loop's schematic screen does not see (section 2.5).
 
-The planted fault that shrinks the eight fingers of XINL from 1.975 to 1.780 um is not caught by sa_offset in the same run: mean plus 3 sigma reaches 27.85 mV at sf, 1.98 V, 125 C, inside the 30 mV row. On trial 34 the same patch, 1.535 to 1.380 um, reached 28.33 mV, and on the hand-sized cell, 2.00 to 1.80 um, 47.1 mV. The miss stands in signoff/pending (sram:faults:shrink_sense_input) with its figure, and the cell was not resized for it. The layout measures 10.920 x 16.615 um, 181.44 um2 (figure sense_amp.area_um2), against 9.770 x 16.275 um, 159.01 um2, for trial 34 and 14.36 x 18.085 um, 259.7 um2, for the hand-sized cell. No row of the specification limits it.
+Two planted faults narrow the eight fingers of XINL, and the faults section of the same run simulates sa_offset alone on each. The fault shrink_sense_input (1.975 to 1.780 um, 0.9 of the drawn width) is not caught: mean plus 3 sigma reaches 27.85 mV at sf, 1.98 V, 125 C, inside the 30 mV row. The miss stands in signoff/pending (sram:faults:shrink_sense_input) with its figure, and the cell was not resized for it. The fault shrink_sense_input_min (every finger at 0.42 um) takes the offset to 524.89 mV at the same corner and is caught. Section 5.6 gives the width at which the row starts to catch the fault. The layout measures 10.920 x 16.615 um, 181.44 um2 (figure sense_amp.area_um2), against 9.770 x 16.275 um, 159.01 um2, for trial 34 and 14.36 x 18.085 um, 259.7 um2, for the hand-sized cell. No row of the specification limits it.
 
 5.2 Schematic and extracted offset
 ----------------------------------
@@ -264,6 +283,8 @@ The engine gives the extracted cell a lower sigma than the schematic at every on
 ------------------------------------
 
 With 500 samples at each corner on the extracted sized cell (`padra characterise --extracted --workers 4 --signoff-values ...`, runs/characterise_extracted.rst), the offset's mean minus and plus 3 sigma is -13.84 to 12.93 mV at its worst corner (sf, 1.98 V, 125 C), and the resolution's mean plus 3 sigma is 0.821 ns at ss, 1.62 V, 125 C. The sign-off's worst corner for the offset is sf, 1.62 V, 125 C, where the engine gives -13.07 to 13.01 mV; the two corners' margins differ by 0.05 mV in the sign-off, which cannot rank them, and by 0.77 mV in the engine, about 1.7 standard errors of a 500-sample bound (0.46 mV). The engine's offset sigma is 3.83 to 4.46 mV over the eight corners, against 3.64 to 3.95 mV in the sign-off's 20 samples. The engine's mean offset is -0.03 to -0.45 mV and the sign-off's -0.82 to -1.10 mV; the sign-off draws the same 20 samples at every corner, so its means move together, and each lies 0.5 to 1.0 standard errors of a 20-sample mean from the engine's. Every sign-off bound lies within 0.96 spreads of the engine's (the report's own test of agreement), and each of its upper bounds on the narrow side. On trial 34, drawn before the proposal, the engine gave -15.63 to 14.15 mV at sf, 1.62 V, 125 C and 0.706 ns. The wall time that the report gives (2800 s for the amplifier) was taken while three other runs shared the machine's eight cores; its CPU time, 10774 s, is the figure to compare.
+
+Two 500-sample runs of the schematic differ by up to 12 % in offset sigma: `padra characterise --workers 4` (runs/characterise_schematic.rst) gives 5.220 mV at tt, 1.8 V, 27 C and 5.099 mV at sf, 1.62 V, -40 C, and the verification of `padra size signoff/sram.limits.toml --cell sense_amp` (runs/size_sense_amp.rst) 5.835 and 4.614 mV. They differ only in their seed. padra.engine fixes each draw by the run's seed, the corner's name and the sample's index, and the command draws with seed 10001 while the loop's verification draws with 10002, so that it does not reuse the samples of the loop's own 40-sample screens, which draw with 10001. The netlist, its 56 fingers with one draw each, the bench, the corners and the mismatch law are the same in both. The engine run again at tt, 1.8 V, 27 C through the characterisation's code on the drawn schematic gave exactly 5.220 mV with seed 10001 and exactly 5.835 mV with seed 10002, and its first 20 samples with seed 10002 through the verification's code were the same offsets. The sigma of a 500-sample estimate spreads by 3.2 %, so two runs differ by 4.5 % at one standard deviation. Over the eight corners the ratio of the two runs has no mean shift (+1.5 % with a standard error of 1.6 %), four corners up and four down, and the largest, 2.5 standard deviations at tt, is reached by the largest of eight corners about one time in ten. The spread over the corners is wider than chance usually gives (chi-square 21.1 on 8 degrees of freedom). The linear offset of the contributions at ss, 1.62 V, 125 C (runs/contributions_schematic.rst), applied to the same draws without the simulator, gives the same ratio at every corner (correlation 0.99), so the spread belongs to the two draw sets and not to the bench or the netlist. No deck was changed. A difference in offset sigma between corners of less than about 10 % is not resolved by one 500-sample run.
 
 5.4 Second methods
 ------------------
@@ -300,6 +321,28 @@ sa_resolution 1 ns         0.83 ns            ss, 1.62 V, 125 C 0.825 ns        
 ============= ============ ================== ================= ================== =================
 
 The datasheet's worst corner is that of its lower bound, -12.52 mV, which sf, 1.62 V, 125 C and sf, 1.98 V, 125 C share to the printed 0.01 mV; its widest upper bound is 10.45 mV at ss, 1.62 V, 125 C. The datasheet's extracted offset sigma is 3.44 to 3.82 mV at the eight corners, against 3.64 to 3.95 mV in the sign-off, and its schematic sigma is 5.18 to 6.29 mV. Each is a 20-sample estimate, whose sigma spreads by about 16 %, so the two extracted ranges agree within one spread. Both give the extracted cell the lower sigma, as the 300-sample runs of section 5.2 do. On trial 34 of the loop, drawn before the proposal, the datasheet gave -14.00 to 15.10 mV extracted and 0.71 ns. On the hand-sized cell it gave -8.72 to 7.17 mV extracted, with a sigma of 2.4 to 2.7 mV against the sign-off's 3.4 to 4.0 mV; a probe then (not committed) ran the same templates through plain ngspice at tt with 80 samples (seeds 10001 to 10080) and gave 3.27 mV extracted and 4.42 mV on the schematic, against the engine's 3.91 and 4.52 mV. The probe was not repeated on either sized cell. At tt, 1.8 V, 27 C without mismatch, the offset equals that of `signoff sim signoff/sram.toml sense --corner tt_1v80_27 --samples 0` on both netlists (0.25 mV on the schematic, -0.25 mV extracted), inside the 2 mV that make datasheet requires.
+
+5.6 Detection of input-width faults
+-----------------------------------
+
+A planted fault narrows the eight input fingers on BL (XINL1 to XINL8) and must fail sa_offset. The table below gives the row's worst figure against their width, from the drawn 1.975 um to 0.42 um, the narrowest nfet_01v8 with a model. Each line is a copy of the project with every XINL finger at that width, built by `make all` and run by `signoff sim signoff/sram.toml sense --corner sf_1v98_125,sf_1v62_125 --samples 20` on the extracted cell, with the sign-off's own seeds, from `python3 tests/faults/detection_sweep.py --jobs 2` (runs/detection_sweep.rst). The two corners are the row's worst for the drawn cell (sf, 1.62 V, 125 C) and for every narrowed copy (sf, 1.98 V, 125 C). The figure is mean minus or plus 3 sigma, whichever lies further from zero, and the mean and sigma are those of its corner.
+
+=========== ========= ============ ========= ========== ====== =================
+width (um)  of drawn  figure (mV)  mean (mV) sigma (mV) row    worst corner
+=========== ========= ============ ========= ========== ====== =================
+1.975       1.000     -12.87       -1.03     3.95       met    sf, 1.62 V, 125 C
+1.780       0.901     27.85        15.20     4.22       met    sf, 1.98 V, 125 C
+1.680       0.851     36.75        25.00     3.92       missed sf, 1.98 V, 125 C
+1.580       0.800     47.65        34.42     4.41       missed sf, 1.98 V, 125 C
+1.380       0.699     73.13        60.95     4.06       missed sf, 1.98 V, 125 C
+1.085       0.549     140.36       116.78    7.86       missed sf, 1.98 V, 125 C
+0.790       0.400     225.77       206.00    6.59       missed sf, 1.98 V, 125 C
+0.420       0.213     524.89       490.98    11.31      missed sf, 1.98 V, 125 C
+=========== ========= ============ ========= ========== ====== =================
+
+The row catches a width error of the BL-side input fingers of about 11 % or more. Narrowing the fingers moves the mean by about 16 mV for each tenth of their width near the drawn size, while the sigma stays near 4 mV, so the figure crosses 30 mV near 1.756 um, 0.89 of the drawn width, interpolated between 1.78 and 1.68 um. The planted 0.9 patch (1.780 um) lies just inside the row and is not caught, which signoff/pending lists. The narrowest-width fault shrink_sense_input_min (0.42 um) takes the offset to 524.89 mV and is caught. Every width in the table stays inside the bench's search range of plus and minus 1024 mV (section 4). With the fingers at 0.42 um the delay run with BL above BLB decides wrongly and prints no time for that polarity, so sa_resolution also fails for want of a value in a full run of the row.
+
+The faults section was tried on a copy of the project with the third fault in signoff/sram.toml, by `signoff run signoff/sram.toml --only faults` on four cores (1106 s). It ran the whole specification once on the unpatched copy and then, for each fault, the patch, `make all` and the fault's row alone. Every sample of shrink_sense_input_min printed offset_mv and resolution_blb_ns, and the post script named the missing resolution_bl_ns and resolution_ns on its standard error. Only sa_offset was judged, and it failed at 524.89 mV where the unpatched run passed it, so the fault counted as caught. A run without a resolution time is not a crash to the faults section, and no figure of another row is asked for. The two other faults were not caught, as signoff/pending lists.
 
 6. Sense-enable timing
 ======================

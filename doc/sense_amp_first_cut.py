@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from padra import kit, measure
+from padra import engine, kit, measure
 
 CELL    = ROOT / "build" / "netlist" / "sense_amp.spice"
 BENCH   = ROOT / "build" / "benches" / "sense.spice"
@@ -69,6 +69,7 @@ def offset_with(corner, members, folder):
                       f".temp {temp}", CELL.read_text(), body])
     folder.mkdir(parents=True)
     (folder / "deck.spice").write_text(deck)
+    (folder / ".spiceinit").write_text(engine.SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         sys.exit(f"{folder}/deck.spice: ngspice failed")

@@ -123,22 +123,22 @@ The figures are those of the sized cell. The planted fault that shrinks XPD1 fro
 
 1. With XPD1 at 0.42 um the read SNM stays at 144.1 mV at sf, 1.98 V, 125 C (`signoff sim signoff/sram.toml bitcell --corner sf_1v98_125 --samples 20` on a patched copy), above the 60 mV row. The sized cell's 0.175 um pass gates keep the cell ratio high enough.
 2. A narrower pull-down has no model. A one-device deck with an nfet_01v8 of 0.36/0.15 um, loading the section tt or sf of libs.tech/combined/sky130.lib.spice and run with `ngspice -b`, stops at both with "could not find a valid modelname", and a run that crashes catches nothing.
-3. The bit-line bench with the patched extracted cell, at ss, 1.62 V, 125 C, beside the unpatched one, is given in the table below (`signoff sim signoff/sram.toml bitline --corner ss_1v62_125`, 20 samples, on a patched and an unpatched copy). These runs were made before the sense amplifier's sizing loop, with the hand-sized amplifier as the column's load and the WL-to-SAE delay at 40 ps, and were not repeated with the sized amplifier or the present 60 ps delay (doc/sense_amp.rst, section 6), both of which raise the swing. The bench ends 0.3 ns after SAE, before the amplifier resolves at this corner, so the read's outcome and Q were taken from copies of each sample's run deck with the stop time 2.3 ns after SAE and OUT, OUTB, Q and QB of cell 0 written out. Each copy gave the sign-off's swing to 0.001 mV.
+3. The bit-line bench with the patched extracted cell, at ss, 1.62 V, 125 C, beside the unpatched one, is given in the table below, with the sized sense amplifier as the column's load and the WL-to-SAE delay of 60 ps ("sense_amp: sense amplifier datasheet", section 6). Each column comes from a copy of the project, patched with `patch -p1 < tests/faults/shrink_pulldown.patch` or not, built with `make all` and run with `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20` and, for the swing without mismatch, `--samples 0`, each with its own --out folder. The bench ends 0.3 ns after SAE, before the amplifier resolves at this corner, so the read's outcome and Q are taken from copies of each run's deck with the stop time 2.3 ns after SAE and OUT, OUTB, Q and QB of cell 0 written out, by `.venv/bin/python3 doc/bitline_outcome.py OUT_SAMPLES OUT_NOMINAL` on the two --out folders. The script stops unless each copy gives the sign-off's swing back to 0.001 mV and the 20 swings give the sign-off's mean minus 3 sigma.
 
 ==================================== ================ ================
 figure                               unpatched        patched
 ==================================== ================ ================
-swing at SAE, mean                   54.1 mV          47.1 mV
-swing at SAE, sigma                  5.2 mV           4.0 mV
-swing at SAE, mean - 3 sigma         38.6 mV          35.0 mV
-swing at SAE, least sample           43.4 mV          40.8 mV
-swing at SAE, no mismatch            54.3 mV          47.8 mV
+swing at SAE, mean                   88.2 mV          75.7 mV
+swing at SAE, sigma                  7.99 mV          6.02 mV
+swing at SAE, mean - 3 sigma         64.2 mV          57.6 mV
+swing at SAE, least sample           71.4 mV          65.8 mV
+swing at SAE, no mismatch            88.6 mV          76.7 mV
 reads right (OUTB high, OUT low)     20 of 20         20 of 20
-highest V(Q) of cell 0               191.4 mV         269.0 mV
-V(Q) of cell 0, 2.3 ns after SAE     9.3 mV at most   9.3 mV at most
+highest V(Q) of cell 0               195.1 mV         275.9 mV
+V(Q) of cell 0, 2.3 ns after SAE     2.1 mV at most   7.7 mV at most
 ==================================== ================ ================
 
-The weaker pull-down lets Q rise further while the word line is high and costs 7 mV of swing, but every read comes out right, the stretch row bitline_swing (30 mV) is still met, and Q stays far below vdd/2. The best figure of the three attempts is therefore the read SNM of 144.1 mV against the 60 mV row.
+The weaker pull-down lets Q rise further while the word line is high and costs 12.6 mV of the mean swing, but every read comes out right, the stretch row bitline_swing (30 mV) is still met, and Q stays far below vdd/2. The best figure of the three attempts is therefore the read SNM of 144.1 mV against the 60 mV row.
 
 5.2 Characterisation with the engine
 ------------------------------------
@@ -208,3 +208,22 @@ ss_1v62_125     30 mV    64.2 mV         7.99 mV     met
 =============== ======== =============== =========== ======
 
 tests/test_bitline.py compares the bench's swing once at tt, 1.8 V, 27 C on the schematic cells with two estimates (`.venv/bin/python3 -m pytest -s tests/test_bitline.py`). The first is I t / C, from the read current of one cell with both bit lines held at vdd (121.3 uA) and the column's capacitance, measured by drawing a constant 100 uA from BL over the same fall (17.71 fF). It gives 410.8 mV against the bench's 338.0 mV, 22 % high. The gap comes from the two edges: the pass gate is still turning on during the WL edge, and the SAE edge kicks both bit lines before the sample. The second estimate takes the charge that one cell draws from its held bit lines, BL less BLB, under the bench's own word line and up to SAE at half swing (6.709 fC), over the same capacitance, which leaves out only the SAE kick and the fall of the bit line. It gives 378.8 mV, 12 % high. The test holds both estimates to 25 %, which catches a factor of 2, and I t / C also to 15 %, which it misses; that case stays in the test as a listed miss (expected failure). The same test holds the bench's read current (read_ua, 121.27 uA) to the operating point's (121.25 uA) within 2 %.
+
+5.6 Detection of pull-down width faults
+---------------------------------------
+
+The planted fault shrink_pulldown narrows the pull-down XPD1 and should fail read_snm. The table below gives the row's worst figure against XPD1's width, from the drawn 0.63 um to 0.42 um, the narrowest nfet_01v8 with a model. Each line is a copy of the project with XPD1 at that width, built by `make all` and run by `signoff sim signoff/sram.toml bitcell --corner sf_1v98_125,sf_1v62_125 --samples 20` on the extracted cell, with the sign-off's own seeds, from `python3 tests/faults/detection_sweep.py --jobs 2` (runs/detection_sweep.rst). The two corners are the row's worst for the drawn cell (sf, 1.62 V, 125 C) and for the patched one (sf, 1.98 V, 125 C). The figure is mean minus 3 sigma, and the mean and sigma are those of its corner.
+
+=========== ========= ============ ========= ========== ====== =================
+width (um)  of drawn  figure (mV)  mean (mV) sigma (mV) row    worst corner
+=========== ========= ============ ========= ========== ====== =================
+0.630       1.000     200.89       264.91    21.34      met    sf, 1.62 V, 125 C
+0.590       0.937     216.11       262.33    15.41      met    sf, 1.62 V, 125 C
+0.550       0.873     201.19       263.87    20.89      met    sf, 1.98 V, 125 C
+0.510       0.810     120.19       224.31    34.71      met    sf, 1.98 V, 125 C
+0.470       0.746     103.36       229.64    42.09      met    sf, 1.98 V, 125 C
+0.420       0.667     144.11       222.36    26.08      met    sf, 1.98 V, 125 C
+=========== ========= ============ ========= ========== ====== =================
+
+No legal width of XPD1 brings read_snm near its 60 mV row, so the row catches no width error of the pull-down alone. The lowest figure is 103.36 mV at 0.47 um. The mean falls by about 40 mV from 0.55 to 0.51 um and then stays near 225 mV down to 0.42 um, while the 20-sample sigma moves between 26 and 42 mV, so the figure is not monotonic in the width. The three narrowest widths share one bin of the kit's nfet_01v8 model (0.42 to 0.52 um at L = 0.15 um), and the cause of the sigma's spread within it was not run down. The read disturbance that section 2.1 describes is set by the cell ratio, and the sized cell's 0.175 um pass gates hold that ratio above 1 even at 0.42 um.
+

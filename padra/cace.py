@@ -61,7 +61,8 @@ def write_result(bench, folder, output):
     values = []
     for figure in COLUMNS[bench]:
         if figure not in figures or not math.isfinite(figures[figure]):
-            raise CaceError(f"bench {bench}: figure {figure} missing")
+            reason = getattr(figures, "missing", {}).get(figure)
+            raise CaceError(f"bench {bench}: figure {figure} missing" + (f" ({reason})" if reason else ""))
         values.append(f"{to_si(figure, figures[figure]):.9e}")
     Path(output).write_text(" ".join(values) + "\n")
 

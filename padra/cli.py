@@ -381,23 +381,35 @@ def size(arguments, command):
     path = Path(arguments.output or "proposals/first_cut.toml")
     path.parent.mkdir(parents=True, exist_ok=True)
     write_proposal(proposal, path)
-    header = ["row", "worst corner", "mean", "sigma", "predicted bound"]
-    lines = [[row.name, row.corner, f"{row.mean:g}", f"{row.sigma:g}",
-              f"{row.predicted:g}" if row.predicted is not None else f"{row.low:g} to {row.high:g}"]
-             for row in proposal.rows]
-    print("\n".join(chz.rst_table(header, lines)))
+    if proposal.rows:
+        header = ["row", "worst corner", "mean", "sigma", "predicted bound"]
+        lines = [[row.name, row.corner, f"{row.mean:g}", f"{row.sigma:g}",
+                  f"{row.predicted:g}" if row.predicted is not None else f"{row.low:g} to {row.high:g}"]
+                 for row in proposal.rows]
+        print("\n".join(chz.rst_table(header, lines)))
     for device in proposal.devices:
         print(f"{device.cell:10} {device.name:6} {device.width:6.3f} / {device.length:5.3f} um x {device.fingers}")
+
+    # A miss still writes the other cell's sizes, but is no full success
+    for miss in proposal.misses:
+        print(f"padra: {first_cut.miss_text(miss)}", file=sys.stderr)
+    if proposal.misses:
+        missed = " and ".join(miss.cell for miss in proposal.misses)
+        print(f"padra: proposal written to {path} without sizes of {missed}", file=sys.stderr)
+        return 1
     print(f"padra: proposal written to {path}")
     return 0
 
 
 def apply(arguments, command):
-    changed = schematic.apply(read_proposal(arguments.proposal), Path.cwd())
+    proposal = read_proposal(arguments.proposal)
+    changed = schematic.apply(proposal, Path.cwd())
     for path in changed:
         print(f"padra: wrote {path}")
     if not changed:
         print("padra: the schematics already hold these sizes, no file changed")
+    for miss in proposal.misses:
+        print(f"padra: {miss.cell} not applied, it keeps its drawn sizes because the proposal misses {miss.name}")
     return 0
 
 # -----------------------------------------------------------------------------

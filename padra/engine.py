@@ -349,6 +349,17 @@ def check_repeat(job, first, again):
                               f"when run again after the others, so the bench leaves state behind (log {job.log})")
 
 
+def whole_figures(figures):
+    """figures, or NoValue for the first figure that the run gave no value for.
+
+    The sign-off's post script leaves such a figure out and its row fails; the
+    engine's statistics need every figure of every sample, so the sample fails.
+    """
+    for name, reason in getattr(figures, "missing", {}).items():
+        raise measure.NoValue(f"no {name}: {reason}")
+    return figures
+
+
 def sample_figures(job, sample, nominal, device_sigmas, keep, folder_name=None):
     """Figures of one finished sample, after its draws are read back from the devices."""
     folder = job.folder / (folder_name or sample_folder(sample))
@@ -360,7 +371,7 @@ def sample_figures(job, sample, nominal, device_sigmas, keep, folder_name=None):
         raise EngineError(f"{job.deck}: sample {sample}: {job.devices[index].path} read back delvto "
                           f"{applied[index]:.6g} V, not nominal plus draw {expected[index]:.6g} V (log {job.log})")
     try:
-        figures = (job.measure or BENCH_MEASURES[job.bench.name])(folder)
+        figures = whole_figures((job.measure or BENCH_MEASURES[job.bench.name])(folder))
     except measure.MeasureError as error:
         raise EngineError(f"{job.deck}: sample {sample}: {error} (log {job.log})")
     if not keep:
@@ -548,6 +559,6 @@ def run_kit_sample(bench, netlist, corner, seed, folder, library_section=False, 
     job.deck.write_text(kit_sample_deck(bench, netlist, corner, seed, library_section))
     cpu = run_ngspice(job, TIMEOUT_BASE + TIMEOUT_PER_SAMPLE, 0.05, ngspice)
     try:
-        return BENCH_MEASURES[bench.name](folder), cpu
+        return whole_figures(BENCH_MEASURES[bench.name](folder)), cpu
     except measure.MeasureError as error:
         raise EngineError(f"{job.deck}: {error} (log {job.log})")

@@ -16,6 +16,18 @@ class MeasureError(Exception):
     pass
 
 
+class NoValue(MeasureError):
+    """The bench's data are whole, but the circuit gave no figure (a wrong or no decision)."""
+
+
+class Figures(dict):
+    """Figures of one run, with the reason for each figure that has no value in missing."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.missing = {}
+
+
 # -----------------------------------------------------------------------------
 # Data files
 # -----------------------------------------------------------------------------
@@ -283,7 +295,7 @@ def bisect_offset(low, high, supply, steps, resolution=OFFSET_RESOLUTION):
         if abs(value - middle) > tolerance:
             raise MeasureError(f"offset step {index}: input {value} is not the midpoint {middle}")
         if max(out, outb) < RESOLVED_FRACTION * supply or min(out, outb) > (1 - RESOLVED_FRACTION) * supply:
-            raise MeasureError(f"offset step {index}: outputs {out} and {outb} are not resolved")
+            raise NoValue(f"offset step {index}: outputs {out} and {outb} are not resolved")
         if out > outb:
             upper = middle
         else:
@@ -292,7 +304,7 @@ def bisect_offset(low, high, supply, steps, resolution=OFFSET_RESOLUTION):
         raise MeasureError(f"offset search ends {1000 * (upper - lower):.3f} mV wide, "
                            f"more than {1000 * resolution:.3f} mV")
     if lower == low or upper == high:
-        raise MeasureError("offset lies outside the search range")
+        raise NoValue(f"offset lies outside the search range {1000 * low:g} to {1000 * high:g} mV")
     return (lower + upper) / 2
 
 
@@ -315,7 +327,8 @@ def resolution_time(time, enable, out, outb, supply, expected):
 
     expected names the output that the input should raise ("out" or "outb").
     A decision that ends otherwise, or an output that never crosses after SAE,
-    leaves no time and raises.
+    leaves no time and raises NoValue; traces that cannot be read raise
+    MeasureError.
     """
     time, enable, out, outb, supply = (np.asarray(trace, dtype=float)
                                        for trace in (time, enable, out, outb, supply))
@@ -333,9 +346,9 @@ def resolution_time(time, enable, out, outb, supply, expected):
     start = rising[0]
     high, low = (out, outb) if expected == "out" else (outb, out)
     if high[-1] < RESOLVED_FRACTION * vdd or low[-1] > (1 - RESOLVED_FRACTION) * vdd:
-        raise MeasureError(f"delay: {expected} is not high with the other output low at the end")
+        raise NoValue(f"delay: {expected} is not high with the other output low at the end")
     if not any(moment > start for moment, _ in level_crossings(time, high, half)):
-        raise MeasureError(f"delay: {expected} does not cross vdd/2 after SAE")
+        raise NoValue(f"delay: {expected} does not cross vdd/2 after SAE")
     last = max(moment for trace in (out, outb) for moment, _ in level_crossings(time, trace, half))
     return last - start
 
@@ -348,17 +361,29 @@ def sense(folder):
     """Figures of the sense bench from the files in folder.
 
     resolution_ns is the slower of the two polarities, resolution_bl_ns
-    (BL above BLB) and resolution_blb_ns, which are printed beside it.
+    (BL above BLB) and resolution_blb_ns, which are printed beside it. A
+    figure that the amplifier gives no value for (NoValue) is left out and
+    its reason kept in the result's missing; a missing or garbled file raises.
     """
     folder = Path(folder)
+    figures = Figures()
     low, high, supply, steps = read_offset_log(folder / "sense_offset.txt")
-    figures = {"offset_mv": 1000 * bisect_offset(low, high, supply, steps)}
+    try:
+        figures["offset_mv"] = 1000 * bisect_offset(low, high, supply, steps)
+    except NoValue as error:
+        figures.missing["offset_mv"] = str(error)
     delays = {}
     for name, expected in (("bl", "out"), ("blb", "outb")):
         data = read_columns(folder / f"sense_delay_{name}.txt", 4)
-        delays[f"resolution_{name}_ns"] = 1e9 * resolution_time(data[:, 0], data[:, 1], data[:, 2], data[:, 3],
-                                                                data[:, 4], expected)
-    figures["resolution_ns"] = max(delays.values())
+        try:
+            delays[f"resolution_{name}_ns"] = 1e9 * resolution_time(data[:, 0], data[:, 1], data[:, 2], data[:, 3],
+                                                                    data[:, 4], expected)
+        except NoValue as error:
+            figures.missing[f"resolution_{name}_ns"] = str(error)
+    if len(delays) == 2:
+        figures["resolution_ns"] = max(delays.values())
+    else:
+        figures.missing["resolution_ns"] = "a polarity has no resolution time"
     figures.update(delays)
     return figures
 
@@ -543,6 +568,8 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    for name, reason in getattr(figures, "missing", {}).items():
+        print(f"padra.measure: no {name}: {reason}", file=sys.stderr)
     return 0
 
 

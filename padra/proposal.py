@@ -3,7 +3,7 @@
 # =============================================================================
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from padra import kit, spec
@@ -40,24 +40,49 @@ class RowPrediction:
 
 
 @dataclass(frozen=True)
+class Miss:
+    """A row that a cell's search could not meet, the figures of its closest sizes and the bound."""
+    cell: str
+    name: str
+    figure: str
+    unit: str
+    mean: float
+    sigma: float
+    predicted: float | None
+    low: float | None
+    high: float | None
+    minimum: float | None
+    maximum: float | None
+    shortfall: float
+    corner: str
+    sizes: str
+    bound: str
+    equation: str
+
+
+@dataclass(frozen=True)
 class Proposal:
     command: str
     method: str
     devices: list
     rows: list
+    misses: list = field(default_factory=list)
 
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
 # Shared by the reader and the writer, so a written file always reads back.
 # A one-sided row has its bound in predicted; a two-sided row has low and
-# high instead.
+# high instead. A missed cell has no devices, so that applying the proposal
+# leaves it as drawn.
 
-TOP_KEYS      = {"proposal", "device", "row"}
+TOP_KEYS      = {"proposal", "miss", "device", "row"}
 PROPOSAL_KEYS = ("command", "method")
 DEVICE_KEYS   = ("cell", "name", "type", "width", "length", "fingers", "equation", "corner")
 ROW_KEYS      = ("name", "figure", "unit", "mean", "sigma", "predicted", "low", "high", "corner", "equation")
-OPTIONAL      = {"predicted", "low", "high"}
+MISS_KEYS     = ("cell", "name", "figure", "unit", "mean", "sigma", "predicted", "low", "high", "min", "max",
+                 "shortfall", "corner", "sizes", "bound", "equation")
+OPTIONAL      = {"predicted", "low", "high", "min", "max"}
 
 
 def as_text(value, key):
@@ -108,6 +133,24 @@ def check_row(row):
         raise ValueError(f"low {row.low} above high {row.high}")
 
 
+def check_miss(miss):
+    check_row(miss)
+    for key in ("cell", "sizes", "bound"):
+        as_text(getattr(miss, key), key)
+    limits = [key for key, value in (("min", miss.minimum), ("max", miss.maximum)) if value is not None]
+    if not limits:
+        raise ValueError("gives no limit; a miss gives min, max or both")
+    for key, value in (("min", miss.minimum), ("max", miss.maximum)):
+        if value is not None:
+            as_number(value, key)
+    if (len(limits) == 2) != (miss.predicted is None):
+        raise ValueError("a two-sided limit goes with low and high, a one-sided one with predicted")
+    if len(limits) == 2 and miss.minimum > miss.maximum:
+        raise ValueError(f"min {miss.minimum} above max {miss.maximum}")
+    if as_number(miss.shortfall, "shortfall") <= 0:
+        raise ValueError(f"shortfall {miss.shortfall} is not positive, so the row was met")
+
+
 def check_proposal(proposal, path):
     """Raise ProposalError, naming path, unless proposal can be written and read back."""
     try:
@@ -115,9 +158,10 @@ def check_proposal(proposal, path):
         as_text(proposal.method, "method")
     except ValueError as error:
         raise ProposalError(f"{path}: [proposal] unreadable ({error})")
-    if not proposal.devices:
+    if not proposal.devices and not proposal.misses:
         raise ProposalError(f"{path}: no [[device]] entries")
     for kind, entries, check_entry, key, words in (
+            ("miss", proposal.misses, check_miss, lambda entry: (entry.name, entry.cell), "of"),
             ("device", proposal.devices, check_device, lambda entry: (entry.name, entry.cell), "of"),
             ("row", proposal.rows, check_row, lambda entry: (entry.name, entry.corner), "at")):
         seen = set()
@@ -130,6 +174,12 @@ def check_proposal(proposal, path):
             if (name, place) in seen:
                 raise ProposalError(f"{path}: {kind} {name} {words} {place} given twice")
             seen.add((name, place))
+
+    # a missed cell proposes no device
+    sized = {device.cell for device in proposal.devices}
+    for miss in proposal.misses:
+        if miss.cell in sized:
+            raise ProposalError(f"{path}: {miss.cell} has [[device]] entries and a [[miss]] of {miss.name}")
 
 # -----------------------------------------------------------------------------
 # Reading
@@ -175,6 +225,15 @@ def read_proposal(path):
         raise ProposalError(f"{path}: no [proposal] table")
     command, method = fields(header, PROPOSAL_KEYS, "[proposal]", path)
 
+    misses = []
+    for number, entry in enumerate(entries(data, "miss", path), 1):
+        values = fields(entry, MISS_KEYS, f"miss {number}", path)
+        cell, name, figure, unit = values[:4]
+        mean, sigma, predicted, low, high, minimum, maximum, shortfall = map(widened, values[4:12])
+        corner, sizes, bound, equation = values[12:]
+        misses.append(Miss(cell, name, figure, unit, mean, sigma, predicted, low, high, minimum, maximum,
+                           shortfall, corner, sizes, bound, equation))
+
     devices = []
     for number, entry in enumerate(entries(data, "device", path), 1):
         cell, name, kind, width, length, fingers, equation, corner = fields(
@@ -188,7 +247,7 @@ def read_proposal(path):
         mean, sigma, predicted, low, high = map(widened, (mean, sigma, predicted, low, high))
         rows.append(RowPrediction(name, figure, unit, mean, sigma, predicted, corner, equation, low, high))
 
-    proposal = Proposal(command, method, devices, rows)
+    proposal = Proposal(command, method, devices, rows, misses)
     check_proposal(proposal, path)
     return proposal
 
@@ -228,6 +287,28 @@ def write_proposal(proposal, path):
     lines = [RULE, f"# {path.name} : proposed device sizes and predicted rows", RULE, ""]
     lines += table("[proposal]", [("command", quoted(proposal.command), None),
                                   ("method", quoted(proposal.method), None)])
+    for miss in proposal.misses:
+        places = 3 if miss.unit == "ns" else 2
+        if miss.predicted is not None:
+            bounds = [("predicted", decimal(miss.predicted, places), None)]
+        else:
+            bounds = [("low", decimal(miss.low, places), None), ("high", decimal(miss.high, places), None)]
+        limits = [(key, decimal(value, 1), "limit of the row")
+                  for key, value in (("min", miss.minimum), ("max", miss.maximum)) if value is not None]
+        lines += [""] + table("[[miss]]", [
+            ("cell",      quoted(miss.cell),                 None),
+            ("name",      quoted(miss.name),                 None),
+            ("figure",    quoted(miss.figure),               None),
+            ("unit",      quoted(miss.unit),                 None),
+            ("mean",      decimal(miss.mean, places),        None),
+            ("sigma",     decimal(miss.sigma, places),       None),
+            *bounds,
+            *limits,
+            ("shortfall", decimal(miss.shortfall, places),   "past the limit with the guard band"),
+            ("corner",    quoted(miss.corner),               None),
+            ("sizes",     quoted(miss.sizes),                None),
+            ("bound",     quoted(miss.bound),                None),
+            ("equation",  quoted(miss.equation),             None)])
     for device in proposal.devices:
         lines += [""] + table("[[device]]", [
             ("cell",     quoted(device.cell),             None),

@@ -15,6 +15,16 @@ class RatioError(Exception):
     pass
 
 
+class RowMiss(RatioError):
+    """A row that a search cannot meet within its bound, with the figures of the closest sizes."""
+
+    def __init__(self, row, summaries, sizes, bound):
+        margin, self.corner = guarded_margin(row, summaries)
+        self.row, self.summary, self.sizes, self.bound = row, summaries[self.corner], sizes, bound
+        self.shortfall = -margin
+        super().__init__(f"{row.name} not met with {sizes}, stopped at the bound of {bound}")
+
+
 # Proposals clear each binding row by this many sigmas of the figure
 GUARD_SIGMAS = 1.5
 
@@ -168,15 +178,21 @@ def with_mismatch(figure, sigmas):
     return Summary(0, nominal, math.sqrt(variance))
 
 
-def bitcell_figures(models, sizes, vdd, laws):
-    """Predicted hold SNM, read SNM and write margin in mV, each with its sigma."""
+CELL_FIGURES = ("hold_snm_mv", "read_snm_mv", "write_margin_mv")
+
+
+def bitcell_figures(models, sizes, vdd, laws, names=CELL_FIGURES):
+    """Predicted figures of names (hold SNM, read SNM, write margin) in mV, each with its sigma."""
     sigmas = device_sigmas(sizes, laws)
     figures = {}
     for name, read in (("hold_snm_mv", False), ("read_snm_mv", True)):
         # The two eyes are mirror images, so the eye of the Q-low state stands for both
-        figures[name] = with_mismatch(lambda shifts: 1000 * lobes(models, sizes, vdd, read, shifts)[0], sigmas)
-    figures["write_margin_mv"] = with_mismatch(lambda shifts: 1000 * write_trip(models, sizes, vdd, shifts),
-                                               sigmas)
+        if name in names:
+            figures[name] = with_mismatch(lambda shifts: 1000 * lobes(models, sizes, vdd, read, shifts)[0],
+                                          sigmas)
+    if "write_margin_mv" in names:
+        figures["write_margin_mv"] = with_mismatch(lambda shifts: 1000 * write_trip(models, sizes, vdd, shifts),
+                                                   sigmas)
     return figures
 
 # -----------------------------------------------------------------------------
@@ -198,13 +214,15 @@ def guarded_margin(row, summaries):
     return margin - GUARD_SIGMAS * summaries[corner].sigma, corner
 
 
-def least_passing(values, build, passes, failure):
+def least_passing(values, build, passes, missed):
     """The candidate built from the least of the sorted values that passes, by bisection.
 
     The figure grows with the value, so the passing values form one upper run.
+    When even the last candidate fails, the error that missed makes of it is raised.
     """
-    if not passes(build(values[-1])):
-        raise RatioError(failure)
+    last = build(values[-1])
+    if not passes(last):
+        raise missed(last)
     low, high = -1, len(values) - 1
     while high - low > 1:
         middle = (low + high) // 2
@@ -215,9 +233,14 @@ def least_passing(values, build, passes, failure):
     return build(values[high])
 
 
-def predict_cell(models_by_corner, corners, sizes, laws):
-    return {corner.name: bitcell_figures(models_by_corner[corner.name], sizes, corner.vdd, laws)
+def predict_cell(models_by_corner, corners, sizes, laws, names=CELL_FIGURES):
+    return {corner.name: bitcell_figures(models_by_corner[corner.name], sizes, corner.vdd, laws, names)
             for corner in corners}
+
+
+def cell_text(sizes):
+    return ", ".join(f"{label} {size.width:.3f}/{size.length:.3f} um" for label, size in (
+        ("pull-downs", sizes.pull_down), ("pass gates", sizes.pass_gate), ("pull-ups", sizes.pull_up)))
 
 
 def first_cut_cell(rows, corners, models_by_corner, laws, start=None):
@@ -235,21 +258,30 @@ def first_cut_cell(rows, corners, models_by_corner, laws, start=None):
             raise RatioError(f"no {needed} row in the specification")
     read, write = by_name["read_snm"], by_name["write_margin"]
     used = [corner for corner in corners if corner.name in set(read.corners) | set(write.corners)]
+    found = {}
 
-    def margin(row, candidate):
-        predictions = predict_cell(models_by_corner, [c for c in used if c.name in row.corners], candidate, laws)
-        return guarded_margin(row, row_summaries([row], predictions)[row.name])[0]
+    # each row's own figure, once for each candidate
+    def summaries(row, candidate):
+        if (row.name, candidate) not in found:
+            predictions = predict_cell(models_by_corner, [c for c in used if c.name in row.corners], candidate,
+                                       laws, (row.figure,))
+            found[row.name, candidate] = row_summaries([row], predictions)[row.name]
+        return found[row.name, candidate]
+
+    def passes(row):
+        return lambda candidate: guarded_margin(row, summaries(row, candidate))[0] >= 0
+
+    def missed(row, bound):
+        return lambda candidate: RowMiss(row, summaries(row, candidate), cell_text(candidate), bound)
 
     for _ in range(SIZING_ROUNDS):
         before = sizes
         sizes = least_passing(grid_steps(sizes.pull_down.width, WIDEST),
                               lambda width: replace(sizes, pull_down=Size(width, sizes.pull_down.length)),
-                              lambda candidate: margin(read, candidate) >= 0,
-                              f"read_snm not met with a pull-down up to {WIDEST} um")
+                              passes(read), missed(read, f"{WIDEST:.2f} um of pull-down width"))
         sizes = least_passing(grid_steps(sizes.pull_up.length, LONGEST),
                               lambda length: replace(sizes, pull_up=Size(sizes.pull_up.width, length)),
-                              lambda candidate: margin(write, candidate) >= 0,
-                              f"write_margin not met with a pull-up up to {LONGEST} um long")
+                              passes(write), missed(write, f"{LONGEST:.2f} um of pull-up length"))
         if sizes == before:
             return sizes.legal()
     raise RatioError(f"read and write searches still moving after {SIZING_ROUNDS} rounds")
@@ -379,26 +411,37 @@ def sense_resolution(models, sizes, vdd, oxide):
     return 1e9 * (fall + tau * math.log(level / start)), tau
 
 
-def first_cut_sense(rows, corners, models_by_corner, laws):
-    """Fewest input and latch fingers whose offset clears its row with the guard band."""
+def first_cut_sense(rows, corners, models_by_corner, laws, most_fingers=MOST_FINGERS, drawn=SenseSizes(2, 1, 8)):
+    """Fewest input and latch fingers whose offset clears its row with the guard band.
+
+    Finger sizes and the latch pfets' count are those of drawn. When no counts
+    up to most_fingers pass, RowMiss names the counts of greatest margin.
+    """
     by_name = {row.name: row for row in rows}
     if "sa_offset" not in by_name:
         raise RatioError("no sa_offset row in the specification")
+    if most_fingers < 2:
+        raise RatioError(f"finger bound {most_fingers} below the input pair's 2")
     row = by_name["sa_offset"]
     used = [corner for corner in corners if corner.name in row.corners]
-    best = None
+    best = closest = None
     # The layout's common-centroid input pair wants an even count a side
-    for inputs in range(2, MOST_FINGERS + 1, 2):
-        for latches in range(1, MOST_FINGERS + 1):
-            sizes = SenseSizes(inputs, latches, 8)
+    for inputs in range(2, most_fingers + 1, 2):
+        for latches in range(1, most_fingers + 1):
+            sizes = replace(drawn, input_fingers=inputs, latch_fingers=latches)
             area = inputs * sizes.input.width * sizes.input.length + latches * sizes.latch.width * sizes.latch.length
             if best is not None and area >= best[0]:
                 continue
             predictions = {corner.name: Summary(0, 0.0, sense_offset(models_by_corner[corner.name], sizes,
                                                                         corner.vdd, laws).sigma)
                            for corner in used}
-            if guarded_margin(row, predictions)[0] >= 0:
+            margin = guarded_margin(row, predictions)[0]
+            if margin >= 0:
                 best = (area, sizes)
+            if closest is None or margin > closest[0]:
+                closest = (margin, sizes, predictions)
     if best is None:
-        raise RatioError(f"sa_offset not met with up to {MOST_FINGERS} fingers of each")
+        _, sizes, predictions = closest
+        raise RowMiss(row, predictions, f"{sizes.input_fingers} input and {sizes.latch_fingers} latch fingers a side",
+                      f"{most_fingers} fingers of each group")
     return best[1]

@@ -446,7 +446,9 @@ def report(path, command, problem, settings, trials, chosen, summaries, verify_s
         lines += [f"Trial {chosen.number} is proposed ({sizes} um, area {chosen.area:.4f} um2). "
                   f"``signoff sim {CONFIG} {problem.rows[0].bench} --corner CORNER --samples 20`` ran first on the "
                   "extracted cell of a copy of the project with the proposal applied, and then padra.engine ran "
-                  f"{verify_samples} samples on the schematic at every corner of each row. The table gives both; "
+                  f"{verify_samples} samples on the schematic at every corner of each row, with seed "
+                  f"{settings.seed + 1}, one above the study's, so that it reuses none of the study's samples. "
+                  "The table gives both; "
                   "the guard band holds where the margin is at least 0.", ""]
         header = ["row", "corner", "mean", "sigma", "mean -/+ 3 sigma", "guard margin", "signoff 20"]
         table = []
@@ -500,6 +502,10 @@ def size(datasheet, command, root, output, report_path, settings, verify_samples
     folder = root / "build" / "padra" / ("size" if cell == "sram_cell" else f"size_{cell}")
     if cell == "sram_cell":
         cut = first_cut.propose(datasheet, command, root, root / "build" / "padra" / "devices")
+        for miss in cut.misses:
+            if miss.cell == "sram_cell":
+                raise optimise.OptimiseError(f"no first cut of the bit cell to start from: "
+                                             f"{first_cut.miss_text(miss)}")
         start = {device.name: (device.width, device.length) for device in cut.devices if device.cell == "sram_cell"}
         problem = bitcell_problem(datasheet, root, start)
 

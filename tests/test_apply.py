@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from padra.proposal import DeviceSize, Proposal, ProposalError, RowPrediction, read_proposal, write_proposal
+from padra.proposal import DeviceSize, Miss, Proposal, ProposalError, RowPrediction, read_proposal, write_proposal
 from padra.schematic import ApplyError, apply, read_drawn
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -75,6 +75,22 @@ def test_written_proposal_file_is_unchanged_by_a_round_trip(tmp_path):
     assert written.read_bytes() == (PROPOSALS / "first_cut.toml").read_bytes()
 
 
+def test_proposal_file_with_a_miss_reads():
+    proposal = read_proposal(PROPOSALS / "first_cut_miss.toml")
+    assert proposal.misses == [Miss(
+        "sense_amp", "sa_offset", "sense.offset_mv", "mV", 0.0, 3.34, None, -10.02, 10.02, -15.0, 15.0, 0.03,
+        "fs_1v62_m40", "8 input and 16 latch fingers a side", "16 fingers of each group",
+        proposal.misses[0].equation)]
+    assert {device.cell for device in proposal.devices} == {"sram_cell"}
+    assert [row.name for row in proposal.rows] == ["hold_snm", "read_snm", "write_margin"]
+
+
+def test_proposal_file_with_a_miss_is_unchanged_by_a_round_trip(tmp_path):
+    written = tmp_path / "first_cut_miss.toml"
+    write_proposal(read_proposal(PROPOSALS / "first_cut_miss.toml"), written)
+    assert written.read_bytes() == (PROPOSALS / "first_cut_miss.toml").read_bytes()
+
+
 def test_awkward_values_read_back_exactly(tmp_path):
     proposal = Proposal('padra size "quoted" C:\\limits', "first cut\tfixed µm",
                         [DeviceSize("sram_cell", "XPD1", "nfet_01v8", 0.4225, 1 / 7, 3, "line\nbreak and \x7f", "")],
@@ -91,6 +107,8 @@ def test_awkward_values_read_back_exactly(tmp_path):
     ("wrong_type.toml",       "fingers '1' is not a whole number"),
     ("duplicate_device.toml", "device XPD1 of sram_cell given twice"),
     ("unknown_type.toml",     "unknown type nfet_05v0"),
+    ("miss_lacks_shortfall.toml", "miss 1 lacks shortfall"),
+    ("miss_of_a_sized_cell.toml", "sram_cell has [[device]] entries and a [[miss]] of sa_offset"),
 ])
 def test_bad_proposal_file_fails_naming_it(name, message):
     with pytest.raises(ProposalError) as error:
@@ -104,6 +122,33 @@ def test_writer_refuses_a_proposal_it_could_not_read_back(tmp_path):
     with pytest.raises(ProposalError, match="given twice"):
         write_proposal(Proposal("pytest", "test case", twice, []), tmp_path / "twice.toml")
     assert not (tmp_path / "twice.toml").exists()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"shortfall": 0.0},                           "shortfall 0.0 is not positive"),
+    ({"shortfall": -0.01},                         "shortfall -0.01 is not positive"),
+    ({"predicted": 10.02, "low": None, "high": None}, "a two-sided limit goes with low and high"),
+    ({"maximum": None},                            "a two-sided limit goes with low and high"),
+    ({"minimum": None, "maximum": None},           "gives no limit"),
+    ({"minimum": 16.0},                            "min 16.0 above max 15.0"),
+    ({"shortfall": float("nan")},                  "shortfall nan is not finite"),
+], ids=["no shortfall", "negative shortfall", "predicted for two limits", "low and high for one limit",
+        "no limit", "limits crossed", "shortfall not a number"])
+def test_writer_refuses_a_miss_it_could_not_read_back(tmp_path, changes, message):
+    proposal = read_proposal(PROPOSALS / "first_cut_miss.toml")
+    missed = replace(proposal, misses=[replace(proposal.misses[0], **changes)])
+    with pytest.raises(ProposalError, match="miss 1 unreadable") as error:
+        write_proposal(missed, tmp_path / "miss.toml")
+    assert message in str(error.value)
+    assert not (tmp_path / "miss.toml").exists()
+
+
+def test_miss_alone_is_a_proposal_and_none_at_all_is_not(tmp_path):
+    proposal = read_proposal(PROPOSALS / "first_cut_miss.toml")
+    write_proposal(replace(proposal, devices=[], rows=[]), tmp_path / "miss.toml")
+    assert read_proposal(tmp_path / "miss.toml").misses == proposal.misses
+    with pytest.raises(ProposalError, match="no \\[\\[device\\]\\] entries"):
+        write_proposal(replace(proposal, devices=[], rows=[], misses=[]), tmp_path / "none.toml")
 
 
 def test_row_needs_predicted_or_low_and_high(tmp_path):
@@ -181,6 +226,16 @@ def test_longer_values_keep_the_table_columns_and_apply_back(root):
     write_proposal(Proposal("pytest", "drawn", read_drawn(ROOT), []), root / "drawn.toml")
     apply(read_proposal(root / "drawn.toml"), root)
     assert files(root) == original
+
+
+def test_a_missed_cell_keeps_its_drawn_sizes(root):
+    proposal = read_proposal(PROPOSALS / "first_cut_miss.toml")
+    written = apply(proposal, root)
+    assert [path.name for path in written] == ["sram_cell.sch"]
+    assert [drawn(root, device.name) for device in proposal.devices] == [
+        (device.kind, device.width, device.length, 1) for device in proposal.devices]
+    for name in ("sense_amp.sch", "sense_amp_sch.py"):
+        assert (root / "xschem" / name).read_bytes() == (ROOT / "xschem" / name).read_bytes()
 
 
 @pytest.mark.parametrize("name, device, line", [

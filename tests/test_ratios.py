@@ -157,11 +157,127 @@ def test_guarded_margin_picks_worst_corner_in_both_orders(a, b, corner, margin):
 
 def test_least_passing_value():
     values = ratios.grid_steps(0.42, 0.80)
+    missed = lambda w: RatioError(f"none up to {w}")
     assert values[0] == 0.42 and values[-1] == 0.8 and len(values) == 77
-    assert ratios.least_passing(values, lambda w: w, lambda w: w >= 0.6125, "none") == 0.615
-    assert ratios.least_passing(values, lambda w: w, lambda w: w >= 0.0, "none") == 0.42
-    with pytest.raises(RatioError, match="none"):
-        ratios.least_passing(values, lambda w: w, lambda w: w > 0.80, "none")
+    assert ratios.least_passing(values, lambda w: w, lambda w: w >= 0.6125, missed) == 0.615
+    assert ratios.least_passing(values, lambda w: w, lambda w: w >= 0.0, missed) == 0.42
+    assert ratios.least_passing(values, lambda w: w, lambda w: w >= 0.80, missed) == 0.8
+    with pytest.raises(RatioError, match="none up to 0.8"):
+        ratios.least_passing(values, lambda w: w, lambda w: w > 0.80, missed)
+
+# -----------------------------------------------------------------------------
+# Searches that reach their bound
+# -----------------------------------------------------------------------------
+# A miss carries the worst corner's figures at the sizes of greatest margin
+# and its shortfall, the guarded margin's distance past the limit.
+
+LAWS    = {kind: kit.mismatch_law(kind) for kind in kit.DEVICES}
+CORNERS = [spec.Corner("a", "tt", 1.8, 27), spec.Corner("b", "tt", 1.6, 27)]
+BY_NAME = {"a": MODELS, "b": MODELS}
+
+
+def cell_rows(read, write):
+    return [spec.Row("hold_snm", "bitcell", "hold_snm_mv", 0.0, None, ("a", "b"), "3sigma"),
+            spec.Row("read_snm", "bitcell", "read_snm_mv", read, None, ("a", "b"), "3sigma"),
+            spec.Row("write_margin", "bitcell", "write_margin_mv", write, None, ("a", "b"), "3sigma")]
+
+
+def offset_rows(limit):
+    return [spec.Row("sa_offset", "sense", "offset_mv", -limit, limit, ("a", "b"), "3sigma")]
+
+
+def guarded(miss):
+    """The guarded figure of a miss: mean minus or plus 4.5 sigma at its corner."""
+    row, summary = miss.row, miss.summary
+    sign = -1 if row.maximum is None else 1
+    return summary.mean + sign * (3 + ratios.GUARD_SIGMAS) * summary.sigma
+
+
+def test_read_miss_at_the_width_bound():
+    with pytest.raises(ratios.RowMiss) as found:
+        ratios.first_cut_cell(cell_rows(1000.0, 0.0), CORNERS, BY_NAME, LAWS)
+    miss = found.value
+    widest = CellSizes(Size(ratios.WIDEST, 0.15), Size(0.42, 0.15), Size(0.42, 0.15))
+    figures = {corner.name: ratios.bitcell_figures(MODELS, widest, corner.vdd, LAWS)["read_snm_mv"]
+               for corner in CORNERS}
+    # The lower supply's eye is the smaller
+    assert miss.corner == "b" and figures["b"].low < figures["a"].low
+    assert (miss.summary.mean, miss.summary.sigma) == (pytest.approx(figures["b"].mean),
+                                                       pytest.approx(figures["b"].sigma))
+    assert miss.shortfall == pytest.approx(1000.0 - guarded(miss))
+    assert miss.sizes == "pull-downs 2.000/0.150 um, pass gates 0.420/0.150 um, pull-ups 0.420/0.150 um"
+    assert miss.bound == "2.00 um of pull-down width"
+    assert str(miss).startswith("read_snm not met with pull-downs 2.000/0.150 um")
+
+
+def test_write_miss_at_the_length_bound():
+    with pytest.raises(ratios.RowMiss) as found:
+        ratios.first_cut_cell(cell_rows(60.0, 2000.0), CORNERS, BY_NAME, LAWS)
+    assert found.value.row.name == "write_margin"
+    assert found.value.bound == "1.00 um of pull-up length"
+    assert found.value.sizes.endswith("pull-ups 0.420/1.000 um")
+
+
+@pytest.mark.parametrize("past, met", [(-0.01, True), (0.01, False)], ids=["just inside", "just past"])
+def test_read_row_just_either_side_of_the_best_figure(past, met):
+    with pytest.raises(ratios.RowMiss) as found:
+        ratios.first_cut_cell(cell_rows(1000.0, 0.0), CORNERS, BY_NAME, LAWS)
+    best = guarded(found.value)
+    if met:
+        sizes = ratios.first_cut_cell(cell_rows(best + past, 0.0), CORNERS, BY_NAME, LAWS)
+        assert sizes.pull_down.width <= ratios.WIDEST
+    else:
+        with pytest.raises(ratios.RowMiss) as again:
+            ratios.first_cut_cell(cell_rows(best + past, 0.0), CORNERS, BY_NAME, LAWS)
+        assert again.value.shortfall == pytest.approx(past, abs=1e-6)
+
+
+@pytest.mark.parametrize("past, met", [(-0.01, True), (0.01, False)], ids=["just inside", "just past"])
+def test_offset_row_just_either_side_of_the_best_figure(past, met):
+    with pytest.raises(ratios.RowMiss) as found:
+        ratios.first_cut_sense(offset_rows(1.0), CORNERS, BY_NAME, LAWS, most_fingers=4)
+    closest, best = found.value, guarded(found.value)
+    assert closest.bound == "4 fingers of each group"
+    limit = best - past
+    if met:
+        sizes = ratios.first_cut_sense(offset_rows(limit), CORNERS, BY_NAME, LAWS, most_fingers=4)
+        assert f"{sizes.input_fingers} input and {sizes.latch_fingers} latch fingers a side" == closest.sizes
+    else:
+        with pytest.raises(ratios.RowMiss) as again:
+            ratios.first_cut_sense(offset_rows(limit), CORNERS, BY_NAME, LAWS, most_fingers=4)
+        assert again.value.sizes == closest.sizes
+        assert again.value.shortfall == pytest.approx(past, abs=1e-6)
+
+
+# Offset sigmas by (input, latch) fingers and corner; the greatest margin is
+# at the counts whose worse corner is the smaller
+SIGMAS = {(2, 1): {"a": 5.0, "b": 6.0}, (2, 2): {"a": 7.0, "b": 4.0}}
+
+
+def corner_of(vdd):
+    return next(corner.name for corner in CORNERS if corner.vdd == vdd)
+
+
+@pytest.mark.parametrize("sigmas, counts, corner", [
+    (SIGMAS, "2 input and 1 latch fingers", "b"),
+    ({(2, 1): SIGMAS[(2, 2)], (2, 2): SIGMAS[(2, 1)]}, "2 input and 2 latch fingers", "b"),
+    ({(2, 1): {"a": 6.0, "b": 5.0}, (2, 2): {"a": 4.0, "b": 7.0}}, "2 input and 1 latch fingers", "a"),
+    ({(2, 1): {"a": 4.0, "b": 7.0}, (2, 2): {"a": 6.0, "b": 5.0}}, "2 input and 2 latch fingers", "a"),
+], ids=["first counts", "second counts", "first counts, other corner", "second counts, other corner"])
+def test_offset_miss_names_the_counts_of_greatest_margin(monkeypatch, sigmas, counts, corner):
+    monkeypatch.setattr(ratios, "sense_offset", lambda models, sizes, vdd, laws: Summary(
+        0, 0.0, sigmas[sizes.input_fingers, sizes.latch_fingers][corner_of(vdd)]))
+    with pytest.raises(ratios.RowMiss) as found:
+        ratios.first_cut_sense(offset_rows(1.0), CORNERS, BY_NAME, LAWS, most_fingers=2)
+    assert found.value.sizes == counts + " a side"
+    assert found.value.corner == corner
+    assert found.value.summary.sigma == 6.0
+    assert found.value.shortfall == pytest.approx(4.5 * 6.0 - 1.0)
+
+
+def test_finger_bound_below_the_input_pair_fails():
+    with pytest.raises(RatioError, match="finger bound 1 below"):
+        ratios.first_cut_sense(offset_rows(30.0), CORNERS, BY_NAME, LAWS, most_fingers=1)
 
 
 @pytest.mark.parametrize("sizes, message", [

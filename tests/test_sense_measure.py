@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from padra import measure
-from padra.measure import MeasureError
+from padra import engine, measure
+from padra.measure import MeasureError, NoValue
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = Path(__file__).resolve().parent / "cases"
@@ -64,8 +64,12 @@ def test_offset_sign_follows_boundary():
     assert offset_mv(SENSE / "offset_minus_29_75.txt") < 0
 
 
-def test_offset_beyond_range_fails():
-    with pytest.raises(MeasureError, match="outside the search range"):
+def test_offset_beyond_128_mv_is_measured():
+    assert offset_mv(SENSE / "offset_plus_434_25.txt") == pytest.approx(434.25, abs=1e-6)
+
+
+def test_offset_beyond_range_has_no_value():
+    with pytest.raises(NoValue, match="outside the search range -1024 to 1024 mV"):
         offset_mv(SENSE / "offset_beyond.txt")
 
 
@@ -83,15 +87,15 @@ LOG = (SENSE / "offset_plus_29_75.txt").read_text().splitlines()
 
 @pytest.mark.parametrize("lines", [
     [],
-    garble(LOG, 0, "range -0.128 0.128 steps 9"),
-    garble(LOG, 0, "span -0.128 0.128 steps 9 vdd 1.8"),
-    garble(LOG, 0, "range -0.128 0.128 steps nine vdd 1.8"),
+    garble(LOG, 0, "range -1.024 1.024 steps 12"),
+    garble(LOG, 0, "span -1.024 1.024 steps 12 vdd 1.8"),
+    garble(LOG, 0, "range -1.024 1.024 steps twelve vdd 1.8"),
     garble(LOG, 3, "2 0.032 1.8"),
     garble(LOG, 3, "2 0.032 1.8 n/a"),
     garble(LOG, 3, "2 0.032 1.8 nan"),
     garble(LOG, 3, "3 0.032 1.8 1.2e-06"),
     LOG[:-1],
-    LOG + ["9 0.02975 1.8 1.2e-06"],
+    LOG + ["12 0.02975 1.8 1.2e-06"],
 ], ids=["empty", "short range line", "wrong keyword", "count not a number", "three numbers",
         "word in step", "not finite", "index out of order", "step missing", "step extra"])
 def test_offset_garbled_log_fails(tmp_path, lines):
@@ -105,14 +109,14 @@ def test_offset_wrong_midpoint_fails(tmp_path):
         offset_mv(write_lines(tmp_path / "sense_offset.txt", lines))
 
 
-def test_offset_unresolved_step_fails(tmp_path):
-    lines = garble(LOG, 5, "4 0.024 0.9 0.9")
-    with pytest.raises(MeasureError, match="not resolved"):
+def test_offset_unresolved_step_has_no_value(tmp_path):
+    lines = garble(LOG, 5, " ".join(LOG[5].split()[:2] + ["0.9", "0.9"]))
+    with pytest.raises(NoValue, match="not resolved"):
         offset_mv(write_lines(tmp_path / "sense_offset.txt", lines))
 
 
 def test_offset_too_few_steps_fails(tmp_path):
-    lines = ["range -0.128 0.128 steps 8 vdd 1.8"] + LOG[1:-1]
+    lines = ["range -1.024 1.024 steps 11 vdd 1.8"] + LOG[1:-1]
     with pytest.raises(MeasureError, match="wide"):
         offset_mv(write_lines(tmp_path / "sense_offset.txt", lines))
 
@@ -143,8 +147,8 @@ def test_delay_takes_last_crossing_of_either_output():
     ("delay_0_30_outb",    "out"),
     ("delay_0_99_out",     "outb"),
 ], ids=["reversed input", "outb resolves, out expected", "out resolves, outb expected"])
-def test_delay_wrong_decision_fails(case, expected):
-    with pytest.raises(MeasureError, match="not high"):
+def test_delay_wrong_decision_has_no_value(case, expected):
+    with pytest.raises(NoValue, match="not high"):
         delay_ns(case, expected)
 
 
@@ -183,9 +187,24 @@ def test_sense_takes_slower_polarity(tmp_path, bl, blb, expected):
     assert figures["resolution_ns"] == pytest.approx(expected, abs=1e-3)
 
 
-def test_sense_reversed_decision_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        measure.sense(bench_folder(tmp_path, bl="delay_reversed_out"))
+def test_sense_wrong_decision_keeps_offset_and_drops_resolution(tmp_path):
+    figures = measure.sense(bench_folder(tmp_path, offset="offset_plus_434_25", bl="delay_reversed_out"))
+    assert figures == {"offset_mv": pytest.approx(434.25), "resolution_blb_ns": pytest.approx(0.30, abs=1e-3)}
+    assert set(figures.missing) == {"resolution_bl_ns", "resolution_ns"}
+
+
+def test_sense_offset_beyond_range_keeps_resolution(tmp_path):
+    figures = measure.sense(bench_folder(tmp_path, offset="offset_beyond"))
+    assert "offset_mv" not in figures
+    assert figures["resolution_ns"] == pytest.approx(0.99, abs=1e-3)
+    assert "outside the search range" in figures.missing["offset_mv"]
+
+
+def test_engine_sample_without_a_figure_fails(tmp_path):
+    figures = measure.sense(bench_folder(tmp_path, bl="delay_reversed_out"))
+    with pytest.raises(NoValue, match="no resolution_bl_ns"):
+        engine.whole_figures(figures)
+    assert engine.whole_figures(measure.sense(bench_folder(tmp_path))) == measure.sense(tmp_path)
 
 
 def test_main_prints_rows_and_both_polarities(tmp_path, monkeypatch, capsys):
@@ -198,6 +217,30 @@ def test_main_prints_rows_and_both_polarities(tmp_path, monkeypatch, capsys):
     assert figures == {"offset_mv": pytest.approx(29.75), "resolution_ns": pytest.approx(0.99, abs=1e-3),
                        "resolution_bl_ns": pytest.approx(0.99, abs=1e-3),
                        "resolution_blb_ns": pytest.approx(0.30, abs=1e-3)}
+
+
+def test_main_wrong_decision_prints_offset_and_no_resolution(tmp_path, monkeypatch, capsys):
+    bench_folder(tmp_path, offset="offset_plus_434_25", bl="delay_reversed_out")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sense"]) == 0
+    output = capsys.readouterr()
+    names = [line.split()[0] for line in output.out.splitlines()]
+    assert names == ["offset_mv", "resolution_blb_ns"]
+    assert "offset_mv = 434.250" in output.out
+    assert "no resolution_ns" in output.err
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_main_missing_or_garbled_log_fails(tmp_path, monkeypatch, capsys, damage):
+    bench_folder(tmp_path)
+    log = tmp_path / "sense_offset.txt"
+    if damage == "missing":
+        log.unlink()
+    else:
+        write_lines(log, garble(LOG, 3, "2 0.032 1.8"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["sense"]) != 0
+    assert capsys.readouterr().out == ""
 
 
 def test_main_missing_folder_fails(tmp_path, monkeypatch, capsys):

@@ -37,9 +37,9 @@ C {devices/code_shown.sym} -600 450 0 0 {name=control only_toplevel=false value=
 .control
 set num_threads=1
 let vcm   = vdd_cs - 0.025
-let lo    = -0.128
-let hi    = 0.128
-let steps = 9
+let lo    = -1.024
+let hi    = 1.024
+let steps = 12
 
 * offset, bisection on BL minus BLB about vdd - 25 mV
 * Each step keeps its results in shell variables and destroys its plot, so that

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 VDD    = 1.8
-LOW    = -0.128
-HIGH   = 0.128
-STEPS  = 9
+LOW    = -1.024
+HIGH   = 1.024
+STEPS  = 12
 ENABLE = 2e-9
 EDGE   = 20e-12
 
@@ -39,7 +39,8 @@ OFFSETS = {
     "offset_plus_30_25":  0.0301,
     "offset_minus_29_75": -0.0299,
     "offset_minus_30_25": -0.0301,
-    "offset_beyond":      0.200,
+    "offset_plus_434_25": 0.4341,
+    "offset_beyond":      1.200,
 }
 
 # -----------------------------------------------------------------------------

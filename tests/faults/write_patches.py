@@ -3,8 +3,8 @@
 # =============================================================================
 # Each patch shrinks devices relative to their drawn size, so a resized cell
 # gets a patch that still applies. Run from anywhere:
-#     python3 tests/faults/write_patches.py          writes both patches
-#     python3 tests/faults/write_patches.py --check  exits 1 if either is stale
+#     python3 tests/faults/write_patches.py          writes every patch
+#     python3 tests/faults/write_patches.py --check  exits 1 if any is stale
 
 import difflib
 import re
@@ -84,13 +84,18 @@ def pulldown_patch():
     ]) + diff(path, old, new)
 
 
-def sense_input_patch():
-    path = schematic.SENSE_SCHEMATIC
-    old = schematic.read_source(ROOT / path)
-    fingers = sorted((name for name in schematic.cell_devices(old, ROOT / path) if name.startswith("XINL")),
+def input_fingers(path, text):
+    fingers = sorted((name for name in schematic.cell_devices(text, ROOT / path) if name.startswith("XINL")),
                      key=lambda name: int(name[4:]))
     if not fingers:
         raise PatchError(f"{path}: no XINL fingers")
+    return fingers
+
+
+def sense_input_patch():
+    path = schematic.SENSE_SCHEMATIC
+    old = schematic.read_source(ROOT / path)
+    fingers = input_fingers(path, old)
     new, devices = shrunk(path, fingers, lambda width: on_grid(INPUT_FACTOR * width))
     drawn = devices[fingers[0]].width
     return heading([
@@ -102,7 +107,23 @@ def sense_input_patch():
     ]) + diff(path, old, new)
 
 
-PATCHES = {"shrink_pulldown.patch": pulldown_patch, "shrink_sense_input.patch": sense_input_patch}
+def sense_input_min_patch():
+    path = schematic.SENSE_SCHEMATIC
+    old = schematic.read_source(ROOT / path)
+    fingers = input_fingers(path, old)
+    new, devices = shrunk(path, fingers, lambda width: NARROWEST)
+    drawn = devices[fingers[0]].width
+    return heading([
+        "Deliberate test bug, written by tests/faults/write_patches.py from the drawn",
+        f"schematic: shrinks the {len(fingers)} fingers of the input device on BL ({fingers[0]} to",
+        f"{fingers[-1]}) of the sense amplifier from {drawn:.3f} to {NARROWEST:.2f} um, the narrowest",
+        "nfet_01v8 with a model, as the pull-down patch shrinks XPD1. It is meant",
+        "to fail spec:sa_offset on this copy.",
+    ]) + diff(path, old, new)
+
+
+PATCHES = {"shrink_pulldown.patch": pulldown_patch, "shrink_sense_input.patch": sense_input_patch,
+           "shrink_sense_input_min.patch": sense_input_min_patch}
 
 
 def main(argv):

@@ -43,7 +43,7 @@ Other targets are `make netlists`, `make layouts`, `make benches`, `make datashe
 
 `.venv/bin/padra age` runs the aged read bench on the extracted bit cell at the corners of the row read_snm_aged for stress times from 100 s to 1e8 s (`--times`), 500 samples each, with the stated NBTI model (`--model` swaps it). It writes the mean, sigma and mean minus 3 sigma of the read SNM against time, and their aged-to-fresh ratio, to runs/age.rst with the plot runs/age.png, and sets the aged sigma from the pull-ups' sensitivities beside the sampled one. doc/aging.rst, section 5, compares the ratio with the reference study.
 
-`.venv/bin/padra size signoff/sram.limits.toml --first-cut` proposes device sizes of both cells from the ratio equations (doc/ratios.rst) and writes proposals/first_cut.toml (doc/proposal.rst). Without `--first-cut`, `padra size signoff/sram.limits.toml` runs the sizing loop of the bit cell (padra.optimise: Optuna's TPE sampler over batch ngspice, area from the GDS that the layout generator writes, a 1.5 sigma guard band). Each trial is screened without mismatch at every corner and then by its mismatch contributions, and only a trial that the contributions place inside every band is measured with Monte Carlo. The loop verifies the best trial with 500 samples and with `signoff sim` on its extracted layout, and writes proposals/sram.toml and runs/size.rst. It reports the aged read SNM of the proposal, and `--aged` refuses a proposal that misses its band. `--cell sense_amp` sizes the sense amplifier instead (finger counts and sizes of its input pair, latch and tail) and writes proposals/sense_amp.toml and runs/size_sense_amp.rst, with the bit-line swing, the high bit line's low after SAE and the input capacitance of the drawn and the proposed amplifier. The drawn bit cell holds the sizes of proposals/sram.toml and the drawn amplifier those of proposals/sense_amp.toml. `.venv/bin/padra apply PROPOSAL` writes a proposal's sizes into the schematics, after which `make all` rebuilds the netlists and layouts and `.venv/bin/python3 tests/faults/write_patches.py` writes the planted fault patches for the new schematics (the test suite fails on a stale patch). A proposal reaches the drawn cells only when it is applied and committed. While designing, `signoff sim signoff/sram.toml bitcell --schematic` (or `sense`) runs one bench alone, and `signoff extract signoff/sram.toml sram_cell` (or `sense_amp`) extracts one layout in seconds.
+`.venv/bin/padra size signoff/sram.limits.toml --first-cut` proposes device sizes of both cells from the ratio equations (doc/ratios.rst) and writes proposals/first_cut.toml (doc/proposal.rst). A row that the equations cannot meet within their bounds is printed with the best figure reached and the bound that stopped it, the proposal names the miss and still holds the other cell's sizes, and the command exits with status 1 (Proposal file of padra, section 3). Without `--first-cut`, `padra size signoff/sram.limits.toml` runs the sizing loop of the bit cell (padra.optimise: Optuna's TPE sampler over batch ngspice, area from the GDS that the layout generator writes, a 1.5 sigma guard band). Each trial is screened without mismatch at every corner and then by its mismatch contributions, and only a trial that the contributions place inside every band is measured with Monte Carlo. The loop verifies the best trial with 500 samples and with `signoff sim` on its extracted layout, and writes proposals/sram.toml and runs/size.rst. It reports the aged read SNM of the proposal, and `--aged` refuses a proposal that misses its band. `--cell sense_amp` sizes the sense amplifier instead (finger counts and sizes of its input pair, latch and tail) and writes proposals/sense_amp.toml and runs/size_sense_amp.rst, with the bit-line swing, the high bit line's low after SAE and the input capacitance of the drawn and the proposed amplifier. The drawn bit cell holds the sizes of proposals/sram.toml and the drawn amplifier those of proposals/sense_amp.toml. `.venv/bin/padra apply PROPOSAL` writes a proposal's sizes into the schematics, after which `make all` rebuilds the netlists and layouts and `.venv/bin/python3 tests/faults/write_patches.py` writes the planted fault patches for the new schematics (the test suite fails on a stale patch). A proposal reaches the drawn cells only when it is applied and committed. While designing, `signoff sim signoff/sram.toml bitcell --schematic` (or `sense`) runs one bench alone, and `signoff extract signoff/sram.toml sram_cell` (or `sense_amp`) extracts one layout in seconds.
 
 ## 3. Repository
 
