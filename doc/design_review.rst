@@ -191,7 +191,7 @@ The rows below are those of the section of the same name in the document "Design
      - The CI budget covered only the array, on a stale figure, and with the third 1.8 V fault, a second configuration and the pattern benches it reaches 49 to 58 minutes.
      - medium
      - Each part is measured before it is added, and the CI record on two cores is taken at every landing that adds a bench, a cell, a fault or a configuration.
-     - runs/ci_2core.rst, taken on this landing with the third fault: CI_FIGURES. The 3.3 V configuration's share is still open, held by padra:cell:sram_3v3.
+     - runs/ci_2core.rst, taken on the landing of the third fault: 1391 s on two cores, 39 % of the 60 minute limit, with the faults section at 604 s for three faults against 410 s for two before it. The 3.3 V configuration's share is still open, held by padra:cell:sram_3v3.
    * - 20
      - The 3.3 V variant had only a 16 x 2 array, which holds one of the two column seams, so a spacing error at the other seam would pass every check.
      - medium
