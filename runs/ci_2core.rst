@@ -2,7 +2,7 @@
 CI run on two cores
 =======================
 
-The CI job was run on a clean clone of commit d3c46f9, pinned to two cores with an empty HOME, by the command below from the clone's root.
+The CI job was run on a clean clone of commit 8e854a3, pinned to two cores with an empty HOME, by the command below from the clone's root.
 
 ::
 
@@ -13,12 +13,12 @@ The clone sat beside the project's own checkout, so that signoff's lock check co
 =================================== =============================================
 item                                result
 =================================== =============================================
-wall time                           1160 s (19 min 20 s under /usr/bin/time)
-CPU time                            1598 s user, 79 s system
-tests (`make test`)                 834 passed, 1 listed miss, in 275 s
+wall time                           1391 s (23 min 12 s under /usr/bin/time)
+CPU time                            2198 s user, 93 s system
+tests (`make test`)                 900 passed, 1 listed miss, in 282 s
 lock, drc, lvs, pex                 pass, 15 s together
-spec                                8 of 8 items pass, 450 s
-faults                              shrink_sense_input and shrink_pulldown not caught, both pending; 410 s
+spec                                8 of 8 items pass, 480 s
+faults                              shrink_sense_input_min caught; shrink_sense_input and shrink_pulldown not caught, both pending; 604 s
 verdict                             SIGNOFF OPEN
 =================================== =============================================
 
@@ -36,6 +36,6 @@ bitcell_area   6.1362 um2            layout
 array_pattern  0 errors              tt, ss and ff
 ============== ===================== ====================
 
-Every binding row is met. The stretch rows gave read_snm_aged 194.5 mV (sf, 1.62 V, 125 C) and bitline_swing 64.2 mV (ss, 1.62 V, 125 C), both met. The areas were 181.44 um2 for sense_amp, 308.7 um2 for sram_array and 1988.7 um2 for sram_array_16x16. The fault shrink_pulldown was not caught, with read SNM at 144.1 mV at sf, 1.98 V, 125 C, and its row in signoff/pending names its three attempts. The fault shrink_sense_input was not caught, with sa_offset at 27.85 mV at sf, 1.98 V, 125 C against the 30 mV row, and its row in signoff/pending gives the figure. The listed miss is the bit-line estimate I * t / C held to 15 % in tests/test_bitline.py, which reads 22 % high (doc/sram_cell.rst, section 5.5). `make datasheet`, `padra size`, `padra contributions` and `padra age` are not part of the CI job; tests/test_age.py runs `padra age`'s code on 3 samples of the schematic cell. The run used 32 % of the 60 minute limit.
+Every binding row is met. The stretch rows gave read_snm_aged 194.5 mV (sf, 1.62 V, 125 C) and bitline_swing 64.2 mV (ss, 1.62 V, 125 C), both met. The areas were 181.44 um2 for sense_amp, 308.7 um2 for sram_array and 1988.7 um2 for sram_array_16x16. The fault shrink_pulldown was not caught, with read SNM at 144.1 mV at sf, 1.98 V, 125 C, and its row in signoff/pending names its three attempts. The fault shrink_sense_input was not caught, with sa_offset at 27.85 mV at sf, 1.98 V, 125 C against the 30 mV row, and its row in signoff/pending gives the figure. The fault shrink_sense_input_min was caught, with sa_offset at 524.89 mV at sf, 1.98 V, 125 C. The faults section took 604 s with three faults, against 410 s with two in the run of commit d3c46f9. The listed miss is the bit-line estimate I * t / C held to 15 % in tests/test_bitline.py, which reads 22 % high (doc/sram_cell.rst, section 5.5). `make datasheet`, `padra size`, `padra contributions` and `padra age` are not part of the CI job; tests/test_age.py runs `padra age`'s code on 3 samples of the schematic cell. The run used 39 % of the 60 minute limit.
 
 The pattern bench was measured on its own before it was added: one run at ss, 1.62 V, 125 C took 57 s of ngspice CPU on one core, and its three corners took 71 s of wall time on three cores (doc/sram_array.rst, section 5).
