@@ -84,7 +84,16 @@ Both pass the kit's KLayout deck and Magic's full rules, and LVS with sizes. Eac
 
 xschem/tb_pattern.sch, written by xschem/tb_pattern_sch.py from padra.pattern, places sram_array, one drawn sense_amp per column on its bit lines with the sense bench's 5 fF loads on OUT and OUTB, and xschem/sense_timing.sym, which holds the one WL-to-SAE delay (doc/sense_amp.rst, section 6). The word lines, PRE_B, SAE and the write data are ideal sources of the bench. A write pulls BL or BLB of each column low through an ideal switch (50 Ohm on, 1 TOhm off), open during reads.
 
-The bench writes a checkerboard into every row (bit (r, c) is 1, Q high, where r + c is even) and reads every row, then writes and reads the inverse, 64 bits read in all. Each cycle starts with its precharge phase. The table below gives one cycle of each kind, from the end of its precharge phase; every edge is 20 ps.
+The bench writes a checkerboard into every row (bit (r, c) is 1, Q high, where r + c is even) and reads every row, then writes and reads the inverse. Reads in that pass come at least sixteen cycles after a write, so the bench goes on with reads that follow a write one or two cycles after a read, listed below with words given column 0 first (10 is Q high in column 0). Each read expects the word last written to its row, 43 reads and 86 bits in all.
+
+============ ==========================================================================
+part         operations
+============ ==========================================================================
+corner rows  write 10 into row 0 and 01 into row 15, read both, write the inverse into both, read both
+single       W0=10, W1=01, W2=10, R2; W0=01, W1=10, R0; W0=10, R0; W1=01, R0; W1=10, R1; W0=01, W2=01, R1; R0
+============ ==========================================================================
+
+padra.pattern holds the steps and builds the sources' waveforms from them. Each cycle starts with its precharge phase. The table below gives one cycle of each kind, from the end of its precharge phase; every edge is 20 ps.
 
 ========================================== ======= ================================
 event                                      write   read
@@ -99,24 +108,26 @@ OUT and OUTB sampled, SAE starts to fall   none    1.60 ns
 end of cycle                               0.74 ns 1.68 ns
 ========================================== ======= ================================
 
-The word line falls as SAE rises, because the amplifier's input pair kicks both bit lines down when it fires, and a cell whose word line stayed high would see that kick. With the word line high, the line that a read leaves high falls to between 1028 and 1038 mV at ss, 1.62 V, 125 C within 0.3 ns of SAE (high_low_mv of `signoff sim signoff/sram.toml bitline --samples 20 -j 6`). A read's precharge phase is the longer one because the amplifier must sit with SAE low before it fires again: after a decision, its low latch node takes 2.61 ns at ss, 1.62 V, 125 C to come back to 90 % of vdd through the latch's 1 um precharge pfet, and 3.48 ns to within 20 mV of vdd (`.venv/bin/python3 doc/sense_reset.py` on the extracted amplifier; 2.75 ns at tt and 2.47 ns at ff to within 20 mV). The bench keeps SAE low for at least 4.11 ns before every read, and tests/test_pattern.py holds that to the 4.0 ns of padra.pattern. A first draft of the bench with 1 ns for every precharge phase, with 0.84 um precharge pfets and a 40 ps delay, read 32 of 64 bits wrong on the extracted array at every corner, each read repeating the decision of the read before it. The whole pattern lasts 237.44 ns.
+The word line falls as SAE rises, because the amplifier's input pair kicks both bit lines down when it fires, and a cell whose word line stayed high would see that kick. With the word line high, the line that a read leaves high falls to between 1028 and 1038 mV at ss, 1.62 V, 125 C within 0.3 ns of SAE (high_low_mv of `signoff sim signoff/sram.toml bitline --samples 20 -j 6`). A read's precharge phase is the longer one because the amplifier must sit with SAE low before it fires again: after a decision, its low latch node takes 2.61 ns at ss, 1.62 V, 125 C to come back to 90 % of vdd through the latch's 1 um precharge pfet, and 3.48 ns to within 20 mV of vdd (`.venv/bin/python3 doc/sense_reset.py` on the extracted amplifier; 2.75 ns at tt and 2.47 ns at ff to within 20 mV). The bench keeps SAE low for at least 4.11 ns before every read, and tests/test_pattern.py holds that to the 4.0 ns of padra.pattern. A first draft of the bench with 1 ns for every precharge phase, with 0.84 um precharge pfets and a 40 ps delay, read 32 of 64 bits wrong on the extracted array at every corner, each read repeating the decision of the read before it. The whole pattern lasts 324.28 ns.
 
-padra.measure reads OUT and OUTB of each column where SAE falls through 90 % of vdd. A bit is 1 with OUT at 90 % of vdd or more and OUTB at 10 % or less, 0 the other way round, and any other pair, both high, both low or unresolved, counts as wrong. errors is the count of bits read wrong. A count of samples other than the 32 reads, or a sample outside its read's access phase, fails the run. The bench also prints the largest distance of a bit line from vdd and the largest BL-BLB difference as each precharge phase ends (precharge_mv, equalise_mv), and the same over the phases that precede a read (read_precharge_mv, read_equalise_mv). tests/test_pattern.py holds the count to one wrong bit in the first and in the last read, an undecided and an unresolved output, a missing, an extra and a misplaced sample, a garbled file, outputs 1 mV either side of both limits, and, as the second method of the count, the inverse of the written pattern as the expectation, which counts every bit wrong.
+padra.measure reads OUT and OUTB of each column where SAE falls through 90 % of vdd. A bit is 1 with OUT at 90 % of vdd or more and OUTB at 10 % or less, 0 the other way round, and any other pair, both high, both low or unresolved, counts as wrong. errors is the count of bits read wrong. A count of samples other than the 43 reads, or a sample outside its read's access phase, fails the run. The bench also prints the largest distance of a bit line from vdd and the largest BL-BLB difference as each precharge phase ends (precharge_mv, equalise_mv), and the same over the phases that precede a read (read_precharge_mv, read_equalise_mv). tests/test_pattern.py holds the count to one wrong bit in the first and in the last read, an undecided and an unresolved output, a missing, an extra and a misplaced sample, a garbled file, outputs 1 mV either side of both limits, and, as the second method of the count, the inverse of the written pattern as the expectation, which counts every bit wrong.
 
 5. Results
 ==========
 
-The row array_pattern on the extracted sram_array is given below, from `signoff sim signoff/sram.toml pattern -j 3` (no mismatch). One run takes 57 s of ngspice CPU at ss, 1.62 V, 125 C on one core (`ngspice -b run.sp` on a copy of its run folder, under /usr/bin/time).
+The row array_pattern on the extracted sram_array is given below, from `signoff sim signoff/sram.toml pattern -j 3` (no mismatch).
 
 =============== ====== ============ =========== ================= ================
 corner          errors precharge_mv equalise_mv read_precharge_mv read_equalise_mv
 =============== ====== ============ =========== ================= ================
 tt_1v80_27      0      79.3 mV      2.63 mV     7.26 mV           0.51 mV
-ss_1v62_125     0      78.5 mV      3.14 mV     8.14 mV           0.44 mV
-ff_1v98_m40     0      66.4 mV      3.22 mV     7.64 mV           0.58 mV
+ss_1v62_125     4      78.5 mV      3.25 mV     8.14 mV           0.44 mV
+ff_1v98_m40     0      66.4 mV      3.22 mV     7.64 mV           0.63 mV
 =============== ====== ============ =========== ================= ================
 
-The CI run of `signoff run signoff/sram.toml` on commit 39d2b3f gave the same 0 errors at all three corners (runs/ci_2core.rst). Before every read both bit lines lie within 8.2 mV of vdd and within 0.6 mV of each other. The larger precharge_mv therefore comes from the 1 ns phases that precede a write. It fits the lift that the amplifier gives both bit lines through its input pair's gate capacitance while its latch and input-pair nodes charge back up after SAE falls, which the precharge pfets take longer than 1 ns to pull back. A write then drives one line to 0 V, so the lift costs nothing there.
+At ss, 1.62 V, 125 C four reads that follow writes return 1 on a column that holds 0: both reads of row 0 in the corner rows and two reads of the single part. The checkerboard pass reads every bit right. The row stands in signoff/pending. While SAE is low the amplifier precharges only its latch nodes, so its input pair's drains (DL, DR) float about a threshold below vdd, and a write's full swing on a bit line couples through the input gates into them and stays there until the amplifier fires.
+
+Before every read both bit lines lie within 8.2 mV of vdd and within 0.7 mV of each other. The larger precharge_mv comes from the 1 ns phases that precede a write. It fits the lift that the amplifier gives both bit lines through its input pair's gate capacitance while its latch and input-pair nodes charge back up after SAE falls, which the precharge pfets take longer than 1 ns to pull back. A write then drives one line to 0 V, so the lift costs nothing there.
 
 6. Open items
 =============

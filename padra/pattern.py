@@ -65,18 +65,70 @@ def checkerboard(rows, columns, inverse=False):
     """Words of a checkerboard: bit (r, c) is 1 where r + c is even, or odd for the inverse."""
     return [tuple(int((r + c) % 2 == (1 if inverse else 0)) for c in range(columns)) for r in range(rows)]
 
+# -----------------------------------------------------------------------------
+# Steps
+# -----------------------------------------------------------------------------
+# A step is ("write", row, word) or ("read", row); a read expects the word
+# last written to its row.
 
-def operations(rows=ROWS, columns=COLUMNS):
+def checkerboard_steps(rows, columns):
     """Write a checkerboard into every row and read every row, then the same with its inverse."""
-    sequence = []
-    start = 0.0
+    steps = []
     for inverse in (False, True):
         words = checkerboard(rows, columns, inverse)
-        for kind in ("write", "read"):
-            for row, word in enumerate(words):
-                sequence.append(Operation(kind, row, word, start))
-                start = sequence[-1].end
+        steps += [("write", row, word) for row, word in enumerate(words)]
+        steps += [("read", row) for row in range(rows)]
+    return steps
+
+
+def read_after_write_steps(rows, columns):
+    """Reads one or two cycles after a write that follows a read.
+
+    The first part writes the checkerboard into the first and last rows,
+    reads both, writes the inverse into both and reads both. The second
+    mixes single writes and reads on rows 0 to 2, with words alternating
+    in their columns ("10" is 1 in column 0)."""
+    if rows < 3:
+        raise ValueError(f"{rows} rows; the reads after writes need 3 or more")
+    words, inverse = checkerboard(rows, columns), checkerboard(rows, columns, inverse=True)
+    one_zero, zero_one = words[0], inverse[0]
+    last = rows - 1
+    corners = [("write", 0, words[0]), ("write", last, words[last]), ("read", 0), ("read", last)]
+    corners += [("write", 0, inverse[0]), ("write", last, inverse[last]), ("read", 0), ("read", last)]
+    single = [("write", 0, one_zero), ("write", 1, zero_one), ("write", 2, one_zero), ("read", 2),
+              ("write", 0, zero_one), ("write", 1, one_zero), ("read", 0),
+              ("write", 0, one_zero), ("read", 0),
+              ("write", 1, zero_one), ("read", 0),
+              ("write", 1, one_zero), ("read", 1),
+              ("write", 0, zero_one), ("write", 2, zero_one), ("read", 1),
+              ("read", 0)]
+    return corners + single
+
+
+def timed(steps, columns):
+    """Operations of the steps, back to back from 0 s; a read of a row never written is an error."""
+    sequence, stored, start = [], {}, 0.0
+    for step in steps:
+        kind, row = step[0], step[1]
+        if kind == "write":
+            word = tuple(step[2])
+            if len(word) != columns or set(word) - {0, 1}:
+                raise ValueError(f"write of row {row}: {word} is no word of {columns} bits")
+            stored[row] = word
+        elif kind == "read":
+            if row not in stored:
+                raise ValueError(f"read of row {row}, which no step has written")
+            word = stored[row]
+        else:
+            raise ValueError(f"step {step}: kind is neither write nor read")
+        sequence.append(Operation(kind, row, word, start))
+        start = sequence[-1].end
     return sequence
+
+
+def operations(rows=ROWS, columns=COLUMNS):
+    """The bench's sequence: the checkerboard and its inverse, then the reads after writes."""
+    return timed(checkerboard_steps(rows, columns) + read_after_write_steps(rows, columns), columns)
 
 
 def stop_time(sequence):

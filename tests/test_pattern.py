@@ -20,7 +20,8 @@ DELAYED = re.compile(r"\{(\d+(?:\.\d+)?)p \+ t_wl_sae\}")
 SEQUENCE = pattern.operations()
 HALF     = pattern.ROWS * 2
 READS    = pattern.expected_reads(SEQUENCE)
-SHORT    = pattern.expected_reads(pattern.operations(2))
+SHORT    = pattern.expected_reads(pattern.timed(pattern.checkerboard_steps(2, pattern.COLUMNS), pattern.COLUMNS))
+MIXED    = SEQUENCE[2 * HALF:]
 
 
 def bench_folder(folder, case):
@@ -62,7 +63,6 @@ def test_checkerboard_alternates_in_rows_and_columns():
 
 @pytest.mark.parametrize("half, inverted", [(0, False), (1, True)], ids=["checkerboard", "inverse"])
 def test_operations_write_every_row_then_read_every_row(half, inverted):
-    assert len(SEQUENCE) == 2 * HALF
     operations = SEQUENCE[half * HALF:(half + 1) * HALF]
     words = pattern.checkerboard(pattern.ROWS, pattern.COLUMNS, inverted)
     writes, reads = operations[:pattern.ROWS], operations[pattern.ROWS:]
@@ -70,18 +70,68 @@ def test_operations_write_every_row_then_read_every_row(half, inverted):
     assert [(o.kind, o.row) for o in reads] == [("read", r) for r in range(pattern.ROWS)]
 
 
-@pytest.mark.parametrize("half", [0, 1], ids=["checkerboard", "inverse"])
-def test_every_read_expects_the_word_written_to_its_row(half):
-    operations = SEQUENCE[half * HALF:(half + 1) * HALF]
-    written = {o.row: o.word for o in operations if o.kind == "write"}
-    for operation in operations:
-        if operation.kind == "read":
+def test_every_read_expects_the_word_last_written_to_its_row():
+    written = {}
+    for operation in SEQUENCE:
+        if operation.kind == "write":
+            written[operation.row] = operation.word
+        else:
             assert operation.word == written[operation.row]
 
 
+def words(text):
+    """Words as the array's documents write them, column 0 first: "10" is (1, 0)."""
+    return tuple(int(bit) for bit in text)
+
+
+def test_reads_after_writes_follow_the_checkerboard_pass():
+    steps = [(o.kind, o.row) + ((o.word,) if o.kind == "write" else ()) for o in MIXED]
+    corners = [("write", 0, words("10")), ("write", 15, words("01")), ("read", 0), ("read", 15),
+               ("write", 0, words("01")), ("write", 15, words("10")), ("read", 0), ("read", 15)]
+    single = []
+    for step in "W0=10 W1=01 W2=10 R2 W0=01 W1=10 R0 W0=10 R0 W1=01 R0 W1=10 R1 W0=01 W2=01 R1 R0".split():
+        single.append(("write", int(step[1]), words(step[3:])) if step[0] == "W" else ("read", int(step[1])))
+    assert steps == corners + single
+    assert [o.word for o in MIXED if o.kind == "read"] == [words(w) for w in
+                                                          ("10", "01", "01", "10", "10", "01", "10", "10", "10",
+                                                           "10", "01")]
+
+
+def test_mixed_reads_come_soon_after_a_write_that_follows_a_read():
+    # A read whose amplifier fired in the cycle before a write, and a read
+    # one or two cycles after that write
+    found = 0
+    for index in range(2, len(SEQUENCE)):
+        if SEQUENCE[index].kind != "read":
+            continue
+        for back in (1, 2):
+            write, before = SEQUENCE[index - back], SEQUENCE[index - back - 1]
+            if write.kind == "write" and before.kind == "read":
+                found += 1
+                break
+    assert found >= 4
+
+
 def test_expected_reads_follow_the_reads():
-    assert len(READS) == 2 * pattern.ROWS
+    assert len(READS) == 2 * pattern.ROWS + sum(o.kind == "read" for o in MIXED) == 43
     assert READS == [o.word for o in SEQUENCE if o.kind == "read"]
+
+
+@pytest.mark.parametrize("steps, message", [
+    ([("write", 0, (1, 0)), ("read", 1)],       "read of row 1, which no step has written"),
+    ([("write", 0, (1, 0, 1))],                 "no word of 2 bits"),
+    ([("write", 0, (1, 2))],                    "no word of 2 bits"),
+    ([("erase", 0)],                            "neither write nor read"),
+], ids=["unwritten row", "long word", "bit of 2", "unknown kind"])
+def test_bad_steps_fail(steps, message):
+    with pytest.raises(ValueError, match=message):
+        pattern.timed(steps, 2)
+
+
+def test_reads_after_writes_need_three_rows():
+    with pytest.raises(ValueError, match="2 rows"):
+        pattern.read_after_write_steps(2, 2)
+    assert len(pattern.read_after_write_steps(3, 2)) == 25
 
 
 def test_times_increase():
@@ -164,7 +214,7 @@ def test_sense_enable_fires_once_per_read():
 def test_word_line_pulses_only_in_its_row(row):
     rises = pulses(pattern.word_line(SEQUENCE, row), "vdd")
     own = [o for o in SEQUENCE if o.row == row]
-    assert len(rises) == len(own) == 4
+    assert len(rises) == len(own) >= 4
     for rise, operation in zip(rises, own):
         assert operation.access < rise < operation.end
 
@@ -174,7 +224,7 @@ def test_word_line_pulses_only_in_its_row(row):
 def test_write_switch_pulls_line_of_written_bit(column, line, bit):
     closed = pulses(pattern.write_switch(SEQUENCE, column, line), "1")
     writes = [o for o in SEQUENCE if o.kind == "write" and o.word[column] == bit]
-    assert len(writes) == pattern.ROWS
+    assert len(writes) > pattern.ROWS
     assert closed == pytest.approx([o.access + pattern.WRITE_SWITCH + pattern.EDGE for o in writes], abs=1e-15)
 
 
@@ -212,7 +262,7 @@ def test_read_bit_beside_limits(out, outb, expected):
 def test_all_bits_right(tmp_path):
     figures = measure.pattern_bench(bench_folder(tmp_path, "right"))
     assert figures["errors"] == 0
-    assert figures["reads"] == 2 * pattern.ROWS * pattern.COLUMNS
+    assert figures["reads"] == len(READS) * pattern.COLUMNS == 86
 
 
 @pytest.mark.parametrize("case", ["wrong_first", "wrong_last"], ids=["first row", "last row"])
@@ -264,7 +314,7 @@ def test_missing_and_extra_sample_fail_together(tmp_path):
 
 
 def test_fewer_reads_expected_than_sampled_fails(tmp_path):
-    with pytest.raises(MeasureError, match="32 SAE samples for 31 reads"):
+    with pytest.raises(MeasureError, match="43 SAE samples for 42 reads"):
         measure.pattern_bench(bench_folder(tmp_path, "right"), READS[:-1])
 
 # -----------------------------------------------------------------------------
@@ -311,7 +361,7 @@ def test_main_prints_integer_errors(tmp_path, monkeypatch, capsys, case, errors)
     assert measure.main(["pattern"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == f"errors = {errors}"
-    assert "reads = 64" in lines
+    assert "reads = 86" in lines
     assert {line.split()[0] for line in lines} == {"errors", "reads", "precharge_mv", "equalise_mv",
                                                    "read_precharge_mv", "read_equalise_mv"}
 

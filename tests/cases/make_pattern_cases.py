@@ -96,12 +96,13 @@ def wrong(sequence, read, column):
 # Cases
 # -----------------------------------------------------------------------------
 # Full cases run padra.pattern.operations(), where operation 5 is a write
-# and operation 20 a read; short ones run its two-row
-# sequence, with 4 reads and 8 precharge phases, and are measured against its
-# reads. Read 0 expects 1 in column 0 in both.
+# and operation 20 a read; short ones run the checkerboard pass on two rows,
+# with 4 reads and 8 precharge phases, and are measured against its reads.
+# Read 0 expects 1 in column 0 in both.
 
 FULL  = pattern.operations()
-SHORT = pattern.operations(2)
+SHORT = pattern.timed(pattern.checkerboard_steps(2, pattern.COLUMNS), pattern.COLUMNS)
+LAST  = len(pattern.expected_reads(FULL)) - 1
 HIGH  = 0.9 * VDD
 LOW   = 0.1 * VDD
 LARGE = (VDD - 0.012, VDD - 0.007)
@@ -110,7 +111,7 @@ SMALL = (VDD - 0.006, VDD - 0.008)
 CASES = {
     "right":              (FULL,  {}),
     "wrong_first":        (FULL,  {"outputs": {(0, 0): wrong(FULL, 0, 0)}}),
-    "wrong_last":         (FULL,  {"outputs": {(31, 1): wrong(FULL, 31, 1)}}),
+    "wrong_last":         (FULL,  {"outputs": {(LAST, 1): wrong(FULL, LAST, 1)}}),
     "swapped_sae":        (FULL,  {"skipped": (5,), "extra": True}),
     "worst_before_write": (FULL,  {"precharged": {(5, 1): LARGE, (20, 0): SMALL}}),
     "worst_before_read":  (FULL,  {"precharged": {(5, 1): SMALL, (20, 0): LARGE}}),

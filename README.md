@@ -2,7 +2,7 @@
 
 Padra (Parametric Aging-Derated Read Analysis) sizes 6T SRAM bit cells and the latch-type sense amplifier beside them on the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8), over 1.62 to 1.98 V and -40 to 125 C, with Monte Carlo mismatch and a pull-up NBTI term. Every proposal is proved on a drawn cell that passes DRC, LVS and the specification after extraction.
 
-This release holds the bit cell `sram_cell` and the sense amplifier `sense_amp` (their schematics, Magic layout generators, benches and measurement code) and the tool's Monte Carlo engine with the commands `padra characterise`, `padra contributions`, `padra age`, `padra size --first-cut` and `padra apply`. It also holds the stated NBTI model of the pull-ups with its generator and the aged read bench of the stretch row read_snm_aged (doc/aging.rst), the bit-line bench of the stretch row bitline_swing with the one WL-to-SAE delay (xschem/sense_timing.sym), the crossing study (runs/crossings.rst), and the CACE datasheets of both cells (cace/) with the datasheets that `make datasheet` writes from them (doc/datasheet_sram_cell.md, doc/datasheet_sense_amp.md). It sizes the bit cell with its sizing loop (runs/size.rst). It sizes the sense amplifier with the same loop, and the drawn amplifier holds the loop's proposal (runs/size_sense_amp.rst, proposals/sense_amp.toml, doc/sense_amp.rst, section 2.5). It also holds the 16 x 2 array `sram_array` and the full 16 x 16 array `sram_array_16x16`, tiled from the drawn bit cell with a precharge row (doc/sram_array.rst), and the pattern bench of the row array_pattern, which writes and reads a checkerboard and its inverse on the extracted 16 x 2 array with one sense amplifier per column.
+This release holds the bit cell `sram_cell` and the sense amplifier `sense_amp` (their schematics, Magic layout generators, benches and measurement code) and the tool's Monte Carlo engine with the commands `padra characterise`, `padra contributions`, `padra age`, `padra size --first-cut` and `padra apply`. It also holds the stated NBTI model of the pull-ups with its generator and the aged read bench of the stretch row read_snm_aged (doc/aging.rst), the bit-line bench of the stretch row bitline_swing with the one WL-to-SAE delay (xschem/sense_timing.sym), the crossing study (runs/crossings.rst), and the CACE datasheets of both cells (cace/) with the datasheets that `make datasheet` writes from them (doc/datasheet_sram_cell.md, doc/datasheet_sense_amp.md). It sizes the bit cell with its sizing loop (runs/size.rst). It sizes the sense amplifier with the same loop, and the drawn amplifier holds the loop's proposal (runs/size_sense_amp.rst, proposals/sense_amp.toml, doc/sense_amp.rst, section 2.5). It also holds the 16 x 2 array `sram_array` and the full 16 x 16 array `sram_array_16x16`, tiled from the drawn bit cell with a precharge row (doc/sram_array.rst), and the pattern bench of the row array_pattern, which writes and reads a checkerboard and its inverse on the extracted 16 x 2 array with one sense amplifier per column, and then reads that follow writes.
 
 ## 1. Required tools
 
@@ -53,7 +53,7 @@ Other targets are `make netlists`, `make layouts`, `make benches`, `make datashe
 | cace/ | the CACE datasheets of both cells (sram_cell.yaml, sense_amp.yaml) and scripts/statistic.py, which gives CACE mean minus and plus 3 sigma |
 | xschem/ | cell schematics and symbols, bench schematics, xschemrc, sense_timing.sym (the WL-to-SAE delay), and the generators sense_amp_sch.py, sram_array_sch.py (both arrays and their symbols), tb_bitline_sch.py and tb_pattern_sch.py, which write the schematics named after them |
 | layout/ | Magic Tcl generators, one per cell and sram_array.tcl for both arrays, and common.tcl, the helpers they share |
-| signoff/ | sram.toml, the locked sram.limits.toml, pending |
+| signoff/ | sram.toml, the locked limits files (sram.limits.toml, and sram_3v3.limits.toml and sram_models.limits.toml of the 3.3 V variant and the macro, not built yet), pending |
 | tests/ | the pytest suite, its own cases (tests/cases), and the planted faults (tests/faults) with write_patches.py, which writes them from the schematics |
 | doc/ | the generated datasheets (datasheet_sram_cell.md, datasheet_sense_amp.md, with their plots), the cell descriptions (sram_cell.rst, sense_amp.rst, sram_array.rst), their first-cut decks and scripts (precharge_first_cut.py for the array's precharge row, pattern_delay.py and sense_reset.py for the sense-enable timing), the engine description (engine.rst) with its benchmark script, the first-cut equations (ratios.rst) with their check script, the proposal format (proposal.rst), the aging model (aging.rst), and the design review table (design_review.rst) |
 | proposals/ | proposals of device sizes written by `padra size` (first_cut.toml, and sram.toml and sense_amp.toml from the sizing loop) |
