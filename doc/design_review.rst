@@ -135,7 +135,7 @@ A second reading of the plan gave four further cases. None of them was simulated
 3. Findings while building the array
 =====================================
 
-The array's pattern bench found three faults of the column that no bench before it could show. Each was run down on the extracted array and amplifiers, and the design was changed or the fault is held open as listed below.
+The array's pattern bench found the faults of the column below, which no bench before it could show. Each was run down on the extracted array and amplifiers, and the design was changed or the fault is held open as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ The array's pattern bench found three faults of the column that no bench before 
    * - E
      - After a decision the amplifier's low latch node needs 3.48 ns at ss, 1.62 V, 125 C to come back within 20 mV of vdd through the latch's 1 um precharge pfet. A read cycle with 1 ns of precharge read 32 of 64 bits wrong at every corner.
      - high
-     - A read's precharge phase lasts 4 ns, so that SAE stays low at least 4.11 ns before every read. The amplifier was not changed; its reset is not a row of the specification.
+     - A read's precharge phase lasts 4 ns, so that SAE stays low at least 4.11 ns before every read. The reset is not a row of the specification. With DL and DR precharged as well (finding H) it takes 1.64 ns at ss.
      - `.venv/bin/python3 doc/sense_reset.py` (reset times at tt, ss and ff), tests/test_pattern.py (SAE low for at least padra.pattern's 4.0 ns before every read), and the row array_pattern.
    * - F
      - With the word line down as SAE rises, the amplifier's input pair kicks both floating bit lines down, and any difference between the two lines' capacitance turns part of the kick into a differential error. The first read after the amplifier sat unfired for 30 ns came out wrong at ss with up to 33.7 mV of swing (30 ps delay), while the other reads came out right with 19.6 mV.
@@ -161,6 +161,16 @@ The array's pattern bench found three faults of the column that no bench before 
      - medium
      - The straps stand 0.6 um off the outer bit lines.
      - `.venv/bin/python3 doc/pattern_delay.py --jobs 5 30 35 40 46 48` on a copy with the straps 0.1 um off (errors from 30 to 46 ps, none at 48 ps) and on the drawn array (doc/sense_amp.rst, section 6), and the row array_pattern.
+   * - H
+     - Reads soon after a write returned 1 for 0 at ss: the write coupled into DL and DR, which floated while SAE was low.
+     - high
+     - Pfets precharge DL and DR while SAE is low.
+     - The reads after writes of array_pattern.
+   * - I
+     - The bit-line bench's 64.2 mV at ss was quoted for budgets in the array, whose reads swing less.
+     - low
+     - Both datasheets name the bench's loose column.
+     - The read-after-idle table of the sense amplifier's datasheet, section 6.
 
 
 4. Review of the 3.3 V variant, the amplifier's extracted trials and the fault definitions
@@ -198,7 +208,7 @@ The rows below are those of the section of the same name in the document "Design
      - sram_array_3v3_16x16 is a cell of its own for DRC, LVS and extraction.
      - None yet. The variant is not drawn, and sram_3v3:drc, sram_3v3:lvs and padra:cell:sram_3v3 in signoff/pending hold it.
    * - 21
-     - The plan aimed for an amplifier two columns wide, while a 16 x 16 macro with 16-bit words has no column multiplexer and needs one amplifier per column. The drawn amplifier is 10.92 um wide, 4.3 bit-cell widths of 2.52 um.
+     - The plan aimed for an amplifier two columns wide, while a 16 x 16 macro with 16-bit words has no column multiplexer and needs one amplifier per column. The drawn amplifier is 11.09 um wide, 4.4 bit-cell widths of 2.52 um.
      - low
      - The macro's plan fixes the multiplexer ratio, and the amplifier's loop then takes that pitch as a constraint.
      - None yet. The macro has no plan, and padra:view:liberty in signoff/pending holds the macro and its views.

@@ -179,7 +179,7 @@ padra.optimise screens every trial of `padra size` in three steps. The bench fir
 
 A row's screen corners are the two corners of least nominal margin, except for sa_offset. The offset's nominal value lies inside the 0.5 mV bisection step of zero at every corner, so it cannot rank them. Its screen corners are the two of largest absolute mean plus 3 linear sigma, from contributions at all eight corners of the first trial that runs them (trial 0, the drawn amplifier), and every later trial is screened there. The corners of equal margin keep the order of the specification.
 
-The amplifier's schematic is two mirror images, so one side of each mirrored pair of groups is run (XINL, XNL, XPL, XPCL, XON, XOP, and the tail and the dummies, which are their own mirrors). The other side's runs are the same runs seen in the mirror. The offset changes sign, resolution_bl_ns and resolution_blb_ns swap, and a figure without a mirror entry is left out, so estimating it fails. A corner then takes 17 bench runs instead of 29. The groups must be each other's mirror image by their nets and equal in size and finger count, or the runs fail. An extracted netlist is not exactly symmetric and is always run whole.
+The amplifier's schematic is two mirror images, so one side of each mirrored pair of groups is run (XINL, XNL, XPL, XPCL, XPDL, XON, XOP, and the tail and the dummies, which are their own mirrors). The other side's runs are the same runs seen in the mirror. The offset changes sign, resolution_bl_ns and resolution_blb_ns swap, and a figure without a mirror entry is left out, so estimating it fails. A corner then takes 19 bench runs instead of 33. The groups must be each other's mirror image by their nets and equal in size and finger count, or the runs fail. An extracted netlist is not exactly symmetric and is always run whole.
 
 The bench's offset search starts with no input at all. Without mismatch a symmetric amplifier then sits on its metastable point, and a small one had not resolved at the end of the 6 ns step (2 of the first 9 trials of a first study). The runs without mismatch, nominal and contribution runs, therefore raise the threshold of the BL-side input fingers by 0.1 mV, a fifth of the search's step. The Monte Carlo runs and the verification carry no such shift.
 

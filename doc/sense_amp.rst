@@ -5,7 +5,7 @@ sense_amp: sense amplifier datasheet
 1. Design
 =========
 
-sense_amp is a latch-type voltage sense amplifier on the SKY130 1.8 V devices. The bit lines drive the gates of an nfet input pair, whose drains (DL, DR) are the sources of a cross-coupled inverter pair with latch nodes XA and XB. An nfet tail switch driven by SAE connects the input pair's common source (TAIL) to ground. While SAE is low, two pfets precharge XA and XB to VDD and both outputs are low. When SAE rises, the side whose bit line is higher discharges its latch node first and the latch regenerates. Two inverters buffer the latch nodes, so OUT goes high when BL is above BLB and OUTB when BLB is above BL. The cell holds its own substrate and n-well taps.
+sense_amp is a latch-type voltage sense amplifier on the SKY130 1.8 V devices. The bit lines drive the gates of an nfet input pair, whose drains (DL, DR) are the sources of a cross-coupled inverter pair with latch nodes XA and XB. An nfet tail switch driven by SAE connects the input pair's common source (TAIL) to ground. While SAE is low, four pfets precharge XA, XB, DL and DR to VDD and both outputs are low, so every internal node starts each decision from VDD whatever the bit lines did since the last one. When SAE rises, the side whose bit line is higher discharges its latch node first and the latch regenerates. Two inverters buffer the latch nodes, so OUT goes high when BL is above BLB and OUTB when BLB is above BL. The cell holds its own substrate and n-well taps.
 
 The ports are listed below.
 
@@ -20,7 +20,7 @@ VDD      supply    1.8 V rail, also the n-well tie
 VSS      supply    ground, also the substrate tie
 ======== ========= =================================================
 
-Every finger is an instance of its own in the schematic, so the schematic and the extracted netlist draw mismatch for the same devices. The device table is written once, in xschem/sense_amp_sch.py, which writes xschem/sense_amp.sch. The layout generator reads the sizes back from the netlisted schematic. Each row of the table below stands for the BL-side group and its mirror on the BLB side (XINR, XNR, XPR, XPCR, XOBN, XOBP), except for the tail and the dummies. The input pair, the latch and the tail carry the sizes of the sizing loop's proposal, trial 26 of its study (proposals/sense_amp.toml, section 2.5), written into the schematic by `padra apply proposals/sense_amp.toml` and called the sized cell below. The precharge and output devices keep their hand-drawn sizes, which the loop does not vary.
+Every finger is an instance of its own in the schematic, so the schematic and the extracted netlist draw mismatch for the same devices. The device table is written once, in xschem/sense_amp_sch.py, which writes xschem/sense_amp.sch. The layout generator reads the sizes back from the netlisted schematic. Each row of the table below stands for the BL-side group and its mirror on the BLB side (XINR, XNR, XPR, XPCR, XPDR, XOBN, XOBP), except for the tail and the dummies. The input pair, the latch and the tail carry the sizes of the sizing loop's proposal, trial 26 of its study (proposals/sense_amp.toml, section 2.5), written into the schematic by `padra apply proposals/sense_amp.toml` and called the sized cell below. The precharge and output devices keep their hand-drawn sizes, which the loop does not vary.
 
 =============== ========== ============================ ======= ======== ========
 group           type       role                         fingers W (um)   L (um)
@@ -31,6 +31,7 @@ XDUM1-2         nfet_01v8  dummies at the input row     2       1.975    0.47
 XNL1-8          nfet_01v8  latch nfet, drain XA         8       2.64     0.15
 XPL1-7          pfet_01v8  latch pfet, drain XA         7       0.945    0.15
 XPCL            pfet_01v8  precharge of XA, gate SAE    1       1.00     0.15
+XPDL            pfet_01v8  precharge of DL, gate SAE    1       1.00     0.15
 XON             nfet_01v8  output inverter, OUT         1       2.00     0.15
 XOP             pfet_01v8  output inverter, OUT         1       0.42     0.15
 =============== ========== ============================ ======= ======== ========
@@ -40,7 +41,7 @@ The output inverters are skewed towards their nfet, so that they switch at 0.68 
 2. First cut and sizing
 =======================
 
-The sizes of the input pair, the latch and the tail were chosen by the sizing loop of section 2.5, which started from a hand-sized amplifier as its trial 0 (fingers 8 of 2.00/0.50 um at the input, 12 of 4.00/0.15 um in the latch nfets, 8 of 1.00/0.15 um in the latch pfets and 6 of 1.00/0.15 um in the tail, 259.7 um2). The figures of sections 2.2 to 2.4 are those of the sized cell. The first-cut runs of the hand-sized amplifier are kept in the run record "First-cut runs of the hand-sized sense amplifier".
+The sizes of the input pair, the latch and the tail were chosen by the sizing loop of section 2.5, which started from a hand-sized amplifier as its trial 0 (fingers 8 of 2.00/0.50 um at the input, 12 of 4.00/0.15 um in the latch nfets, 8 of 1.00/0.15 um in the latch pfets and 6 of 1.00/0.15 um in the tail, 259.7 um2). The loop ran on a cell without the precharge pfets of DL and DR (XPDL, XPDR), which it does not vary, so the figures of section 2.5 are those of that cell. The figures of sections 2.2 to 2.4 are those of the drawn cell, with XPDL and XPDR. The first-cut runs of the hand-sized amplifier are kept in the run record "First-cut runs of the hand-sized sense amplifier".
 
 2.1 Mismatch law
 ----------------
@@ -55,26 +56,18 @@ The input-referred offset sigma is the root sum of squares of each device group'
 =========== ======= ========== ===== ======= ======= ====== ===== ========
 group       fingers W/L (um)   G     finger  device  k, tt  k, ss pair, ss
 =========== ======= ========== ===== ======= ======= ====== ===== ========
-input pair  8       1.975/0.47 1.302 4.53 mV 1.60 mV 1.025  1.050 2.38 mV
-latch nfet  8       2.64/0.15  1.711 9.13 mV 3.23 mV 1.100  1.250 5.70 mV
-latch pfet  7       0.945/0.15 1.000 15.6 mV 5.88 mV 0.000  0.075 0.62 mV
-precharge   1       1.00/0.15  1.000 15.1 mV 15.1 mV 0.000  0.025 0.53 mV
-output nfet 1       2.00/0.15  1.829 11.2 mV 11.2 mV -0.025 0.000 0.00 mV
-output pfet 1       0.42/0.15  1.000 23.3 mV 23.3 mV 0.000  0.025 0.82 mV
+input pair  8       1.975/0.47 1.302 4.53 mV 1.60 mV 1.075  1.050 2.38 mV
+latch nfet  8       2.64/0.15  1.711 9.13 mV 3.23 mV 1.850  1.725 7.87 mV
+latch pfet  7       0.945/0.15 1.000 15.6 mV 5.88 mV 0.050  0.125 1.04 mV
+XA, XB pre. 1       1.00/0.15  1.000 15.1 mV 15.1 mV 0.025  0.025 0.53 mV
+DL, DR pre. 1       1.00/0.15  1.000 15.1 mV 15.1 mV 0.025  0.025 0.53 mV
+output nfet 1       2.00/0.15  1.829 11.2 mV 11.2 mV 0.000  0.000 0.00 mV
+output pfet 1       0.42/0.15  1.000 23.3 mV 23.3 mV 0.025  0.025 0.82 mV
 =========== ======= ========== ===== ======= ======= ====== ===== ========
 
-The script runs ngspice with the engine's settings (padra.engine's .spiceinit). The predicted offset sigma is 5.55 mV at tt and 6.29 mV at ss. At ss the latch nfets hold 82 % of the predicted variance and the input pair 14 %. The offset is read to 0.5 mV, so a referral factor of 0.025 is the resolution of the step and may be zero. At zero mean the 3-sigma limit of 30 mV leaves room for a sigma of 10 mV, and the 1.5 sigma guard band of the sizing loop (section 2.5) for 6.67 mV.
+The script runs ngspice with the engine's settings (padra.engine's .spiceinit). The predicted offset sigma is 8.87 mV at tt and 8.36 mV at ss. At ss the latch nfets hold 89 % of the predicted variance and the input pair 8 %. The offset is read to 0.5 mV, so a referral factor of 0.025 is the resolution of the step and may be zero. At zero mean the 3-sigma limit of 30 mV leaves room for a sigma of 10 mV, and the 1.5 sigma guard band of the sizing loop (section 2.5) for 6.67 mV.
 
-The mismatch contributions of padra.contributions ("padra.engine: batch Monte Carlo engine", section 7) shift each group by plus and minus its finger sigma instead of 20 mV, on the same bench. Their report on the sized cell's schematic, "Mismatch contributions of the schematic cells" (`padra contributions --workers 2`), holds its group table at ss, 1.62 V, 125 C alone, and the table below compares the two methods at ss only. Each pair of runs of the contributions method is read to one bisection step over twice the finger sigma, which is 0.055 for the input pair and 0.027 for the latch nfets. A referral factor is read to 0.025.
-
-=========== ===== ======= =============
-group       k, ss S, ss   difference
-=========== ===== ======= =============
-input pair  1.050 1.048   -0.002
-latch nfet  1.250 1.150   -0.100
-=========== ===== ======= =============
-
-The input pair's two figures agree within one step. The latch nfets' sensitivity lies 0.100 below their referral factor, 3.7 of their steps. The referral factor comes from a one-sided shift of 20 mV and the sensitivity from plus and minus 9.13 mV, so a curvature over the larger shift can part them, but its cause was not run down. Both methods agree far better than the factor of 2 that the comparison must catch. The report's linear offset sigma is 5.35 mV at tt and 5.84 mV at ss, against this budget's 5.55 and 6.29 mV and the 5.22 and 5.74 mV of 500 engine samples of the same schematic ("Characterisation of the schematic cells", `padra characterise --workers 4`). The budget thus reads 6 % above the samples at tt and 10 % above them at ss. With the latch nfets' sensitivity in place of their referral factor it gives 5.88 mV at ss, 2.4 % above the samples.
+The mismatch contributions of padra.contributions ("padra.engine: batch Monte Carlo engine", section 7) shift each group by plus and minus its finger sigma instead of 20 mV, on the same bench. Their report on the schematic, "Mismatch contributions of the schematic cells" (`padra contributions --workers 5`), gives a linear offset sigma of 8.14 mV at tt and 7.95 mV at ss, against this budget's 8.87 and 8.36 mV, 9 and 5 % lower. Both methods agree far better than the factor of 2 that the comparison must catch. The report's group table is that of its worst corner, fs, 1.62 V, -40 C, where the latch nfets' sensitivity is 2.191 and the input pair's 1.048, and the latch nfets hold 94 % of the variance. There the schematic's linear bound is -31.17 to 30.67 mV, past the 30 mV row. The sign-off judges the extracted cell, whose offset sigma is about a third lower (section 5.2) and whose bound at that corner is 17.00 mV (section 5.1).
 
 2.3 Operating points at the decision
 ------------------------------------
@@ -84,17 +77,17 @@ The table below gives the operating point of one finger of each BL-side group of
 =========== ====== ========= ======== ======== ========== ===============
 group       corner overdrive vds      vdsat    region     current, finger
 =========== ====== ========= ======== ======== ========== ===============
-input pair  tt     0.835 V   0.026 V  0.502 V  linear     21.0 uA
-input pair  ss     0.774 V   0.025 V  0.545 V  linear     11.5 uA
-latch nfet  tt     -0.035 V  0.733 V  0.059 V  saturation 9.4 uA
-latch nfet  ss     -0.026 V  0.688 V  0.075 V  saturation 6.5 uA
-latch pfet  tt     0.144 V   0.792 V  0.171 V  saturation 3.9 uA
-latch pfet  ss     0.188 V   0.700 V  0.221 V  saturation 4.7 uA
-tail        tt     1.008 V   0.208 V  0.358 V  linear     248 uA
-tail        ss     0.886 V   0.184 V  0.430 V  linear     124 uA
+input pair  tt     0.891 V   0.022 V  0.523 V  linear     18.9 uA
+input pair  ss     0.797 V   0.024 V  0.556 V  linear     11.1 uA
+latch nfet  tt     -0.030 V  0.731 V  0.060 V  saturation 10.1 uA
+latch nfet  ss     -0.022 V  0.688 V  0.076 V  saturation 6.9 uA
+latch pfet  tt     0.202 V   0.843 V  0.212 V  saturation 6.6 uA
+latch pfet  ss     0.210 V   0.720 V  0.236 V  saturation 5.5 uA
+tail        tt     1.012 V   0.167 V  0.359 V  linear     210 uA
+tail        ss     0.887 V   0.167 V  0.430 V  linear     115 uA
 =========== ====== ========= ======== ======== ========== ===============
 
-The latch nodes part 237 ps after SAE at tt, at 1.01 V, and 413 ps after SAE at ss, at 0.92 V. The input devices then carry 0.77 to 0.84 V of overdrive with 25 mV across them, so they work as switches in their linear region, in series with the sources of the latch nfets. The latch nfets sit 26 to 35 mV below their threshold, in saturation, and the latch pfets conduct. Both nfet groups refer a threshold shift to the input at about its own size, with the referral factors of section 2.2 (1.025 at tt and 1.050 at ss for the input pair, 1.100 at tt and 1.250 at ss for the latch nfets). Each group's share of the offset therefore follows its own threshold spread, which is 3.23 mV a device for the eight latch nfet fingers of 2.64/0.15 um and 1.60 mV for the eight input fingers of 1.975/0.47 um. The latch pfets refer with 0 to 0.075, and the precharge and output devices add less than 1 mV each. The tail is common to both sides, and its sensitivity is zero in the contributions report. Its two fingers work in their linear region and carry the discharge current of section 2.4.
+The latch nodes part 274 ps after SAE at tt, at 0.96 V, and 451 ps after SAE at ss, at 0.90 V. The input devices then carry 0.80 to 0.89 V of overdrive with 22 to 24 mV across them, so they work as switches in their linear region, in series with the sources of the latch nfets. The latch nfets sit 22 to 30 mV below their threshold, in saturation, and the latch pfets conduct. The input pair refers a threshold shift to the input at about its own size (1.075 at tt and 1.050 at ss, section 2.2), and the latch nfets at 1.7 to 1.9 times theirs (1.850 and 1.725). DL and DR start each decision from VDD, so a latch nfet's threshold sets the moment at which it starts to conduct as DL or DR falls. A likely cause of the latch nfets' larger factor, not tested here, is that a latch nfet whose DL or DR floats while SAE is low settles that node about its own threshold below its drain and so cancels part of its own shift, which a node held at VDD does not. The eight latch nfet fingers of 2.64/0.15 um spread by 3.23 mV a device and the eight input fingers of 1.975/0.47 um by 1.60 mV, so the latch nfets set most of the offset. The latch pfets refer with 0.05 to 0.125, and the precharge and output devices add less than 1 mV each. The tail is common to both sides, and its sensitivity is zero in the contributions report. Its two fingers work in their linear region and carry the discharge current of section 2.4.
 
 2.4 Regeneration time
 ---------------------
@@ -111,7 +104,7 @@ V_inv                       0.682 V       OUTB at VDD / 2 in the same sweep
 C_d (differential)          56.7 fF       admittance of XA with XB driven opposite
 g (differential)            -1.089 mS     same admittance, real part
 tau = C_d / g               52.1 ps
-C_cm (common mode)          53.5 fF       admittance of XA with XB driven alike
+C_cm (common mode)          53.6 fF       admittance of XA with XB driven alike
 I (mean, VDD to V_m)        163 uA        DC sweep
 g_d                         0.223 mS      DC sweep with a 1 mV input split
 output node                 5.9 fF        admittance of OUT, with the 5 fF load
@@ -154,7 +147,7 @@ By the offset budget of section 2.2, trial 34 predicted 6.81 mV at ss against th
 3. Layout
 =========
 
-layout/sense_amp.tcl draws the cell in Magic from the sizes in build/netlist/sense_amp.spice and writes build/gds/sense_amp.gds. Every finger is a gate of its own, so the extracted netlist holds the same 56 devices as the schematic. The cell is a mirror image about its vertical centre line: every shape of a BL-side net lies on the mirror image of its BLB-side partner (BL and BLB, DL and DR, XA and XB, OUT and OUTB), and TAIL, SAE, VDD and VSS are symmetric in themselves. From bottom to top it holds the rows below.
+layout/sense_amp.tcl draws the cell in Magic from the sizes in build/netlist/sense_amp.spice and writes build/gds/sense_amp.gds. Every finger is a gate of its own, so the extracted netlist holds the same 58 devices as the schematic. The cell is a mirror image about its vertical centre line: every shape of a BL-side net lies on the mirror image of its BLB-side partner (BL and BLB, DL and DR, XA and XB, OUT and OUTB), and TAIL, SAE, VDD and VSS are symmetric in themselves. From bottom to top it holds the rows below.
 
 ============== ==============================================================
 row            contents
@@ -165,22 +158,22 @@ input, lower   dummy, XINL units on the left half, XINR units on the right half,
 input, upper   XINR units on the left half, XINL units on the right half
 latch n row    output nfets outside, latch nfets inside, XA on the left and XB on the right
 wells          top side of the p+ ring, the n-well and an n+ ring around the p row
-latch p row    precharge pfets sharing the middle VDD region, latch and output pfets outside them
+latch p row    DL and DR precharge pfets by the centre line, then the XA and XB precharge pfets, each pair sharing a VDD region and one SAE gate bar, latch and output pfets outside them
 VDD rail       met1 over the top side of the n+ ring
 ============== ==============================================================
 
-The input pair is a cross-coupled common centroid over two rows of two-finger units (S g D g S, with TAIL as the source), so both devices' centroids lie on the centre line midway between the rows, and the mirror maps XINL onto XINR. The dummies have their gates on VSS and their diffusions on TAIL, and LVS drops them as shorted devices. BL and BLB, DL and DR, and XA and XB each cross the centre line once. At each crossing both nets use jumpers of the same length and layers with two vias each, one track apart in height. This crossing is the only departure from the mirror. On the extracted sized cell it leaves the two latch nodes' summed capacitances to the supplies within 15 aF of each other (3.308 fF on XA, 3.322 fF on XB), while their parts differ by about 0.1 fF: XA has 1.900 fF to VDD and 1.408 fF to VSS, XB 2.012 and 1.311 fF. These are the sums of the capacitors between each node and each supply in the netlist that `signoff sim signoff/sram.toml sense` extracts (build/signoff/sram.sim.sense/netlists/sense_amp.spice), added up line by line; no script for them is committed.
+The input pair is a cross-coupled common centroid over two rows of two-finger units (S g D g S, with TAIL as the source), so both devices' centroids lie on the centre line midway between the rows, and the mirror maps XINL onto XINR. The dummies have their gates on VSS and their diffusions on TAIL, and LVS drops them as shorted devices. BL and BLB, DL and DR, and XA and XB each cross the centre line once. At each crossing both nets use jumpers of the same length and layers with two vias each, one track apart in height. This crossing is the only departure from the mirror. On the extracted cell it leaves the two latch nodes' summed capacitances to the supplies within 2 aF of each other (3.359 fF on XA, 3.361 fF on XB), while their parts differ by about 0.1 fF: XA has 1.953 fF to VDD and 1.406 fF to VSS, XB 2.049 and 1.312 fF. DL and DR carry 7.045 and 7.085 fF of wiring capacitance in all, 0.6 % apart. These are the sums of the capacitors between each node and every other net in the netlist that `signoff extract signoff/sram.toml sense_amp` writes, which the sign-off simulates, from `python3 doc/node_capacitance.py build/extracted/sense_amp.spice xa xb dl dr`.
 
 The ports are labelled in the top cell as listed below, and TAIL, DL, DR, XA and XB are labelled as well. The positions are those of the sized cell, from `$PYTHON_EXE doc/port_labels.py build/gds/sense_amp.gds`; the generator places them from the sizes, so they move with every resized cell.
 
 ======== ======== ==========================
 port     layer    label position (um)
 ======== ======== ==========================
-BL       met1     -5.400, 2.330
-BLB      met1     5.400, 2.330
+BL       met1     -5.485, 2.330
+BLB      met1     5.485, 2.330
 SAE      met2     0.000, -2.515
-OUT      met2     -4.220, 13.980
-OUTB     met2     4.220, 13.980
+OUT      met2     -4.680, 13.980
+OUTB     met2     4.680, 13.980
 VDD      met1     0.000, 13.825
 VSS      met1     0.000, -2.415
 ======== ======== ==========================
@@ -228,56 +221,47 @@ A figure left out is named with its reason on the script's standard error, and i
 5.1 Sign-off
 ------------
 
-The table below gives the binding rows of the sized cell after extraction with "c" parasitics, from `signoff run signoff/sram.toml`. The offset row holds mean plus and minus 3 sigma over 20 fixed-seed mismatch samples at each of the eight corners, and the resolution row mean plus 3 sigma at ss, 1.62 V, 125 C. The figures of trial 34, drawn before the proposal, and of the hand-sized cell from the same command stand beside them.
+The table below gives the binding rows of the drawn cell after extraction with "c" parasitics, from `signoff run signoff/sram.toml -j 4`. The offset row holds mean plus and minus 3 sigma over 20 fixed-seed mismatch samples at each of the eight corners, and the resolution row mean plus 3 sigma at ss, 1.62 V, 125 C.
 
-============== =============== =================== ================== =================== =================== ======
-row            limit           figure              worst corner       trial 34            hand-sized cell     status
-============== =============== =================== ================== =================== =================== ======
-sa_offset      -30 to 30 mV    -12.87 to 10.82 mV  sf, 1.62 V, 125 C  -11.81 to 13.33 mV  -13.03 to 10.68 mV  met
-sa_resolution  1 ns            0.825 ns            ss, 1.62 V, 125 C  0.708 ns            0.665 ns            met
-============== =============== =================== ================== =================== =================== ======
+============== =============== =================== ================== ======
+row            limit           figure              worst corner       status
+============== =============== =================== ================== ======
+sa_offset      -30 to 30 mV    -14.40 to 17.00 mV  fs, 1.62 V, -40 C  met
+sa_resolution  1 ns            0.887 ns            ss, 1.62 V, 125 C  met
+============== =============== =================== ================== ======
 
-The worst corner of the offset is that of its lower bound, -12.87 mV at sf, 1.62 V, 125 C, which is also the corner of the widest upper bound (10.82 mV). The offset's mean and sigma at each corner follow, from `signoff sim signoff/sram.toml sense -j 4`, which runs the same bench with the same samples as the sign-off.
+The worst corner of the offset is that of its upper bound, 17.00 mV at fs, 1.62 V, -40 C, which is also the corner of the widest lower bound (-14.40 mV). The offset's mean and sigma at each corner follow, from the same run's values.csv (`signoff sim signoff/sram.toml sense -j 4` runs the same bench with the same samples).
 
 =================== ========= =========
 corner              mean (mV) sigma (mV)
 =================== ========= =========
-tt, 1.80 V, 27 C    -0.97     3.91
-ss, 1.62 V, 125 C   -1.00     3.86
-ff, 1.98 V, -40 C   -0.90     3.67
-sf, 1.62 V, 125 C   -1.03     3.95
-sf, 1.98 V, 125 C   -1.10     3.91
-sf, 1.62 V, -40 C   -0.88     3.69
-fs, 1.62 V, 125 C   -0.95     3.74
-fs, 1.62 V, -40 C   -0.82     3.64
+tt, 1.80 V, 27 C    0.98      4.84
+ss, 1.62 V, 125 C   1.03      5.00
+ff, 1.98 V, -40 C   1.00      4.60
+sf, 1.62 V, 125 C   1.00      5.01
+sf, 1.98 V, 125 C   0.95      4.98
+sf, 1.62 V, -40 C   1.18      5.07
+fs, 1.62 V, 125 C   1.00      4.90
+fs, 1.62 V, -40 C   1.30      5.23
 =================== ========= =========
 
-The resolution time rose from trial 34's 0.708 ns to 0.825 ns, as the larger common-mode capacitance of section 2.4 predicts; over the 20 samples its mean is 0.783 ns and its sigma 0.014 ns. The row holds 0.175 ns of room. On the schematic the engine's 500 samples give 0.657 ns (runs/characterise_schematic.rst), so extraction adds about 0.17 ns, which the loop's schematic screen does not see (section 2.5).
+Over the 20 samples the resolution time's mean is 0.843 ns and its sigma 0.015 ns, so the row holds 0.113 ns of room. Without mismatch it is 0.837 ns at ss, 1.62 V, 125 C, 62 ps more than the cell without XPDL and XPDR gave (`signoff sim signoff/sram.toml sense --corner ss_1v62_125 --samples 0` on both), because DL and DR start each decision from VDD and carry about 1.2 fF more wiring.
 
-Two planted faults narrow the eight fingers of XINL, and the faults section of the same run simulates sa_offset alone on each. The fault shrink_sense_input (1.975 to 1.780 um, 0.9 of the drawn width) is not caught: mean plus 3 sigma reaches 27.85 mV at sf, 1.98 V, 125 C, inside the 30 mV row. The miss stands in signoff/pending (sram:faults:shrink_sense_input) with its figure, and the cell was not resized for it. The fault shrink_sense_input_min (every finger at 0.42 um) takes the offset to 524.89 mV at the same corner and is caught. Section 5.6 gives the width at which the row starts to catch the fault. The layout measures 10.920 x 16.615 um, 181.44 um2 (figure sense_amp.area_um2), against 9.770 x 16.275 um, 159.01 um2, for trial 34 and 14.36 x 18.085 um, 259.7 um2, for the hand-sized cell. No row of the specification limits it.
+Two planted faults narrow the eight fingers of XINL, and the faults section of the same run simulates sa_offset alone on each. The fault shrink_sense_input (1.975 to 1.780 um, 0.9 of the drawn width) is caught with 31.95 mV at sf, 1.98 V, 125 C, 1.95 mV outside the row, because the offset sigma rose with the precharge of DL and DR (section 2.3). The fault shrink_sense_input_min (every finger at 0.42 um) takes the offset to 554.68 mV at the same corner and is caught. Section 5.6 gives the width at which the row starts to catch the fault. The layout measures 11.090 x 16.615 um, 184.26 um2 (figure sense_amp.area_um2). No row of the specification limits it.
 
 5.2 Schematic and extracted offset
 ----------------------------------
 
-Each finger is an instance of its own in the schematic as well as in the extracted netlist, so both draw mismatch for the same 56 devices. The table below compares the offset of the sized cell at ss, 1.62 V, 125 C over 300 fixed-seed samples, from `signoff sim signoff/sram.toml sense --samples 300 --corner ss_1v62_125 -j 2`, with and without `--schematic`.
+Each finger is an instance of its own in the schematic as well as in the extracted netlist, so both draw mismatch for the same 58 devices. The table below compares the offset at ss, 1.62 V, 125 C over 300 fixed-seed samples of the kit's own draws, from `signoff sim signoff/sram.toml sense --samples 300 --corner ss_1v62_125 -j 5`, with and without `--schematic`.
 
 ============================ ========= ========== ================
 netlist                      mean (mV) sigma (mV) mean +- 3 sigma
 ============================ ========= ========== ================
-schematic                    0.23      5.85       -17.31 to 17.77
-extracted, "c" parasitics    -0.85     4.20       -13.46 to 11.75
+schematic                    0.34      7.88       -23.29 to 23.97
+extracted, "c" parasitics    0.50      5.39       -15.68 to 16.68
 ============================ ========= ========== ================
 
-padra.engine drew the same devices from the kit's law, each finger on its own, with 500 samples at each corner (`padra characterise --workers 4` for the schematic, runs/characterise_schematic.rst, and `padra characterise --extracted --workers 4` as in runs/characterise_extracted.rst). Its figures at the same corner are listed below. They agree with the kit's own draws within 3.2 % in sigma on both netlists (1.9 % on the schematic, 3.2 % extracted), within the standard error of a 300-sample sigma (4 %) and a 500-sample one (3 %) combined, 5 %.
-
-============================ ========= ========== ================
-netlist, engine              mean (mV) sigma (mV) mean +- 3 sigma
-============================ ========= ========== ================
-schematic                    0.36      5.74       -16.86 to 17.58
-extracted, "c" parasitics    -0.15     4.34       -13.16 to 12.86
-============================ ========= ========== ================
-
-The engine gives the extracted cell a lower sigma than the schematic at every one of the eight corners, by 11 to 29 %. At ss, 1.62 V, 125 C the kit's draws give 28 % lower and the engine's 24 % lower, more than four times the standard error of the difference of two 300-sample estimates (6 %). The schematic gives its devices no source and drain areas, while the extracted fingers carry their junction areas and the wiring capacitance. That these slow the latch nodes' common-mode fall and so give the input pair longer to act is a likely cause, which was not tested here; the contributions of doc/engine.rst, section 7.3, place the change in the latch nfets, whose sensitivity is 1.15 on the schematic at ss, 1.62 V, 125 C and 0.79 to 0.82 after extraction at sf, 1.62 V, 125 C, the corners whose tables the two runs print. The sizing loop judges its trials on the schematic, so the sized cell's offset is set by the schematic's larger sigma and its extracted offset keeps the difference as extra margin. On trial 34 the same runs gave a sigma of 6.30 mV on the schematic and 4.57 mV extracted with the kit's draws, and 6.35 and 4.74 mV with the engine's; on the hand-sized cell 4.93 and 4.06 mV, and 5.16 and 3.95 mV. Extraction with "rc" parasitics is reported in runs/sense_amp_rc.rst: it raises the sized cell's offset sigma by 0.11 to 0.41 mV and adds 0.075 ns to the resolution time.
+The extracted cell's sigma is 32 % lower, more than five times the standard error of the difference of two 300-sample estimates (6 %). The schematic gives its devices no source and drain areas, while the extracted fingers carry their junction areas and the wiring capacitance. That these slow the latch nodes' common-mode fall and so give the input pair longer to act is a likely cause, which was not tested. The sign-off judges the extracted cell, and the schematic view overstates its offset. Extraction with "rc" parasitics is reported in runs/sense_amp_rc.rst.
 
 5.3 Characterisation with the engine
 ------------------------------------
@@ -295,18 +279,18 @@ Each comparison below is run by tests/test_sense_second_methods.py (`make test`)
 comparison                         bench                  second method    tolerance
 ================================== ====================== ================ ===========
 BL input gates 20 mV low, tt       +20.00 mV              +20 mV           0.6 mV
-BLB input gates 20 mV low, tt      -19.50 mV              -20 mV           0.6 mV
-delvto +20 mV on XINL1-8, tt       +21.00 mV              +20 mV           10 %
-delvto +20 mV on XINR1-8, tt       -20.50 mV              -20 mV           10 %
-resolution, 50 mV, ss              0.615 ns               0.466 ns (hand)  35 %
-regeneration slope, ss             54.3 ps                52.1 ps (C/g)    25 %
+BLB input gates 20 mV low, tt      -20.00 mV              -20 mV           0.6 mV
+delvto +20 mV on XINL1-8, tt       +21.50 mV              +20 mV           10 %
+delvto +20 mV on XINR1-8, tt       -21.00 mV              -20 mV           10 %
+resolution, 50 mV, ss              0.646 ns               0.466 ns (hand)  35 %
+regeneration slope, ss             55.1 ps                52.1 ps (C/g)    25 %
 ================================== ====================== ================ ===========
 
-A gate shift is made by a source in series with the gates of one input device in a copy of the cell, and it reappears within the 0.5 mV resolution of the search. Trial 34 of the loop, drawn before the proposal, gave +20.00 and -20.00 mV for the gate shifts and the same delvto figures as the sized cell.
+A gate shift is made by a source in series with the gates of one input device in a copy of the cell, and it reappears within the 0.5 mV resolution of the search.
 
-The delvto imbalance meets its 10 % tolerance on the sized cell. On the hand-sized cell it gave +23.00 and -22.50 mV, 13 to 15 % over, and was a listed miss (an expected failure in the test) until this cell replaced it. The kit's model turns a threshold shift into a larger current change than the same gate shift. A single input finger of the hand-sized cell at 1.775 V of gate voltage gives 1.28 to 1.82 times the current change for delvto as for the gate, depending on its drain voltage (`ngspice -b doc/sense_amp_delvto.spice`), because its mobility falls with the vertical field, which the model takes from the gate overdrive plus twice the threshold. The sized cell's input fingers are about the hand-sized cell's (1.975/0.47 against 2.00/0.50 um) but its tail is weaker (two fingers against six), so its input devices leave their linear region sooner; that this shrinks the difference is a likely cause, which was not tested.
+The delvto imbalance meets its 10 % tolerance, at 7.5 and 5 % over. The kit's model turns a threshold shift into a larger current change than the same gate shift. A single input finger of the hand-sized cell at 1.775 V of gate voltage gives 1.28 to 1.82 times the current change for delvto as for the gate, depending on its drain voltage (`ngspice -b doc/sense_amp_delvto.spice`), because its mobility falls with the vertical field, which the model takes from the gate overdrive plus twice the threshold. On the hand-sized cell, whose tail had six fingers against two, the imbalance gave +23.00 and -22.50 mV, 13 to 15 % over.
 
-The hand estimate of the resolution time reads 24 % short (23 % on trial 34, 0.396 against 0.515 ns, and 27 % on the hand-sized cell, 0.366 against 0.501 ns). It leaves out the SAE edge, the kickback of the latch nodes above VDD when SAE rises, and the time that the common mode spends near V_m. The slope of the resolution time against the logarithm of the input (50 and 5 mV) gives the regeneration time constant of the transient, 54.3 ps, against 52.1 ps from C_d / g at V_m (47.0 against 47.5 ps on trial 34 and 62.8 against 67.8 ps on the hand-sized cell).
+The hand estimate of the resolution time reads 28 % short. It leaves out the SAE edge, the kickback of the latch nodes above VDD when SAE rises, the fall of DL and DR from VDD before the latch nfets conduct, and the time that the common mode spends near V_m. The slope of the resolution time against the logarithm of the input (50 and 5 mV) gives the regeneration time constant of the transient, 55.1 ps, against 52.1 ps from C_d / g at V_m.
 
 5.5 CACE datasheet
 ------------------
@@ -351,28 +335,28 @@ The array fires SAE a fixed time after its word line. The WL-to-SAE delay is 60 
 
 The delay is the shortest multiple of 10 ps that meets two rules at ss, 1.62 V, 125 C.
 
-1. Swing. The swing of a 16-cell column at SAE clears the 30 mV row of bitline_swing by two spreads of its own 20-sample estimate (0.54 sigma each).
-2. Read after idle. In the pattern bench on the extracted array (doc/sram_array.rst) the word line falls as SAE rises, so both bit lines float while the amplifier decides, and its input pair kicks them down by several hundred mV (doc/sram_array.rst, section 4). Any difference between the two lines' capacitance, on the column or on the amplifier's inputs, turns part of that common kick into a differential one. The kick is largest when the amplifier has sat unfired long enough for its tail and input-pair nodes to settle, as before the first read that follows the sixteen writes of each half of the pattern. Each of those two reads must see a swing that exceeds its swing at the shortest delay at which every read comes out right by the root sum of squares of the sign-off's 3 sigma offset bound (12.87 mV, runs/ci_2core.rst) and three sigmas of the swing at the delay under test.
+1. Swing. The swing of a 16-cell column at SAE clears the 30 mV row of bitline_swing by two spreads of its own 20-sample estimate (0.54 sigma each). The swing is that of the bit-line bench, a loose column of sixteen cells precharged by three bench pfets with the word line left high after SAE. Reads on the extracted array see less swing at the same delay (rule 2).
+2. Read after idle. In the pattern bench on the extracted array ("sram_array: bit-cell array datasheet") the word line falls as SAE rises, so both bit lines float while the amplifier decides, and its input pair kicks them down by several hundred mV. Any difference between the two lines' capacitance, on the column or on the amplifier's inputs, turns part of that common kick into a differential one. The kick is largest when the amplifier has sat unfired long enough for its tail node to settle, as before the first read that follows the sixteen writes of each half of the checkerboard pass. Each of those two reads must see a swing that exceeds its swing at the shortest delay at which every read comes out right by the root sum of squares of the sign-off's 3 sigma offset bound (17.00 mV, section 5.1) and three sigmas of the swing at the delay under test.
 
-The swing rule used `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20 -j 6` on the extracted cells, with the delay in the symbol set for each run. The needed figure is 30 mV plus 1.08 sigma.
+The swing rule used `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20 --at t_wl_sae=50p,60p,70p -j 5` on the extracted cells. The needed figure is 30 mV plus 1.08 sigma.
 
 ========= ============== ========= =========== ======
 delay     mean - 3 sigma sigma     needed      status
 ========= ============== ========= =========== ======
-50 ps     52.1 mV        6.62 mV   37.1 mV     met
-60 ps     64.2 mV        7.99 mV   38.6 mV     met
-70 ps     76.4 mV        9.36 mV   40.1 mV     met
+50 ps     52.1 mV        6.68 mV   37.2 mV     met
+60 ps     64.2 mV        8.04 mV   38.7 mV     met
+70 ps     76.2 mV        9.39 mV   40.1 mV     met
 ========= ============== ========= =========== ======
 
-The read-after-idle rule used `.venv/bin/python3 doc/pattern_delay.py --jobs 6 DELAY ...` on the extracted array and amplifiers, which prints the errors and the swing of every read toward its expected value at SAE's half swing. Columns 0 and 1 of each first read are given, and the least swing of the other 30 reads, which follow a read 4.1 ns earlier.
+The read-after-idle rule used `.venv/bin/python3 doc/pattern_delay.py --jobs 3 30 35 50 60` on the extracted array and amplifiers, which prints the errors, every bit read wrong and the swing of every read toward its expected value at SAE's half swing. Columns 0 and 1 of each first read are given, then the least swing of the other 30 reads of the checkerboard pass, which follow a read 4.1 ns earlier, and the least of the 11 reads that follow writes (section 5 of the array's datasheet).
 
-========= ====== ============================ ============================ ===========
-delay     errors first read after the writes  first read after the inverse other reads
-========= ====== ============================ ============================ ===========
-30 ps     2      26.1, 33.7 mV                30.0, 23.2 mV                19.6 mV
-35 ps     0      33.9, 40.9 mV                36.2, 30.1 mV                25.7 mV
-50 ps     0      57.1, 61.8 mV                55.4, 51.0 mV                43.1 mV
-60 ps     0      72.6, 75.9 mV                68.3, 64.9 mV                54.7 mV
-========= ====== ============================ ============================ ===========
+========= ====== =========================== =========================== =========== ============
+delay     errors first read after the writes first read after the inverse other reads after writes
+========= ====== =========================== =========================== =========== ============
+30 ps     3      25.9, 33.9 mV               29.8, 23.0 mV               20.7 mV     20.7 mV
+35 ps     0      33.8, 41.0 mV               35.9, 29.8 mV               26.8 mV     26.8 mV
+50 ps     0      57.0, 61.9 mV               54.9, 50.5 mV               45.3 mV     45.4 mV
+60 ps     0      72.3, 76.0 mV               67.5, 64.3 mV               57.7 mV     57.7 mV
+========= ====== =========================== =========================== =========== ============
 
-Every read comes out right from 35 ps. At 50 ps the least gain over the 35 ps swings is 19.2 mV against a needed 23.7 mV (sigma 6.62 mV), and at 60 ps it is 32.1 mV against 27.2 mV (sigma 7.99 mV), so the delay is 60 ps. At 30 ps the reads that follow other reads still come out right with 19.6 mV, while the two first reads fail, so the amplifier's unfired state costs more than 10 mV of swing. The rule holds the systematic kick only. The kick's own spread under mismatch was not measured, and the threshold moves with the layout. The same command on a copy of the array with its supply straps 0.1 um from the outer bit lines, which load the outer BL about 4.5 fF more than its BLB, failed the first reads up to 46 ps and read every bit right from 48 ps.
+Every read comes out right from 35 ps. At 50 ps the least gain over the 35 ps swings is 19.0 mV against a needed 26.3 mV (sigma 6.68 mV), and at 60 ps it is 31.6 mV against 29.5 mV (sigma 8.04 mV), so the delay is 60 ps. At 30 ps the two first reads fail, and so does one read of row 2 that follows three writes, which leaves its outputs unresolved. The least swing of the array's reads at 60 ps, 57.7 mV, lies well under the bit-line bench's mean of 88.3 mV at the same delay in the swing rule's run, so an offset budget for the array starts from the pattern bench's swings, not the bit-line bench's. With the kit's mismatch models, 8 samples each at tt, 1.8 V, 27 C and at ss, 1.62 V, 125 C read every one of 1376 bits right, and the least swing of a read was 46.3 mV at ss (runs/pattern_after_writes.rst). The rule holds the systematic kick only, and the threshold moves with the layout: supply straps that load one bit line more than the other move it up (the array's datasheet, section 3).

@@ -29,7 +29,8 @@ ANCHOR  = "set num_threads=1\n"
 
 # Groups on the BL side; each has its mirror on the BLB side
 GROUPS = OrderedDict([("INL", "input pair"), ("NL", "latch nfet"), ("PL", "latch pfet"),
-                      ("PCL", "precharge"), ("ON", "output nfet"), ("OP", "output pfet")])
+                      ("PCL", "precharge XA"), ("PDL", "precharge DL"), ("ON", "output nfet"),
+                      ("OP", "output pfet")])
 
 # -----------------------------------------------------------------------------
 # Netlist

@@ -37,16 +37,16 @@ A write leaves one bit line at 0 V. Its precharge pfet, gate at 0 V and source a
 ================================================= ==========================================
 item                                              value
 ================================================= ==========================================
-column capacitance, BL0 from vdd - 0.1 V to 0.1 V 38.10 fF
+column capacitance, BL0 from vdd - 0.1 V to 0.1 V 38.84 fF
 pfet current at 0 V, per um                       134.6 uA
 integral of dV / i                                29.160 V/mA um
-least precharge width                             1.111 um
+least precharge width                             1.133 um
 drawn precharge and equaliser widths              1.20 and 0.60 um
-restore time, first cut                           0.926 ns, 0.617 ns with the equaliser counted
-restore time, pattern bench                       0.745 to 0.785 ns over 32 phases
+restore time, first cut                           0.944 ns, 0.629 ns with the equaliser counted
+restore time, pattern bench                       0.775 to 0.825 ns over 46 phases
 ================================================= ==========================================
 
-The column capacitance is measured, not summed: a deck of the extracted array with one extracted sense amplifier per column, every word line low, PRE_B high and SAE low, draws a constant 20 uA from BL0 while BLB0 is held at vdd, and C is the charge over the fall. The drawn width is 1.20 um, 8 % over the least width, and the equaliser has half of it. The bench's restore time, from the start of each precharge phase after a write to both lines of every column back within 10 mV of vdd, lies between the first cut's figures for the precharge pfet alone and with the equaliser counted as a second pfet of its width, so the two methods agree far better than a factor of 2.
+The column capacitance is measured, not summed: a deck of the extracted array with one extracted sense amplifier per column, every word line low, PRE_B high and SAE low, draws a constant 20 uA from BL0 while BLB0 is held at vdd, and C is the charge over the fall. The drawn width is 1.20 um, 6 % over the least width, and the equaliser has half of it. The bench's restore time, from the start of each precharge phase after a write to both lines of every column back within 10 mV of vdd, lies between the first cut's figures for the precharge pfet alone and with the equaliser counted as a second pfet of its width, so the two methods agree far better than a factor of 2.
 
 3. Layout
 =========
@@ -108,30 +108,30 @@ OUT and OUTB sampled, SAE starts to fall   none    1.60 ns
 end of cycle                               0.74 ns 1.68 ns
 ========================================== ======= ================================
 
-The word line falls as SAE rises, because the amplifier's input pair kicks both bit lines down when it fires, and a cell whose word line stayed high would see that kick. With the word line high, the line that a read leaves high falls to between 1028 and 1038 mV at ss, 1.62 V, 125 C within 0.3 ns of SAE (high_low_mv of `signoff sim signoff/sram.toml bitline --samples 20 -j 6`). A read's precharge phase is the longer one because the amplifier must sit with SAE low before it fires again: after a decision, its low latch node takes 2.61 ns at ss, 1.62 V, 125 C to come back to 90 % of vdd through the latch's 1 um precharge pfet, and 3.48 ns to within 20 mV of vdd (`.venv/bin/python3 doc/sense_reset.py` on the extracted amplifier; 2.75 ns at tt and 2.47 ns at ff to within 20 mV). The bench keeps SAE low for at least 4.11 ns before every read, and tests/test_pattern.py holds that to the 4.0 ns of padra.pattern. A first draft of the bench with 1 ns for every precharge phase, with 0.84 um precharge pfets and a 40 ps delay, read 32 of 64 bits wrong on the extracted array at every corner, each read repeating the decision of the read before it. The whole pattern lasts 324.28 ns.
+The word line falls as SAE rises, because the amplifier's input pair kicks both bit lines down when it fires, and a cell whose word line stayed high would see that kick. With the word line high, the line that a read leaves high falls to between 1028 and 1038 mV at ss, 1.62 V, 125 C within 0.3 ns of SAE (high_low_mv of `signoff sim signoff/sram.toml bitline --samples 20 -j 6`). A read's precharge phase is the longer one because the amplifier must sit with SAE low before it fires again: after a decision, its low latch node takes 1.07 ns at ss, 1.62 V, 125 C to come back to 90 % of vdd through its precharge pfets, and 1.64 ns to within 20 mV of vdd (`.venv/bin/python3 doc/sense_reset.py` on the extracted amplifier; 1.36 ns at tt and 1.24 ns at ff to within 20 mV). The bench keeps SAE low for at least 4.11 ns before every read, and tests/test_pattern.py holds that to the 4.0 ns of padra.pattern. The whole pattern lasts 324.28 ns.
 
 padra.measure reads OUT and OUTB of each column where SAE falls through 90 % of vdd. A bit is 1 with OUT at 90 % of vdd or more and OUTB at 10 % or less, 0 the other way round, and any other pair, both high, both low or unresolved, counts as wrong. errors is the count of bits read wrong. A count of samples other than the 43 reads, or a sample outside its read's access phase, fails the run. The bench also prints the largest distance of a bit line from vdd and the largest BL-BLB difference as each precharge phase ends (precharge_mv, equalise_mv), and the same over the phases that precede a read (read_precharge_mv, read_equalise_mv). tests/test_pattern.py holds the count to one wrong bit in the first and in the last read, an undecided and an unresolved output, a missing, an extra and a misplaced sample, a garbled file, outputs 1 mV either side of both limits, and, as the second method of the count, the inverse of the written pattern as the expectation, which counts every bit wrong.
 
 5. Results
 ==========
 
-The row array_pattern on the extracted sram_array is given below, from `signoff sim signoff/sram.toml pattern -j 3` (no mismatch).
+The row array_pattern on the extracted sram_array is given below, from `signoff run signoff/sram.toml -j 4` (no mismatch).
 
 =============== ====== ============ =========== ================= ================
 corner          errors precharge_mv equalise_mv read_precharge_mv read_equalise_mv
 =============== ====== ============ =========== ================= ================
-tt_1v80_27      0      79.3 mV      2.63 mV     7.26 mV           0.51 mV
-ss_1v62_125     4      78.5 mV      3.25 mV     8.14 mV           0.44 mV
-ff_1v98_m40     0      66.4 mV      3.22 mV     7.64 mV           0.63 mV
+tt_1v80_27      0      11.7 mV      0.62 mV     6.61 mV           0.51 mV
+ss_1v62_125     0      24.8 mV      1.56 mV     5.95 mV           0.42 mV
+ff_1v98_m40     0      9.60 mV      0.58 mV     7.60 mV           0.57 mV
 =============== ====== ============ =========== ================= ================
 
-At ss, 1.62 V, 125 C four reads that follow writes return 1 on a column that holds 0: both reads of row 0 in the corner rows and two reads of the single part. The checkerboard pass reads every bit right. The row stands in signoff/pending. While SAE is low the amplifier precharges only its latch nodes, so its input pair's drains (DL, DR) float about a threshold below vdd, and a write's full swing on a bit line couples through the input gates into them and stays there until the amplifier fires.
+Every bit of the 86 is read right at the three corners, the reads that follow writes among them. The same sequence read every bit right at ss, 1.62 V, -40 C and fs, 1.62 V, -40 C without mismatch, and in 8 samples each at tt and at ss, 1.62 V, 125 C with the kit's mismatch models (runs/pattern_after_writes.rst). The sense amplifier precharges DL and DR with XA and XB while SAE is low, so a write's swing, which couples into them through the input gates, is gone before the next read fires it.
 
-Before every read both bit lines lie within 8.2 mV of vdd and within 0.7 mV of each other. The larger precharge_mv comes from the 1 ns phases that precede a write. It fits the lift that the amplifier gives both bit lines through its input pair's gate capacitance while its latch and input-pair nodes charge back up after SAE falls, which the precharge pfets take longer than 1 ns to pull back. A write then drives one line to 0 V, so the lift costs nothing there.
+Before every read both bit lines lie within 7.6 mV of vdd and within 0.6 mV of each other. The larger precharge_mv comes from the 1 ns phases that precede a write, where the bit lines have not yet recovered the lift that the amplifier's input gates give them while its internal nodes charge back up after SAE falls. A write then drives one line to 0 V, so the lift costs nothing there.
 
 6. Open items
 =============
 
-- The pattern bench runs without mismatch. The kick of the amplifier on the floating bit lines depends on how long it sat unfired and on the capacitance of each bit line (doc/sense_amp.rst, section 6), and its spread under mismatch was not measured.
+- The pattern bench runs without mismatch in the sign-off. The kick of the amplifier on the floating bit lines depends on how long it sat unfired and on the capacitance of each bit line ("sense_amp: sense amplifier datasheet", section 6). The sequence was run with the kit's mismatch outside CI only, 8 samples at each of two corners.
 - The full array's pattern, March C- at tt, ss and ff outside CI, is not run yet (padra:study:array_16x16).
-- The amplifier's latch reset, 3.48 ns at ss, sets the read cycle. No row of the specification holds it.
+- No row of the specification holds the amplifier's latch reset, 1.64 ns at ss, against the read's 4 ns precharge phase.

@@ -203,9 +203,11 @@ The table below gives the row with the drawn sense amplifier as the column's loa
 =============== ======== =============== =========== ======
 corner          limit    mean - 3 sigma  sigma       status
 =============== ======== =============== =========== ======
-tt_1v80_27      30 mV    146.4 mV        13.4 mV     met
-ss_1v62_125     30 mV    64.2 mV         7.99 mV     met
+tt_1v80_27      30 mV    145.6 mV        13.4 mV     met
+ss_1v62_125     30 mV    64.2 mV         8.04 mV     met
 =============== ======== =============== =========== ======
+
+These swings are those of the bench's loose column, with its three bench pfets and the word line left high after SAE. Reads on the extracted array part the bit lines less at the same delay, so an offset budget for the array takes its swing from the read-after-idle table of the sense amplifier's datasheet ("sense_amp: sense amplifier datasheet", section 6), whose least swing at ss, 1.62 V, 125 C is 57.7 mV without mismatch.
 
 tests/test_bitline.py compares the bench's swing once at tt, 1.8 V, 27 C on the schematic cells with two estimates (`.venv/bin/python3 -m pytest -s tests/test_bitline.py`). The first is I t / C, from the read current of one cell with both bit lines held at vdd (121.3 uA) and the column's capacitance, measured by drawing a constant 100 uA from BL over the same fall (17.71 fF). It gives 410.8 mV against the bench's 338.0 mV, 22 % high. The gap comes from the two edges: the pass gate is still turning on during the WL edge, and the SAE edge kicks both bit lines before the sample. The second estimate takes the charge that one cell draws from its held bit lines, BL less BLB, under the bench's own word line and up to SAE at half swing (6.709 fC), over the same capacitance, which leaves out only the SAE kick and the fall of the bit line. It gives 378.8 mV, 12 % high. The test holds both estimates to 25 %, which catches a factor of 2, and I t / C also to 15 %, which it misses; that case stays in the test as a listed miss (expected failure). The same test holds the bench's read current (read_ua, 121.27 uA) to the operating point's (121.25 uA) within 2 %.
 

@@ -15,7 +15,7 @@ set groups {
     XTAIL nfet    XINL  nfet    XINR  nfet    XDUM  nfet
     XNL   nfet    XNR   nfet    XON   nfet    XOBN  nfet
     XPL   pfet    XPR   pfet    XPCL  pfet    XPCR  pfet
-    XOP   pfet    XOBP  pfet
+    XPDL  pfet    XPDR  pfet    XOP   pfet    XOBP  pfet
 }
 
 proc read_fingers {path cell groups} {
@@ -55,7 +55,7 @@ foreach group [dict keys $groups] {
 }
 
 # The two halves are drawn as mirror images, finger for finger.
-foreach {left right} {XINL XINR XNL XNR XON XOBN XPL XPR XPCL XPCR XOP XOBP} {
+foreach {left right} {XINL XINR XNL XNR XON XOBN XPL XPR XPCL XPCR XPDL XPDR XOP XOBP} {
     if {$count($left) != $count($right)} {
         fail "$count($left) $left and $count($right) $right fingers; both halves need the same count"
     }
@@ -164,7 +164,8 @@ proc island_break {} {
 set mirror_names {
     XA XB  XB XA  DL DR  DR DL  BL BLB  BLB BL  OUT OUTB  OUTB OUT
     XINL XINR  XINR XINL  XNL XNR  XNR XNL  XON XOBN  XOBN XON
-    XPL XPR  XPR XPL  XPCL XPCR  XPCR XPCL  XOP XOBP  XOBP XOP
+    XPL XPR  XPR XPL  XPCL XPCR  XPCR XPCL  XPDL XPDR  XPDR XPDL
+    XOP XOBP  XOBP XOP
 }
 
 proc mapped {elements} {
@@ -477,12 +478,13 @@ set n_row [place_row [concat $half [list [island_break]] [mirrored $half]] $diff
 set latch_groups  {XNL XNR XPL XPR}
 set output_groups {XON XOBN XOP XOBP}
 
-# P row, walked outward from the shared VDD in the middle
-# The precharge gates take their contact above the row and the others below,
-# so that SAE and the two cross-coupled tracks below do not meet.
-set outward [list [region VDD]]
-set net VDD
-foreach {group gate_net side other} {XPCL SAE up XA  XPL XB down XA  XOP XA down OUT} {
+# P row, walked outward from the island break in the middle, where DL and DR
+# end their islands. The precharge gates take their contact above the row and
+# the others below, so that SAE and the two cross-coupled tracks below do not
+# meet.
+set outward [list [island_break] [region DL]]
+set net DL
+foreach {group gate_net side other} {XPDL SAE up DL  XPCL SAE up XA  XPL XB down XA  XOP XA down OUT} {
     if {$net ne "VDD" && $net ne $other} {
         lappend outward [island_break] [region VDD]
         set net VDD
@@ -500,16 +502,6 @@ set p_row [place_row [concat [lreverse $outward] [mapped [lrange $outward 1 end]
 
 proc li_column {left from to} {
     rect li $left $from [expr {$left + $::contact}] $to
-}
-
-# Stacked mcon and via1 on a pad of met1, centred at x, y
-proc via_stack {x y} {
-    set left [expr {$x - $::half_contact}]
-    set bottom [expr {$y - $::half_contact}]
-    square mcon $left $bottom
-    rect m1 [expr {$x - $::half_via}] [expr {$y - $::half_via - $::via_enclosure_far}] \
-        [expr {$x + $::half_via}] [expr {$y + $::half_via + $::via_enclosure_far}]
-    rect via1 [expr {$x - $::half_via}] [expr {$y - $::half_via}] [expr {$x + $::half_via}] [expr {$y + $::half_via}]
 }
 
 proc via_at {x y} {
@@ -786,16 +778,17 @@ proc distances {row net sign} {
     return $result
 }
 
-# Latch columns at the p row's innermost XA drains, inside the OUT straps,
-# and the latch gate columns beside them. The foot of a latch column must
-# clear the top of the crossover column beside SAE: it moves out past that
-# column where the OUT strap leaves room, and the XA level rises where not.
+# Latch columns next to SAE, inside the OUT straps, and the latch gate
+# columns beside them. Near the centre they keep the XA and XB crossover
+# short. The foot of a latch column must clear the top of the crossover
+# column beside SAE: it moves out past that column where the OUT strap leaves
+# room, and the XA level rises where not.
 set reach [expr {$half_via + $via_enclosure_far}]
 foreach {sign latch output} {-1 XA OUT 1 XB OUTB} {
     set output_inner [expr {[min_of [distances $n_row $output $sign]] - $half_contact - $mcon_enclosure_far}]
     set latch_limit [expr {$output_inner - $m1_space - $reach}]
-    set latch_distance [expr {min([min_of [distances $p_row $latch $sign]], $latch_limit)}]
-    if {$latch_distance < $half_via + $m1_space + $reach} {
+    set latch_distance [expr {$half_via + $m1_space + $reach}]
+    if {$latch_limit < $latch_distance} {
         fail "no met2 column for $latch between SAE and $output"
     }
     if {abs($latch_distance - $cross_near) < $column_pitch && $level_a - $dr_jog_y < 2 * $reach + $m2_space} {
@@ -840,20 +833,21 @@ foreach {sign drain latch output supply} {-1 DL XA OUT XON 1 DR XB OUTB XOBN} {
         }
     }
 
-    # Drain column near the middle of its strap
+    # Drain column near the middle of its strap; it goes on up to the p row
     set drains [distances $n_row $drain $sign]
     set start [snap [expr {([min_of $drains] + [max_of $drains]) / 2.0}]]
     set found ""
     for {set offset 0} {$offset < 10000 && $found eq ""} {incr offset 5} {
         foreach d [list [expr {$start + $offset}] [expr {$start - $offset}]] {
             if {$found eq "" && $d >= $drain_min && $d <= $limit \
-                    && abs($d - abs($latch_x($sign))) >= $column_pitch} {
+                    && abs($d - abs($latch_x($sign))) >= $column_pitch \
+                    && abs($d - abs($gate_x($sign))) >= $column_pitch} {
                 set found $d
             }
         }
     }
     if {$found eq ""} {
-        fail "no met2 column for $drain clear of $latch and $output"
+        fail "no met2 column for $drain clear of $latch, its gate and $output"
     }
     set drain_x($sign) [expr {$sign * $found}]
 }
@@ -891,8 +885,8 @@ set xb_jog_y [expr {$p_output_y - $track_pitch}]
 
 # VDD ring side over the p row
 set p_top     [expr {$p_y + [row_height $p_row]}]
-set sae_bar   [lindex [row_bars $p_row net SAE] 0]
-set sae_top_y [expr {$p_y + [bar_level $sae_bar]}]
+set sae_bars  [row_bars $p_row net SAE]
+set sae_top_y [max_of [lmap bar $sae_bars {expr {$p_y + [bar_level $bar]}}]]
 set ring_top_bottom [max_of [list [expr {$p_top + $diff_space}] \
     [expr {$sae_top_y + $half_contact + $li_enclosure + $li_space}] \
     [expr {$sae_top_y + $half_via + $via_enclosure_far + $m1_space}]]]
@@ -1097,11 +1091,13 @@ foreach {row latch_y output_y} [list $n_row $n_latch_y $n_output_y $p_row $p_lat
 track $xa_jog_y {} [list $latch_x(-1) $gate_x(1)]
 track $xb_jog_y {} [list $latch_x(1) $gate_x(-1)]
 
-# P row strips: VDD to the ring, drains to tracks on their top contacts
-set sae_x [dict get $sae_bar centre]
+# P row strips: VDD to the top ring, or to the lower one under an SAE
+# contact; drains to tracks on their top contacts
+set sae_centres [lmap bar $sae_bars {dict get $bar centre}]
 foreach element [row_regions $p_row VDD] {
     set x [dict get $element column]
-    if {abs([column_centre $element] - $sae_x) < $contact + $li_space} {
+    set nearest [min_of [lmap centre $sae_centres {expr {abs([column_centre $element] - $centre)}}]]
+    if {$nearest < $contact + $li_space} {
         li_column $x $ring_p_top [dict get $element top]
     } else {
         li_column $x [dict get $element bottom] $ring_top_bottom
@@ -1116,8 +1112,26 @@ foreach {net x} [list XA $latch_x(-1) XB $latch_x(1) OUT $out_x(-1) OUTB $out_x(
     track $top_of($net) [lmap element $regions {column_centre $element}] [list $x]
 }
 
-# Precharge gate contact
-via_stack $sae_x $sae_top_y
+# Precharge gate contacts, joined over the centre line
+track $sae_top_y $sae_centres [list 0]
+
+# DL and DR: the drain columns on up to a strap on the lowest precharge
+# drain contact clear of the XA and XB tracks, which pass over it
+foreach {sign net latch} {-1 DL XA 1 DR XB} {
+    set element [lindex [row_regions $p_row $net] 0]
+    set levels {}
+    foreach y [contact_centres [dict get $element height]] {
+        if {abs($p_y + $y - $top_of($latch)) >= $track_pitch} {
+            lappend levels [expr {$p_y + $y}]
+        }
+    }
+    if {[llength $levels] == 0} {
+        fail "no contact of the $net precharge drain clear of the $latch track"
+    }
+    set y [lindex $levels 0]
+    track $y [list [column_centre $element]] [list $drain_x($sign)]
+    column $drain_x($sign) $n_strap $y
+}
 
 # Met2 columns
 column 0 $sae_tail_y $sae_top_y

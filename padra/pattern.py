@@ -23,8 +23,8 @@ COLUMNS = 2
 #
 # A read's precharge phase is longer than a write's, because the sense
 # amplifier needs SAE low for SENSE_RESET before it fires again: after a
-# decision its low latch node takes 3.48 ns at ss, 1.62 V, 125 C to come back
-# within 20 mV of vdd through the latch's precharge pfet.
+# decision its low latch node takes 1.64 ns at ss, 1.62 V, 125 C to come back
+# within 20 mV of vdd.
 
 EDGE              = 20e-12
 WRITE_PRECHARGE   = 1.0e-9

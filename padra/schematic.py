@@ -285,7 +285,8 @@ def problems_of(size, cells):
 
 # The sense amplifier's layout generator draws each BL-side group mirrored
 # on the BLB side, and the input pair in two common-centroid rows.
-MIRRORED   = (("XINL", "XINR"), ("XNL", "XNR"), ("XPL", "XPR"), ("XPCL", "XPCR"), ("XON", "XOBN"), ("XOP", "XOBP"))
+MIRRORED   = (("XINL", "XINR"), ("XNL", "XNR"), ("XPL", "XPR"), ("XPCL", "XPCR"), ("XPDL", "XPDR"),
+              ("XON", "XOBN"), ("XOP", "XOBP"))
 EVEN_GROUP = "XINL"
 
 

@@ -1,14 +1,14 @@
 Mismatch contributions of the schematic cells
 =============================================
 
-Made by ``padra contributions --workers 2`` with 2 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
+Made by ``padra contributions --workers 5`` with 5 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
 
 The rows read_snm_aged, bitline_swing, array_pattern are on benches that padra's engine does not run, so they are not estimated.
 
 1. sram_cell
 ------------
 
-Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 56 s of ngspice CPU over 8 corners (0.54 s a run, model loads and each worker's repeated first run included) and 32 s of wall time.
+Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 37 s of ngspice CPU over 8 corners (0.36 s a run, model loads and each worker's repeated first run included) and 10 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
@@ -106,83 +106,89 @@ XPD1   nfet_01v8  g QB, d/s Q/VSS, b VSS   1        33.37              -0.000613
 2. sense_amp
 ------------
 
-Netlist sense_amp.spice holds 56 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 664 s of ngspice CPU over 8 corners (2.86 s a run, model loads and each worker's repeated first run included) and 350 s of wall time.
+Netlist sense_amp.spice holds 58 fingers in 16 groups, so each corner took 33 runs of the sense bench. They took 582 s of ngspice CPU over 8 corners (2.20 s a run, model loads and each worker's repeated first run included) and 126 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
-=============  ===========  ===========  ============  =================  =========  ======  ==========  ============================
-row            corner       linear mean  linear sigma  bound              limit      margin  status      largest share
-=============  ===========  ===========  ============  =================  =========  ======  ==========  ============================
-sa_offset      tt_1v80_27   0.250        5.353         -15.810 to 16.310  -30 to 30  13.690  met         XNL1 +7 (39 %)
-sa_offset      ss_1v62_125  -0.250       5.836         -17.757 to 17.257  -30 to 30  12.243  met, worst  XNL1 +7 (40 %)
-sa_offset      ff_1v98_m40  -0.250       4.912         -14.986 to 14.486  -30 to 30  15.014  met         XNL1 +7 (37 %)
-sa_offset      sf_1v62_125  -0.250       5.501         -16.752 to 16.252  -30 to 30  13.248  met         XNL1 +7 (39 %)
-sa_offset      sf_1v98_125  -0.250       5.361         -16.333 to 15.833  -30 to 30  13.667  met         XNL1 +7 (39 %)
-sa_offset      sf_1v62_m40  -0.250       5.130         -15.639 to 15.139  -30 to 30  14.361  met         XNL1 +7 (38 %)
-sa_offset      fs_1v62_125  0.250        5.479         -16.188 to 16.688  -30 to 30  13.312  met         XNL1 +7 (38 %)
-sa_offset      fs_1v62_m40  -0.250       5.133         -15.649 to 15.149  -30 to 30  14.351  met         XNL1 +7 (38 %)
-sa_resolution  ss_1v62_125  0.622        0.011         0.655              1          0.345   met, worst  resolution_bl_ns: XOP (40 %)
-=============  ===========  ===========  ============  =================  =========  ======  ==========  ============================
+=============  ===========  ===========  ============  =================  =========  ======  =============  ===================================
+row            corner       linear mean  linear sigma  bound              limit      margin  status         largest share
+=============  ===========  ===========  ============  =================  =========  ======  =============  ===================================
+sa_offset      tt_1v80_27   -0.250       8.138         -24.663 to 24.163  -30 to 30  5.337   met            XNL1 +7 (45 %)
+sa_offset      ss_1v62_125  -0.250       7.954         -24.112 to 23.612  -30 to 30  5.888   met            XNL1 +7 (44 %)
+sa_offset      ff_1v98_m40  -0.250       7.665         -23.245 to 22.745  -30 to 30  6.755   met            XNL1 +7 (45 %)
+sa_offset      sf_1v62_125  -0.250       7.721         -23.412 to 22.912  -30 to 30  6.588   met            XNL1 +7 (44 %)
+sa_offset      sf_1v98_125  -0.250       7.469         -22.657 to 22.157  -30 to 30  7.343   met            XNL1 +7 (44 %)
+sa_offset      sf_1v62_m40  0.250        9.099         -27.046 to 27.546  -30 to 30  2.454   met            XNL1 +7 (46 %)
+sa_offset      fs_1v62_125  0.250        7.399         -21.948 to 22.448  -30 to 30  7.552   met            XNL1 +7 (42 %)
+sa_offset      fs_1v62_m40  -0.250       10.305        -31.165 to 30.665  -30 to 30  -1.165  missed, worst  XNL1 +7 (47 %)
+sa_resolution  ss_1v62_125  0.654        0.012         0.689              1          0.311   met, worst     resolution_blb_ns: XTAIL1 +1 (34 %)
+=============  ===========  ===========  ============  =================  =========  ======  =============  ===================================
 
-Row sa_offset at ss_1v62_125: nominal -0.250, linear sigma 5.836.
-
-=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
-=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-XNL1 +7    nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +1.15       +3.712        40.5       0.05
-XNR1 +7    nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -1.15       -3.712        40.5       -0.00
-XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +1.048      +1.679        8.3        0.05
-XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -1.048      -1.679        8.3        0.05
-XPL1 +6    pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +0.08037    +0.4725       0.7        0.20
-XPR1 +6    pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.08037    -0.4725       0.7        0.20
-XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.2        1.00
-XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.2        1.00
-XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -0.02231    -0.25         0.2        1.00
-XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0.01072    +0.25         0.2        1.00
-XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0.02231    +0.25         0.2        1.00
-XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.01072    -0.25         0.2        1.00
-XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -0.05514    -0.1768       0.1        1.00
-XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0          +0            0.0        -
-=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-
-Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.616, linear sigma 0.013.
+Row sa_offset at fs_1v62_m40: nominal -0.250, linear sigma 10.305.
 
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0003409  -0.007953     39.7       0.03
-XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005489  +0.007922     39.4       0.02
-XNL1 +7    nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +0.001373   +0.00443      12.3       0.13
-XNR1 +7    nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -0.000854   -0.002756     4.8        0.12
-XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -0.001147   -0.001839     2.1        0.05
-XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +0.0008481  +0.001359     1.2        0.07
-XPR1 +6    pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.000115   -0.0006759    0.3        -0.00
-XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -2.779e-05  -0.0003114    0.1        0.02
-XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.935e-05  -0.0002926    0.1        0.01
-XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +1.169e-05  +0.0001768    0.0        0.01
-XPL1 +6    pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +1.541e-05  +9.061e-05    0.0        0.18
-XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -1.962e-06  -4.577e-05    0.0        -0.02
-XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +1.986e-06  +2.226e-05    0.0        0.02
-XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.528e-07  -8.105e-07    0.0        0.06
+XNL1 +7    nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +2.191      +7.071        47.1       0.05
+XNR1 +7    nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -2.191      -7.071        47.1       -0.02
+XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +1.048      +1.679        2.7        0.05
+XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -1.048      -1.679        2.7        0.05
+XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.1        1.00
+XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.1        1.00
+XPDL       pfet_01v8  g SAE, d/s DL/VDD, b VDD     1        15.12              +0.01653    +0.25         0.1        1.00
+XPDR       pfet_01v8  g SAE, d/s DR/VDD, b VDD     1        15.12              -0.01653    -0.25         0.1        1.00
+XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -0.02231    -0.25         0.1        1.00
+XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0.01072    +0.25         0.1        1.00
+XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0.02231    +0.25         0.1        1.00
+XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.01072    -0.25         0.1        1.00
+XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.01225    +0.1768       0.0        1.00
+XPL1 +6    pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +0.01607    +0.09449      0.0        1.00
+XPR1 +6    pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.01607    -0.09449      0.0        1.00
+XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               +0          +0            0.0        -
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
-Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.616, linear sigma 0.013.
+Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.647, linear sigma 0.014.
 
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========
-XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0003409  -0.007953     39.7       0.03
-XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005489  +0.007922     39.4       0.02
-XNR1 +7    nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               +0.001373   +0.00443      12.3       0.13
-XNL1 +7    nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               -0.000854   -0.002756     4.8        0.12
-XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               -0.001147   -0.001839     2.1        0.05
-XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               +0.0008481  +0.001359     1.2        0.07
-XPL1 +6    pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              -0.000115   -0.0006758    0.3        -0.00
-XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -2.779e-05  -0.0003114    0.1        0.02
-XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.935e-05  -0.0002926    0.1        0.01
-XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +1.169e-05  +0.0001768    0.0        0.01
-XPR1 +6    pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              +1.541e-05  +9.062e-05    0.0        0.19
-XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -1.962e-06  -4.577e-05    0.0        -0.02
-XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +1.986e-06  +2.226e-05    0.0        0.02
-XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.567e-07  -8.23e-07     0.0        0.06
+XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005645  +0.008149     34.4       0.03
+XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0003378  -0.00788      32.2       0.03
+XNL1 +7    nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +0.001987   +0.006411     21.3       0.17
+XNR1 +7    nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -0.001261   -0.00407      8.6        0.17
+XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -0.001204   -0.00193      1.9        0.05
+XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +0.0008583  +0.001376     1.0        0.06
+XPR1 +6    pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.0001599  -0.0009402    0.5        0.00
+XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -2.34e-05   -0.0003538    0.1        0.01
+XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -3.131e-05  -0.000351     0.1        0.01
+XPL1 +6    pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +3.688e-05  +0.0002168    0.0        0.13
+XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +1.427e-05  +0.0002158    0.0        -0.00
+XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -2.954e-06  -6.893e-05    0.0        -0.04
+XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +2.867e-06  +3.213e-05    0.0        0.02
+XPDL       pfet_01v8  g SAE, d/s DL/VDD, b VDD     1        15.12              +2.103e-06  +3.18e-05     0.0        0.19
+XPDR       pfet_01v8  g SAE, d/s DR/VDD, b VDD     1        15.12              -1.644e-06  -2.486e-05    0.0        0.03
+XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.922e-07  -9.366e-07    0.0        0.00
+=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
+
+Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.647, linear sigma 0.014.
+
+=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
+group      type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
+=========  =========  ===========================  =======  =================  ==========  ============  =========  =========
+XTAIL1 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0005645  +0.008149     34.4       0.03
+XOBP       pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0003378  -0.00788      32.2       0.03
+XNR1 +7    nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               +0.001987   +0.006411     21.3       0.17
+XNL1 +7    nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               -0.001261   -0.00407      8.6        0.17
+XINL1 +7   nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               -0.001204   -0.00193      1.9        0.05
+XINR1 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               +0.0008583  +0.001376     1.0        0.06
+XPL1 +6    pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              -0.0001599  -0.0009402    0.5        0.00
+XPCL       pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -2.34e-05   -0.0003538    0.1        0.01
+XOBN       nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -3.131e-05  -0.000351     0.1        0.01
+XPR1 +6    pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              +3.688e-05  +0.0002168    0.0        0.13
+XPCR       pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +1.427e-05  +0.0002158    0.0        -0.00
+XOP        pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -2.954e-06  -6.893e-05    0.0        -0.04
+XON        nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +2.867e-06  +3.213e-05    0.0        0.02
+XPDR       pfet_01v8  g SAE, d/s DR/VDD, b VDD     1        15.12              +2.104e-06  +3.181e-05    0.0        0.19
+XPDL       pfet_01v8  g SAE, d/s DL/VDD, b VDD     1        15.12              -1.645e-06  -2.487e-05    0.0        0.03
+XDUM1 +1   nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.934e-07  -9.405e-07    0.0        0.01
 =========  =========  ===========================  =======  =================  ==========  ============  =========  =========

@@ -165,7 +165,7 @@ def test_drawn_sizes():
     cells = {size.name: size.cell for size in read_drawn(ROOT)}
     assert [name for name, cell in cells.items() if cell == "sram_cell"] == [
         "XPU1", "XPU2", "XPD1", "XPD2", "XPG1", "XPG2"]
-    assert len(cells) == 6 + 14
+    assert len(cells) == 6 + 16
     assert drawn(ROOT, "XPU1") == ("pfet_01v8", 0.435, 0.175, 1)
     assert drawn(ROOT, "XPD1") == ("nfet_01v8", 0.63, 0.15, 1)
     assert drawn(ROOT, "XINL") == ("nfet_01v8", 1.975, 0.47, 8)

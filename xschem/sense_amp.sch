@@ -629,20 +629,20 @@ C {devices/lab_pin.sym} 1120 -1430 2 0 {name=l205 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -1400 0 0 {name=l206 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 1120 -1370 2 0 {name=l207 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 1120 -1400 2 0 {name=l208 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -1400 0 0 {name=ON
-W=2.00
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -1400 0 0 {name=PDL
+W=1.00
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -1430 2 0 {name=l209 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1380 -1400 0 0 {name=l210 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 1420 -1370 2 0 {name=l211 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 -1400 2 0 {name=l212 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -1400 0 0 {name=OP
-W=0.42
+C {devices/lab_pin.sym} 1420 -1430 2 0 {name=l209 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 -1400 0 0 {name=l210 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 1420 -1370 2 0 {name=l211 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 1420 -1400 2 0 {name=l212 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -1400 0 0 {name=PDR
+W=1.00
 L=0.15
 nf=1
 mult=1
@@ -650,10 +650,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 -1430 2 0 {name=l213 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 -1400 0 0 {name=l214 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 1720 -1370 2 0 {name=l215 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1680 -1400 0 0 {name=l214 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 1720 -1370 2 0 {name=l215 sig_type=std_logic lab=DR}
 C {devices/lab_pin.sym} 1720 -1400 2 0 {name=l216 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -1400 0 0 {name=OBN
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -1400 0 0 {name=ON
 W=2.00
 L=0.15
 nf=1
@@ -661,11 +661,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -1430 2 0 {name=l217 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 1980 -1400 0 0 {name=l218 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 2020 -1430 2 0 {name=l217 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1980 -1400 0 0 {name=l218 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 2020 -1370 2 0 {name=l219 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 -1400 2 0 {name=l220 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -1400 0 0 {name=OBP
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -1400 0 0 {name=OP
 W=0.42
 L=0.15
 nf=1
@@ -674,20 +674,44 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 -1430 2 0 {name=l221 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 -1400 0 0 {name=l222 sig_type=std_logic lab=XB}
-C {devices/lab_pin.sym} 2320 -1370 2 0 {name=l223 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 2280 -1400 0 0 {name=l222 sig_type=std_logic lab=XA}
+C {devices/lab_pin.sym} 2320 -1370 2 0 {name=l223 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2320 -1400 2 0 {name=l224 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1600 0 0 {name=OBN
+W=2.00
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -1630 2 0 {name=l225 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 180 -1600 0 0 {name=l226 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 220 -1570 2 0 {name=l227 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 -1600 2 0 {name=l228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -1600 0 0 {name=OBP
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -1630 2 0 {name=l229 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -1600 0 0 {name=l230 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 520 -1570 2 0 {name=l231 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 520 -1600 2 0 {name=l232 sig_type=std_logic lab=VDD}
 C {devices/ipin.sym} -200 -2400 0 0 {name=p1 lab=BL}
-C {devices/lab_pin.sym} -200 -2400 2 0 {name=l225 sig_type=std_logic lab=BL}
+C {devices/lab_pin.sym} -200 -2400 2 0 {name=l233 sig_type=std_logic lab=BL}
 C {devices/ipin.sym} -200 -2380 0 0 {name=p2 lab=BLB}
-C {devices/lab_pin.sym} -200 -2380 2 0 {name=l226 sig_type=std_logic lab=BLB}
+C {devices/lab_pin.sym} -200 -2380 2 0 {name=l234 sig_type=std_logic lab=BLB}
 C {devices/ipin.sym} -200 -2360 0 0 {name=p3 lab=SAE}
-C {devices/lab_pin.sym} -200 -2360 2 0 {name=l227 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} -200 -2360 2 0 {name=l235 sig_type=std_logic lab=SAE}
 C {devices/opin.sym} -200 -2340 0 0 {name=p4 lab=OUT}
-C {devices/lab_pin.sym} -200 -2340 0 0 {name=l228 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -200 -2340 0 0 {name=l236 sig_type=std_logic lab=OUT}
 C {devices/opin.sym} -200 -2320 0 0 {name=p5 lab=OUTB}
-C {devices/lab_pin.sym} -200 -2320 0 0 {name=l229 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} -200 -2320 0 0 {name=l237 sig_type=std_logic lab=OUTB}
 C {devices/iopin.sym} -200 -2300 0 0 {name=p6 lab=VDD}
-C {devices/lab_pin.sym} -200 -2300 2 0 {name=l230 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -200 -2300 2 0 {name=l238 sig_type=std_logic lab=VDD}
 C {devices/iopin.sym} -200 -2280 0 0 {name=p7 lab=VSS}
-C {devices/lab_pin.sym} -200 -2280 2 0 {name=l231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -200 -2280 2 0 {name=l239 sig_type=std_logic lab=VSS}

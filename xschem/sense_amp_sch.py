@@ -27,6 +27,8 @@ DEVICES = (group("TAIL", 2,  "n", "TAIL", "SAE", "VSS",  "VSS", 1.00, 0.15)
          + group("PR",   7,  "p", "XB",   "XA",  "VDD",  "VDD", 0.945, 0.15)
          + [("PCL", "p", "XA",   "SAE", "VDD", "VDD", 1.00, 0.15),
             ("PCR", "p", "XB",   "SAE", "VDD", "VDD", 1.00, 0.15),
+            ("PDL", "p", "DL",   "SAE", "VDD", "VDD", 1.00, 0.15),
+            ("PDR", "p", "DR",   "SAE", "VDD", "VDD", 1.00, 0.15),
             ("ON",  "n", "OUT",  "XA",  "VSS", "VSS", 2.00, 0.15),
             ("OP",  "p", "OUT",  "XA",  "VDD", "VDD", 0.42, 0.15),
             ("OBN", "n", "OUTB", "XB",  "VSS", "VSS", 2.00, 0.15),

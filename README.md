@@ -55,8 +55,8 @@ Other targets are `make netlists`, `make layouts`, `make benches`, `make datashe
 | layout/ | Magic Tcl generators, one per cell and sram_array.tcl for both arrays, and common.tcl, the helpers they share |
 | signoff/ | sram.toml, the locked limits files (sram.limits.toml, and sram_3v3.limits.toml and sram_models.limits.toml of the 3.3 V variant and the macro, not built yet), pending |
 | tests/ | the pytest suite, its own cases (tests/cases), and the planted faults (tests/faults) with write_patches.py, which writes them from the schematics |
-| doc/ | the generated datasheets (datasheet_sram_cell.md, datasheet_sense_amp.md, with their plots), the cell descriptions (sram_cell.rst, sense_amp.rst, sram_array.rst), their first-cut decks and scripts (precharge_first_cut.py for the array's precharge row, pattern_delay.py and sense_reset.py for the sense-enable timing), the engine description (engine.rst) with its benchmark script, the first-cut equations (ratios.rst) with their check script, the proposal format (proposal.rst), the aging model (aging.rst), and the design review table (design_review.rst) |
+| doc/ | the generated datasheets (datasheet_sram_cell.md, datasheet_sense_amp.md, with their plots), the cell descriptions (sram_cell.rst, sense_amp.rst, sram_array.rst), their first-cut decks and scripts (precharge_first_cut.py for the array's precharge row, pattern_delay.py and sense_reset.py for the sense-enable timing and the pattern runs outside CI, node_capacitance.py for the wiring capacitance of the amplifier's nodes), the engine description (engine.rst) with its benchmark script, the first-cut equations (ratios.rst) with their check script, the proposal format (proposal.rst), the aging model (aging.rst), and the design review table (design_review.rst) |
 | proposals/ | proposals of device sizes written by `padra size` (first_cut.toml, and sram.toml and sense_amp.toml from the sizing loop) |
-| runs/ | short committed reports of runs, each naming its command (ci_2core.rst, the CI run on 2 cores; characterise_*.rst, the characterisation runs; engine_benchmark.rst, the engine's CPU cost; contributions.rst and contributions_schematic.rst, the mismatch contributions of the extracted and the schematic cells; first_cut.rst, the first cut against Monte Carlo; crossings.rst with crossings.toml, the crossing study outside CI; size.rst with size_trials.png, the sizing of the bit cell; size_screened.rst, the bit cell's loop run again with the contributions screen; size_sense_amp.rst with size_sense_amp_trials.png, the sizing of the sense amplifier; age.rst with age.png, the read SNM against NBTI stress time) |
+| runs/ | short committed reports of runs, each naming its command (ci_2core.rst, the CI run on 2 cores; characterise_*.rst, the characterisation runs; engine_benchmark.rst, the engine's CPU cost; contributions.rst and contributions_schematic.rst, the mismatch contributions of the extracted and the schematic cells; first_cut.rst, the first cut against Monte Carlo; crossings.rst with crossings.toml, the crossing study outside CI; size.rst with size_trials.png, the sizing of the bit cell; size_screened.rst, the bit cell's loop run again with the contributions screen; size_sense_amp.rst with size_sense_amp_trials.png, the sizing of the sense amplifier; age.rst with age.png, the read SNM against NBTI stress time; pattern_after_writes.rst, the array's pattern outside CI at the cold corners and with the kit's mismatch) |
 
 Generated files go to build/ and are never committed.
