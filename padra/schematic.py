@@ -229,14 +229,15 @@ def generated(source, path):
     """The sense amplifier schematic that the generator source writes.
 
     The generator runs from a scratch folder, with its own folder on the
-    module path for the modules that it imports there.
+    module path for the modules that it imports there. It runs with -B, so
+    that it leaves no __pycache__ beside the schematics.
     """
     with tempfile.TemporaryDirectory(prefix="padra-apply-") as folder:
         script, written = Path(folder) / GENERATOR.name, Path(folder) / SENSE_SCHEMATIC.name
         script.write_bytes(source.encode())
         search = os.pathsep.join(filter(None, [str(Path(path).resolve().parent), os.environ.get("PYTHONPATH")]))
         try:
-            run = subprocess.run([sys.executable, str(script), str(written)], capture_output=True, text=True,
+            run = subprocess.run([sys.executable, "-B", str(script), str(written)], capture_output=True, text=True,
                                  timeout=120, env=dict(os.environ, PYTHONPATH=search))
         except subprocess.TimeoutExpired:
             raise ApplyError(f"{path}: generator ran over 120 s")

@@ -24,7 +24,7 @@ def root(tmp_path):
 
 
 def files(root):
-    return {path.name: path.read_bytes() for path in sorted((root / "xschem").iterdir())}
+    return {path.name: path.read_bytes() for path in sorted((root / "xschem").iterdir()) if path.is_file()}
 
 
 def changed_lines(root, name):
@@ -170,6 +170,13 @@ def test_drawn_sizes():
     assert drawn(ROOT, "XPD1") == ("nfet_01v8", 0.63, 0.15, 1)
     assert drawn(ROOT, "XINL") == ("nfet_01v8", 1.975, 0.47, 8)
     assert drawn(ROOT, "XOBP") == ("pfet_01v8", 0.42, 0.15, 1)
+
+
+def test_apply_leaves_no_bytecode_beside_the_schematics(root, monkeypatch):
+    monkeypatch.delenv("PYTHONDONTWRITEBYTECODE", raising=False)
+    write_proposal(Proposal("pytest", "drawn", read_drawn(root), []), root / "drawn.toml")
+    apply(read_proposal(root / "drawn.toml"), root)
+    assert not (root / "xschem" / "__pycache__").exists()
 
 
 def test_drawn_sizes_round_trip_byte_for_byte(root):
