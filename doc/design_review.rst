@@ -80,7 +80,7 @@ The findings below are those of the document "Design review of the plan", with t
      - The fault patches edit exact lines, so after `padra apply` writes an amplifier proposal with other input fingers, `patch --dry-run` fails on every hunk and the faults check fails on the first landing of any resized cell.
      - medium
      - A script in tests/faults writes both patches from the drawn schematics, shrinking relative to the drawn size, and a shrink below 0.42 um is a listed miss.
-     - tests/faults/write_patches.py writes both patches from xschem/sram_cell.sch and xschem/sense_amp.sch (XPD1 to 0.42 um, every BL-side input finger to 0.9 of its drawn width on the 5 nm grid) and refuses a width under 0.42 um. tests/test_faults.py applies each committed patch to a copy with `patch --dry-run`, checks that the committed patches are what the script writes now, and fails a patch run against a schematic whose width has moved. On the sized amplifier the input patch (1.975 to 1.780 um) is not caught: sa_offset reaches 27.85 mV at sf, 1.98 V, 125 C against the 30 mV row (`signoff run signoff/sram.toml`), and on trial 34, drawn before it, the patch (1.535 to 1.380 um) reached 28.33 mV. The miss stands in signoff/pending as sram:faults:shrink_sense_input with its figure, and the cell was not resized for it.
+     - tests/faults/write_patches.py writes both patches from xschem/sram_cell.sch and xschem/sense_amp.sch (XPD1 to 0.42 um, every BL-side input finger to 0.9 of its drawn width on the 5 nm grid) and refuses a width under 0.42 um. tests/test_faults.py applies each committed patch to a copy with `patch --dry-run`, checks that the committed patches are what the script writes now, and fails a patch run against a schematic whose width has moved. On the drawn amplifier the input patch (1.975 to 1.780 um) is caught, with sa_offset at 31.95 mV at sf, 1.98 V, 125 C against the 30 mV row (`signoff run signoff/sram.toml`). Without the precharge pfets of DL and DR it had reached 27.85 mV and stood in signoff/pending, and the cell was not resized for it.
    * - 14
      - The offset's nominal value lies within the 0.5 mV bisection step of zero at every corner, so ranking the corners by the nominal figure picks one by bisection noise.
      - medium

@@ -79,15 +79,15 @@ tests/test_engine.py         draws read back after the whole bench equal nominal
                              A sample folder that ngspice cannot enter fails the run, and no sample writes
                              outside its worker's folder. A worker folder whose path holds a double quote,
                              which would end ngspice's cd argument early, is refused before ngspice runs.
-tests/test_engine_sense.py   20 mV of delvto on the BL input fingers moves the offset by +20.50 mV through
-                             the engine and +21.00 mV through the bench deck, on the sized amplifier.
+tests/test_engine_sense.py   20 mV of delvto on the BL input fingers moves the offset by +21.50 mV through
+                             the engine and through the bench deck, on the drawn amplifier.
 runs/characterise_extracted  the engine's 500-sample figures of the extracted cells beside the sign-off's
                              20-sample figures at every corner.
 ============================ ==============================================================================
 
 In one run of `.venv/bin/python3 -m pytest -s tests/test_engine_kit.py` on the sized cell (doc/sram_cell.rst, section 2.4) the engine gave means of 697.67, 359.16 and 658.12 mV with sigmas of 15.16, 20.87 and 42.60 mV for hold SNM, read SNM and write margin, and the kit gave 695.42, 358.63 and 650.33 mV with 17.30, 18.97 and 37.77 mV. The largest difference of means was 1.4 standard errors (write margin). With the first drawn sizes the same test had given a largest difference of 1.4 standard errors, also of the write margin.
 
-On the sized sense amplifier the delvto test of tests/test_engine_sense.py gives +20.50 mV for 20 mV on the BL input fingers through the engine and +21.00 mV through the bench deck, one 0.5 mV step of the offset search apart and both within its 10 % tolerance (`.venv/bin/python3 -m pytest -s tests/test_engine_sense.py`). Trial 34 of the amplifier's loop, drawn before the proposal, gave +21.00 mV on both paths. On the hand-sized cell both paths gave 13 to 15 % over the tolerance, and the test was a listed miss (xfail) until the sized cell replaced it. A delvto step is not a gate-referred shift in the kit's model (datasheet of sense_amp, section 5.4).
+On the drawn sense amplifier the delvto test of tests/test_engine_sense.py gives +21.50 mV for 20 mV on the BL input fingers through the engine and through the bench deck, within its 10 % tolerance (`.venv/bin/python3 -m pytest -s tests/test_engine_sense.py`). On the hand-sized cell both paths gave 13 to 15 % over the tolerance, and the test was a listed miss (xfail) until the sized cell replaced it. A delvto step is not a gate-referred shift in the kit's model (datasheet of sense_amp, section 5.4).
 
 6. Cost
 =======
@@ -124,26 +124,26 @@ option                  effect
 7.3 Results
 -----------
 
-`padra contributions --extracted --monte-carlo 500 --workers 2` (runs/contributions.rst) set the linear sigma of each row at its worst corner beside 500 engine samples of the same extracted netlist and corner, with the ngspice CPU of both methods from the same run. The table below gives them, for the sized bit cell and the sized sense amplifier (trial 26 of its loop). The Monte Carlo samples use the run seed of runs/characterise_extracted.rst, so they repeat its figures. The run shared the machine with three others, so its CPU figures are larger than on an idle machine.
+`padra contributions --extracted --monte-carlo 500 --workers 5` (runs/contributions.rst) set the linear sigma of each row at its worst corner beside 500 engine samples of the same extracted netlist and corner, with the ngspice CPU of both methods from the same run. The table below gives them, for the sized bit cell and the drawn sense amplifier. The Monte Carlo samples use the run seed of runs/characterise_extracted.rst, so they repeat its figures. The run shared the machine with other runs, so its CPU figures are larger than on an idle machine.
 
 ============== ============= ============ ============= ========== ============ =============
 row            worst corner  linear sigma Monte Carlo   difference linear CPU   Monte Carlo
                                           sigma                                 CPU
 ============== ============= ============ ============= ========== ============ =============
-hold_snm       sf_1v62_m40   16.84 mV     16.67 mV      +1.0 %     6 s          229 s
-read_snm       sf_1v62_125   19.64 mV     19.05 mV      +3.1 %     6 s          217 s
-write_margin   fs_1v62_125   43.67 mV     43.21 mV      +1.1 %     8 s          208 s
-sa_offset      sf_1v62_125   4.414 mV     4.346 mV      +1.6 %     69 s         1189 s
-sa_resolution  ss_1v62_125   0.013 ns     0.013 ns      +0.5 %     71 s         1232 s
+hold_snm       sf_1v62_m40   16.84 mV     16.67 mV      +1.0 %     5 s          158 s
+read_snm       sf_1v62_125   19.64 mV     19.05 mV      +3.1 %     5 s          158 s
+write_margin   fs_1v62_125   43.67 mV     43.21 mV      +1.1 %     5 s          140 s
+sa_offset      fs_1v62_m40   6.580 mV     6.946 mV      -5.3 %     78 s         1013 s
+sa_resolution  ss_1v62_125   0.015 ns     0.015 ns      -2.2 %     66 s         1063 s
 ============== ============= ============ ============= ========== ============ =============
 
-Every row lies within 10 % of its Monte Carlo sigma. For the bit-cell rows and sa_resolution the linear method found the same worst corner as runs/characterise_extracted.rst. For sa_offset it found sf, 1.62 V, 125 C (linear margin 16.51 mV, against 16.65 mV at sf, 1.98 V, 125 C), while the 500 samples of runs/characterise_extracted.rst put the least margin at sf, 1.98 V, 125 C (16.16 mV, against 16.94 mV at sf, 1.62 V, 125 C). The linear method holds the two corners 0.14 mV apart, well inside the standard error of a 500-sample mean plus 3 sigma (about 0.46 mV), so it cannot rank them; the samples hold them 0.77 mV apart. On trial 34 of the loop, drawn before the proposal, the linear method had named sf, 1.98 V, 125 C and the samples sf, 1.62 V, 125 C, 0.21 and 0.33 mV apart; on the hand-sized amplifier both had named sf, 1.98 V, 125 C (linear 3.926 mV against 4.019 mV over 500 samples, -2.3 %).
+Every row lies within 10 % of its Monte Carlo sigma. For every row the linear method found the same worst corner as runs/characterise_extracted.rst. For sa_offset the next corner is sf, 1.62 V, -40 C, with a linear margin of 10.62 mV against 10.01 mV at fs, 1.62 V, -40 C, and 10.15 against 8.66 mV over the 500 samples.
 
-On the schematic cells (`padra contributions --workers 2`, runs/contributions_schematic.rst) the linear sigmas lie within 7 % of the 500-sample sigmas of runs/characterise_schematic.rst at the same corners: 16.85 against 17.15 mV (hold SNM, sf, 1.62 V, -40 C), 19.70 against 21.05 mV (read SNM, sf, 1.62 V, 125 C), 43.71 against 45.26 mV (write margin, fs, 1.62 V, 125 C) and 5.84 against 5.74 mV (offset of the sized amplifier, ss, 1.62 V, 125 C). Over all eight corners the schematic offset's linear sigma lies within 7.0 % of the Monte Carlo sigma (-0.9 % at fs, 1.62 V, -40 C to +7.0 % at sf, 1.98 V, 125 C). On trial 34 it had lain within 6.4 %, with 6.54 against 6.35 mV at ss, 1.62 V, 125 C.
+On the schematic cells (`padra contributions --workers 5`, runs/contributions_schematic.rst) the bit cell's linear sigmas lie within 7 % of the 500-sample sigmas of runs/characterise_schematic.rst at the same corners: 16.85 against 17.15 mV (hold SNM, sf, 1.62 V, -40 C), 19.70 against 21.05 mV (read SNM, sf, 1.62 V, 125 C) and 43.71 against 45.26 mV (write margin, fs, 1.62 V, 125 C). runs/characterise_schematic.rst holds the amplifier without its DL and DR precharge pfets, so the drawn amplifier's schematic offset is compared with the 300 samples of the kit's own draws in the sense amplifier's datasheet, section 5.2: 7.95 mV linear against 7.88 mV at ss, 1.62 V, 125 C.
 
-The linear CPU of a row is that of its corner's contribution runs, which serve every row of the bench at once. A corner costs 13 runs of the bit-cell bench and 29 of the sense bench, against hundreds of samples.
+The linear CPU of a row is that of its corner's contribution runs, which serve every row of the bench at once. A corner costs 13 runs of the bit-cell bench and 33 of the sense bench, against hundreds of samples.
 
-The write margin is set by the pass gate on the BL side, which holds 82 to 93 % of its variance at every corner. The read SNM is shared by the pull-down and the pass gate of the low node and the pull-down of the high node. The sized amplifier's offset is set by the latch nfets and the input pair, which together hold 99 % of its variance after extraction (latch nfets 70 %, input pair 29 %, sf, 1.62 V, 125 C) and 98 % on the schematic (81 % and 17 %, ss, 1.62 V, 125 C). The latch nfets' sensitivity is lower in the extracted cell (0.79 to 0.82 against 1.15 on the schematic, from the printed tables of both runs at those corners), which is why the extracted offset spreads less. On trial 34, drawn before the proposal, the two groups held 99 % on both netlists (60 % and 39 % after extraction, 76 % and 23 % on the schematic), and on the hand-sized amplifier 93 % after extraction and 89 % on the schematic. The sized amplifier's resolution time spreads mostly through the output pfet of the slower side and the tail, which hold 50 % and 40 % of its variance at ss, 1.62 V, 125 C after extraction.
+The write margin is set by the pass gate on the BL side, which holds 82 to 93 % of its variance at every corner. The read SNM is shared by the pull-down and the pass gate of the low node and the pull-down of the high node. The drawn amplifier's offset is set by the latch nfets and the input pair, which together hold over 99 % of its variance at fs, 1.62 V, -40 C (latch nfets 87 %, input pair 13 % after extraction; 94 % and 5 % on the schematic). The latch nfets' sensitivity is lower in the extracted cell (1.342 against 2.191 on the schematic at that corner), which is why the extracted offset spreads less. The amplifier's resolution time spreads mostly through the tail and the output pfet of the slower side, which hold 41 % each of its variance at ss, 1.62 V, 125 C after extraction.
 
 7.4 Tests
 ---------

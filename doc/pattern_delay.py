@@ -105,6 +105,13 @@ def run(corner, delay, seed, scratch):
     return delay, seed, figures, swings, bits
 
 
+def least_swings(swings):
+    """Least swing of the checkerboard pass's reads other than its two first reads, and of the reads after."""
+    checkerboard = 2 * pattern.ROWS
+    rest = np.delete(swings[:checkerboard], [0, pattern.ROWS], axis=0)
+    return rest.min(), swings[checkerboard:].min()
+
+
 def wrong_bits(bits):
     """(read, row, column, expected, read) of every bit read wrong."""
     operations = [operation for operation in pattern.operations() if operation.kind == "read"]
@@ -132,16 +139,14 @@ def main():
     with tempfile.TemporaryDirectory() as name, ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(lambda job: run(arguments.corner, *job, Path(name)), jobs))
 
-    checkerboard = 2 * pattern.ROWS
-    first = [0, pattern.ROWS]
     print(f"corner {arguments.corner}; {len(results[0][4]) * pattern.COLUMNS} bits a run; "
           "swing in mV toward the expected value, columns 0 and 1")
     print("delay   seed   errors  first read, first half  first read, second half  other checkerboard  after writes")
     for delay, seed, figures, swings, bits in results:
-        rest = np.delete(swings[:checkerboard], first, axis=0)
+        other, after = least_swings(swings)
         print(f"{delay:3d} ps  {seed or '-':>5}  {figures['errors']:6d}  {swings[0, 0]:6.1f} {swings[0, 1]:6.1f}"
               f"           {swings[pattern.ROWS, 0]:6.1f} {swings[pattern.ROWS, 1]:6.1f}"
-              f"            {rest.min():6.1f}              {swings[checkerboard:].min():6.1f}")
+              f"            {other:6.1f}              {after:6.1f}")
         for index, row, column, expected, read in wrong_bits(bits):
             print(f"        read {index} (row {row}), column {column}: expected {expected}, read {read}")
     total = sum(result[2]["errors"] for result in results)

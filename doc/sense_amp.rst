@@ -65,7 +65,7 @@ output nfet 1       2.00/0.15  1.829 11.2 mV 11.2 mV 0.000  0.000 0.00 mV
 output pfet 1       0.42/0.15  1.000 23.3 mV 23.3 mV 0.025  0.025 0.82 mV
 =========== ======= ========== ===== ======= ======= ====== ===== ========
 
-The script runs ngspice with the engine's settings (padra.engine's .spiceinit). The predicted offset sigma is 8.87 mV at tt and 8.36 mV at ss. At ss the latch nfets hold 89 % of the predicted variance and the input pair 8 %. The offset is read to 0.5 mV, so a referral factor of 0.025 is the resolution of the step and may be zero. At zero mean the 3-sigma limit of 30 mV leaves room for a sigma of 10 mV, and the 1.5 sigma guard band of the sizing loop (section 2.5) for 6.67 mV.
+The script runs ngspice with the engine's settings (padra.engine's .spiceinit). The predicted offset sigma is 8.87 mV at tt and 8.36 mV at ss. At ss the latch nfets hold 89 % of the predicted variance and the input pair 8 %. The offset is read to 0.5 mV, so a referral factor of 0.025 is the resolution of the step and may be zero. At zero mean the 3-sigma limit of 30 mV leaves room for a sigma of 10 mV, and the 1.5 sigma guard band of the sizing loop (section 2.5) for 6.67 mV. The drawn cell's schematic lies outside that band, while the extracted cell that the sign-off judges spreads about a third less (section 5.2).
 
 The mismatch contributions of padra.contributions ("padra.engine: batch Monte Carlo engine", section 7) shift each group by plus and minus its finger sigma instead of 20 mV, on the same bench. Their report on the schematic, "Mismatch contributions of the schematic cells" (`padra contributions --workers 5`), gives a linear offset sigma of 8.14 mV at tt and 7.95 mV at ss, against this budget's 8.87 and 8.36 mV, 9 and 5 % lower. Both methods agree far better than the factor of 2 that the comparison must catch. The report's group table is that of its worst corner, fs, 1.62 V, -40 C, where the latch nfets' sensitivity is 2.191 and the input pair's 1.048, and the latch nfets hold 94 % of the variance. There the schematic's linear bound is -31.17 to 30.67 mV, past the 30 mV row. The sign-off judges the extracted cell, whose offset sigma is about a third lower (section 5.2) and whose bound at that corner is 17.00 mV (section 5.1).
 
@@ -142,7 +142,7 @@ The proposal was first applied to a scratch copy of commit f82fe0e, where `signo
 
 The screen's Monte Carlo margin is read from 40 samples, whose mean plus 3 sigma spreads by about 0.37 sigma, 2.5 mV for this cell, so a margin of 3 mV does not hold a trial inside the band over 500 samples. The 1.5 sigma band is sized for the 20-sample spread of the sign-off's own estimate and is not a guard against the screen's. A verification of all eight corners took about an hour on 2 workers, so each refused candidate cost about as much as 30 trials of the study (117 s a trial on average). The loop's verification now runs the screen corners first and each corner as a batch of its own, and stops at the first corner that misses a band (tests/test_size_sense.py); the engine fixes each draw by seed, corner and sample, so the figures do not change. The run above used the earlier verification, which ran all eight corners before deciding.
 
-By the offset budget of section 2.2, trial 34 predicted 6.81 mV at ss against the sized cell's 6.29 mV (run before the script took the engine's ngspice settings, which on the sized cell move only the tt figures), with five latch nfet fingers of 3.18/0.15 um (3.59 mV a device) and input fingers of 1.535/0.42 um (2.07 mV).
+By the offset budget of section 2.2, run on the cells without XPDL and XPDR, trial 34 predicted 6.81 mV at ss against 6.29 mV for trial 26, with five latch nfet fingers of 3.18/0.15 um (3.59 mV a device) and input fingers of 1.535/0.42 um (2.07 mV).
 
 3. Layout
 =========
@@ -180,19 +180,19 @@ VSS      met1     0.000, -2.415
 
 The generator reads each group's finger count and size from the netlist. It stops with an error, and writes no GDS, on a missing netlist or group, a size it cannot read, a size off the 5 nm grid or under 0.42 um wide, unequal sizes within a group, unequal finger counts between the two sides, or any Magic DRC error. The two input devices may differ in width, as under the planted fault, and their shared diffusion then steps clear of the narrower gates. The kit's SRAM macro library holds a cell of the same name, so the generator empties Magic's search path before it creates the cell, and the cell is always drawn afresh.
 
-A first layout placed the input pair in one row in the order A B B A A B B A. That order is a common centroid, but the cell's mirror maps it onto itself rather than onto the other device, so BL and BLB, and DL and DR, were wired differently. With no mismatch it had an offset of -8.25 mV after extraction with "c" parasitics and -36.75 mV with "rc" (tt, 1.8 V, 27 C), against -0.25 mV on the schematic. Shorting each net's extracted resistors in turn located the offset in the BL and BLB gate wiring, the XA and XB wiring and TAIL. On the hand-sized cell the two-row layout gave -0.25 mV with "c" and +0.25 mV with "rc" at tt and at ss, 1.62 V, 125 C, which is within the 0.5 mV step of the offset search. On the sized cell it gives -0.25 mV with "c" at all eight corners, against +0.25 or -0.25 mV on the schematic (doc/datasheet_sense_amp.md, section 3); the "rc" netlist was not run without mismatch.
+Without mismatch the extracted cell's offset is -0.25 mV at seven corners and +0.25 mV at fs, 1.62 V, -40 C, against +0.25 or -0.25 mV on the schematic, within the 0.5 mV step of the offset search (`signoff sim signoff/sram.toml sense --samples 0`, with and without `--schematic`). A layout whose mirror maps the input pair onto itself rather than onto the other device wires BL and BLB, and DL and DR, differently; a first layout with the input pair in one row (A B B A A B B A) gave -8.25 mV with "c" parasitics and -36.75 mV with "rc" at tt, which is why the pair stands in two rows.
 
 3.1 Parasitics in the sign-off
 ------------------------------
 
-The sign-off extracts sense_amp with "c" parasitics, set by the variable sense_parasitics in signoff/sram.toml. With "rc" the extracted cell has about 2,100 resistors and one run of the sense bench takes about four times as long (33 s against 7.6 s on one core), so the 320 runs of the bench and of its planted fault would not fit the CI job's limit of 60 minutes on two cores. The "rc" figures are run outside CI with `signoff sim signoff/sram.toml sense --samples 20 -D sense_parasitics=rc` and recorded in runs/sense_amp_rc.rst.
+The sign-off extracts sense_amp with "c" parasitics, set by the variable sense_parasitics in signoff/sram.toml. With "rc" the extracted cell has about 2,100 resistors and one run of the sense bench takes about four times as long (33 s against 7.6 s on one core), so the 320 runs of the bench and of its planted fault would not fit the CI job's limit of 60 minutes on two cores. The "rc" figures are run outside CI with `signoff sim signoff/sram.toml sense --samples 20 -D sense_parasitics=rc` and recorded in runs/sense_amp_rc.rst. With "rc" both rows are met, sa_offset with -15.08 to 18.53 mV at fs, 1.62 V, -40 C and sa_resolution with 0.965 ns, so the resolution row keeps only 35 ps of room on that netlist against 113 ps with "c".
 
 4. Bench
 ========
 
 The sense bench (xschem/tb_sense.sch, netlisted to build/benches/sense.spice) instantiates the cell with 5 fF on each output. SAE rises at 2 ns with 20 ps edges and stays high to the end of each 6 ns transient. The post script `python3 -m padra.measure sense` reads the bench's files and prints offset_mv and resolution_ns.
 
-The offset is found by bisection on the differential input BL minus BLB about a common level of VDD minus 25 mV. The search spans -1024 to +1024 mV in 12 steps, so it ends on an interval of 0.5 mV, whose midpoint is printed. The range holds the largest planted offset with room to spare. With every BL-side input finger at 0.42 um (tests/faults/shrink_sense_input_min.patch) the highest of the sign-off's 20 samples at the eight corners was 507.25 mV, at sf, 1.98 V, 125 C, from `signoff sim signoff/sram.toml sense -j 4` on a patched copy. Each step sets both bit-line sources by `alter` and runs a transient, and the decision is OUT against OUTB at the end. In the steps at plus and minus 512 mV one input stands up to 231 mV above VDD, which only the gates of the input pair see. The deck never resets, because a reset would restore the parsed values and so drop any threshold shift set by `alter`. The deck writes each step's input and both outputs to sense_offset.txt, and the post script replays the search from that log.
+The offset is found by bisection on the differential input BL minus BLB about a common level of VDD minus 25 mV. The search spans -1024 to +1024 mV in 12 steps, so it ends on an interval of 0.5 mV, whose midpoint is printed. The range holds the largest planted offset with room to spare. With every BL-side input finger at 0.42 um (tests/faults/shrink_sense_input_min.patch) the offset's mean plus 3 sigma reaches 554.68 mV at sf, 1.98 V, 125 C in the sign-off's faults section (section 5.1). Each step sets both bit-line sources by `alter` and runs a transient, and the decision is OUT against OUTB at the end. In the steps at plus and minus 512 mV one input stands up to 231 mV above VDD, which only the gates of the input pair see. The deck never resets, because a reset would restore the parsed values and so drop any threshold shift set by `alter`. The deck writes each step's input and both outputs to sense_offset.txt, and the post script replays the search from that log.
 
 The resolution time is measured twice, with BL at VDD and BLB 50 mV below, and with the inputs exchanged. It runs from SAE at VDD / 2 to the last VDD / 2 crossing of either output. The output that the input should raise must end above 90 % of VDD and the other below 10 %, and must cross VDD / 2 after SAE. The larger of the two times is printed as resolution_ns, and each time is printed beside it as resolution_bl_ns (BL above BLB) and resolution_blb_ns.
 
@@ -247,7 +247,7 @@ fs, 1.62 V, -40 C   1.30      5.23
 
 Over the 20 samples the resolution time's mean is 0.843 ns and its sigma 0.015 ns, so the row holds 0.113 ns of room. Without mismatch it is 0.837 ns at ss, 1.62 V, 125 C, 62 ps more than the cell without XPDL and XPDR gave (`signoff sim signoff/sram.toml sense --corner ss_1v62_125 --samples 0` on both), because DL and DR start each decision from VDD and carry about 1.2 fF more wiring.
 
-Two planted faults narrow the eight fingers of XINL, and the faults section of the same run simulates sa_offset alone on each. The fault shrink_sense_input (1.975 to 1.780 um, 0.9 of the drawn width) is caught with 31.95 mV at sf, 1.98 V, 125 C, 1.95 mV outside the row, because the offset sigma rose with the precharge of DL and DR (section 2.3). The fault shrink_sense_input_min (every finger at 0.42 um) takes the offset to 554.68 mV at the same corner and is caught. Section 5.6 gives the width at which the row starts to catch the fault. The layout measures 11.090 x 16.615 um, 184.26 um2 (figure sense_amp.area_um2). No row of the specification limits it.
+Two planted faults narrow the eight fingers of XINL, and the faults section of the same run simulates sa_offset alone on each. The fault shrink_sense_input (1.975 to 1.780 um, 0.9 of the drawn width) is caught with 31.95 mV at sf, 1.98 V, 125 C, 1.95 mV outside the row, because the precharge of DL and DR raised both the offset that the narrower fingers give and its spread (section 5.6). The fault shrink_sense_input_min (every finger at 0.42 um) takes the offset to 554.68 mV at the same corner and is caught. Section 5.6 gives the width at which the row starts to catch the fault. The layout measures 11.090 x 16.615 um, 184.26 um2 (figure sense_amp.area_um2). No row of the specification limits it.
 
 5.2 Schematic and extracted offset
 ----------------------------------
@@ -261,14 +261,14 @@ schematic                    0.34      7.88       -23.29 to 23.97
 extracted, "c" parasitics    0.50      5.39       -15.68 to 16.68
 ============================ ========= ========== ================
 
-The extracted cell's sigma is 32 % lower, more than five times the standard error of the difference of two 300-sample estimates (6 %). The schematic gives its devices no source and drain areas, while the extracted fingers carry their junction areas and the wiring capacitance. That these slow the latch nodes' common-mode fall and so give the input pair longer to act is a likely cause, which was not tested. The sign-off judges the extracted cell, and the schematic view overstates its offset. Extraction with "rc" parasitics is reported in runs/sense_amp_rc.rst.
+The extracted cell's sigma is 32 % lower, more than five times the standard error of the difference of two 300-sample estimates (6 %). The schematic gives its devices no source and drain areas, while the extracted fingers carry their junction areas and the wiring capacitance. That these slow the latch nodes' common-mode fall and so give the input pair longer to act is a likely cause, which was not tested. The sign-off judges the extracted cell, and the schematic view overstates its offset. Extraction with "rc" parasitics (runs/sense_amp_rc.rst) raises the offset sigma by a further 0.17 to 0.53 mV and the resolution time by 0.078 ns.
 
 5.3 Characterisation with the engine
 ------------------------------------
 
-With 500 samples at each corner on the extracted sized cell (`padra characterise --extracted --workers 4 --signoff-values ...`, runs/characterise_extracted.rst), the offset's mean minus and plus 3 sigma is -13.84 to 12.93 mV at its worst corner (sf, 1.98 V, 125 C), and the resolution's mean plus 3 sigma is 0.821 ns at ss, 1.62 V, 125 C. The sign-off's worst corner for the offset is sf, 1.62 V, 125 C, where the engine gives -13.07 to 13.01 mV; the two corners' margins differ by 0.05 mV in the sign-off, which cannot rank them, and by 0.77 mV in the engine, about 1.7 standard errors of a 500-sample bound (0.46 mV). The engine's offset sigma is 3.83 to 4.46 mV over the eight corners, against 3.64 to 3.95 mV in the sign-off's 20 samples. The engine's mean offset is -0.03 to -0.45 mV and the sign-off's -0.82 to -1.10 mV; the sign-off draws the same 20 samples at every corner, so its means move together, and each lies 0.5 to 1.0 standard errors of a 20-sample mean from the engine's. Every sign-off bound lies within 0.96 spreads of the engine's (the report's own test of agreement), and each of its upper bounds on the narrow side. On trial 34, drawn before the proposal, the engine gave -15.63 to 14.15 mV at sf, 1.62 V, 125 C and 0.706 ns. The wall time that the report gives (2800 s for the amplifier) was taken while three other runs shared the machine's eight cores; its CPU time, 10774 s, is the figure to compare.
+With 500 samples at each corner on the extracted cell (`padra characterise --extracted --workers 5 --signoff-values FILE`, with FILE the values.csv of the sign-off run of section 5.1, runs/characterise_extracted.rst), the offset's mean minus and plus 3 sigma is -21.34 to 20.34 mV at its worst corner, fs, 1.62 V, -40 C, which is the sign-off's worst corner too, and the resolution's mean plus 3 sigma is 0.891 ns at ss, 1.62 V, 125 C. The engine's offset sigma is 5.29 to 6.95 mV over the eight corners, 12 to 33 % above the sign-off's 4.60 to 5.23 mV, and its mean offset is -0.63 to 0.39 mV against the sign-off's 0.95 to 1.30 mV. The sign-off draws the same 20 samples at every corner, so its means and sigmas move together. Every sign-off bound lies within 1.83 spreads of the engine's (the report's own test of agreement), each on the narrow side, so the sign-off's 20 samples read this cell's offset narrow at every corner. On the engine's figures the row keeps 8.66 mV of room.
 
-Two 500-sample runs of the schematic differ by up to 12 % in offset sigma: `padra characterise --workers 4` (runs/characterise_schematic.rst) gives 5.220 mV at tt, 1.8 V, 27 C and 5.099 mV at sf, 1.62 V, -40 C, and the verification of `padra size signoff/sram.limits.toml --cell sense_amp` (runs/size_sense_amp.rst) 5.835 and 4.614 mV. They differ only in their seed. padra.engine fixes each draw by the run's seed, the corner's name and the sample's index, and the command draws with seed 10001 while the loop's verification draws with 10002, so that it does not reuse the samples of the loop's own 40-sample screens, which draw with 10001. The netlist, its 56 fingers with one draw each, the bench, the corners and the mismatch law are the same in both. The engine run again at tt, 1.8 V, 27 C through the characterisation's code on the drawn schematic gave exactly 5.220 mV with seed 10001 and exactly 5.835 mV with seed 10002, and its first 20 samples with seed 10002 through the verification's code were the same offsets. The sigma of a 500-sample estimate spreads by 3.2 %, so two runs differ by 4.5 % at one standard deviation. Over the eight corners the ratio of the two runs has no mean shift (+1.5 % with a standard error of 1.6 %), four corners up and four down, and the largest, 2.5 standard deviations at tt, is reached by the largest of eight corners about one time in ten. The spread over the corners is wider than chance usually gives (chi-square 21.1 on 8 degrees of freedom). The linear offset of the contributions at ss, 1.62 V, 125 C (runs/contributions_schematic.rst), applied to the same draws without the simulator, gives the same ratio at every corner (correlation 0.99), so the spread belongs to the two draw sets and not to the bench or the netlist. No deck was changed. A difference in offset sigma between corners of less than about 10 % is not resolved by one 500-sample run.
+On the cell without XPDL and XPDR, two 500-sample runs of the schematic differed by up to 12 % in offset sigma: `padra characterise --workers 4` (runs/characterise_schematic.rst) gave 5.220 mV at tt, 1.8 V, 27 C and 5.099 mV at sf, 1.62 V, -40 C, and the verification of `padra size signoff/sram.limits.toml --cell sense_amp` (runs/size_sense_amp.rst) 5.835 and 4.614 mV. They differ only in their seed. padra.engine fixes each draw by the run's seed, the corner's name and the sample's index, and the command draws with seed 10001 while the loop's verification draws with 10002, so that it does not reuse the samples of the loop's own 40-sample screens, which draw with 10001. The netlist, its 56 fingers with one draw each, the bench, the corners and the mismatch law are the same in both. The engine run again at tt, 1.8 V, 27 C through the characterisation's code on that schematic gave exactly 5.220 mV with seed 10001 and exactly 5.835 mV with seed 10002, and its first 20 samples with seed 10002 through the verification's code were the same offsets. The sigma of a 500-sample estimate spreads by 3.2 %, so two runs differ by 4.5 % at one standard deviation. Over the eight corners the ratio of the two runs has no mean shift (+1.5 % with a standard error of 1.6 %), four corners up and four down, and the largest, 2.5 standard deviations at tt, is reached by the largest of eight corners about one time in ten. The spread over the corners is wider than chance usually gives (chi-square 21.1 on 8 degrees of freedom). The linear offset of the contributions at ss, 1.62 V, 125 C (runs/contributions_schematic.rst), applied to the same draws without the simulator, gives the same ratio at every corner (correlation 0.99), so the spread belongs to the two draw sets and not to the bench or the netlist. No deck was changed. A difference in offset sigma between corners of less than about 10 % is not resolved by one 500-sample run.
 
 5.4 Second methods
 ------------------
@@ -295,38 +295,36 @@ The hand estimate of the resolution time reads 28 % short. It leaves out the SAE
 5.5 CACE datasheet
 ------------------
 
-The rows of the sense amplifier are also written as a CACE datasheet, cace/sense_amp.yaml, which tests/test_cace_spec.py holds equal to signoff/sram.limits.toml. `make datasheet` runs it with CACE 2.13.0 on the schematic and on the extracted cell, from a template that padra.datasheet derives from xschem/tb_sense.sch, and writes doc/datasheet_sense_amp.md with the outputs' transient for a 50 mV input. Its 20 samples draw the kit's mismatch models with `.option seed` 10001 to 10020. The table below gives its extracted figures for the sized cell, from `make datasheet JOBS=2`, beside the sign-off's of section 5.1.
+The rows of the sense amplifier are also written as a CACE datasheet, cace/sense_amp.yaml, which tests/test_cace_spec.py holds equal to signoff/sram.limits.toml. `make datasheet` runs it with CACE 2.13.0 on the schematic and on the extracted cell, from a template that padra.datasheet derives from xschem/tb_sense.sch, and writes doc/datasheet_sense_amp.md with the outputs' transient for a 50 mV input. Its 20 samples draw the kit's mismatch models with `.option seed` 10001 to 10020. The table below gives its figures, from `make datasheet JOBS=5`, beside the sign-off's of section 5.1.
 
 ============= ============ ================== ================= ================== =================
 row           limit        datasheet          worst corner      sign-off           worst corner
 ============= ============ ================== ================= ================== =================
-sa_offset     -30 to 30 mV -12.52 to 10.32 mV sf, 1.98 V, 125 C -12.87 to 10.82 mV sf, 1.62 V, 125 C
-sa_resolution 1 ns         0.83 ns            ss, 1.62 V, 125 C 0.825 ns           ss, 1.62 V, 125 C
+sa_offset     -30 to 30 mV -20.41 to 12.36 mV fs, 1.62 V, -40 C -14.40 to 17.00 mV fs, 1.62 V, -40 C
+sa_resolution 1 ns         0.87 ns            ss, 1.62 V, 125 C 0.887 ns           ss, 1.62 V, 125 C
 ============= ============ ================== ================= ================== =================
 
-The datasheet's worst corner is that of its lower bound, -12.52 mV, which sf, 1.62 V, 125 C and sf, 1.98 V, 125 C share to the printed 0.01 mV; its widest upper bound is 10.45 mV at ss, 1.62 V, 125 C. The datasheet's extracted offset sigma is 3.44 to 3.82 mV at the eight corners, against 3.64 to 3.95 mV in the sign-off, and its schematic sigma is 5.18 to 6.29 mV. Each is a 20-sample estimate, whose sigma spreads by about 16 %, so the two extracted ranges agree within one spread. Both give the extracted cell the lower sigma, as the 300-sample runs of section 5.2 do. On trial 34 of the loop, drawn before the proposal, the datasheet gave -14.00 to 15.10 mV extracted and 0.71 ns. On the hand-sized cell it gave -8.72 to 7.17 mV extracted, with a sigma of 2.4 to 2.7 mV against the sign-off's 3.4 to 4.0 mV; a probe then (not committed) ran the same templates through plain ngspice at tt with 80 samples (seeds 10001 to 10080) and gave 3.27 mV extracted and 4.42 mV on the schematic, against the engine's 3.91 and 4.52 mV. The probe was not repeated on either sized cell. At tt, 1.8 V, 27 C without mismatch, the offset equals that of `signoff sim signoff/sram.toml sense --corner tt_1v80_27 --samples 0` on both netlists (0.25 mV on the schematic, -0.25 mV extracted), inside the 2 mV that make datasheet requires.
+Both name the same worst corners, and the datasheet's extracted offset sigma, 4.57 to 5.46 mV over the eight corners, lies within 0.3 mV of the sign-off's 4.60 to 5.23 mV at every corner. The two sets of 20 draws part in their means: the datasheet's lies at -3.25 to -4.03 mV and the sign-off's at 0.95 to 1.30 mV, while the engine's 500 samples give -0.63 to 0.39 mV (section 5.3). Each set draws the same devices at every corner, so its mean moves with the set; the gap of about 4.7 mV is about three standard errors of the difference of two 20-sample means, and its cause was not run down. The datasheet's status column reads missed for sa_offset, because it judges the schematic too, where the offset spreads by 8.05 to 10.76 mV and reaches -31.37 to 33.17 mV at fs, 1.62 V, -40 C. The sign-off judges the extracted cell (section 5.2). At tt, 1.8 V, 27 C without mismatch the offset equals that of `signoff sim signoff/sram.toml sense --corner tt_1v80_27 --samples 0` on both netlists (-0.25 mV), inside the 2 mV that make datasheet requires.
 
 5.6 Detection of input-width faults
 -----------------------------------
 
-A planted fault narrows the eight input fingers on BL (XINL1 to XINL8) and must fail sa_offset. The table below gives the row's worst figure against their width, from the drawn 1.975 um to 0.42 um, the narrowest nfet_01v8 with a model. Each line is a copy of the project with every XINL finger at that width, built by `make all` and run by `signoff sim signoff/sram.toml sense --corner sf_1v98_125,sf_1v62_125 --samples 20` on the extracted cell, with the sign-off's own seeds, from `python3 tests/faults/detection_sweep.py --jobs 2` (runs/detection_sweep.rst). The two corners are the row's worst for the drawn cell (sf, 1.62 V, 125 C) and for every narrowed copy (sf, 1.98 V, 125 C). The figure is mean minus or plus 3 sigma, whichever lies further from zero, and the mean and sigma are those of its corner.
+A planted fault narrows the eight input fingers on BL (XINL1 to XINL8) and must fail sa_offset. The table below gives the row's worst figure against their width, from the drawn 1.975 um to 0.42 um, the narrowest nfet_01v8 with a model. Each line is a copy of the project with every XINL finger at that width, built by `make all` and run by `signoff sim signoff/sram.toml sense --corner sf_1v98_125,sf_1v62_125 --samples 20` on the extracted cell, with the sign-off's own seeds, from `python3 tests/faults/detection_sweep.py --jobs 5` (runs/detection_sweep.rst). The two corners are the row's worst for every narrowed copy (sf, 1.98 V, 125 C) and one of the drawn cell's widest (sf, 1.62 V, 125 C); the drawn cell's worst corner, fs, 1.62 V, -40 C (17.00 mV, section 5.1), is not run by the sweep. The figure is mean minus or plus 3 sigma, whichever lies further from zero, and the mean and sigma are those of its corner.
 
 =========== ========= ============ ========= ========== ====== =================
 width (um)  of drawn  figure (mV)  mean (mV) sigma (mV) row    worst corner
 =========== ========= ============ ========= ========== ====== =================
-1.975       1.000     -12.87       -1.03     3.95       met    sf, 1.62 V, 125 C
-1.780       0.901     27.85        15.20     4.22       met    sf, 1.98 V, 125 C
-1.680       0.851     36.75        25.00     3.92       missed sf, 1.98 V, 125 C
-1.580       0.800     47.65        34.42     4.41       missed sf, 1.98 V, 125 C
-1.380       0.699     73.13        60.95     4.06       missed sf, 1.98 V, 125 C
-1.085       0.549     140.36       116.78    7.86       missed sf, 1.98 V, 125 C
-0.790       0.400     225.77       206.00    6.59       missed sf, 1.98 V, 125 C
-0.420       0.213     524.89       490.98    11.31      missed sf, 1.98 V, 125 C
+1.975       1.000     16.04        1.00      5.01       met    sf, 1.62 V, 125 C
+1.780       0.901     31.95        18.52     4.48       missed sf, 1.98 V, 125 C
+1.680       0.851     43.13        29.25     4.63       missed sf, 1.98 V, 125 C
+1.580       0.800     55.28        41.48     4.60       missed sf, 1.98 V, 125 C
+1.380       0.699     85.13        71.17     4.65       missed sf, 1.98 V, 125 C
+1.085       0.549     155.11       136.80    6.10       missed sf, 1.98 V, 125 C
+0.790       0.400     252.61       234.65    5.99       missed sf, 1.98 V, 125 C
+0.420       0.213     554.68       526.73    9.32       missed sf, 1.98 V, 125 C
 =========== ========= ============ ========= ========== ====== =================
 
-The row catches a width error of the BL-side input fingers of about 11 % or more. Narrowing the fingers moves the mean by about 16 mV for each tenth of their width near the drawn size, while the sigma stays near 4 mV, so the figure crosses 30 mV near 1.756 um, 0.89 of the drawn width, interpolated between 1.78 and 1.68 um. The planted 0.9 patch (1.780 um) lies just inside the row and is not caught, which signoff/pending lists. The narrowest-width fault shrink_sense_input_min (0.42 um) takes the offset to 524.89 mV and is caught. Every width in the table stays inside the bench's search range of plus and minus 1024 mV (section 4). With the fingers at 0.42 um the delay run with BL above BLB decides wrongly and prints no time for that polarity, so sa_resolution also fails for want of a value in a full run of the row.
-
-The faults section was tried on a copy of the project with the third fault in signoff/sram.toml, by `signoff run signoff/sram.toml --only faults` on four cores (1106 s). It ran the whole specification once on the unpatched copy and then, for each fault, the patch, `make all` and the fault's row alone. Every sample of shrink_sense_input_min printed offset_mv and resolution_blb_ns, and the post script named the missing resolution_bl_ns and resolution_ns on its standard error. Only sa_offset was judged, and it failed at 524.89 mV where the unpatched run passed it, so the fault counted as caught. A run without a resolution time is not a crash to the faults section, and no figure of another row is asked for. The two other faults were not caught, as signoff/pending lists.
+The row catches a width error of the BL-side input fingers of about 9 % or more. Narrowing the fingers moves the mean by about 18 mV for each tenth of their width near the drawn size, while the sigma stays near 5 mV, so the figure crosses 30 mV near 1.80 um, 0.91 of the drawn width, interpolated between the drawn width and 1.78 um. The planted 0.9 patch (1.780 um) lies just past that point and is caught, by 1.95 mV, which is less than one spread of a 20-sample bound (about 0.54 sigma, 2.4 mV), so its catch rests on the sign-off's fixed seeds. The narrowest-width fault shrink_sense_input_min (0.42 um) takes the offset to 554.68 mV and is caught. Every width in the table stays inside the bench's search range of plus and minus 1024 mV (section 4). With the fingers at 0.42 um the delay run with BL above BLB decides wrongly and prints no time for that polarity, so sa_resolution also fails for want of a value in a full run of the row.
 
 6. Sense-enable timing
 ======================

@@ -1,19 +1,19 @@
 Characterisation of the extracted cells
 =======================================
 
-Made by ``padra characterise --extracted --workers 4 --signoff-values build/signoff/sram.sim.bitcell/spec/values.csv build/signoff/sram.sim.sense/spec/values.csv``, with 500 samples at each corner, run seed 10001 and 4 workers. Mismatch is drawn by padra.engine from the kit's law, each device on its own.
+Made by ``padra characterise --extracted --workers 5 --signoff-values /tmp/values_full.csv``, with 500 samples at each corner, run seed 10001 and 5 workers. Mismatch is drawn by padra.engine from the kit's law, each device on its own.
 
 1. sram_cell
 ------------
 
-The figures of every corner are given in the table below. Its ngspice processes took 1820 s of CPU (455 ms a sample, model loads included) and 519 s of wall time.
+The figures of every corner are given in the table below. Its ngspice processes took 1122 s of CPU (281 ms a sample, model loads included) and 232 s of wall time.
 
 Cell sram_cell, bench bitcell, netlist sram_cell.spice.
 
 ===========  =======  ===============  ========  =======  ==============  ==============  =====
 corner       samples  figure           mean      sigma    mean - 3 sigma  mean + 3 sigma  CPU s
 ===========  =======  ===============  ========  =======  ==============  ==============  =====
-tt_1v80_27   500      hold_snm_mv      697.290   16.029   649.203         745.377         221
+tt_1v80_27   500      hold_snm_mv      697.290   16.029   649.203         745.377         147
 tt_1v80_27   500      hold_snm_q_mv    710.172   19.985   650.216         770.127
 tt_1v80_27   500      hold_snm_qb_mv   710.986   21.665   645.990         775.982
 tt_1v80_27   500      read_snm_mv      359.695   19.329   301.707         417.684
@@ -25,7 +25,7 @@ tt_1v80_27   500      svnm_mv          634.904   63.145   445.470         824.33
 tt_1v80_27   500      write_margin_mv  654.901   43.832   523.406         786.395
 tt_1v80_27   500      wti_ua           25.258    1.978    19.323          31.193
 tt_1v80_27   500      wtv_mv           957.392   55.500   790.891         1123.894
-ss_1v62_125  500      hold_snm_mv      636.546   13.747   595.305         677.786         214
+ss_1v62_125  500      hold_snm_mv      636.546   13.747   595.305         677.786         128
 ss_1v62_125  500      hold_snm_q_mv    651.264   19.706   592.146         710.383
 ss_1v62_125  500      hold_snm_qb_mv   651.005   20.472   589.589         712.421
 ss_1v62_125  500      read_snm_mv      358.238   20.546   296.601         419.875
@@ -37,7 +37,7 @@ ss_1v62_125  500      svnm_mv          598.101   37.698   485.006         711.19
 ss_1v62_125  500      write_margin_mv  457.547   42.139   331.131         583.963
 ss_1v62_125  500      wti_ua           18.621    1.393    14.443          22.799
 ss_1v62_125  500      wtv_mv           847.478   31.396   753.290         941.666
-ff_1v98_m40  500      hold_snm_mv      725.382   18.152   670.927         779.837         267
+ff_1v98_m40  500      hold_snm_mv      725.382   18.152   670.927         779.837         152
 ff_1v98_m40  500      hold_snm_q_mv    740.207   22.654   672.245         808.168
 ff_1v98_m40  500      hold_snm_qb_mv   739.199   23.662   668.213         810.186
 ff_1v98_m40  500      read_snm_mv      358.762   19.705   299.649         417.876
@@ -49,7 +49,7 @@ ff_1v98_m40  500      svnm_mv          689.836   95.914   402.094         977.57
 ff_1v98_m40  500      write_margin_mv  829.679   42.338   702.664         956.694
 ff_1v98_m40  500      wti_ua           36.673    2.542    29.046          44.299
 ff_1v98_m40  500      wtv_mv           1058.194  87.842   794.666         1321.721
-sf_1v62_125  500      hold_snm_mv      576.399   17.022   525.332         627.467         210
+sf_1v62_125  500      hold_snm_mv      576.399   17.022   525.332         627.467         124
 sf_1v62_125  500      hold_snm_q_mv    589.296   21.789   523.928         654.665
 sf_1v62_125  500      hold_snm_qb_mv   590.469   21.290   526.600         654.337
 sf_1v62_125  500      read_snm_mv      258.616   19.053   201.457         315.774
@@ -61,7 +61,7 @@ sf_1v62_125  500      svnm_mv          540.023   91.140   266.605         813.44
 sf_1v62_125  500      write_margin_mv  666.371   42.083   540.121         792.621
 sf_1v62_125  500      wti_ua           16.322    1.528    11.737          20.907
 sf_1v62_125  500      wtv_mv           867.328   81.948   621.484         1113.173
-sf_1v98_125  500      hold_snm_mv      649.723   18.792   593.348         706.098         247
+sf_1v98_125  500      hold_snm_mv      649.723   18.792   593.348         706.098         156
 sf_1v98_125  500      hold_snm_q_mv    663.081   22.698   594.988         731.174
 sf_1v98_125  500      hold_snm_qb_mv   663.995   23.247   594.253         733.736
 sf_1v98_125  500      read_snm_mv      277.620   20.631   215.729         339.512
@@ -73,7 +73,7 @@ sf_1v98_125  500      svnm_mv          641.650   91.732   366.454         916.84
 sf_1v98_125  500      write_margin_mv  858.730   42.633   730.831         986.630
 sf_1v98_125  500      wti_ua           31.199    2.717    23.047          39.352
 sf_1v98_125  500      wtv_mv           1062.850  83.467   812.448         1313.251
-sf_1v62_m40  500      hold_snm_mv      562.913   16.671   512.901         612.925         220
+sf_1v62_m40  500      hold_snm_mv      562.913   16.671   512.901         612.925         161
 sf_1v62_m40  500      hold_snm_q_mv    576.307   22.101   510.003         642.611
 sf_1v62_m40  500      hold_snm_qb_mv   575.221   21.114   511.878         638.564
 sf_1v62_m40  500      read_snm_mv      281.167   18.180   226.628         335.706
@@ -85,7 +85,7 @@ sf_1v62_m40  500      svnm_mv          557.791   181.575  13.067          1102.5
 sf_1v62_m40  500      write_margin_mv  695.629   42.469   568.222         823.037
 sf_1v62_m40  500      wti_ua           10.707    5.042    -4.418          25.833
 sf_1v62_m40  500      wtv_mv           847.205   171.979  331.268         1363.142
-fs_1v62_125  500      hold_snm_mv      625.040   11.080   591.800         658.280         222
+fs_1v62_125  500      hold_snm_mv      625.040   11.080   591.800         658.280         129
 fs_1v62_125  500      hold_snm_q_mv    637.552   17.519   584.994         690.109
 fs_1v62_125  500      hold_snm_qb_mv   639.685   17.502   587.178         692.192
 fs_1v62_125  500      read_snm_mv      375.552   18.773   319.233         431.871
@@ -97,7 +97,7 @@ fs_1v62_125  500      svnm_mv          667.288   30.035   577.184         757.39
 fs_1v62_125  500      write_margin_mv  406.043   43.205   276.427         535.659
 fs_1v62_125  500      wti_ua           26.009    1.878    20.374          31.645
 fs_1v62_125  500      wtv_mv           774.885   24.915   700.139         849.631
-fs_1v62_m40  500      hold_snm_mv      703.538   11.204   669.925         737.151         218
+fs_1v62_m40  500      hold_snm_mv      703.538   11.204   669.925         737.151         123
 fs_1v62_m40  500      hold_snm_q_mv    717.721   17.577   664.991         770.452
 fs_1v62_m40  500      hold_snm_qb_mv   715.687   16.774   665.366         766.008
 fs_1v62_m40  500      read_snm_mv      395.939   21.402   331.733         460.144
@@ -188,45 +188,45 @@ fs_1v62_m40  331.733                326.421               -4.727
 2. sense_amp
 ------------
 
-The figures of every corner are given in the table below. Its ngspice processes took 10774 s of CPU (2694 ms a sample, model loads included) and 2800 s of wall time.
+The figures of every corner are given in the table below. Its ngspice processes took 8727 s of CPU (2182 ms a sample, model loads included) and 1762 s of wall time.
 
 Cell sense_amp, bench sense, netlist sense_amp.spice.
 
 ===========  =======  =================  ======  =====  ==============  ==============  =====
 corner       samples  figure             mean    sigma  mean - 3 sigma  mean + 3 sigma  CPU s
 ===========  =======  =================  ======  =====  ==============  ==============  =====
-tt_1v80_27   500      offset_mv          -0.168  4.083  -12.417         12.081          1327
-tt_1v80_27   500      resolution_bl_ns   0.491   0.009  0.465           0.517
-tt_1v80_27   500      resolution_blb_ns  0.491   0.009  0.464           0.518
-tt_1v80_27   500      resolution_ns      0.496   0.008  0.472           0.519
-ss_1v62_125  500      offset_mv          -0.151  4.335  -13.157         12.855          1212
-ss_1v62_125  500      resolution_bl_ns   0.774   0.015  0.728           0.820
-ss_1v62_125  500      resolution_blb_ns  0.775   0.014  0.732           0.817
-ss_1v62_125  500      resolution_ns      0.781   0.013  0.741           0.821
-ff_1v98_m40  500      offset_mv          -0.324  4.134  -12.726         12.078          1506
-ff_1v98_m40  500      resolution_bl_ns   0.324   0.005  0.308           0.339
-ff_1v98_m40  500      resolution_blb_ns  0.324   0.005  0.309           0.339
-ff_1v98_m40  500      resolution_ns      0.326   0.004  0.313           0.340
-sf_1v62_125  500      offset_mv          -0.028  4.346  -13.065         13.009          1315
-sf_1v62_125  500      resolution_bl_ns   0.639   0.013  0.599           0.678
-sf_1v62_125  500      resolution_blb_ns  0.639   0.014  0.597           0.680
-sf_1v62_125  500      resolution_ns      0.646   0.012  0.610           0.681
-sf_1v98_125  500      offset_mv          -0.453  4.461  -13.837         12.931          1295
-sf_1v98_125  500      resolution_bl_ns   0.469   0.008  0.446           0.491
-sf_1v98_125  500      resolution_blb_ns  0.469   0.008  0.447           0.492
-sf_1v98_125  500      resolution_ns      0.473   0.007  0.453           0.493
-sf_1v62_m40  500      offset_mv          -0.385  4.010  -12.415         11.645          1440
-sf_1v62_m40  500      resolution_bl_ns   0.633   0.022  0.566           0.700
-sf_1v62_m40  500      resolution_blb_ns  0.635   0.021  0.572           0.698
-sf_1v62_m40  500      resolution_ns      0.645   0.019  0.587           0.703
-fs_1v62_125  500      offset_mv          -0.181  3.834  -11.683         11.321          1236
-fs_1v62_125  500      resolution_bl_ns   0.639   0.011  0.607           0.671
-fs_1v62_125  500      resolution_blb_ns  0.639   0.011  0.607           0.671
-fs_1v62_125  500      resolution_ns      0.643   0.010  0.613           0.674
-fs_1v62_m40  500      offset_mv          -0.414  3.853  -11.973         11.145          1445
-fs_1v62_m40  500      resolution_bl_ns   0.552   0.011  0.519           0.585
-fs_1v62_m40  500      resolution_blb_ns  0.552   0.011  0.519           0.586
-fs_1v62_m40  500      resolution_ns      0.557   0.010  0.526           0.588
+tt_1v80_27   500      offset_mv          0.198   5.443  -16.132         16.528          1108
+tt_1v80_27   500      resolution_bl_ns   0.529   0.010  0.499           0.559
+tt_1v80_27   500      resolution_blb_ns  0.528   0.009  0.500           0.557
+tt_1v80_27   500      resolution_ns      0.534   0.008  0.508           0.559
+ss_1v62_125  500      offset_mv          -0.050  5.702  -17.155         17.055          1012
+ss_1v62_125  500      resolution_bl_ns   0.839   0.016  0.790           0.888
+ss_1v62_125  500      resolution_blb_ns  0.839   0.017  0.788           0.889
+ss_1v62_125  500      resolution_ns      0.846   0.015  0.802           0.891
+ff_1v98_m40  500      offset_mv          0.059   5.290  -15.812         15.930          1328
+ff_1v98_m40  500      resolution_bl_ns   0.348   0.005  0.332           0.365
+ff_1v98_m40  500      resolution_blb_ns  0.348   0.005  0.333           0.363
+ff_1v98_m40  500      resolution_ns      0.351   0.005  0.337           0.365
+sf_1v62_125  500      offset_mv          0.387   5.782  -16.960         17.734          1028
+sf_1v62_125  500      resolution_bl_ns   0.676   0.015  0.632           0.720
+sf_1v62_125  500      resolution_blb_ns  0.675   0.013  0.637           0.714
+sf_1v62_125  500      resolution_ns      0.683   0.012  0.648           0.718
+sf_1v98_125  500      offset_mv          -0.102  6.046  -18.241         18.037          1055
+sf_1v98_125  500      resolution_bl_ns   0.493   0.008  0.470           0.517
+sf_1v98_125  500      resolution_blb_ns  0.493   0.008  0.469           0.517
+sf_1v98_125  500      resolution_ns      0.497   0.007  0.476           0.518
+sf_1v62_m40  500      offset_mv          0.328   6.508  -19.197         19.853          1133
+sf_1v62_m40  500      resolution_bl_ns   0.693   0.023  0.625           0.762
+sf_1v62_m40  500      resolution_blb_ns  0.693   0.022  0.627           0.759
+sf_1v62_m40  500      resolution_ns      0.706   0.019  0.648           0.763
+fs_1v62_125  500      offset_mv          -0.634  5.477  -17.066         15.798          982
+fs_1v62_125  500      resolution_bl_ns   0.695   0.013  0.656           0.734
+fs_1v62_125  500      resolution_blb_ns  0.696   0.013  0.657           0.735
+fs_1v62_125  500      resolution_ns      0.701   0.012  0.664           0.737
+fs_1v62_m40  500      offset_mv          -0.499  6.946  -21.337         20.339          1081
+fs_1v62_m40  500      resolution_bl_ns   0.639   0.014  0.598           0.680
+fs_1v62_m40  500      resolution_blb_ns  0.640   0.014  0.598           0.682
+fs_1v62_m40  500      resolution_ns      0.646   0.013  0.608           0.685
 ===========  =======  =================  ======  =====  ==============  ==============  =====
 
 Each row of the specification is judged at its worst corner in the table below, on mean minus (or plus) 3 sigma.
@@ -234,8 +234,8 @@ Each row of the specification is judged at its worst corner in the table below, 
 =============  =============  =========  ============  =================  ======  ======
 row            figure         limit      worst corner  figure there       margin  status
 =============  =============  =========  ============  =================  ======  ======
-sa_offset      offset_mv      -30 to 30  sf_1v98_125   -13.837 to 12.931  16.163  met
-sa_resolution  resolution_ns  1          ss_1v62_125   0.821              0.179   met
+sa_offset      offset_mv      -30 to 30  fs_1v62_m40   -21.337 to 20.339  8.663   met
+sa_resolution  resolution_ns  1          ss_1v62_125   0.891              0.109   met
 =============  =============  =========  ============  =================  ======  ======
 
 The sign-off's 20-sample figures are set beside Padra's 500-sample figures in the table below. The spread is the standard deviation of the difference of the two estimates of mean minus (or plus) 3 sigma, and they agree when they differ by at most 3 spreads.
@@ -243,22 +243,22 @@ The sign-off's 20-sample figures are set beside Padra's 500-sample figures in th
 =============  ===========  ========  =======  ======  ===================  =====
 row            corner       sign-off  padra    spread  difference / spread  agree
 =============  ===========  ========  =======  ======  ===================  =====
-sa_offset      tt_1v80_27   -12.710   -12.417  2.228   +0.13                yes
-sa_offset      tt_1v80_27   10.760    12.081   2.228   +0.59                yes
-sa_offset      ss_1v62_125  -12.583   -13.157  2.366   -0.24                yes
-sa_offset      ss_1v62_125  10.583    12.855   2.366   +0.96                yes
-sa_offset      ff_1v98_m40  -11.913   -12.726  2.256   -0.36                yes
-sa_offset      ff_1v98_m40  10.113    12.078   2.256   +0.87                yes
-sa_offset      sf_1v62_125  -12.871   -13.065  2.372   -0.08                yes
-sa_offset      sf_1v62_125  10.821    13.009   2.372   +0.92                yes
-sa_offset      sf_1v98_125  -12.821   -13.837  2.435   -0.42                yes
-sa_offset      sf_1v98_125  10.621    12.931   2.435   +0.95                yes
-sa_offset      sf_1v62_m40  -11.950   -12.415  2.189   -0.21                yes
-sa_offset      sf_1v62_m40  10.200    11.645   2.189   +0.66                yes
-sa_offset      fs_1v62_125  -12.169   -11.683  2.092   +0.23                yes
-sa_offset      fs_1v62_125  10.269    11.321   2.092   +0.50                yes
-sa_offset      fs_1v62_m40  -11.732   -11.973  2.103   -0.11                yes
-sa_offset      fs_1v62_m40  10.082    11.145   2.103   +0.51                yes
-sa_resolution  ss_1v62_125  0.741     0.741    0.007   +0.02                yes
-sa_resolution  ss_1v62_125  0.825     0.821    0.007   -0.44                yes
+sa_offset      tt_1v80_27   -13.547   -16.132  2.971   -0.87                yes
+sa_offset      tt_1v80_27   15.497    16.528   2.971   +0.35                yes
+sa_offset      ss_1v62_125  -13.971   -17.155  3.112   -1.02                yes
+sa_offset      ss_1v62_125  16.021    17.055   3.112   +0.33                yes
+sa_offset      ff_1v98_m40  -12.786   -15.812  2.887   -1.05                yes
+sa_offset      ff_1v98_m40  14.786    15.930   2.887   +0.40                yes
+sa_offset      sf_1v62_125  -14.035   -16.960  3.156   -0.93                yes
+sa_offset      sf_1v62_125  16.035    17.734   3.156   +0.54                yes
+sa_offset      sf_1v98_125  -13.990   -18.241  3.300   -1.29                yes
+sa_offset      sf_1v98_125  15.890    18.037   3.300   +0.65                yes
+sa_offset      sf_1v62_m40  -14.039   -19.197  3.552   -1.45                yes
+sa_offset      sf_1v62_m40  16.389    19.853   3.552   +0.98                yes
+sa_offset      fs_1v62_125  -13.693   -17.066  2.989   -1.13                yes
+sa_offset      fs_1v62_125  15.693    15.798   2.989   +0.04                yes
+sa_offset      fs_1v62_m40  -14.401   -21.337  3.791   -1.83                yes
+sa_offset      fs_1v62_m40  17.001    20.339   3.791   +0.88                yes
+sa_resolution  ss_1v62_125  0.798     0.802    0.008   +0.38                yes
+sa_resolution  ss_1v62_125  0.887     0.891    0.008   +0.55                yes
 =============  ===========  ========  =======  ======  ===================  =====

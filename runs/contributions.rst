@@ -1,14 +1,14 @@
 Mismatch contributions of the extracted cells
 =============================================
 
-Made by ``padra contributions --extracted --monte-carlo 500 --workers 2`` with 2 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
+Made by ``padra contributions --extracted --monte-carlo 500 --workers 5`` with 5 workers. Every group of fingers that share their four nets was run with its fingers at their nominal threshold plus and then minus their finger sigma from the kit's law, after one nominal run, each corner in one engine batch. A group's sensitivity S is the figure's change per volt of common shift, its contribution is S * sigma_finger / sqrt(fingers), and the linear sigma of a row is the root sum of squares. Each lobe of hold_snm and read_snm and each polarity of sa_resolution has its own linear form, and the row's mean and sigma are those of the lesser lobe or the slower polarity over 200000 normal draws (seed 10001), one draw a group serving both parts.
 
 The rows read_snm_aged, bitline_swing, array_pattern are on benches that padra's engine does not run, so they are not estimated.
 
 1. sram_cell
 ------------
 
-Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 56 s of ngspice CPU over 8 corners (0.54 s a run, model loads and each worker's repeated first run included) and 33 s of wall time.
+Netlist sram_cell.spice holds 6 fingers in 6 groups, so each corner took 13 runs of the bitcell bench. They took 44 s of ngspice CPU over 8 corners (0.42 s a run, model loads and each worker's repeated first run included) and 11 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
@@ -108,93 +108,99 @@ The table below sets the linear sigma of each row at its worst corner beside the
 ============  ===========  ============  =================  ==============  =====  ============  =================  ==============  ===================
 row           corner       linear sigma  Monte Carlo sigma  difference (%)  agree  linear bound  Monte Carlo bound  linear CPU (s)  Monte Carlo CPU (s)
 ============  ===========  ============  =================  ==============  =====  ============  =================  ==============  ===================
-hold_snm      sf_1v62_m40  16.837        16.671             +1.0            yes    512.809       512.901            6               229
-read_snm      sf_1v62_125  19.638        19.053             +3.1            yes    201.538       201.457            6               217
-write_margin  fs_1v62_125  43.666        43.205             +1.1            yes    275.696       276.427            8               208
+hold_snm      sf_1v62_m40  16.837        16.671             +1.0            yes    512.809       512.901            5               158
+read_snm      sf_1v62_125  19.638        19.053             +3.1            yes    201.538       201.457            5               158
+write_margin  fs_1v62_125  43.666        43.205             +1.1            yes    275.696       276.427            5               140
 ============  ===========  ============  =================  ==============  =====  ============  =================  ==============  ===================
 
 2. sense_amp
 ------------
 
-Netlist sense_amp.spice holds 56 fingers in 14 groups, so each corner took 29 runs of the sense bench. They took 627 s of ngspice CPU over 8 corners (2.70 s a run, model loads and each worker's repeated first run included) and 337 s of wall time.
+Netlist sense_amp.spice holds 58 fingers in 16 groups, so each corner took 33 runs of the sense bench. They took 575 s of ngspice CPU over 8 corners (2.18 s a run, model loads and each worker's repeated first run included) and 127 s of wall time.
 
 The table below gives the linear estimate of every row at each of its corners, with the group of largest share.
 
-=============  ===========  ===========  ============  =================  =========  ======  ==========  =============================
+=============  ===========  ===========  ============  =================  =========  ======  ==========  ================================
 row            corner       linear mean  linear sigma  bound              limit      margin  status      largest share
-=============  ===========  ===========  ============  =================  =========  ======  ==========  =============================
-sa_offset      tt_1v80_27   -0.250       4.181         -12.792 to 12.292  -30 to 30  17.208  met         X30 +7 (35 %)
-sa_offset      ss_1v62_125  -0.250       4.342         -13.276 to 12.776  -30 to 30  16.724  met         X26 +7 (35 %)
-sa_offset      ff_1v98_m40  -0.250       3.876         -11.878 to 11.378  -30 to 30  18.122  met         X26 +7 (33 %)
-sa_offset      sf_1v62_125  -0.250       4.414         -13.492 to 12.992  -30 to 30  16.508  met, worst  X30 +7 (36 %)
-sa_offset      sf_1v98_125  -0.250       4.367         -13.350 to 12.850  -30 to 30  16.650  met         X26 +7 (34 %)
-sa_offset      sf_1v62_m40  -0.250       4.005         -12.265 to 11.765  -30 to 30  17.735  met         X26 +7 (36 %)
-sa_offset      fs_1v62_125  -0.250       4.111         -12.584 to 12.084  -30 to 30  17.416  met         X26 +7 (34 %)
-sa_offset      fs_1v62_m40  -0.250       3.801         -11.652 to 11.152  -30 to 30  18.348  met         X26 +7 (34 %)
-sa_resolution  ss_1v62_125  0.781        0.013         0.822              1          0.178   met, worst  resolution_blb_ns: X25 (50 %)
-=============  ===========  ===========  ============  =================  =========  ======  ==========  =============================
+=============  ===========  ===========  ============  =================  =========  ======  ==========  ================================
+sa_offset      tt_1v80_27   -0.250       5.775         -17.574 to 17.074  -30 to 30  12.426  met         X25 +7 (41 %)
+sa_offset      ss_1v62_125  -0.250       5.809         -17.676 to 17.176  -30 to 30  12.324  met         X25 +7 (41 %)
+sa_offset      ff_1v98_m40  -0.250       5.492         -16.727 to 16.227  -30 to 30  13.273  met         X25 +7 (41 %)
+sa_offset      sf_1v62_125  -0.250       5.849         -17.798 to 17.298  -30 to 30  12.202  met         X29 +7 (42 %)
+sa_offset      sf_1v98_125  -0.250       5.798         -17.643 to 17.143  -30 to 30  12.357  met         X25 +7 (41 %)
+sa_offset      sf_1v62_m40  -0.250       6.378         -19.383 to 18.883  -30 to 30  10.617  met         X25 +7 (42 %)
+sa_offset      fs_1v62_125  -0.250       5.427         -16.531 to 16.031  -30 to 30  13.469  met         X25 +7 (38 %)
+sa_offset      fs_1v62_m40  0.250        6.580         -19.491 to 19.991  -30 to 30  10.009  met, worst  X25 +7 (43 %)
+sa_resolution  ss_1v62_125  0.846        0.015         0.889              1          0.111   met, worst  resolution_blb_ns: X24 +1 (41 %)
+=============  ===========  ===========  ============  =================  =========  ======  ==========  ================================
 
-Row sa_offset at sf_1v62_125: nominal -0.250, linear sigma 4.414.
+Row sa_offset at fs_1v62_m40: nominal 0.250, linear sigma 6.580.
 
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-X30 +7  nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +0.8217     +2.652        36.1       -0.00
-X26 +7  nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -0.7944     -2.563        33.7       -0.03
-X0 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -1.048      -1.679        14.5       -0.05
-X10 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +1.048      +1.679        14.5       -0.05
-X2 +6   pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.04822    -0.2835       0.4        -0.33
-X18     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.3        -1.00
-X41     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.3        -1.00
-X5 +6   pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +0.03215    +0.189        0.2        0.00
-X19 +1  nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               +0          +0            0.0        -
-X22 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0          +0            0.0        -
-X23     pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0          +0            0.0        -
-X25     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              +0          +0            0.0        -
+X25 +7  nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -1.342      -4.331        43.3       -0.06
+X29 +7  nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +1.342      +4.331        43.3       0.02
+X2 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -1.048      -1.679        6.5        -0.05
+X15 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +1.048      +1.679        6.5        -0.05
+X4      pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +0.01653    +0.25         0.1        -1.00
+X40     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -0.01653    -0.25         0.1        -1.00
+X0 +6   pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +0.01607    +0.09449      0.0        -1.00
+X1 +6   pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.01607    -0.09449      0.0        -1.00
+X12     pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              +0          +0            0.0        -
+X14     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              +0          +0            0.0        -
+X21 +1  nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               +0          +0            0.0        -
+X24 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0          +0            0.0        -
+X31     pfet_01v8  g SAE, d/s DR/VDD, b VDD     1        15.12              +0          +0            0.0        -
 X34     nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +0          +0            0.0        -
 X35     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +0          +0            0.0        -
+X38     pfet_01v8  g SAE, d/s DL/VDD, b VDD     1        15.12              +0          +0            0.0        -
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
-Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.774, linear sigma 0.015.
-
-======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
-======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-X23     pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0004613  -0.01076      50.1       0.03
-X22 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.000665   +0.009599     39.8       0.03
-X30 +7  nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +0.00109    +0.003518     5.4        0.10
-X26 +7  nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -0.0006294  -0.002031     1.8        0.08
-X0 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -0.001252   -0.002007     1.7        0.06
-X10 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +0.0009787  +0.001569     1.1        0.07
-X2 +6   pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -7.525e-05  -0.0004424    0.1        -0.00
-X35     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -2.196e-05  -0.0002461    0.0        0.03
-X18     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.107e-05  -0.0001674    0.0        0.04
-X41     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +6.899e-06  +0.0001043    0.0        0.03
-X25     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -8.351e-07  -1.948e-05    0.0        -0.06
-X5 +6   pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +2.897e-06  +1.703e-05    0.0        0.75
-X34     nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +8.885e-07  +9.959e-06    0.0        0.02
-X19 +1  nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.203e-07  -7.063e-07    0.0        0.01
-======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-
-Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.775, linear sigma 0.015.
+Row sa_resolution at ss_1v62_125, part resolution_bl_ns: nominal 0.837, linear sigma 0.017.
 
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
-X25     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0004608  -0.01075      49.8       0.03
-X22 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0006652  +0.009602     39.8       0.03
-X26 +7  nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               +0.001107   +0.003574     5.5        0.10
-X30 +7  nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               -0.0006415  -0.00207      1.8        0.08
-X10 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               -0.001274   -0.002042     1.8        0.06
-X0 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               +0.0009971  +0.001598     1.1        0.07
-X5 +6   pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              -7.627e-05  -0.0004484    0.1        -0.03
-X34     nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -2.208e-05  -0.0002475    0.0        0.03
-X41     pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.125e-05  -0.0001701    0.0        -0.03
-X18     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +6.588e-06  +9.962e-05    0.0        -0.04
-X23     pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -8.501e-07  -1.983e-05    0.0        -0.06
-X2 +6   pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              +2.913e-06  +1.713e-05    0.0        0.16
-X35     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +9.041e-07  +1.013e-05    0.0        0.02
-X19 +1  nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.216e-07  -7.105e-07    0.0        0.02
+X24 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0007451  +0.01076      41.4       0.03
+X12     pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -0.0004558  -0.01063      40.5       0.03
+X29 +7  nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               +0.001758   +0.005674     11.5       0.13
+X25 +7  nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               -0.0009813  -0.003167     3.6        0.13
+X2 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               -0.001387   -0.002223     1.8        0.05
+X15 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               +0.001035   +0.001659     1.0        0.07
+X1 +6   pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              -0.000125   -0.0007348    0.2        -0.00
+X35     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              -2.793e-05  -0.000313     0.0        0.02
+X40     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              -1.446e-05  -0.0002186    0.0        0.00
+X4      pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              +8.173e-06  +0.0001236    0.0        -0.00
+X0 +6   pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              +1.809e-05  +0.0001063    0.0        0.16
+X38     pfet_01v8  g SAE, d/s DL/VDD, b VDD     1        15.12              +2.926e-06  +4.425e-05    0.0        -0.00
+X14     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -1.544e-06  -3.603e-05    0.0        -0.05
+X31     pfet_01v8  g SAE, d/s DR/VDD, b VDD     1        15.12              -1.538e-06  -2.326e-05    0.0        0.01
+X34     nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              +1.545e-06  +1.732e-05    0.0        0.02
+X21 +1  nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.554e-07  -8.187e-07    0.0        0.01
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+
+Row sa_resolution at ss_1v62_125, part resolution_blb_ns: nominal 0.837, linear sigma 0.017.
+
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+group   type       nets                         fingers  finger sigma (mV)  S (per mV)  contribution  share (%)  curvature
+======  =========  ===========================  =======  =================  ==========  ============  =========  =========
+X24 +1  nfet_01v8  g SAE, d/s TAIL/VSS, b VSS   2        20.41              +0.0007442  +0.01074      41.3       0.03
+X14     pfet_01v8  g XB, d/s OUTB/VDD, b VDD    1        23.33              -0.0004558  -0.01063      40.5       0.03
+X25 +7  nfet_01v8  g XA, d/s DR/XB, b VSS       8        9.13               +0.00176    +0.005678     11.5       0.13
+X29 +7  nfet_01v8  g XB, d/s DL/XA, b VSS       8        9.13               -0.0009842  -0.003176     3.6        0.13
+X15 +7  nfet_01v8  g BL, d/s DL/TAIL, b VSS     8        4.53               -0.001388   -0.002225     1.8        0.05
+X2 +7   nfet_01v8  g BLB, d/s DR/TAIL, b VSS    8        4.53               +0.001037   +0.001662     1.0        0.07
+X0 +6   pfet_01v8  g XB, d/s VDD/XA, b VDD      7        15.55              -0.000125   -0.0007351    0.2        -0.00
+X34     nfet_01v8  g XB, d/s OUTB/VSS, b VSS    1        11.21              -2.793e-05  -0.0003131    0.0        0.02
+X4      pfet_01v8  g SAE, d/s VDD/XA, b VDD     1        15.12              -1.458e-05  -0.0002205    0.0        -0.00
+X40     pfet_01v8  g SAE, d/s VDD/XB, b VDD     1        15.12              +8.198e-06  +0.0001239    0.0        -0.00
+X1 +6   pfet_01v8  g XA, d/s VDD/XB, b VDD      7        15.55              +1.809e-05  +0.0001064    0.0        0.16
+X31     pfet_01v8  g SAE, d/s DR/VDD, b VDD     1        15.12              +2.812e-06  +4.252e-05    0.0        -0.04
+X12     pfet_01v8  g XA, d/s OUT/VDD, b VDD     1        23.33              -1.545e-06  -3.605e-05    0.0        -0.05
+X38     pfet_01v8  g SAE, d/s DL/VDD, b VDD     1        15.12              -1.658e-06  -2.507e-05    0.0        -0.06
+X35     nfet_01v8  g XA, d/s OUT/VSS, b VSS     1        11.21              +1.546e-06  +1.733e-05    0.0        0.02
+X21 +1  nfet_01v8  g VSS, d/s TAIL/TAIL, b VSS  2        4.53               -2.555e-07  -8.189e-07    0.0        0.01
 ======  =========  ===========================  =======  =================  ==========  ============  =========  =========
 
 The table below sets the linear sigma of each row at its worst corner beside the sigma of 500 samples of padra.engine (seed 10001) on the same netlist and corner. The linear CPU is that of the corner's contribution runs, which serve every row of the bench at once. The two agree when the sigmas differ by at most 10 %.
@@ -202,6 +208,6 @@ The table below sets the linear sigma of each row at its worst corner beside the
 =============  ===========  ============  =================  ==============  =====  =================  =================  ==============  ===================
 row            corner       linear sigma  Monte Carlo sigma  difference (%)  agree  linear bound       Monte Carlo bound  linear CPU (s)  Monte Carlo CPU (s)
 =============  ===========  ============  =================  ==============  =====  =================  =================  ==============  ===================
-sa_offset      sf_1v62_125  4.414         4.346              +1.6            yes    -13.492 to 12.992  -13.065 to 13.009  69              1189
-sa_resolution  ss_1v62_125  0.013         0.013              +0.5            yes    0.822              0.821              71              1232
+sa_offset      fs_1v62_m40  6.580         6.946              -5.3            yes    -19.491 to 19.991  -21.337 to 20.339  78              1013
+sa_resolution  ss_1v62_125  0.015         0.015              -2.2            yes    0.889              0.891              66              1063
 =============  ===========  ============  =================  ==============  =====  =================  =================  ==============  ===================

@@ -12,14 +12,14 @@ The BL-side input fingers against row sa_offset, at sf_1v98_125 and sf_1v62_125:
 =========== ========= ============ ========== =========== ====== ============
 width (um)  of drawn  figure (mV)  mean       sigma       row    corner
 =========== ========= ============ ========== =========== ====== ============
-1.975       1.000     -12.87       -1.03      3.95        met    sf_1v62_125
-1.780       0.901     27.85        15.20      4.22        met    sf_1v98_125
-1.680       0.851     36.75        25.00      3.92        missed sf_1v98_125
-1.580       0.800     47.65        34.42      4.41        missed sf_1v98_125
-1.380       0.699     73.13        60.95      4.06        missed sf_1v98_125
-1.085       0.549     140.36       116.78     7.86        missed sf_1v98_125
-0.790       0.400     225.77       206.00     6.59        missed sf_1v98_125
-0.420       0.213     524.89       490.98     11.31       missed sf_1v98_125
+1.975       1.000     16.04        1.00       5.01        met    sf_1v62_125
+1.780       0.901     31.95        18.52      4.48        missed sf_1v98_125
+1.680       0.851     43.13        29.25      4.63        missed sf_1v98_125
+1.580       0.800     55.28        41.48      4.60        missed sf_1v98_125
+1.380       0.699     85.13        71.17      4.65        missed sf_1v98_125
+1.085       0.549     155.11       136.80     6.10        missed sf_1v98_125
+0.790       0.400     252.61       234.65     5.99        missed sf_1v98_125
+0.420       0.213     554.68       526.73     9.32        missed sf_1v98_125
 =========== ========= ============ ========== =========== ====== ============
 
 The pull-down XPD1 against row read_snm, at sf_1v98_125 and sf_1v62_125:

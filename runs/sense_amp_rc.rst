@@ -2,36 +2,34 @@
 Sense amplifier with rc parasitics, outside CI
 ==============================================
 
-The sign-off extracts the sense amplifier with "c" parasitics, because a run of its bench on the "rc" netlist takes about four times as long and the CI job could not hold the 320 runs of the bench and its planted fault. The sense bench was therefore run on the "rc" netlist of the sized amplifier (the sizes of proposals/sense_amp.toml, trial 26 of its loop), pinned to two cores, by the command below from the project's root, in a checkout of commit 7526237 with the proposal applied (the tree of commit f625851). It took 25 min 37 s of wall time; for its last 7 minutes a bit-line run at low priority shared the same two cores.
+The sign-off extracts the sense amplifier with "c" parasitics, because a run of its bench on the "rc" netlist takes about four times as long and the CI job could not hold the 320 runs of the bench and its planted faults. The sense bench was therefore run on the "rc" netlist of the drawn amplifier, with its DL and DR precharge pfets, pinned to two cores, by the command below from the project's root, on the tree of the commit that added those pfets. It took 25 min 2 s of wall time, while other runs used the machine's other cores.
 
 ::
 
-    signoff sim signoff/sram.toml sense --samples 20 -D sense_parasitics=rc -j 2
+    taskset -c 6,7 signoff sim signoff/sram.toml sense --samples 20 -D sense_parasitics=rc -j 2 --out build/study_rc
 
 The run held 20 fixed-seed mismatch samples at each of the eight corners. Both rows of the sense amplifier were met, as listed below.
 
 ============== =============== =================== ================== ======
 row            limit           figure              worst corner       status
 ============== =============== =================== ================== ======
-sa_offset      -30 to 30 mV    -13.41 to 12.16 mV  sf, 1.98 V, 125 C  met
-sa_resolution  1 ns            0.900 ns            ss, 1.62 V, 125 C  met
+sa_offset      -30 to 30 mV    -15.08 to 18.53 mV  fs, 1.62 V, -40 C  met
+sa_resolution  1 ns            0.965 ns            ss, 1.62 V, 125 C  met
 ============== =============== =================== ================== ======
 
-The offset's mean and sigma at each corner follow, beside those of the "c" netlist from `signoff sim signoff/sram.toml sense -j 4`, which runs the sign-off's bench with its samples.
+The offset's mean and sigma at each corner follow, beside those of the "c" netlist in the sign-off (`signoff run signoff/sram.toml -j 4`), which runs the same bench with the same samples.
 
 =================== ========= ========== ============= ==============
 corner              mean (mV) sigma (mV) mean, "c"     sigma, "c"
 =================== ========= ========== ============= ==============
-tt, 1.80 V, 27 C    -0.55     4.17       -0.97         3.91
-ss, 1.62 V, 125 C   -0.78     4.14       -1.00         3.86
-ff, 1.98 V, -40 C   -0.28     4.08       -0.90         3.67
-sf, 1.62 V, 125 C   -0.70     4.22       -1.03         3.95
-sf, 1.98 V, 125 C   -0.62     4.26       -1.10         3.91
-sf, 1.62 V, -40 C   -0.43     4.05       -0.88         3.69
-fs, 1.62 V, 125 C   -0.70     3.90       -0.95         3.74
-fs, 1.62 V, -40 C   -0.50     3.85       -0.82         3.64
+tt, 1.80 V, 27 C    1.57      5.34       0.98          4.84
+ss, 1.62 V, 125 C   1.32      5.17       1.03          5.00
+ff, 1.98 V, -40 C   1.82      5.13       1.00          4.60
+sf, 1.62 V, 125 C   1.38      5.31       1.00          5.01
+sf, 1.98 V, 125 C   1.50      5.38       0.95          4.98
+sf, 1.62 V, -40 C   1.73      5.49       1.18          5.07
+fs, 1.62 V, 125 C   1.23      5.15       1.00          4.90
+fs, 1.62 V, -40 C   1.73      5.60       1.30          5.23
 =================== ========= ========== ============= ==============
 
-The wire resistance adds 0.075 ns to the resolution time at ss, 1.62 V, 125 C against the "c" netlist (0.825 ns), moves the offset's mean at each corner by 0.22 to 0.62 mV, always upwards, and raises its sigma by 0.11 to 0.41 mV. With the same 20 draws at every corner, a sigma estimate spreads by about 16 %, 0.6 mV, so the sigma changes lie inside one spread; the common upward shift of the mean was not run down. The resolution row keeps 0.100 ns of room with "rc". The planted fault was not run on the "rc" netlist.
-
-On trial 34 of the loop, drawn before the proposal, the same command gave -11.97 to 13.82 mV at ss, 1.62 V, 125 C and 0.784 ns, 0.076 ns above its "c" figure of 0.708 ns, with its sigma moved by at most 0.22 mV. On the hand-sized amplifier (on six cores, commit 132f096) it gave -13.28 to 12.28 mV at sf, 1.98 V, 125 C and 0.785 ns, about 0.12 ns above its "c" figure of 0.665 ns.
+The wire resistance adds 0.078 ns to the resolution time at ss, 1.62 V, 125 C against the "c" netlist (0.965 against 0.887 ns as mean plus 3 sigma; the mean is 0.923 ns and the sigma 0.014 ns), moves the offset's mean at each corner by 0.23 to 0.82 mV, always upwards, and raises its sigma by 0.17 to 0.53 mV. With the same 20 draws at every corner, a sigma estimate spreads by about 16 %, 0.8 mV, so the sigma changes lie inside one spread; the common upward shift of the mean was not run down. The resolution row keeps only 0.035 ns of room with "rc", against 0.113 ns with "c", so a later change that slows the amplifier should be checked on the "rc" netlist before it lands. The planted faults were not run on the "rc" netlist.

@@ -8,8 +8,8 @@ Each row is judged at every corner it names, as mean minus 3 sigma against a min
 
 | Row | Limit | Samples | Schematic | Corner | Extracted | Corner | Status |
 |---|---|---|---|---|---|---|---|
-| sa_offset | min -30, max 30 mV | 20 | -18.36 / 19.36 | ss_1v62_125 | -12.52 / 10.32 | sf_1v98_125 | met |
-| sa_resolution | max 1 ns | 20 | 0.65 | ss_1v62_125 | 0.83 | ss_1v62_125 | met |
+| sa_offset | min -30, max 30 mV | 20 | -31.37 / 33.17 | fs_1v62_m40 | -20.41 / 12.36 | fs_1v62_m40 | missed |
+| sa_resolution | max 1 ns | 20 | 0.69 | ss_1v62_125 | 0.87 | ss_1v62_125 | met |
 
 ## 2. Monte Carlo figures per corner
 
@@ -19,20 +19,20 @@ The tables give the mean, the sample sigma and the judged bound at each corner o
 
 | Corner | Schematic mean | Sigma | Bound | Extracted mean | Sigma | Bound |
 |---|---|---|---|---|---|---|
-| tt_1v80_27 | 0.45 | 5.71 | -16.68 / 17.58 | -0.93 | 3.74 | -12.13 / 10.28 |
-| ss_1v62_125 | 0.50 | 6.29 | -18.36 / 19.36 | -1.00 | 3.82 | -12.45 / 10.45 |
-| ff_1v98_m40 | 0.45 | 5.18 | -15.10 / 16.00 | -0.88 | 3.44 | -11.20 / 9.45 |
-| sf_1v62_125 | 0.47 | 5.80 | -16.91 / 17.86 | -1.07 | 3.82 | -12.52 / 10.37 |
-| sf_1v98_125 | 0.47 | 5.63 | -16.41 / 17.36 | -1.10 | 3.81 | -12.52 / 10.32 |
-| sf_1v62_m40 | 0.45 | 5.39 | -15.73 / 16.63 | -0.88 | 3.54 | -11.50 / 9.75 |
-| fs_1v62_125 | 0.57 | 5.90 | -17.13 / 18.28 | -1.07 | 3.61 | -11.92 / 9.77 |
-| fs_1v62_m40 | 0.47 | 5.33 | -15.52 / 16.47 | -0.82 | 3.46 | -11.20 / 9.55 |
+| tt_1v80_27 | 0.60 | 8.73 | -25.58 / 26.78 | -3.70 | 4.88 | -18.33 / 10.93 |
+| ss_1v62_125 | 0.52 | 8.50 | -24.99 / 26.04 | -3.65 | 4.84 | -18.17 / 10.87 |
+| ff_1v98_m40 | 0.55 | 8.05 | -23.59 / 24.69 | -3.50 | 4.57 | -17.20 / 10.20 |
+| sf_1v62_125 | 0.50 | 8.26 | -24.28 / 25.28 | -3.70 | 4.88 | -18.35 / 10.95 |
+| sf_1v98_125 | 0.50 | 8.15 | -23.94 / 24.94 | -3.70 | 4.78 | -18.03 / 10.63 |
+| sf_1v62_m40 | 0.75 | 9.60 | -28.04 / 29.54 | -3.95 | 5.24 | -19.67 / 11.77 |
+| fs_1v62_125 | 0.57 | 8.17 | -23.93 / 25.08 | -3.25 | 4.65 | -17.21 / 10.71 |
+| fs_1v62_m40 | 0.90 | 10.76 | -31.37 / 33.17 | -4.03 | 5.46 | -20.41 / 12.36 |
 
 ### 2.2 sa_resolution (ns)
 
 | Corner | Schematic mean | Sigma | Bound | Extracted mean | Sigma | Bound |
 |---|---|---|---|---|---|---|
-| ss_1v62_125 | 0.62 | 0.01 | 0.65 | 0.79 | 0.01 | 0.83 |
+| ss_1v62_125 | 0.65 | 0.01 | 0.69 | 0.84 | 0.01 | 0.87 |
 
 ## 3. Nominal figures
 
@@ -42,27 +42,27 @@ Sense amplifier, nominal, schematic:
 
 | Corner | offset (mV) | resolution (ns) |
 |---|---|---|
-| tt_1v80_27 | 0.25 | 0.39 |
-| ss_1v62_125 | -0.25 | 0.62 |
-| ff_1v98_m40 | -0.25 | 0.26 |
-| sf_1v62_125 | -0.25 | 0.52 |
-| sf_1v98_125 | -0.25 | 0.38 |
-| sf_1v62_m40 | -0.25 | 0.52 |
-| fs_1v62_125 | 0.25 | 0.51 |
-| fs_1v62_m40 | -0.25 | 0.44 |
+| tt_1v80_27 | -0.25 | 0.41 |
+| ss_1v62_125 | -0.25 | 0.65 |
+| ff_1v98_m40 | -0.25 | 0.28 |
+| sf_1v62_125 | -0.25 | 0.54 |
+| sf_1v98_125 | -0.25 | 0.39 |
+| sf_1v62_m40 | 0.25 | 0.56 |
+| fs_1v62_125 | 0.25 | 0.53 |
+| fs_1v62_m40 | -0.25 | 0.51 |
 
 Sense amplifier, nominal, extracted layout:
 
 | Corner | offset (mV) | resolution (ns) |
 |---|---|---|
-| tt_1v80_27 | -0.25 | 0.49 |
-| ss_1v62_125 | -0.25 | 0.77 |
-| ff_1v98_m40 | -0.25 | 0.32 |
-| sf_1v62_125 | -0.25 | 0.64 |
-| sf_1v98_125 | -0.25 | 0.47 |
-| sf_1v62_m40 | -0.25 | 0.63 |
-| fs_1v62_125 | -0.25 | 0.64 |
-| fs_1v62_m40 | -0.25 | 0.55 |
+| tt_1v80_27 | -0.25 | 0.53 |
+| ss_1v62_125 | -0.25 | 0.84 |
+| ff_1v98_m40 | -0.25 | 0.35 |
+| sf_1v62_125 | -0.25 | 0.67 |
+| sf_1v98_125 | -0.25 | 0.49 |
+| sf_1v62_m40 | -0.25 | 0.69 |
+| fs_1v62_125 | -0.25 | 0.69 |
+| fs_1v62_m40 | 0.25 | 0.64 |
 
 ## 4. Curves
 
@@ -76,7 +76,7 @@ At tt_1v80_27 without mismatch, the figures of the rows in mV must agree with th
 
 | Figure | Netlist | Datasheet | signoff sim | Difference |
 |---|---|---|---|---|
-| offset_mv | schematic | 0.25 | 0.25 | +0.00 |
+| offset_mv | schematic | -0.25 | -0.25 | +0.00 |
 | offset_mv | extracted layout | -0.25 | -0.25 | +0.00 |
 
 The sign-off figures come from these commands:
@@ -95,5 +95,5 @@ The simulations were run by:
 
 with these commands, from the project's root:
 
-- `cace cace/sense_amp.yaml -s schematic -j 2 --max-runs 1 --run-path build/cace/runs/sense_amp/schematic --no-progress-bar --no-plot`
-- `cace cace/sense_amp.yaml -s pex -j 2 --max-runs 1 --run-path build/cace/runs/sense_amp/pex --no-progress-bar --no-plot`
+- `cace cace/sense_amp.yaml -s schematic -j 5 --max-runs 1 --run-path build/cace/runs/sense_amp/schematic --no-progress-bar --no-plot`
+- `cace cace/sense_amp.yaml -s pex -j 5 --max-runs 1 --run-path build/cace/runs/sense_amp/pex --no-progress-bar --no-plot`
