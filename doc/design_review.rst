@@ -40,7 +40,7 @@ The findings below are those of the document "Design review of the plan", with t
      - CI did not fit 60 minutes on 2 cores.
      - high
      - One deck per cell, the array trimmed in CI, and the budget recounted.
-     - The whole CI run on 2 cores in runs/ci_2core.rst, with the bit cell, the sense amplifier, both arrays and the pattern bench at three corners: 1258 s of the 60 minutes on commit 39d2b3f. The pattern bench takes 57 s of ngspice CPU a corner (doc/sram_array.rst, section 5).
+     - The whole CI run on 2 cores in runs/ci_2core.rst, with the bit cell, the sense amplifier, both arrays and the pattern bench at three corners: 1205 s of the 60 minutes on commit 1e2ab19.
    * - 6
      - A 1 sigma guard band does not survive the spread of the 20-sample estimate of mean minus 3 sigma.
      - medium
@@ -201,7 +201,7 @@ The rows below are those of the section of the same name in the document "Design
      - The CI budget covered only the array, on a stale figure, and with the third 1.8 V fault, a second configuration and the pattern benches it reaches 49 to 58 minutes.
      - medium
      - Each part is measured before it is added, and the CI record on two cores is taken at every landing that adds a bench, a cell, a fault or a configuration.
-     - runs/ci_2core.rst, taken on the landing of the third fault: 1391 s on two cores, 39 % of the 60 minute limit, with the faults section at 604 s for three faults against 410 s for two before it. The 3.3 V configuration's share is still open, held by padra:cell:sram_3v3.
+     - runs/ci_2core.rst, the CI record of the latest landing: 1205 s on two cores, 33 % of the 60 minute limit, with the faults section at 506 s for three faults. The 3.3 V configuration's share is still open, held by padra:cell:sram_3v3.
    * - 20
      - The 3.3 V variant had only a 16 x 2 array, which holds one of the two column seams, so a spacing error at the other seam would pass every check.
      - medium
