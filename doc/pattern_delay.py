@@ -71,26 +71,22 @@ def deck(corner, delay, seed):
 
 
 def reads(folder, delay):
-    """Swing in mV of every read toward its expected value, and the bits read, columns side by side."""
+    """Swing in mV of every read toward its expected value, and the words read, columns side by side."""
     data = measure.read_columns(folder / "pattern.txt", 3 + 4 * pattern.COLUMNS)
-    time, enable, vdd = data[:, 0], data[:, 1], data[-1, -1]
-    samples = measure.falling_crossings(time, enable, measure.RESOLVED_FRACTION * vdd)
+    time = data[:, 0]
     operations = [operation for operation in pattern.operations() if operation.kind == "read"]
-    if len(samples) != len(operations):
-        sys.exit(f"{folder}: {len(samples)} SAE samples for {len(operations)} reads")
-    swings, bits = [], []
-    for operation, sample in zip(operations, samples):
+    outputs = [(data[:, 3 + 2 * c], data[:, 4 + 2 * c]) for c in range(pattern.COLUMNS)]
+    words = measure.pattern_reads(time, data[:, 1], outputs, data[:, -1], [o.word for o in operations])
+    swings = []
+    for operation in operations:
         moment = operation.access + pattern.READ_WL + delay * 1e-12 + pattern.EDGE / 2
-        row, read = [], []
+        row = []
         for c, bit in enumerate(operation.word):
             bl = np.interp(moment, time, data[:, 3 + 2 * pattern.COLUMNS + 2 * c])
             blb = np.interp(moment, time, data[:, 4 + 2 * pattern.COLUMNS + 2 * c])
             row.append(1000 * ((bl - blb) if bit else (blb - bl)))
-            read.append(measure.read_bit(np.interp(sample, time, data[:, 3 + 2 * c]),
-                                         np.interp(sample, time, data[:, 4 + 2 * c]), vdd))
         swings.append(row)
-        bits.append(read)
-    return np.array(swings), bits
+    return np.array(swings), words
 
 
 def run(corner, delay, seed, scratch):

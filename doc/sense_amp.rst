@@ -124,7 +124,7 @@ The amplifier is the second problem of padra.optimise (`padra size signoff/sram.
 - The contributions judged 22 trials and placed each outside a band; Monte Carlo judged 18, and placed 17 of them inside every band.
 - By area, trials 38, 36 and 35 (152.4 to 153.6 um2) and 33 and 32 (157.6 and 158.7 um2) were refused by signoff sim on their extracted cells: four held no guard band for sa_resolution at ss, 1.62 V, 125 C (1.007 to 1.121 ns as mean plus 3 sigma), and trial 35 none for sa_offset there. The schematic screen does not see the extracted cell's slower resolution: for trial 34 it is 0.551 ns over 500 schematic samples (mean plus 3 sigma) against 0.708 ns in the sign-off. Trial 34 (159.0 um2, input pair 8 x 1.535/0.42 um, latch nfets 5 x 3.18/0.15 um, latch pfets 6 x 0.935/0.15 um, tail 2 x 1.00/0.15 um) passed it. Its sizes were drawn from an earlier run of the same command that was cut off before its verification ended, and the amplifier held them until the proposal below was applied. Both runs gave the same trials in the same order (seeded sampler, deterministic trials).
 - The 500-sample verification of trial 34 refused it. Its 40-sample screen had placed sa_offset 3.13 mV inside the band at the screen corners, while over 500 samples at ss, 1.62 V, 125 C the offset was -0.08 mV mean and 6.73 mV sigma, -20.26 to 20.10 mV, 0.35 mV inside the band. This was read from a second run of the same draws (seed 10002, the loop's verification seed), corner by corner on four cores (`.venv/bin/python3 doc/sense_amp_verify.py 4`). Only that corner missed: the other seven held the band by 0.74 mV (tt, 1.8 V, 27 C) to 6.17 mV (fs, 1.62 V, -40 C), and sa_resolution held it by 0.434 ns.
-- The loop then refused trial 9 (sa_offset) and trial 30 (sa_resolution) by signoff sim, and verified trial 26 (181.44 um2: input pair 8 x 1.975/0.47 um, latch nfets 8 x 2.64/0.15 um, latch pfets 7 x 0.945/0.15 um, tail 2 x 1.00/0.15 um), which held every band over 500 samples, by 3.54 mV at least (tt, 1.8 V, 27 C), and sa_resolution by 0.326 ns. Its sign-off figures on the extracted cell were -12.87 to 10.82 mV (sf, 1.62 V, 125 C) and 0.82 ns. The loop proposed it.
+- The loop then refused trial 9 (sa_offset) and trial 30 (sa_resolution) by signoff sim, and verified trial 26 (181.44 um2: input pair 8 x 1.975/0.47 um, latch nfets 8 x 2.64/0.15 um, latch pfets 7 x 0.945/0.15 um, tail 2 x 1.00/0.15 um), which held every band over 500 samples, by 3.54 mV at least (tt, 1.8 V, 27 C), and sa_resolution by 0.326 ns. Its sign-off figures on the extracted cell, without XPDL and XPDR, were -12.87 to 10.82 mV (sf, 1.62 V, 125 C) and 0.82 ns. The loop proposed it.
 - The screen's worst corner of sa_offset for trial 26 was ss, 1.62 V, 125 C and the 500-sample worst sf, 1.62 V, 125 C, whose guard margins differ by 0.48 mV; for sa_resolution both were ss, 1.62 V, 125 C.
 
 The report's bit-line table, from `signoff sim signoff/sram.toml bitline --corner ss_1v62_125 --samples 20` on extracted copies with the WL-to-SAE delay then at 40 ps (section 6 gives the present 60 ps) and padra.loading on the schematic, sets the proposal beside the amplifier drawn when the loop ran, the hand-sized one:

@@ -459,13 +459,13 @@ def read_bit(out, outb, supply):
     return None
 
 
-def pattern_errors(time, enable, outputs, supply, expected, windows=None):
-    """Bits read wrong, with OUT and OUTB of every column sampled as SAE falls.
+def pattern_reads(time, enable, outputs, supply, expected, windows=None):
+    """The word read by each read, with OUT and OUTB of every column sampled as SAE falls.
 
     outputs is a list of (OUT, OUTB) traces, one pair per column; expected
     is the word of each read in order. A sample is taken where SAE falls
-    through 90 % of vdd, and an output pair that is not resolved there counts
-    as wrong. A count of samples other than the count of reads is an error,
+    through 90 % of vdd, and a bit whose output pair is not resolved there
+    is None. A count of samples other than the count of reads is an error,
     and so is a sample outside its read's (start, end) in windows, if given.
     """
     time, enable, supply = (np.asarray(trace, dtype=float) for trace in (time, enable, supply))
@@ -490,13 +490,18 @@ def pattern_errors(time, enable, outputs, supply, expected, windows=None):
             if not start <= moment <= end:
                 raise MeasureError(f"pattern: sample {index} at {moment:.4e} s lies outside its read, "
                                    f"{start:.4e} to {end:.4e} s")
-    errors = 0
-    for moment, word in zip(samples, expected):
+    words = []
+    for moment in samples:
         level = float(np.interp(moment, time, supply))
-        for (out, outb), bit in zip(outputs, word):
-            read = read_bit(float(np.interp(moment, time, out)), float(np.interp(moment, time, outb)), level)
-            errors += int(read != bit)
-    return errors
+        words.append(tuple(read_bit(float(np.interp(moment, time, out)), float(np.interp(moment, time, outb)),
+                                    level) for out, outb in outputs))
+    return words
+
+
+def pattern_errors(time, enable, outputs, supply, expected, windows=None):
+    """Bits read wrong, an undecided or unresolved output pair counting as wrong (pattern_reads)."""
+    words = pattern_reads(time, enable, outputs, supply, expected, windows)
+    return sum(int(read != bit) for word, wanted in zip(words, expected) for read, bit in zip(word, wanted))
 
 
 def precharge_levels(time, precharge_bar, lines, supply, windows=None):

@@ -66,7 +66,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_sample_count_other_than_the_reads_fails(tmp_path):
     # A two-row case: 3 SAE samples against the bench's 43 reads
-    with pytest.raises(SystemExit, match="3 SAE samples for 43 reads"):
+    with pytest.raises(MeasureError, match="3 SAE samples for 43 reads"):
         script().reads(folder_of(tmp_path, "missing_sae"), CASE_DELAY)
 
 
